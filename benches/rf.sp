@@ -1,0 +1,28 @@
+* rf: ferdub's carrier at codes 32 (controller held in reset: EN low, clock still), tone at {fin}
+* from a source of rsrc ohm. tools/rfpost.py takes, over 8 whole periods: the second harmonic
+* at OUTP-OUTN into the next divider's 30 fF a side (h2_mvpp), the fundamental drive at the quad
+* gates (drive_a_mv) and the lower-pair gates (drive_b_mv), each port's HD2, and the output's
+* differential DC against its second harmonic's amplitude (dc_ratio, design review R5).
+.param fin=1.22e9
+.param tper={1/fin}
+.include host.inc
+.include ../cells/ferdub.spice
+vgate gate 0 1
+bgen gen 0 v = vref + ain*sin(2*pi*fin*time)*v(gate)
+rsrc gen in {rsrc}
+vref refs 0 {vref}
+rref refs ref {rsrc}
+vclk clks 0 0
+rclk clks clk 50
+ven ens 0 0
+ren ens en 1k
+vmeas vdd vddf 0
+xdut in ref clk en ibias outp outn done sat vddf 0 ferdub
+cl1 outp 0 {cload}
+cl2 outn 0 {cload}
+.meas tran fin_hz param='fin'
+.tran 1p {14*tper}
+.control
+run
+write rf.raw v(outp) v(outn) v(gate) v(xdut.xcore.xgil.qp) v(xdut.xcore.xgil.qn) v(xdut.xcore.bp) v(xdut.xcore.bn)
+.endc

@@ -1,0 +1,60 @@
+* gilbert: ferdub's squaring core, a Gilbert cell whose two ports carry the same 1.22 GHz drive.
+* Port A is the upper switching quad, fed from the splitter (SP/SN) through PMOS iso switches;
+* port B is the lower pair, fed by the followers (BP/BN). The quad switches hard and the lower
+* pair stays linear (split tails with a degeneration resistor), so the differential output is the
+* full-wave product |v| of the drive: second harmonic 4/(3 pi) and mean 2/pi of the lower pair's
+* current swing, times the load.
+* Calibration steps (the ferdub architecture, section 3): SA_P high opens the N-side iso switch and
+* pulls the quad gate QN to VSS, so port A reads as driven fully positive; SA_N does the same on
+* the P side. CAL high turns the DC-cancel sink off, so calibration sees offsets alone.
+* Output sign: GP - GN = -RL (I_GP - I_GN); the quad steers the P-side lower current to GP while
+* port A is positive, so a positive port-B offset with port A stepped positive makes GP - GN
+* negative. The buffer that follows restores the sign (OUTP - OUTN follows GN - GP).
+* Sizes in um (the kit sets scale=1u). Junctions: ad=as=0.29 W, pd=ps=2 (W + 0.29).
+.subckt gilbert SP SN BP BN GP GN SA_P SA_N CAL IB VDD VSS
+* ---- control inputs, each through two transistor inverters (true polarity, sharp edges)
+xi1 sapb SA_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+xi2 sapb SA_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 2x the NMOS for a balanced edge
+xi3 sap sapb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the iso gate and pull-down
+xi4 sap sapb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xi5 sanb SA_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi6 sanb SA_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xi7 san sanb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xi8 san sanb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xi9 calb CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ CAL inverted: the sink runs while CAL is low
+xi10 calb CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* ---- port A iso switches: PMOS, since the quad gates sit at VDD - 0.22 V (no NMOS passes that)
+* W=8 keeps Ron near 220 ohm, a pole past 10 GHz with the quad's ~50 fF a side.
+xsp QP san SP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off when SA_N steps port A negative
+xsn QN sap SN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off when SA_P steps port A positive
+xpp QP san VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls QP to VSS: its quad devices off
+xpn QN sap VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- upper quad, LVT for a low threshold under the high gate level, body to source (deep n-well
+* pockets). W=16 L=0.35 keeps the splitter's load near 65 fF a side (W=24 L=0.4 gave 95 fF with
+* the iso switch and cut the drive by a third); W x L = 5.6 um2, 2.3 mV sigma a device, 3.3 mV a
+* pair, inside the trim's +/-24 mV with the other offsets (the ferdub architecture, section 4).
+xm3 GP QP X1 X1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm4 GN QN X1 X1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm5 GN QP X2 X2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm6 GP QN X2 X2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- lower pair (port B): LVT for headroom at 0.83 V gates; W x L = 12 um2, 2.2 mV pair sigma
+xm1 X1 BP S1 S1 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2 X2 BN S2 S2 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* degeneration between the split tails keeps the lower pair linear over +/-0.37 V of drive
+* (about 400 ohm; no DC flows in it, so it costs no headroom)
+xrd S1 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=2.3
+* split tails, 0.8 mA each: nfet_01v8 L=1 on IB, 50 uA per 10 um, two 80 um devices a tail
+xt1a S1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt1b S1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt2a S2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt2b S2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* ---- loads, about 290 ohm: 0.42 x 1.1 mA x 290 = 135 mV of second harmonic, 0.3 V of drop
+xrlp VDD GP VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
+xrln VDD GN VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
+* ---- DC-cancel sink on GN: the product's mean (2/pi of the lower pair's swing, about 0.45 mA)
+* pulled from GN so that the output crosses zero (design review R5); off while CAL is high.
+xdc1 GN calb DCS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small drain on GN
+xdc2 DCS IB VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 0.45 mA
+* matched dummy switch on GP, always off, so both outputs carry the same junction load
+xdcd GP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends gilbert

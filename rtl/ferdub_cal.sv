@@ -1,0 +1,170 @@
+// ferdub_cal: the calibration controller of ferdub, a synchronous 6-bit SAR that trims both ports
+// of the Gilbert-cell doubler through the real signal path (the ferdub architecture, section 3;
+// the design review, finding R6).
+//
+// Ports
+//   clk   calibration clock, 25 MHz from the host (40 ns a cycle)
+//   en    enable, asynchronous to clk; low returns every output to reset at any time
+//   cmp   the StrongARM comparator's latched decision
+//   hold  input held at REF (series switch open, shunt to REF)
+//   cal   comparator's input switches closed, comparator clocked; DC-cancel sink off
+//   sa    port A step: sa[0] = SA_P (port A stepped "+"), sa[1] = SA_N (port A stepped "-")
+//   sb    port B step: sb[0] = SB_P, sb[1] = SB_N
+//   ca    trim A code, cb trim B code; 32 is mid-scale
+//   done  calibration finished (stays high until en falls)
+//   sat   one of the four passes ended at code 0 or 63 (sticky until en falls)
+//
+// Comparator convention: cmp = 1 means OUTP > OUTN at the comparator's inputs. In a plain pass a
+// higher code raises OUTP - OUTN, so cmp = 1 says the trial code is too high and clears the trial
+// bit; cmp = 0 keeps it. In an inverted pass (the other port stepped "-", which turns the sign of
+// the port gain over) a higher code lowers OUTP - OUTN, so cmp = 0 clears the trial bit and cmp = 1
+// keeps it. Either way the search floors: it ends on the highest code on the low side of the null.
+//
+// Sequence (clock rises counted from the first rise that samples en high, R1):
+//   R1, R2   en through two flops (the second flop's output is en_s)
+//   R3       hold = cal = 1, sb = SB_P, ca = cb = 32                   pass A+ (plain)
+//   R3..R10  A+: R3 to R4 settles the step (its decision is discarded); the trial bit of 5 is the
+//            code 32 itself; R5..R10 take the decisions on bits 5..0. Result a.
+//   R10      sb = SB_N, ca = 32                                       pass A- (inverted)
+//   R10..R17 A-, as A+. Result b.
+//   R17      ca = (a + b + 1) >> 1, sb = 0, sa = SA_P, cb = 32         pass B+ (plain)
+//   R17..R24 B+. Result c.
+//   R24      sa = SA_N, cb = 32                                       pass B- (inverted)
+//   R24..R31 B-. Result d.
+//   R31      cb = (c + d + 1) >> 1, sa = 0, hold = cal = 0, done = 1
+// A pass is 7 cycles: one to settle the new step (a step of the whole port, hundreds of mV behind
+// the comparator's 2.5 ns RC, needs more than the 20 ns high half to settle to 0.1 LSB) and six
+// decisions. The trial bit is set on clk's rise, the analog settles while clk is high, the
+// StrongARM decides while clk is low and its SR latch holds the decision, and the SAR takes it on
+// the next rise: one bit a cycle.
+//
+// Cycle budget: done rises on R31, 30 cycles after R1. en rises asynchronously up to one cycle
+// before R1, and one more cycle is lost if en misses R1's setup window: at most 32 cycles from en
+// to done, 1.28 us at 25 MHz (the specification's row is 2 us).
+//
+// Reset: en low clears every flop asynchronously (codes 32, hold = cal = 0, sa = sb = 0, done = 0,
+// sat = 0). Its release is synchronised by the two flops: while en_s is low the state flops hold
+// their reset values whatever the timing of the release, so no flop beyond the synchroniser can
+// go metastable. A later en starts a new calibration.
+
+`timescale 1ns / 100ps
+
+module ferdub_cal (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cmp,
+    output logic       hold,
+    output logic       cal,
+    output logic [1:0] sa,
+    output logic [1:0] sb,
+    output logic [5:0] ca,
+    output logic [5:0] cb,
+    output logic       done,
+    output logic       sat
+);
+
+    localparam logic [5:0] MID   = 6'd32;
+    localparam logic [1:0] P_AP  = 2'd0;   // port A searched, port B stepped "+", plain
+    localparam logic [1:0] P_AN  = 2'd1;   // port A searched, port B stepped "-", inverted
+    localparam logic [1:0] P_BP  = 2'd2;   // port B searched, port A stepped "+", plain
+    localparam logic [1:0] P_BN  = 2'd3;   // port B searched, port A stepped "-", inverted
+    localparam logic [1:0] STEP_P = 2'b01;  // {N, P}
+    localparam logic [1:0] STEP_N = 2'b10;
+
+    // Two-flop synchroniser of en; en low clears it at once.
+    logic en_s1, en_s;
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            en_s1 <= 1'b0;
+            en_s  <= 1'b0;
+        end else begin
+            en_s1 <= 1'b1;
+            en_s  <= en_s1;
+        end
+    end
+
+    logic       run;     // a pass is in progress
+    logic [1:0] pass;    // which of the four passes
+    logic [2:0] cyc;     // 0: settle; 1..6: decide bits 5..0
+    logic [5:0] trial;   // one-hot trial bit
+    logic [5:0] first;   // result of the plus pass of the port being searched
+
+    // The decision of this cycle, applied to the code being searched.
+    wire [5:0] cur       = pass[1] ? cb : ca;
+    wire       clear     = cmp ^ pass[0];              // plain: cmp = 1 clears; inverted: cmp = 0
+    wire [5:0] decided   = clear ? (cur & ~trial) : cur;
+    wire [5:0] next_code = decided | (trial >> 1);     // set the next trial bit (none after bit 0)
+    wire [6:0] sum       = {1'b0, first} + {1'b0, decided} + 7'd1;
+    wire [5:0] mean      = sum[6:1];                   // (plus + minus + 1) >> 1, at most 63
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            run   <= 1'b0;
+            pass  <= P_AP;
+            cyc   <= 3'd0;
+            trial <= MID;
+            first <= MID;
+            hold  <= 1'b0;
+            cal   <= 1'b0;
+            sa    <= 2'b00;
+            sb    <= 2'b00;
+            ca    <= MID;
+            cb    <= MID;
+            done  <= 1'b0;
+            sat   <= 1'b0;
+        end else if (!run) begin
+            if (en_s && !done) begin                  // start: pass A+
+                run   <= 1'b1;
+                pass  <= P_AP;
+                cyc   <= 3'd0;
+                trial <= MID;
+                hold  <= 1'b1;
+                cal   <= 1'b1;
+                sb    <= STEP_P;
+                ca    <= MID;
+                cb    <= MID;
+            end
+        end else if (cyc == 3'd0) begin
+            cyc <= 3'd1;                              // the step has settled; bit 5 is on trial
+        end else if (cyc != 3'd6) begin
+            cyc   <= cyc + 3'd1;
+            trial <= trial >> 1;
+            if (pass[1]) cb <= next_code;
+            else         ca <= next_code;
+        end else begin                                // bit 0 decided: the pass ends
+            cyc   <= 3'd0;
+            trial <= MID;
+            sat   <= sat | (decided == 6'd0) | (decided == 6'd63);
+            case (pass)
+                P_AP: begin
+                    first <= decided;
+                    ca    <= MID;
+                    sb    <= STEP_N;
+                    pass  <= P_AN;
+                end
+                P_AN: begin
+                    ca    <= mean;
+                    cb    <= MID;
+                    sb    <= 2'b00;
+                    sa    <= STEP_P;
+                    pass  <= P_BP;
+                end
+                P_BP: begin
+                    first <= decided;
+                    cb    <= MID;
+                    sa    <= STEP_N;
+                    pass  <= P_BN;
+                end
+                default: begin                        // P_BN: release
+                    cb    <= mean;
+                    sa    <= 2'b00;
+                    hold  <= 1'b0;
+                    cal   <= 1'b0;
+                    run   <= 1'b0;
+                    done  <= 1'b1;
+                end
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,175 @@
+"""Tests of ferdub's measurement code: known tones, both orders of unequal values, and inputs
+that must fail (missing, garbled)."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from ferdub_meas import MeasureError, db, harmonics, phasor, read_raw, vector, worst  # noqa: E402
+import rfpost  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def uneven_tone(f0, amps, phases=None, periods=10, seed=3):
+    rng = np.random.default_rng(seed)
+    t = np.concatenate([[0.0], np.cumsum(rng.uniform(0.3, 1.7, 400 * periods))])
+    t *= periods / f0 / t[-1]
+    phases = phases or [0.0] * len(amps)
+    v = amps[0] + sum(a * np.cos(2 * np.pi * k * f0 * t + p) for k, (a, p) in enumerate(zip(amps, phases)) if k)
+    return t, v
+
+
+def test_known_harmonic_ratio():
+    # fundamental 3 mV against a 100 mV second harmonic: 30.46 dB of suppression
+    t, v = uneven_tone(1.22e9, [0.01, 0.003, 0.1, 0.001])
+    h = harmonics(t, v, 1.22e9, t[-1], 8)
+    assert h[0] == pytest.approx(0.01, abs=2e-5)
+    assert h[1] == pytest.approx(0.003, rel=0.01)
+    assert h[2] == pytest.approx(0.1, rel=0.005)
+    assert h[3] == pytest.approx(0.001, rel=0.05)
+    assert db(h[2] / h[1]) == pytest.approx(20 * math.log10(0.1 / 0.003), abs=0.1)
+
+
+def test_factor_of_two_and_sign_are_seen():
+    t, v = uneven_tone(1e9, [-0.02, 0.2, 0.1])
+    h = harmonics(t, v, 1e9, t[-1], 8)
+    assert h[0] == pytest.approx(-0.02, abs=1e-4)       # a swapped sign of the mean shows
+    assert h[1] / h[2] == pytest.approx(2.0, rel=0.01)   # a factor of two shows
+    p_pos = phasor(t, v, 1e9, t[-1], 8, k=1)
+    p_neg = phasor(t, -v, 1e9, t[-1], 8, k=1)
+    assert p_pos.real == pytest.approx(0.2, rel=0.01)
+    assert p_neg.real == pytest.approx(-0.2, rel=0.01)
+
+
+def test_window_outside_the_run_fails():
+    t, v = uneven_tone(1e9, [0, 0.1])
+    with pytest.raises(MeasureError):
+        harmonics(t, v, 1e9, t[-1], 20)          # 20 periods asked, 10 run
+    with pytest.raises(MeasureError):
+        harmonics(t, v, 1e9, t[-1] * 1.5, 4)     # ends after the run
+
+
+def test_worst_in_both_orders():
+    assert worst([31.0, 45.0]) == 31.0
+    assert worst([45.0, 31.0]) == 31.0
+    assert worst([0.4, 0.9], lowest=False) == 0.9
+    assert worst([0.9, 0.4], lowest=False) == 0.9
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([1.0, float("nan")])
+
+
+def test_db_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        db(0.0)
+
+
+@pytest.mark.parametrize("name", ["tone_binary.raw", "tone_ascii.raw"])
+def test_raw_files_read(name):
+    raw = read_raw(CASES / name)
+    t, v = vector(raw, "time"), vector(raw, "V(a)")
+    h = harmonics(t, v, 1e9, t[-1], 6)
+    assert h[0] == pytest.approx(-0.05, abs=1e-4)
+    assert h[1] == pytest.approx(0.2, rel=0.005)
+    assert h[2] == pytest.approx(0.02, rel=0.02)
+
+
+def test_garbled_raw_fails():
+    with pytest.raises(MeasureError):
+        read_raw(CASES / "garbled.raw")
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "none.raw")
+
+
+def test_not_a_raw_file_fails(tmp_path):
+    path = tmp_path / "text.raw"
+    path.write_text("Title: x\nNo. Variables: two\n")
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_missing_vector_fails():
+    raw = read_raw(CASES / "tone_binary.raw")
+    with pytest.raises(MeasureError):
+        vector(raw, "v(b)")
+
+
+# ---- rfpost on a run folder made here: a raw file in ngspice's binary layout and a run.log
+
+def write_raw(path, columns):
+    names = list(columns)
+    n = len(columns[names[0]])
+    head = ("Title: t\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: {n}\nVariables:\n"
+            + "".join(f"\t{k}\t{name}\tx\n" for k, name in enumerate(names)) + "Binary:\n")
+    data = np.column_stack([columns[name] for name in names]).astype("<f8")
+    path.write_bytes(head.encode() + data.tobytes())
+
+
+def rf_folder(tmp_path, fin=1.22e9, log=True):
+    periods = 14
+    t = np.linspace(0, periods / fin, periods * 400 + 1)
+    w = 2 * np.pi * fin * t
+    cols = {
+        "time": t,
+        "v(outp)": 1.5 + 0.5 * (0.15 * np.cos(2 * w) + 0.002 * np.cos(w) + 0.01),
+        "v(outn)": 1.5 - 0.5 * (0.15 * np.cos(2 * w) + 0.002 * np.cos(w) + 0.01),
+        "v(gate)": np.ones_like(t),
+        "v(xdut.xcore.xgil.qp)": 1.58 + 0.17 * np.cos(w) + 0.0005 * np.cos(2 * w),
+        "v(xdut.xcore.xgil.qn)": 1.58 - 0.17 * np.cos(w),
+        "v(xdut.xcore.bp)": 1.0 + 0.16 * np.cos(w),
+        "v(xdut.xcore.bn)": 1.0 - 0.16 * np.cos(w) - 0.0003 * np.cos(2 * w),
+    }
+    write_raw(tmp_path / "rf.raw", cols)
+    if log:
+        (tmp_path / "run.log").write_text(f"some line\nfin_hz              =  {fin:.6e}\n")
+    return tmp_path
+
+
+def test_rfpost_rf_figures(tmp_path):
+    f = rfpost.rf(rf_folder(tmp_path))
+    assert f["h2_mvpp"] == pytest.approx(300.0, rel=0.005)
+    assert f["drive_a_mv"] == pytest.approx(340.0, rel=0.005)
+    assert f["drive_b_mv"] == pytest.approx(320.0, rel=0.005)
+    assert f["hd2_a_dbc"] == pytest.approx(20 * math.log10(0.0005 / 0.34), abs=0.1)
+    assert f["dc_ratio"] == pytest.approx(0.01 / 0.15, rel=0.01)
+
+
+def test_rfpost_needs_the_log(tmp_path):
+    with pytest.raises(MeasureError):
+        rfpost.rf(rf_folder(tmp_path, log=False))
+
+
+def test_rfpost_cli_fails_on_garbled(tmp_path):
+    folder = rf_folder(tmp_path)
+    (folder / "rf.raw").write_bytes((folder / "rf.raw").read_bytes()[:500])
+    assert rfpost.main(["rfpost", "rf", str(folder)]) == 1
+
+
+def test_gate_windows_and_crossing():
+    t = np.linspace(0, 10, 1001)
+    gate = ((t > 1) & (t < 3)) | (t > 7)
+    w = rfpost.gate_windows(t, gate.astype(float))
+    assert len(w) == 2
+    assert w[0][0] == pytest.approx(1.01, abs=0.02) and w[0][1] == pytest.approx(3.0, abs=0.02)
+    assert rfpost.crossing(t, t, 4.0) == pytest.approx(4.0)
+    assert rfpost.crossing(t, t, 4.0, after=2.0) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        rfpost.crossing(t, -t, 4.0)
+
+
+def test_code_reads_msb_first():
+    t = np.array([0.0, 1.0])
+    raw = {"time": t}
+    for k, bit in zip(range(5, -1, -1), [1, 0, 1, 1, 0, 0]):   # 101100 = 44
+        raw[f"v(xdut.ca{k})"] = np.full(2, 1.8 * bit)
+    assert rfpost.code(raw, "xdut.ca", 1.0, 0.9) == 44

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Figures of ferdub's transient benches, from the raw file that the deck writes.
+
+    python3 tools/rfpost.py top [DIR]   sup_raw_db, sup_db, cal_us, idd_ma, code_a, code_b, sat
+    python3 tools/rfpost.py rf  [DIR]   h2_mvpp, drive_a_mv, drive_b_mv, hd2_a_dbc, hd2_b_dbc, dc_ratio
+
+DIR defaults to $SIGNOFF_DIR. The deck writes DIR/NAME.raw and prints `fin_hz = F` in DIR/run.log
+(a .meas of its own parameter), so the tone's frequency has one source. The tone is gated by the
+bench's node `gate` (1 = on): each figure is taken over whole periods at the end of a gate-on
+interval. Prints `name = value` lines; exits non-zero when anything is missing or unreadable.
+"""
+from __future__ import annotations
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ferdub_meas import MeasureError, db, harmonics, read_raw, vector  # noqa: E402
+
+PERIODS = 8          # whole periods of the tone in each spectrum window
+SETTLE = 5           # whole periods after the gate opens before a window may start
+
+
+def fin_from_log(folder: Path) -> float:
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"no run.log in {folder}")
+    found = re.findall(r"(?m)^\s*fin_hz\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"))
+    if not found:
+        raise MeasureError(f"{log} has no 'fin_hz = ...' line")
+    return float(found[-1])
+
+
+def gate_windows(t, gate, level=0.5):
+    """(start, stop) times of the intervals where the gate is on, in order."""
+    on = gate > level
+    edges = np.flatnonzero(np.diff(on.astype(int)))
+    times = [t[0]] if on[0] else []
+    for k in edges:
+        times.append(t[k + 1])
+    if len(times) % 2:
+        times.append(t[-1])
+    return list(zip(times[0::2], times[1::2]))
+
+
+def window_end(start, stop, fin):
+    """The end of the last PERIODS whole periods in [start + SETTLE periods, stop]."""
+    usable = (stop - start) * fin - SETTLE
+    if usable < PERIODS - 1e-6:
+        raise MeasureError(f"the gate-on interval {start:.4g} to {stop:.4g} s holds under {SETTLE + PERIODS} periods")
+    return start + (SETTLE + np.floor(usable + 1e-6)) / fin
+
+
+def crossing(t, v, level, after=0.0):
+    """First time v rises through level after `after` (linear interpolation)."""
+    idx = np.flatnonzero((v[:-1] < level) & (v[1:] >= level) & (t[1:] > after))
+    if idx.size == 0:
+        raise MeasureError(f"the signal never rises through {level}")
+    k = idx[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def code(raw, prefix, t_at, vhalf):
+    bits = [vector(raw, f"v({prefix}{k})") for k in range(5, -1, -1)]
+    t = vector(raw, "time")
+    value = 0
+    for bit in bits:
+        level = float(np.interp(t_at, t, bit))
+        value = 2 * value + (1 if level > vhalf else 0)
+    return value
+
+
+def top(folder: Path):
+    raw = read_raw(folder / "top.raw")
+    fin = fin_from_log(folder)
+    t = vector(raw, "time")
+    diff = vector(raw, "v(outp)") - vector(raw, "v(outn)")
+    windows = gate_windows(t, vector(raw, "v(gate)"))
+    if len(windows) != 2:
+        raise MeasureError(f"the tone gate opens {len(windows)} times; the top bench opens it twice (before enable, after calibration)")
+    figures = {}
+    for name, (start, stop) in zip(("sup_raw_db", "sup_db"), windows):
+        end = window_end(start, stop, fin)
+        h = harmonics(t, diff, fin, end, PERIODS)
+        figures[name] = db(h[2] / h[1])
+        if name == "sup_db":
+            figures["h2_mvpp"] = 2e3 * h[2]
+            lo = np.searchsorted(t, end - PERIODS / fin)
+            hi = np.searchsorted(t, end)
+            seg = slice(lo, hi + 1)
+            # Supply current: the VDD pin's mean plus the host's IBIAS, averaged over the window.
+            idd = -vector(raw, "i(vmeas)")[seg]
+            ibias = np.abs(vector(raw, "i(vbgs)")[seg])
+            figures["idd_ma"] = 1e3 * (np.trapezoid(idd + ibias, t[seg]) / (t[seg][-1] - t[seg][0]))
+    vdd = float(np.max(vector(raw, "v(en)")))
+    t_en = crossing(t, vector(raw, "v(en)"), vdd / 2)
+    t_done = crossing(t, vector(raw, "v(done)"), vdd / 2, after=t_en)
+    figures["cal_us"] = (t_done - t_en) * 1e6
+    figures["code_a"] = code(raw, "xdut.ca", t[-1], vdd / 2)
+    figures["code_b"] = code(raw, "xdut.cb", t[-1], vdd / 2)
+    figures["sat"] = 1 if float(vector(raw, "v(sat)")[-1]) > vdd / 2 else 0
+    return figures
+
+
+def rf(folder: Path):
+    raw = read_raw(folder / "rf.raw")
+    fin = fin_from_log(folder)
+    t = vector(raw, "time")
+    windows = gate_windows(t, vector(raw, "v(gate)"))
+    if len(windows) != 1:
+        raise MeasureError(f"the tone gate opens {len(windows)} times; the rf bench opens it once")
+    end = window_end(*windows[0], fin)
+    out = harmonics(t, vector(raw, "v(outp)") - vector(raw, "v(outn)"), fin, end, PERIODS)
+    port_a = harmonics(t, vector(raw, "v(xdut.xcore.xgil.qp)") - vector(raw, "v(xdut.xcore.xgil.qn)"), fin, end, PERIODS)
+    port_b = harmonics(t, vector(raw, "v(xdut.xcore.bp)") - vector(raw, "v(xdut.xcore.bn)"), fin, end, PERIODS)
+    return {
+        "h2_mvpp": 2e3 * out[2],
+        "drive_a_mv": 1e3 * port_a[1],
+        "drive_b_mv": 1e3 * port_b[1],
+        "hd2_a_dbc": db(port_a[2] / port_a[1]),
+        "hd2_b_dbc": db(port_b[2] / port_b[1]),
+        "dc_ratio": abs(out[0]) / out[2],
+    }
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("top", "rf"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"error: no run folder (give DIR or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = {"top": top, "rf": rf}[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
