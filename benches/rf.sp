@@ -21,7 +21,7 @@ xdut in ref clk en ibias outp outn done sat vddf 0 ferdub
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 .meas tran fin_hz param='fin'
-.tran 1p {14*tper}
+.tran 50p {14*tper}
 .control
 run
 write rf.raw v(outp) v(outn) v(gate) v(xdut.xcore.xgil.qp) v(xdut.xcore.xgil.qn) v(xdut.xcore.bp) v(xdut.xcore.bn)

@@ -26,7 +26,7 @@ xdut in ref clk en ibias outp outn done sat vddf 0 ferdub
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 .meas tran fin_hz param='fin'
-.tran 10p {1869*tper}
+.tran 100p {1869*tper}
 .control
 run
 write top.raw v(outp) v(outn) v(gate) v(en) v(done) v(sat) i(vmeas) i(vbgs)

@@ -95,7 +95,7 @@ vmeas vdd vddf 0
 xdut in ref clk en ibias outp outn done sat vddf 0 ferdub
 cl1 outp 0 {{cload}}
 cl2 outn 0 {{cload}}
-.tran {'10p' if tone else '100p'} {CAL_STOP:g}
+.tran 100p {CAL_STOP:g}
 .control
 run
 write {name}.raw v(en) v(done) v(sat) v(xdut.ca5) v(xdut.ca4) v(xdut.ca3) v(xdut.ca2) v(xdut.ca1) v(xdut.ca0)

@@ -93,7 +93,7 @@ def top(folder: Path):
             hi = np.searchsorted(t, end)
             seg = slice(lo, hi + 1)
             # Supply current: the VDD pin's mean plus the host's IBIAS, averaged over the window.
-            idd = -vector(raw, "i(vmeas)")[seg]
+            idd = vector(raw, "i(vmeas)")[seg]
             ibias = np.abs(vector(raw, "i(vbgs)")[seg])
             figures["idd_ma"] = 1e3 * (np.trapezoid(idd + ibias, t[seg]) / (t[seg][-1] - t[seg][0]))
     vdd = float(np.max(vector(raw, "v(en)")))
