@@ -173,3 +173,50 @@ def test_code_reads_msb_first():
     for k, bit in zip(range(5, -1, -1), [1, 0, 1, 1, 0, 0]):   # 101100 = 44
         raw[f"v(xdut.ca{k})"] = np.full(2, 1.8 * bit)
     assert rfpost.code(raw, "xdut.ca", 1.0, 0.9) == 44
+
+
+def top_folder(tmp_path, fin=1.22e9):
+    """A top run made here: tone before enable with 10 dB of suppression, after calibration 40 dB."""
+    per = 1 / fin
+    t = np.linspace(0, 60 * per, 60 * 200 + 1)
+    w = 2 * np.pi * fin * t
+    gate = ((t >= 5 * per) & (t < 25 * per)) | (t >= 40 * per)
+    after = t >= 40 * per
+    h1 = np.where(after, 0.001, 0.0316)      # 0.1 V of second harmonic: 40 dB, then 10 dB
+    diff = gate * (0.1 * np.cos(2 * w) + h1 * np.cos(w)) + 0.002
+    cols = {
+        "time": t, "v(outp)": 1.5 + diff / 2, "v(outn)": 1.5 - diff / 2, "v(gate)": gate.astype(float),
+        "v(en)": np.where(t > 27 * per, 1.8, 0.0), "v(done)": np.where(t > 37 * per, 1.8, 0.0),
+        "v(sat)": np.zeros_like(t), "i(vmeas)": np.full_like(t, 5e-3), "i(vbgs)": np.full_like(t, -5e-5),
+        "v(xdut.xcore.xgil.qp)": 1.58 + gate * 0.15 * np.cos(w) + 0.0015, "v(xdut.xcore.xgil.qn)": 1.58 - gate * 0.15 * np.cos(w),
+        "v(xdut.xcore.bp)": 1.0 + gate * 0.14 * np.cos(w), "v(xdut.xcore.bn)": 1.0 - gate * 0.14 * np.cos(w) + 0.0007,
+    }
+    for k, bit in zip(range(5, -1, -1), [1, 0, 0, 1, 1, 0]):       # code A 38
+        cols[f"v(xdut.ca{k})"] = np.full_like(t, 1.8 * bit)
+    for k, bit in zip(range(5, -1, -1), [0, 1, 1, 1, 0, 1]):       # code B 29
+        cols[f"v(xdut.cb{k})"] = np.full_like(t, 1.8 * bit)
+    write_raw(tmp_path / "top.raw", cols)
+    (tmp_path / "run.log").write_text(f"fin_hz = {fin:.6e}\n")
+    return tmp_path, per
+
+
+def test_rfpost_top_figures(tmp_path):
+    folder, per = top_folder(tmp_path)
+    f = rfpost.top(folder)
+    assert f["sup_raw_db"] == pytest.approx(20 * math.log10(0.1 / 0.0316), abs=0.05)
+    assert f["sup_db"] == pytest.approx(40.0, abs=0.05)
+    assert f["cal_us"] == pytest.approx(10 * per * 1e6, rel=0.01)
+    assert f["idd_ma"] == pytest.approx(5.05, rel=1e-3)
+    assert (f["code_a"], f["code_b"], f["sat"]) == (38, 29, 0)
+    assert f["port_dc_a_mv"] == pytest.approx(1.5, abs=0.01)
+    assert f["port_dc_b_mv"] == pytest.approx(-0.7, abs=0.01)    # a swapped sign shows
+    assert f["drive_a_mv"] == pytest.approx(300.0, rel=0.005)
+
+
+def test_rfpost_top_needs_two_gate_windows(tmp_path):
+    folder, _ = top_folder(tmp_path)
+    raw = read_raw(folder / "top.raw")
+    raw["v(gate)"] = np.ones_like(raw["time"])
+    write_raw(folder / "top.raw", raw)
+    with pytest.raises(MeasureError):
+        rfpost.top(folder)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Figures of ferdub's transient benches, from the raw file that the deck writes.
 
-    python3 tools/rfpost.py top [DIR]   sup_raw_db, sup_db, cal_us, idd_ma, code_a, code_b, sat
+    python3 tools/rfpost.py top [DIR]   sup_raw_db, sup_db, cal_us, idd_ma, code_a, code_b, sat, and
+                                        after calibration each port's differential DC and drive
     python3 tools/rfpost.py rf  [DIR]   h2_mvpp, drive_a_mv, drive_b_mv, hd2_a_dbc, hd2_b_dbc, dc_ratio
 
 DIR defaults to $SIGNOFF_DIR. The deck writes DIR/NAME.raw and prints `fin_hz = F` in DIR/run.log
@@ -89,6 +90,12 @@ def top(folder: Path):
         figures[name] = db(h[2] / h[1])
         if name == "sup_db":
             figures["h2_mvpp"] = 2e3 * h[2]
+            # What the carrier sees at each port once calibrated: differential DC and drive.
+            for port, (p, n) in (("a", ("v(xdut.xcore.xgil.qp)", "v(xdut.xcore.xgil.qn)")),
+                                 ("b", ("v(xdut.xcore.bp)", "v(xdut.xcore.bn)"))):
+                hp = harmonics(t, vector(raw, p) - vector(raw, n), fin, end, PERIODS)
+                figures[f"port_dc_{port}_mv"] = 1e3 * hp[0]
+                figures[f"drive_{port}_mv"] = 1e3 * hp[1]
             lo = np.searchsorted(t, end - PERIODS / fin)
             hi = np.searchsorted(t, end)
             seg = slice(lo, hi + 1)
