@@ -1,85 +1,132 @@
 * splitter: the first block of ferdub's signal path (the ferdub architecture, sections 1, 2 and 4).
-* Hold T-switch, then a Cherry-Hooper differential amplifier: a source-degenerated nfet_01v8_lvt
-* pair on split tails (stage 1) into a shunt-feedback TIA pair (stage 2, feedback RF). It turns the
-* single-ended VCO tap IN and the DC reference REF into the two symmetrical drives SP/SN.
+* Hold T-switch, an up-shift of the pair gates, then a Cherry-Hooper differential amplifier: a
+* source-degenerated nfet_01v8_lvt pair on split tails (stage 1) into a shunt-feedback TIA pair
+* (stage 2, feedback RF). It turns the single-ended VCO tap IN and the DC reference REF into the two
+* symmetrical drives SP/SN.
 *   IN, REF  VCO tap and its DC reference (0.9 V); IN carries 0.2 V peak from 100 ohm
-*   HOLD     0/VDD; high holds the splitter's input at REF (series switches open, shunts on)
-*   SP, SN   outputs, common mode VDD - 0.22 V (all drops are I x R with a V/R IBIAS)
-*   IB       NB from the bias block: every tail is nfet_01v8 L=1, 50 uA per 10 um of W
-*   TA_P/N   the TIA inputs, where trim A's sinks connect: a current I drawn there moves the
-*            output by about I x RF (RF = 1.6 kohm), so the trim span is I_fs x RF
-* ad/as/pd/ps: area 0.29 um x W per terminal; perimeters for the fingered layout noted per device.
-* Status: first cut. Schematic runs meet the output CM at tt and the phase margin at the four corners;
-* they miss the drive, port HD2, stage-1 trough level and CM at 1.62 V (see the design notes).
+*   HOLD     0/VDD; high holds the splitter's input at REF (shunts on)
+*   SP, SN   outputs, common mode VDD - 0.22 V at rest, about 35 mV lower with the tone running
+*   IB       NB from the bias block: every tail and sink is nfet_01v8 L=1, 50 uA per 10 um of W
+*   TA_P/N   the TIA inputs, where trim A's sinks connect: a current I drawn at TA_P raises SP - SN
+*            by I x 0.68 RF (RF = 2.3 kohm; 1.56 kohm at tt), so the trim span is I_fs x 0.68 RF
+* Port HD2 and rectification come from the input's common mode: the single-ended drive puts half
+* of IN's swing on both pair gates (design review R3 and R4). This cut answers it with:
+*   - a hold T-network of kit resistors and shunts in place of series switches (no Ron in the RF
+*     path to rectify the tone; see the T-network below);
+*   - the up-shift (10 uA through 20 kohm, bypassed by a MOS capacitor), which lifts the pair's
+*     sources to about 0.42 V, so the split tails stay out of their knee at IN's trough;
+*   - neutralising capacitors from the IN-side pair gate to both sources, which supply the
+*     common-mode current that the source nodes' capacitance draws; without them that current
+*     modulates both devices' bias at the fundamental and multiplies the signal into HD2.
+* ad/as/pd/ps: area 0.29 um x W per terminal, perimeter 2 x (W + 0.29) as for a single finger.
+
 .subckt splitter IN REF HOLD SP SN IB TA_P TA_N VDD VSS
 
-* ---- HOLD through two inverters of our own: HB = not HOLD (on-drive of the series NMOS),
-* ---- H = HOLD buffered (series PMOS gates, shunt gates). Minimum-length; they drive about 40 fF.
+* ---- HOLD through two inverters of our own: HB = not HOLD, H = HOLD buffered (shunt gates).
+* ---- Minimum length; H drives the four shunt gates, about 0.3 pF (HOLD changes once a
+* ---- calibration).
 xih1 hb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xih2 hb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xih3 h hb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xih4 h hb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- Hold T-switch on the IN side: S1 (IN -> xt), shunt xt -> REF, S2 (xt -> gp), shunt gp -> REF.
-* Series devices: nfet_01v8_lvt (deep n-well, body to its source) in parallel with pfet_01v8 (body
-* to its source): the body ties remove the body effect that starves a plain gate at 1.62 V (design
-* review R3); 24 um each, Ron about 50 ohm a switch; wider loads the input pole (first cut).
-xs1n IN hb xt IN sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=6.1 ps=12.2
-xs1p IN h xt IN sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=6.1 ps=12.2
-xs2n xt hb gp xt sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=6.1 ps=12.2
-xs2p xt h gp xt sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=6.1 ps=12.2
-* shunts to REF while HOLD is high (body to REF, deep n-well): about 150 ohm each against the
-* 2 to 3 fF of an off series switch; the second at the gate takes what leaks past S2 (review R7)
-xh1 xt h REF REF sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xh2 gp h REF REF sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- Hold T-network on the IN side: R1 (IN -> xt), shunt xt -> REF, R2 (xt -> gp), shunt gp -> REF.
+* The series elements are kit resistors, not switches. A series switch in the RF path rectified
+* the tone: its Ron, modulated by IN's 0.2 V swing, carries the gate network's current, and left
+* 2.7 mV (tt) to 19.9 mV (ss_cold, 1.62 V) of differential DC at SP/SN with the tone running, an
+* offset that calibration, run with the input held, never sees (see the design notes). With the
+* resistors the shift is under 1.2 mV at tt and ss_cold. In HOLD the two shunts hold the gate at
+* REF; the tone that still reaches it is the price (design review R7, the hold bench).
+* R1, R2: two res_high_po w=5.73 l=0.8 in parallel, about 59 ohm a section (the least that keeps
+* the shunts' attenuation; each section adds to the 100-ohm source's RC with the gate network).
+xr1a IN xt VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+xr1b IN xt VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+xr2a xt gp VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+xr2b xt gp VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+* shunts to REF while HOLD is high (body to REF, deep n-well), 40 um, about 70 ohm at tt; the
+* second at the gate takes what passes R2 (review R7)
+xh1 xt h REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xh2 gp h REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ---- Matching switch on the REF side: the same series devices, always on, and the same two
-* ---- shunts held off, so both gates see the same series resistance and capacitance.
-xm1n REF VDD xr REF sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=6.1 ps=12.2
-xm1p REF VSS xr REF sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=6.1 ps=12.2
-xm2n xr VDD gn xr sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=6.1 ps=12.2
-xm2p xr VSS gn xr sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=6.1 ps=12.2
-xd1 xr VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- Matching network on the REF side: the same resistors and the same two shunts held off, so
+* ---- both gates see the same series resistance and capacitance.
+xq1a REF xr VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+xq1b REF xr VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+xq2a xr gn VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+xq2b xr gn VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+xd1 xr VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ---- Stage 1: degenerated nfet_01v8_lvt pair, deep n-well with body to source (no body effect:
-* ---- headroom at IN's trough, design review R4). W x L = 28 um2 a device (offset, review R9);
-* ---- 8 fingers of 10 um, 5 uA/um: moderate inversion, gm about 5.9 mS at 0.4 mA.
-x1p TA_P gp s1p s1p sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=4.6 ps=25.8
-x1n TA_N gn s1n s1n sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=4.6 ps=25.8
-* split tails, 0.4 mA each (80 um at 50 uA per 10 um), separate instances (own mismatch draws)
-xt1p s1p IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=4.6 ps=25.8
-xt1n s1n IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=4.6 ps=25.8
-* degeneration between the sources: 700 ohm, gm x Rs about 4.1; w=2.85 for matching
-xrs s1p s1n VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
-* peaking: pfet gate caps (20 x 2 um, about 40 fF) from each source to VDD put a zero near the
-* TIA-input pole, so Gm rises where the input and TIA poles fall (gain flat to 2.1 GHz at tt)
-xcsp VDD s1p VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=4.6 ps=4.6
-xcsn VDD s1n VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=4.6 ps=4.6
-* stage-1 loads: PMOS current sources (pfet_01v8 L=1, 1:7 from a 50 uA diode) carry 0.35 mA of
-* each tail's 0.4 mA, so only 0.05 mA (plus trim A's 25 uA mid-scale) crosses RF; a resistor
-* here would shunt the TIA input and halve the gain.
+* ---- Up-shift of the pair gates: AP = GP + 10 uA x 20 kohm (0.2 V at every corner: V/R current
+* ---- times the same resistor type). A PMOS source feeds AP, the resistor carries the current to
+* ---- GP and an NMOS sink takes it there, so no DC flows in IN or REF (0.2 mV at GP at ss_cold
+* ---- from the source/sink mismatch). The RF passes through the bypass capacitor.
+* low-density PMOS reference: 10 uA (a 2 um sink on NB) into a 10 um diode, 1 uA/um, so the
+* up-shift sources keep their current with 0.3 V across them at 1.62 V
+xqb qd IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqd qd qd VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* IN side: sink 2 um on NB (10 uA), source 10 um from qd (10 uA), 20 kohm (w=0.69 for low area),
+* bypass: nfet_01v8_lvt gate at AP, channel and deep-n-well body at GP, W x L = 200 um2, about
+* 0.6 pF at 0.2 V: 0.83 of GP's swing reaches AP at 1.22 GHz against AP's own load (pair gate,
+* neutralising caps); the zero-pole pair of the resistor and this cap sits near 13 MHz
+xkp gp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjp ap qd VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrhp ap gp VSS sky130_fd_pr__res_high_po w=0.69 l=41.35
+xcbp gp ap gp gp sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* REF side: the same
+xkn gn IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjn an qd VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrhn an gn VSS sky130_fd_pr__res_high_po w=0.69 l=41.35
+xcbn gn an gn gn sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ---- Stage 1: degenerated nfet_01v8_lvt pair, deep n-well with body to source. W x L = 16.8 um2
+* ---- a device (offset, design review R9); 48 um at 0.4 mA, 8 uA/um: gm about 5 mS.
+x1p TA_P ap s1p s1p sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+x1n TA_N an s1n s1n sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* split tails, 0.4 mA each (80 um on NB), separate instances (own mismatch draws); with the up-shift
+* the sources sit at about 0.42 V (0.37 V at ss_cold) and fall to 0.28 V at IN's trough at
+* ss_cold: Vds stays above Vdsat (0.15 to 0.18 V) + 0.1 V
+xt1p s1p IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xt1n s1n IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* degeneration between the sources (no DC across it): 600 ohm, gm x Rs about 3; w=2.85 for matching
+xrs s1p s1n VSS sky130_fd_pr__res_high_po w=2.85 l=4.01
+* common-mode neutralisation: nfet_01v8_lvt gate caps (12 x 1 um, gate at the source node, channel
+* and body at AP) from AP to each source. Their common part (AP's swing is twice the input CM)
+* supplies the current that tail and junction capacitance at the sources draw from the CM swing;
+* their differential part acts as a capacitor across RS (a harmless high-frequency zero).
+* 12 um sets the cancellation: port HD2 at tt 1.22 GHz about -32 dBc with none, -52 to -58 dBc
+* with 12 um (10 um and 14 um trade ss_cold against ss_hot by about 4 dB).
+xcnp ap s1p ap ap sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcnn ap s1n ap ap sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* PMOS reference for the stage-1 loads and the output sources: 50 uA into a 5 um, L=0.5 diode.
+* L=0.5 halves the drain capacitance at TA and at the outputs against L=1 at the same current
+* (port drive at tt 1.22 GHz 343 mV against 227 mV with L=1).
 xpbn pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpbd pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xplp TA_P pb VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=4.1 ps=24.1
-xpln TA_N pb VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=4.1 ps=24.1
+xpbd pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* stage-1 loads: 35 um (0.35 mA nominal, 0.30 mA at tt with 0.48 V across them, of each tail's
+* 0.4 mA), so only about 0.1 mA plus trim A's 25 uA crosses RF; a resistor here would shunt the
+* TIA input and halve the gain
+xplp TA_P pb VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xpln TA_N pb VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * ---- Stage 2: TIA pair, inputs TA_P (gate of the SP side) and TA_N (gate of the SN side).
-* ---- Stage 1's P device (gate gp) pulls TA_P, so SP rises with IN: SP - SN in phase with IN.
-* nfet_01v8 L=0.15 for speed, 48 um (8 x 6 um) at 0.35 mA: 7.3 uA/um
-x2p SP TA_P s2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=4.6 ps=17.5
-x2n SN TA_N s2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=4.6 ps=17.5
-* common tail 0.7 mA: two 70 um instances (at most about 100 um a device)
-xt2a s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=4.1 ps=24.1
-xt2b s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=4.1 ps=24.1
-* feedback RF from each output back to its own TIA input: 1.6 kohm (sets gain and trim span)
-xrfp SP TA_P VSS sky130_fd_pr__res_high_po w=1.41 l=5.74
-xrfn SN TA_N VSS sky130_fd_pr__res_high_po w=1.41 l=5.74
-* output: PMOS sources (W=62, about 0.27 mA from the 50 uA diode) feed most of the TIA current,
-* so RL carries only about 0.19 mA: RL = 1.15 kohm for a 0.22 V drop, and the TIA loop gain
-* (gm2 x RL || RF) is about 2.5 to 3.3 instead of about 1.5 with all of the TIA current in RL
-xpop SP pb VDD VDD sky130_fd_pr__pfet_01v8 w=62 l=1 ad=18.0 as=18.0 pd=3.5 ps=20.6
-xrlp VDD SP VSS sky130_fd_pr__res_high_po w=1.41 l=3.78
-xpon SN pb VDD VDD sky130_fd_pr__pfet_01v8 w=62 l=1 ad=18.0 as=18.0 pd=3.5 ps=20.6
-xrln VDD SN VSS sky130_fd_pr__res_high_po w=1.41 l=3.78
+* ---- Stage 1's P device (gate ap) pulls TA_P down, so SP rises with IN: SP - SN in phase with IN.
+* nfet_01v8 L=0.15 for speed, 48 um at 0.45 mA: 9.4 uA/um
+x2p SP TA_P s2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+x2n SN TA_N s2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* common tail 0.9 mA: two 90 um instances (at most about 100 um a device); more TIA current lowers
+* the share of its current that the output swing takes (HD3, compression)
+xt2a s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xt2b s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* feedback RF from each output back to its own TIA input: 2.3 kohm (sets gain and trim span)
+xrfp SP TA_P VSS sky130_fd_pr__res_high_po w=1.41 l=8.77
+xrfn SN TA_N VSS sky130_fd_pr__res_high_po w=1.41 l=8.77
+* output: PMOS pull-ups (67.5 um L=0.5, 0.675 mA nominal from pb) feed most of the TIA current.
+* With about 0.22 V across them they work below their Vdsat (0.32 V at tt) and carry 0.47 mA, so
+* the output DC is set by them together with RL (2.5 kohm, about 0.1 mA); the TIA loop gain
+* (stab: T0 2.6 to 3.2) is higher than with all of the TIA current in a smaller RL
+xpop SP pb VDD VDD sky130_fd_pr__pfet_01v8 w=67.5 l=0.5 ad=19.58 as=19.58 pd=135.58 ps=135.58
+xrlp VDD SP VSS sky130_fd_pr__res_high_po w=1.41 l=9.64
+xpon SN pb VDD VDD sky130_fd_pr__pfet_01v8 w=67.5 l=0.5 ad=19.58 as=19.58 pd=135.58 ps=135.58
+xrln VDD SN VSS sky130_fd_pr__res_high_po w=1.41 l=9.64
 .ends splitter
