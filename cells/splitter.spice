@@ -61,22 +61,25 @@ xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80
 * ---- times the same resistor type). A PMOS source feeds AP, the resistor carries the current to
 * ---- GP and an NMOS sink takes it there, so no DC flows in IN or REF (0.2 mV at GP at ss_cold
 * ---- from the source/sink mismatch). The RF passes through the bypass capacitor.
-* low-density PMOS reference: 10 uA (a 2 um sink on NB) into a 10 um diode, 1 uA/um, so the
-* up-shift sources keep their current with 0.3 V across them at 1.62 V
+* PMOS reference: 10 uA (a 2 um sink on NB) into a W=8 L=16 diode. The shift's two sources must
+* match: 0.2 V x their current mismatch is an input offset. At W=10 L=1 (weak inversion, Vth
+* sigma 1.85 mV) that was about 8 %, 15 mV at the input (tt mismatch runs: trim A codes 3 to 56).
+* At W=8 L=16 (strong inversion, gm/I about 6 /V, Vth sigma 0.52 mV) it is about 0.45 %, 0.9 mV.
 xqb qd IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqd qd qd VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* IN side: sink 2 um on NB (10 uA), source 10 um from qd (10 uA), 20 kohm (w=0.69 for low area),
+xqd qd qd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* IN side: sink 2 um on NB (10 uA; its mismatch flows out through the input network's 220 ohm,
+* not the 20 kohm), source W=8 L=16 from qd (10 uA), 20 kohm (w=1.41: 0.2 % sigma, 0.4 mV),
 * bypass: nfet_01v8_lvt gate at AP, channel and deep-n-well body at GP, W x L = 200 um2, about
 * 0.6 pF at 0.2 V: 0.83 of GP's swing reaches AP at 1.22 GHz against AP's own load (pair gate,
 * neutralising caps); the zero-pole pair of the resistor and this cap sits near 13 MHz
 xkp gp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjp ap qd VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrhp ap gp VSS sky130_fd_pr__res_high_po w=0.69 l=41.35
+xjp ap qd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrhp ap gp VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
 xcbp gp ap gp gp sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * REF side: the same
 xkn gn IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn an qd VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrhn an gn VSS sky130_fd_pr__res_high_po w=0.69 l=41.35
+xjn an qd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrhn an gn VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
 xcbn gn an gn gn sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---- Stage 1: degenerated nfet_01v8_lvt pair, deep n-well with body to source. W x L = 16.8 um2
@@ -103,21 +106,29 @@ xcnn ap s1n ap ap sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 
 * (port drive at tt 1.22 GHz 343 mV against 227 mV with L=1).
 xpbn pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpbd pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* stage-1 loads: 35 um (0.35 mA nominal, 0.30 mA at tt with 0.48 V across them, of each tail's
-* 0.4 mA), so only about 0.1 mA plus trim A's 25 uA crosses RF; a resistor here would shunt the
-* TIA input and halve the gain
-xplp TA_P pb VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
-xpln TA_N pb VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+* stage-1 loads: 0.35 mA nominal (0.30 mA at tt with 0.48 V across them) of each tail's 0.4 mA,
+* so only about 0.1 mA plus trim A's 25 uA crosses RF; a resistor here would shunt the TIA input
+* and halve the gain. Their mismatch goes straight into the TIA inputs (x 1.56 kohm to SP - SN):
+* at W=35 L=0.5 (Vth sigma 1.4 mV) that was about 11 mV of port-A offset, the largest term (tt
+* mismatch runs: raw port-A offset sigma 9.5 mV). W=70 L=1 keeps W/L, so the same bias and
+* headroom, at half the Vth sigma; they mirror their own diode of the same L (W=10 L=1, 50 uA),
+* since an L=1 copy of the L=0.5 diode moves the current with the channel length. W=140 L=2
+* (a quarter) put 60 fF more on each TIA input and cut the drive at tt from 320 to 244 mV.
+xpbn2 pb2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpbd2 pb2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xplp TA_P pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xpln TA_N pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * ---- Stage 2: TIA pair, inputs TA_P (gate of the SP side) and TA_N (gate of the SN side).
 * ---- Stage 1's P device (gate ap) pulls TA_P down, so SP rises with IN: SP - SN in phase with IN.
 * nfet_01v8 L=0.15 for speed, 48 um at 0.45 mA: 9.4 uA/um
-x2p SP TA_P s2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-x2n SN TA_N s2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+x2p SP TA_P s2 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
+x2n SN TA_N s2 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
 * common tail 0.9 mA: two 90 um instances (at most about 100 um a device); more TIA current lowers
 * the share of its current that the output swing takes (HD3, compression)
 xt2a s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 xt2b s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xt2c s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 * feedback RF from each output back to its own TIA input: 2.3 kohm (sets gain and trim span)
 xrfp SP TA_P VSS sky130_fd_pr__res_high_po w=1.41 l=8.77
 xrfn SN TA_N VSS sky130_fd_pr__res_high_po w=1.41 l=8.77
@@ -125,8 +136,8 @@ xrfn SN TA_N VSS sky130_fd_pr__res_high_po w=1.41 l=8.77
 * With about 0.22 V across them they work below their Vdsat (0.32 V at tt) and carry 0.47 mA, so
 * the output DC is set by them together with RL (2.5 kohm, about 0.1 mA); the TIA loop gain
 * (stab: T0 2.6 to 3.2) is higher than with all of the TIA current in a smaller RL
-xpop SP pb VDD VDD sky130_fd_pr__pfet_01v8 w=67.5 l=0.5 ad=19.58 as=19.58 pd=135.58 ps=135.58
+xpop SP pb VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xrlp VDD SP VSS sky130_fd_pr__res_high_po w=1.41 l=9.64
-xpon SN pb VDD VDD sky130_fd_pr__pfet_01v8 w=67.5 l=0.5 ad=19.58 as=19.58 pd=135.58 ps=135.58
+xpon SN pb VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xrln VDD SN VSS sky130_fd_pr__res_high_po w=1.41 l=9.64
 .ends splitter

@@ -28,3 +28,80 @@ made them and whether it was the schematic (no layout is drawn yet).
 - Cause: two LVT gate-source drops (follower, lower pair) below a splitter common mode of
   VDD - 0.22 V leave little for the tail.
 - Fix: not yet; see the pending list. Options: a smaller follower shift, a wider lower pair.
+
+## Splitter too slow and too distorting for the real port load (first cut)
+- Symptom: `rf` at tt, 1.22 GHz, codes 32 (schematic): drive 167 mV at the quad gates and 159 mV
+  at the lower gates (limit 250 mV), port HD2 -32 dBc; `top` at tt gave 2.0 dB of suppression
+  after calibration with no mismatch at all.
+- Cause: the first splitter was sized for 60 fF a side; the ports load SP/SN with about 150 fF
+  (an AC admittance run: 95 fF from the iso switch and quad, 55 fF from the followers). With the
+  tone running, the splitter rectified it into 28.7 mV of differential DC at both ports.
+- Fix: quad cut to W=16 L=0.35 and iso switches to 8 um (60 fF); the splitter reworked (pair
+  gates shifted up 0.2 V so the split tails keep their headroom, common-mode neutralising
+  capacitors at the stage-1 sources, PMOS current sources carrying the DC of stage 1 and the
+  outputs). See the following notes for what the rework still left.
+
+## Hold switch rectifies the tone into an offset calibration cannot see
+- Symptom: with the reworked splitter, `top` at tt (no mismatch) gave 27 dB after calibration;
+  SP - SN moved by 2.7 mV of DC when the tone ran (tt) and by 19.9 mV at ss_cold. Calibration runs
+  with the input held at REF, so it nulls the offset without the tone and misses this shift.
+- Cause: the series hold switch (LVT NMOS and PMOS in parallel, bodies to sources) carries the
+  gate network's current while its Ron swings with IN's 0.2 V. Scratch runs of the `rf` deck with
+  the switch replaced by 60-ohm resistors: shift -0.33 mV, suppression at codes 32 from 24 to
+  34 dB. Scaling the switch up trades the shift for leakage in HOLD (2x: 0.91 mV, 12.6 mV of
+  tone at the held gate; 4x: 0.46 mV, 20.2 mV).
+- Fix: the hold is now a T-network of kit resistors (about 59 ohm a section) with the two LVT
+  shunts to REF; the REF side has the same network with its shunts held off. Shift at tt
+  -0.06 mV, at ss_cold -1.2 mV; drive at ss_cold 307 mV (260 with the switch). The price: about
+  22 mV of tone reaches the held gate at tt (the switched T let 7.7 mV through), which the `hold`
+  bench and design review R7 judge.
+
+## Up-shift sources: the largest raw offset
+- Symptom: tt, 10 mismatch samples of `top`: trim A codes 3 to 56 (sigma 18.6 LSB, about 15 mV
+  at port A) and SAT in one sample; suppression after calibration 28.8 to 34.6 dB.
+- Cause: the 0.2 V up-shift of the pair gates is 10 uA through 20 kohm from a PMOS source on each
+  side; the two sources (W=10 L=1, weak inversion, Vth sigma 1.85 mV) mismatched by about 8 %, so
+  about 15 mV at the input. A sink's mismatch only flows out through the input network's 220 ohm.
+- Fix: the sources and their diode at W=8 L=16 (strong inversion), the resistors at w=1.41. Next
+  `resid` run at tt: raw port-A offset sigma 9.5 mV, codes 10 to 49.
+
+## Stage-1 PMOS loads: the next largest raw offset
+- Symptom: raw port-A offset sigma 9.5 mV after the up-shift fix.
+- Cause: the stage-1 PMOS loads (W=35 L=0.5, Vth sigma 1.4 mV) feed their mismatch straight into
+  the TIA inputs, about 11 mV at SP - SN by Pelgrom's estimate.
+- Fix: W=70 L=1 from their own L=1 diode (same W/L, so the same bias). `resid` at tt, 10 samples:
+  raw sigma 3.3 mV (A) and 2.6 mV (B), codes 27 to 41 and 25 to 38. W=140 L=2 was tried first:
+  60 fF more on each TIA input cut the drive at tt from 320 to 244 mV.
+
+## Calibration nulls a DC offset that the carrier does not see (open)
+- Symptom: tt, 10 mismatch samples after the load fix: suppression after calibration 25.2 to
+  35.0 dB, three samples under 30. Sample 7: 31.6 dB before calibration, 25.3 dB after it (codes
+  32 and 38); forced codes in a scratch copy of that sample put the best carrier near codes
+  (29, 32) or (30, 30), about 9 codes of port offset away from the DC null.
+- Cause: in sample 7 the tone shifts SP - SN by 2.95 mV of DC (1.0 mV already at the TIA inputs,
+  under 0.5 mV before them); at 1.22 GHz the RF loop gain is under one, so the TIA pair runs with
+  about 0.25 V of differential swing at its inputs and its mismatch makes its compression uneven.
+  The same shift reaches both ports, so the leaks add.
+- Tried: a degenerated TIA pair (200 ohm): drive fell to 233 mV at tt and 184 mV at ss_hot, under
+  the 250 mV row; reverted. A harder-switching quad (W=32) and a full dummy of the DC-cancel path
+  on GP: no change at the calibrated codes of sample 7.
+
+## DC-cancel sink turns bias ripple into a fundamental
+- Symptom: sample 7 with CAL held high through the RF run (sink off): 41 dB at the best codes
+  against 35 dB with the sink on.
+- Cause: the sink is the one single-ended current in the core; the shared bias line NB carries
+  0.5 mV of ripple at the fundamental (every tail's gate-drain coupling), which the sink's 4 mS
+  turns into about 2 uA into GN, about 1.2 mV of fundamental at the output.
+- Fix: the sink's gate through its own RC low-pass (19 kohm, 0.85 pF of LVT gate, tau 17 ns).
+
+## TIA pair with more current: the fix for the calibration error
+- Symptom: as in "Calibration nulls a DC offset that the carrier does not see"; solving the two
+  measured leakage phasors of sample 2 put its best carrier at codes (28.5, 38.5) against the
+  calibration's (32, 38): port A's calibration off by about 3.5 codes.
+- Cause: the TIA pair (W=48, 0.9 mA) had too little gm for its load at 1.22 GHz: its inputs
+  swung 0.25 V differential and its compression, uneven under mismatch, rectified the tone.
+- Fix: TIA pair W=72 on three 90 um tails (1.35 mA), and the output pull-ups from W=67.5 to
+  W=100 so the extra current does not cross RL (W=124 put the common mode at 1.647 V and the
+  drive at 252 mV; W=90 at 1.564 V and 402 mV). `top` at tt, 10 samples: 32.9 to 54.9 dB after
+  calibration, nominal 42.8 dB; 6.69 mA. The splitter's output common mode is a difference of
+  currents across RL and moves the gain with it; see the corner rows.
