@@ -4,7 +4,7 @@
 * that DC benches can force codes and steps. ferdub adds the calibration controller, co-simulated
 * in Icarus through d_cosim (cells/ctl.spice), and is what the whole-circuit benches run.
 *
-* Signal path (the ferdub architecture, section 1): IN and REF -> splitter (hold T-switch,
+* Signal path (the ferdub architecture, section 1): IN and REF -> splitter (hold T-network,
 * Cherry-Hooper) -> SP/SN -> port A (Gilbert quad, through its iso switches) and -> followers ->
 * RT -> BP/BN -> port B (lower pair); Gilbert loads GP/GN -> CML buffer -> OUTP/OUTN -> next
 * divider; OUTP/OUTN -> comparator (during calibration) -> CMP -> controller.

@@ -1,5 +1,5 @@
 * splitter: the first block of ferdub's signal path (the ferdub architecture, sections 1, 2 and 4).
-* Hold T-switch, an up-shift of the pair gates, then a Cherry-Hooper differential amplifier: a
+* Hold T-network, an up-shift of the pair gates, then a Cherry-Hooper differential amplifier: a
 * source-degenerated nfet_01v8_lvt pair on split tails (stage 1) into a shunt-feedback TIA pair
 * (stage 2, feedback RF). It turns the single-ended VCO tap IN and the DC reference REF into the two
 * symmetrical drives SP/SN.
@@ -121,21 +121,23 @@ xpln TA_N pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=140.58
 
 * ---- Stage 2: TIA pair, inputs TA_P (gate of the SP side) and TA_N (gate of the SN side).
 * ---- Stage 1's P device (gate ap) pulls TA_P down, so SP rises with IN: SP - SN in phase with IN.
-* nfet_01v8 L=0.15 for speed, 48 um at 0.45 mA: 9.4 uA/um
+* nfet_01v8 L=0.15 for speed, 72 um at 0.675 mA: 9.4 uA/um
 x2p SP TA_P s2 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
 x2n SN TA_N s2 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
-* common tail 0.9 mA: two 90 um instances (at most about 100 um a device); more TIA current lowers
-* the share of its current that the output swing takes (HD3, compression)
+* common tail 1.35 mA: three 90 um instances (at most about 100 um a device). At 1.22 GHz the RF
+* loop gain is under one, so this pair's gm sets how far its inputs swing: at 48 um and 0.9 mA
+* they swung 0.25 V differential, and the pair's compression, uneven under mismatch, rectified
+* the tone into an offset that calibration does not see (see the design notes)
 xt2a s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 xt2b s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 xt2c s2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
 * feedback RF from each output back to its own TIA input: 2.3 kohm (sets gain and trim span)
 xrfp SP TA_P VSS sky130_fd_pr__res_high_po w=1.41 l=8.77
 xrfn SN TA_N VSS sky130_fd_pr__res_high_po w=1.41 l=8.77
-* output: PMOS pull-ups (67.5 um L=0.5, 0.675 mA nominal from pb) feed most of the TIA current.
-* With about 0.22 V across them they work below their Vdsat (0.32 V at tt) and carry 0.47 mA, so
-* the output DC is set by them together with RL (2.5 kohm, about 0.1 mA); the TIA loop gain
-* (stab: T0 2.6 to 3.2) is higher than with all of the TIA current in a smaller RL
+* output: PMOS pull-ups (100 um L=0.5 from pb) feed most of the TIA current. With about 0.2 V
+* across them they work below their Vdsat, so the output DC is set by them together with RL
+* (2.5 kohm): it is a difference of currents, and the gain moves with it (W=90: 1.564 V and
+* 402 mV of drive at tt; W=100: 1.598 V and 354 mV; W=124: 1.647 V and 252 mV).
 xpop SP pb VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xrlp VDD SP VSS sky130_fd_pr__res_high_po w=1.41 l=9.64
 xpon SN pb VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29.0 as=29.0 pd=200.58 ps=200.58

@@ -6,7 +6,7 @@
 //   clk   calibration clock, 25 MHz from the host (40 ns a cycle)
 //   en    enable, asynchronous to clk; low returns every output to reset at any time
 //   cmp   the StrongARM comparator's latched decision
-//   hold  input held at REF (series switch open, shunt to REF)
+//   hold  input held at REF (the splitter's shunts to REF on)
 //   cal   comparator's input switches closed, comparator clocked; DC-cancel sink off
 //   sa    port A step: sa[0] = SA_P (port A stepped "+"), sa[1] = SA_N (port A stepped "-")
 //   sb    port B step: sb[0] = SB_P, sb[1] = SB_N

@@ -9,7 +9,7 @@ mismatch sample (the ferdub specification, section 1).
 
 ```
                 HOLD
- IN ──Rsrc──[hold T-switch]─┐
+ IN ──Rsrc──[hold T-network]┐
                             ├─ splitter (Cherry-Hooper) ─SP/SN─┬─[iso]─► port A: Gilbert quad
  REF ──────[matching sw]────┘   trim A (6 b) at its TIA inputs │
                                                                └─ followers ─RT─► port B: lower pair
