@@ -60,4 +60,40 @@ RF transient, and prints both codes and the suppression before and after calibra
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/ferdub.toml` on this machine (8 cores,
+23.8 minutes), on the **schematic**: the hand-written netlists with junction areas and estimated
+wire loads. No block is drawn yet, so nothing here is from an extracted layout, and no model
+exists yet. Worst values over the corners (tt; ss 1.62 V 85 C; ss 1.62 V -20 C; ff 1.98 V -20 C)
+and, where a row asks, ten fixed-seed mismatch samples at each. `signoff/pending` lists what is
+not met and what is not built.
+
+| Row (the ferdub specification, section 4) | Limit | Figure (worst, where) | State |
+|---|---|---|---|
+| Fundamental suppression after calibration, tt, 10 samples (function_typ) | >= 30 dB | 32.9 dB (sample 10); 32.9 to 54.9 dB | met, schematic |
+| Fundamental suppression after calibration, every corner, 10 samples each | >= 30 dB | 28.0 dB (ss_cold sample 1); 4 of 40 under | pending |
+| Fundamental suppression before calibration (printed) | - | 21.2 to 54.9 dB over 40 runs | printed |
+| Second harmonic at 2.44 GHz into 30 fF a side | >= 200 mVpp, extracted core | 232 mVpp (ss_hot) | met on the schematic; the core is not drawn (pending) |
+| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 217 mVpp (ss_hot, 2.5 GHz) | met, schematic |
+| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 281 / 252 mV (ss_hot, 1.25 GHz) | met, schematic |
+| Trim span, port A / port B | >= 24 mV | 26.3 (tt) / 24.5 mV (ss_cold) | met, schematic |
+| Residual offset after calibration, port A / port B, 10 samples | <= 1 mV | 0.73 / 0.58 mV | met, schematic |
+| Raw offset before calibration, port A / port B (printed) | - | -8.2 to 3.6 / -5.4 to 3.8 mV | printed |
+| Calibration time after enable, 25 MHz | <= 2 us | 1.24 us | met, schematic |
+| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 6.69 mA | met, schematic |
+| Splitter loop phase margin | >= 45 deg | 90.2 deg (ss_cold) | met, schematic |
+| Model against transistors | within 3 dB | no model yet | pending |
+| Controller bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | pending |
+
+The project's own rows, from the design review:
+
+| Row | Limit | Figure | State |
+|---|---|---|---|
+| Output DC against the second harmonic, 1.22 GHz (output_crosses_zero, R5) | <= 0.3 | 0.07 at tt; 0.40 at ff_cold | pending |
+| Codes with the tone running through calibration against held (hold_codes, R7) | <= 1 | 2 at tt, 14 at ss_cold | pending |
+| Controller and comparator around a bench model: codes 22 and 40 | = 22, = 40 | 22 and 40 at all four corners (`signoff sim`, not yet in a whole run) | met |
+| Port HD2 at 1.22 GHz (printed, budget -51 dBc) | - | -41.3 (A), -45.8 dBc (B) at ss_hot | printed |
+
+Bench run times in that run (one ngspice thread each): `top` 112 to 171 s, `resid` 117 to
+147 s, `hold` 451 to 530 s, `rf` 7 to 14 s, `dac` 5 to 7 s, `stab` under 2 s. The planted fault
+(`tests/faults/trim_msb_half.patch`, the trim DAC's bit 5 at half weight) was caught by the `dac`
+bench.

@@ -105,3 +105,21 @@ made them and whether it was the schematic (no layout is drawn yet).
   drive at 252 mV; W=90 at 1.564 V and 402 mV). `top` at tt, 10 samples: 32.9 to 54.9 dB after
   calibration, nominal 42.8 dB; 6.69 mA. The splitter's output common mode is a difference of
   currents across RL and moves the gain with it; see the corner rows.
+
+## Hold leakage and the running-tone calibration (open)
+- Symptom: `hold` in the whole sign-off run: codes with the tone running through calibration
+  differ from codes with it held by 2 at tt and 14 at ss_cold (the project's row allows 1).
+- Cause: the resistive hold network (previous note) lets about 22 mV of tone reach the held gate
+  at tt (7.7 mV with the switched T-network), more at ss_cold, where the LVT shunts' Ron rises;
+  the comparator's RC filter takes only 26 dB off it and the StrongARM samples the rest at fixed
+  phases. Part of the leak is the shunts' current moving REF through its source resistance.
+- Fix: not yet. Stronger or more shunts load the signal path (drive_b has 2 mV of margin at
+  ss_hot); a series element that isolates without rectifying (a bootstrapped switch, or a hold
+  at a node of small swing) is the next thing to try.
+
+## DC-cancel sink cannot follow the corners (open)
+- Symptom: output_crosses_zero: 0.07 at tt, -0.33 at ss_hot, +0.33 at ss_cold, +0.40 at ff_cold.
+- Cause: the product's mean follows the drive (289 to 433 mV at 1.22 GHz over the corners) and
+  the Gilbert current; the sink follows IBIAS alone. The spread (0.73 of the second harmonic) is
+  wider than the row's window, so no fixed ratio fits.
+- Fix: not yet: a slow differential DC servo on the Gilbert loads (off while CAL is high).
