@@ -12,7 +12,15 @@ sys.path.insert(0, str(ROOT / "tools"))
 from ferdub_meas import MeasureError, db, harmonics, phasor, read_raw, vector, worst  # noqa: E402
 import rfpost  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+from make_cases import write_cases  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cases")
+    write_cases(folder)
+    return folder
 
 
 def uneven_tone(f0, amps, phases=None, periods=10, seed=3):
@@ -71,8 +79,8 @@ def test_db_of_nothing_fails():
 
 
 @pytest.mark.parametrize("name", ["tone_binary.raw", "tone_ascii.raw"])
-def test_raw_files_read(name):
-    raw = read_raw(CASES / name)
+def test_raw_files_read(name, cases):
+    raw = read_raw(cases / name)
     t, v = vector(raw, "time"), vector(raw, "V(a)")
     h = harmonics(t, v, 1e9, t[-1], 6)
     assert h[0] == pytest.approx(-0.05, abs=1e-4)
@@ -80,9 +88,9 @@ def test_raw_files_read(name):
     assert h[2] == pytest.approx(0.02, rel=0.02)
 
 
-def test_garbled_raw_fails():
+def test_garbled_raw_fails(cases):
     with pytest.raises(MeasureError):
-        read_raw(CASES / "garbled.raw")
+        read_raw(cases / "garbled.raw")
 
 
 def test_missing_raw_fails(tmp_path):
@@ -97,8 +105,8 @@ def test_not_a_raw_file_fails(tmp_path):
         read_raw(path)
 
 
-def test_missing_vector_fails():
-    raw = read_raw(CASES / "tone_binary.raw")
+def test_missing_vector_fails(cases):
+    raw = read_raw(cases / "tone_binary.raw")
     with pytest.raises(MeasureError):
         vector(raw, "v(b)")
 

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Generator of the raw-file test inputs in this folder (tests/cases/*.raw): run it to remake them.
+"""Generator of the raw-file test inputs: the tests call write_cases(folder) into a temporary
+folder (raw files, waveforms in form, are not committed); `python3 make_cases.py DIR` writes them
+by hand.
 
 tone_binary.raw: a binary ngspice-format raw file, time plus v(a) = 0.2 cos(wt) + 0.02 cos(2wt)
   - 0.05, f = 1 GHz, 6 periods on an uneven time grid (as ngspice's steps are).
@@ -10,7 +12,6 @@ from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
 F0 = 1e9
 
 
@@ -28,17 +29,19 @@ def header(npoints, kind):
             f"No. Variables: 2\nNo. Points: {npoints}\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n{kind}:\n")
 
 
-def main():
+def write_cases(folder):
+    folder = Path(folder)
     t, v = signal()
     data = np.column_stack([t, v]).astype("<f8")
     binary = header(len(t), "Binary").encode() + data.tobytes()
-    (HERE / "tone_binary.raw").write_bytes(binary)
+    (folder / "tone_binary.raw").write_bytes(binary)
     lines = [header(len(t), "Values")]
     for k, (a, b) in enumerate(zip(t, v)):
         lines.append(f" {k}\t{a:.17e}\n\t{b:.17e}\n")
-    (HERE / "tone_ascii.raw").write_text("".join(lines))
-    (HERE / "garbled.raw").write_bytes(binary[: len(binary) // 2])
+    (folder / "tone_ascii.raw").write_text("".join(lines))
+    (folder / "garbled.raw").write_bytes(binary[: len(binary) // 2])
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    write_cases(sys.argv[1] if len(sys.argv) > 1 else ".")
