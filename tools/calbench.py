@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ferdub_meas import MeasureError, read_raw, vector  # noqa: E402
+from ferdub_meas import MeasureError, print_figures, read_raw, vector  # noqa: E402
 from rfpost import code, crossing  # noqa: E402
 
 ROOT = Path.cwd()
@@ -199,9 +199,7 @@ def main(argv):
     except (MeasureError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -160,3 +160,10 @@ def worst(values, lowest: bool = True):
     if any(math.isnan(x) for x in values):
         raise MeasureError("a figure is not a number")
     return min(values) if lowest else max(values)
+
+
+def print_figures(figures: dict) -> int:
+    """Print figures as the `name = value` lines that the sign-off reads; returns 0 for main()."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

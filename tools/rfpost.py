@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ferdub_meas import MeasureError, db, harmonics, read_raw, vector  # noqa: E402
+from ferdub_meas import MeasureError, db, harmonics, print_figures, read_raw, vector  # noqa: E402
 
 PERIODS = 8          # whole periods of the tone in each spectrum window
 SETTLE = 5           # whole periods after the gate opens before a window may start
@@ -147,9 +147,7 @@ def main(argv):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

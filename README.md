@@ -34,7 +34,7 @@ the Gilbert cell. 32 cycles of the 25 MHz clock, 1.28 us (the ferdub architectur
 | `benches/` | ngspice decks: `top`, `rf`, `dac`, `stab`; `host.inc` is the host's supply and V/R bias current |
 | `tools/` | Python measurement code: raw-file reader and harmonics by FFT over whole periods (`ferdub_meas.py`), the RF benches' figures (`rfpost.py`), the calibration command benches (`calbench.py`) |
 | `signoff/` | `ferdub.toml` (cells, benches, the project's own rows, planted faults), the locked `ferdub.limits.toml`, and `pending`, the list of what is not met or not built yet |
-| `tests/` | pytest cases for the measurement code; `cases/` holds inputs written here, `faults/` the planted test bugs |
+| `tests/` | pytest cases for the measurement code; `cases/` holds the generator of their raw-file inputs (made at test time), `faults/` the planted test bugs |
 | `docs/` | `design-notes.md` (each design failure: symptom, cause, fix), `review.md` (the design review's findings and what shows each closed) |
 
 ## Set-up and use
