@@ -90,10 +90,11 @@ The project's own rows, from the design review:
 |---|---|---|---|
 | Output DC against the second harmonic, 1.22 GHz (output_crosses_zero, R5) | <= 0.3 | 0.07 at tt; 0.40 at ff_cold | pending |
 | Codes with the tone running through calibration against held (hold_codes, R7) | <= 1 | 2 at tt, 14 at ss_cold | pending |
-| Controller and comparator around a bench model: codes 22 and 40 | = 22, = 40 | 22 and 40 at all four corners (`signoff sim`, not yet in a whole run) | met |
+| Controller and comparator around a bench model: codes 22 and 40 | = 22, = 40 | 22 and 40 at all four corners | met, schematic comparator |
 | Port HD2 at 1.22 GHz (printed, budget -51 dBc) | - | -41.3 (A), -45.8 dBc (B) at ss_hot | printed |
 
-Bench run times in that run (one ngspice thread each): `top` 112 to 171 s, `resid` 117 to
+`.ci/run` in a fresh clone of this repository (tests, then the same whole sign-off run, ending
+`SIGNOFF OPEN`) took 1409 s on 8 cores. Bench run times in the whole run (one ngspice thread each): `top` 112 to 171 s, `resid` 117 to
 147 s, `hold` 451 to 530 s, `rf` 7 to 14 s, `dac` 5 to 7 s, `stab` under 2 s. The planted fault
 (`tests/faults/trim_msb_half.patch`, the trim DAC's bit 5 at half weight) was caught by the `dac`
 bench.
