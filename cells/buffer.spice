@@ -1,6 +1,8 @@
 * buffer: resistively loaded CML stage, DC-coupled from the Gilbert loads, driving the next
-* divider's input (30 fF a side) and the comparator's cal switches. Linear for the second
-* harmonic plus what is left of the product's mean: split tails with a degeneration resistor.
+* divider's input (30 fF a side) and the comparator's cal switches. One common tail and no
+* degeneration: a 130 ohm degeneration resistor on split tails held its gain to 0.75, so it went
+* (design notes); the pair still takes the Gilbert cell's second harmonic (about 170 mV peak
+* differential at tt) and what is left of the product's mean with margin to its 1.6 mA tail.
 * Sign: OUTP - OUTN = gain x (GN - GP), which undoes the Gilbert cell's load inversion, so
 * OUTP - OUTN follows the product (I_GP - I_GN) with a positive sign.
 * Sizes in um (the kit sets scale=1u). Junctions: ad=as=0.29 W, pd=ps=2 (W + 0.29).
@@ -9,13 +11,14 @@
 * gives gm about 12 mS
 xm1 OUTP GP S VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm2 OUTN GN S VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* degeneration, about 130 ohm: Gm = 2/(Rd + 2/gm) near 7 mS, linear over +/-0.2 V in
-* split tails, 0.8 mA each: nfet_01v8 L=1 on IB, 50 uA per 10 um
+* common tail, 1.6 mA: four 80 um nfet_01v8 L=1 on IB (50 uA per 10 um), at most about 100 um a
+* device
 xt1a S IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xt1b S IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xt2a S IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xt2b S IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* loads, about 215 ohm: gain Gm x RL near 1.5, pole 200 ohm x 60 fF = 13 GHz
+* loads, about 300 ohm: gain near 1.4 at 2.44 GHz (scratch run with ideal drives at tt: 314 mVpp
+* out for 227 mVpp from the Gilbert loads), pole 300 ohm x 60 fF near 9 GHz
 xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
 xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
 .ends buffer

@@ -1,9 +1,9 @@
 * gilbert: ferdub's squaring core, a Gilbert cell whose two ports carry the same 1.22 GHz drive.
 * Port A is the upper switching quad, fed from the splitter (SP/SN) through PMOS iso switches;
-* port B is the lower pair, fed by the followers (BP/BN). The quad switches hard and the lower
-* pair stays linear (split tails with a degeneration resistor), so the differential output is the
-* full-wave product |v| of the drive: second harmonic 4/(3 pi) and mean 2/pi of the lower pair's
-* current swing, times the load.
+* port B is the lower pair, fed by the followers (BP/BN). The lower pair stays linear (split tails
+* with a degeneration resistor); the quad is only partly switched by the 0.35 V drive, so the
+* output lies between a multiplier's square and a full-wave |v|: a scratch run at tt with ideal
+* drives put a port-A offset's leak at 1.6 times an ideal multiplier's (design notes).
 * Calibration steps (the ferdub architecture, section 3): SA_P high opens the N-side iso switch and
 * pulls the quad gate QN to VSS, so port A reads as driven fully positive; SA_N does the same on
 * the P side. CAL high turns the DC-cancel sink off, so calibration sees offsets alone.
@@ -37,7 +37,8 @@ xm3 GP QP X1 X1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58
 xm4 GN QN X1 X1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm5 GN QP X2 X2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm6 GP QN X2 X2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* ---- lower pair (port B): LVT for headroom at 0.83 V gates; W x L = 12 um2, 2.2 mV pair sigma
+* ---- lower pair (port B): LVT, body to source, for headroom at low gates; W=48 L=0.35 (16.8 um2,
+* ---- 1.9 mV pair sigma); W=24 L=0.5 needed 0.85 V of Vgs at 0.8 mA and starved the tails
 xm1 X1 BP S1 S1 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xm2 X2 BN S2 S2 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * degeneration between the split tails keeps the lower pair linear over +/-0.37 V of drive
@@ -48,10 +49,11 @@ xt1a S1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps
 xt1b S1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xt2a S2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xt2b S2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* ---- loads, about 290 ohm: 0.42 x 1.1 mA x 290 = 135 mV of second harmonic, 0.3 V of drop
+* ---- loads, about 400 ohm: about 0.4 V of drop; 290 ohm gave 166 mVpp of second harmonic at tt
+* ---- with ideal drives, 400 ohm 227 mVpp (design notes)
 xrlp VDD GP VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrln VDD GN VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
-* ---- DC-cancel sink on GN: the product's mean (2/pi of the lower pair's swing, about 0.45 mA)
+* ---- DC-cancel sink on GN: about 0.36 mA, the product's mean at tt (W=72 on the bias line)
 * pulled from GN so that the output crosses zero (design review R5); off while CAL is high.
 xdc1 GN calb DCS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small drain on GN
 * The sink's gate has its own RC low-pass from IB: the sink is the one single-ended current in the
