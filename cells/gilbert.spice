@@ -6,12 +6,12 @@
 * drives put a port-A offset's leak at 1.6 times an ideal multiplier's (design notes).
 * Calibration steps (the ferdub architecture, section 3): SA_P high opens the N-side iso switch and
 * pulls the quad gate QN to VSS, so port A reads as driven fully positive; SA_N does the same on
-* the P side. CAL high turns the DC-cancel sink off, so calibration sees offsets alone.
+* the P side. The output's DC is the servo block's (cells/servo.spice), on the loads GP/GN.
 * Output sign: GP - GN = -RL (I_GP - I_GN); the quad steers the P-side lower current to GP while
 * port A is positive, so a positive port-B offset with port A stepped positive makes GP - GN
 * negative. The buffer that follows restores the sign (OUTP - OUTN follows GN - GP).
 * Sizes in um (the kit sets scale=1u). Junctions: ad=as=0.29 W, pd=ps=2 (W + 0.29).
-.subckt gilbert SP SN BP BN GP GN SA_P SA_N CAL IB VDD VSS
+.subckt gilbert SP SN BP BN GP GN SA_P SA_N IB VDD VSS
 * ---- control inputs, each through two transistor inverters (true polarity, sharp edges)
 xi1 sapb SA_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 xi2 sapb SA_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 2x the NMOS for a balanced edge
@@ -21,8 +21,6 @@ xi5 sanb SA_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xi6 sanb SA_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xi7 san sanb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xi8 san sanb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xi9 calb CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ CAL inverted: the sink runs while CAL is low
-xi10 calb CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * ---- port A iso switches: PMOS, since the quad gates sit at VDD - 0.22 V (no NMOS passes that)
 * W=8 keeps Ron near 220 ohm, a pole past 10 GHz with the quad's ~50 fF a side.
 xsp QP san SP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off when SA_N steps port A negative
@@ -53,17 +51,4 @@ xt2b S2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps
 * ---- with ideal drives, 400 ohm 227 mVpp (design notes)
 xrlp VDD GP VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrln VDD GN VSS sky130_fd_pr__res_high_po w=5.73 l=5.8
-* ---- DC-cancel sink on GN: about 0.36 mA, the product's mean at tt (W=72 on the bias line)
-* pulled from GN so that the output crosses zero (design review R5); off while CAL is high.
-xdc1 GN calb DCS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small drain on GN
-* The sink's gate has its own RC low-pass from IB: the sink is the one single-ended current in the
-* core, so ripple at the fundamental on the shared bias line (0.5 mV at tt, from every tail's
-* gate-drain coupling) went straight into GN as a differential fundamental: about 1.2 mV at the
-* output, half the residual after calibration in a tt mismatch run. About 19 kohm and 0.85 pF of
-* LVT gate (tau 17 ns, 130 times down at 1.22 GHz; it settles long before calibration ends).
-xrbf IB NBF VSS sky130_fd_pr__res_high_po w=0.69 l=40
-xcbf VSS NBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdc2 DCS NBF VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 0.45 mA
-* matched dummy switch on GP, always off, so both outputs carry the same junction load
-xdcd GP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends gilbert
