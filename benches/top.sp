@@ -10,21 +10,9 @@
 .include ../cells/ferdub.spice
 * the VCO tap: a sine about vref from a source of rsrc ohm, gated at whole periods
 vgate gate 0 pwl(0 0 {108*tper} 0 {108*tper+1p} 1 {122*tper} 1 {122*tper+1p} 0 {1855*tper} 0 {1855*tper+1p} 1)
-bgen gen 0 v = vref + ain*sin(2*pi*fin*time)*v(gate)
-rsrc gen in {rsrc}
-* REF: the VCO tap's DC level from the host, through the same source resistance
-vref refs 0 {vref}
-rref refs ref {rsrc}
-* calibration clock and enable from the host, with real edges through real impedances
-vclk clks 0 pulse(0 {vdd} 0 200p 200p {0.5/fclk-200p} {1/fclk})
-rclk clks clk 50
-ven ens 0 pwl(0 0 120n 0 121n {vdd})
-ren ens en 1k
-* ferdub, its supply through an ammeter, IBIAS from the host, the next divider's 30 fF a side
-vmeas vdd vddf 0
-xdut in ref clk en ibias outp outn done sat vddf 0 ferdub
-cl1 outp 0 {cload}
-cl2 outn 0 {cload}
+.param ten=120n
+.include tone.inc
+.include stim.inc
 .meas tran fin_hz param='fin'
 .tran 100p {1869*tper}
 .control

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from ferdub_meas import MeasureError, db, harmonics, phasor, read_raw, vector, worst  # noqa: E402
+from ferdub_meas import MeasureError, code, crossing, db, harmonics, phasor, read_raw, vector, worst  # noqa: E402
 import rfpost  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -169,10 +169,18 @@ def test_gate_windows_and_crossing():
     w = rfpost.gate_windows(t, gate.astype(float))
     assert len(w) == 2
     assert w[0][0] == pytest.approx(1.01, abs=0.02) and w[0][1] == pytest.approx(3.0, abs=0.02)
-    assert rfpost.crossing(t, t, 4.0) == pytest.approx(4.0)
-    assert rfpost.crossing(t, t, 4.0, after=2.0) == pytest.approx(4.0)
+    assert crossing(t, t, 4.0) == pytest.approx(4.0)
+    assert crossing(t, t, 4.0, after=2.0) == pytest.approx(4.0)
     with pytest.raises(MeasureError):
-        rfpost.crossing(t, -t, 4.0)
+        crossing(t, -t, 4.0)
+
+
+def test_crossing_skips_edges_before_after():
+    # two rising edges, at 2 and at 6, and a falling one at 4: the first rise after 3 is at 6
+    t = np.linspace(0, 8, 801)
+    v = np.where(t < 2, 0.0, 1.0) - np.where((t >= 4) & (t < 6), 1.0, 0.0)
+    assert crossing(t, v, 0.5) == pytest.approx(2.0, abs=0.02)
+    assert crossing(t, v, 0.5, after=3.0) == pytest.approx(6.0, abs=0.02)
 
 
 def test_code_reads_msb_first():
@@ -180,7 +188,7 @@ def test_code_reads_msb_first():
     raw = {"time": t}
     for k, bit in zip(range(5, -1, -1), [1, 0, 1, 1, 0, 0]):   # 101100 = 44
         raw[f"v(xdut.ca{k})"] = np.full(2, 1.8 * bit)
-    assert rfpost.code(raw, "xdut.ca", 1.0, 0.9) == 44
+    assert code(raw, "xdut.ca", 1.0, 0.9) == 44
 
 
 def top_folder(tmp_path, fin=1.22e9):

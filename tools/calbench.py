@@ -2,9 +2,11 @@
 """ferdub's calibration benches, run by signoff as command benches (one corner and sample a run).
 
     python3 tools/calbench.py resid   residual and raw port offsets after a real calibration
-    python3 tools/calbench.py hold    codes with the tone running through calibration, and without
+    python3 tools/calbench.py hold    codes with the tone running through calibration, and without;
+                                      residuals and suppression at the tone-running codes
+    python3 tools/calbench.py ledger  what parts the calibrated codes from the carrier's best codes
 
-Both simulate through $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the cells), in
+All simulate through $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the cells), in
 $SIGNOFF_DIR, and exit non-zero when a simulation fails or a figure can't be read.
 
 resid (the ferdub architecture, section 5): a calibration transient with the controller in
@@ -25,11 +27,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ferdub_meas import MeasureError, print_figures, read_raw, vector  # noqa: E402
-from rfpost import code, crossing  # noqa: E402
+from ferdub_meas import MeasureError, code, crossing, db, harmonics, phasor, print_figures, read_raw, vector  # noqa: E402
 
 ROOT = Path.cwd()
 EN_AT = 40e-9          # enable, after the circuit settles
+FIN = 1.22e9           # the tone: the VCO at half the 2.44 GHz carrier
+RF_PERIODS = 14        # forced-code RF runs: whole periods of the tone, the last 8 measured (as rf)
+STEP_CODES = 4         # forced-code step that gives each port's leakage phasor per code
 CAL_STOP = 1.45e-6     # the calibration takes 32 cycles of 40 ns after enable, 1.28 us
 
 
@@ -83,18 +87,9 @@ def calibrate(env: Env, name: str, tone: bool) -> dict:
     body = f"""{top_text(env)}
 {host_text()}
 vgate gate 0 {gate}
-bgen gen 0 v = vref + ain*sin(2*pi*1.22e9*time)*v(gate)
-rsrc gen in {{rsrc}}
-vref refs 0 {{vref}}
-rref refs ref {{rsrc}}
-vclk clks 0 pulse(0 {{vdd}} 0 200p 200p {{0.5/fclk-200p}} {{1/fclk}})
-rclk clks clk 50
-ven ens 0 pwl(0 0 {EN_AT:g} 0 {EN_AT + 1e-9:g} {{vdd}})
-ren ens en 1k
-vmeas vdd vddf 0
-xdut in ref clk en ibias outp outn done sat vddf 0 ferdub
-cl1 outp 0 {{cload}}
-cl2 outn 0 {{cload}}
+.param fin={FIN:g} ten={EN_AT:g}
+.include {ROOT / 'benches/tone.inc'}
+.include {ROOT / 'benches/stim.inc'}
 .tran 100p {CAL_STOP:g}
 .control
 run
@@ -113,30 +108,29 @@ write {name}.raw v(en) v(done) v(sat) v(xdut.ca5) v(xdut.ca4) v(xdut.ca3) v(xdut
 CONTROLS = ["hold", "cal", "sap", "san", "sbp", "sbn"] + [f"ca{k}" for k in range(5, -1, -1)] + [f"cb{k}" for k in range(5, -1, -1)]
 
 
-def dc_cases(env: Env, cases: list) -> list:
-    """DC operating points of ferdub_core at forced codes and steps, in the same mismatch sample.
+def control_levels(env: Env, ca: int, cb: int, step: str | None = None, hold: bool = True, cal: bool = True) -> dict:
+    """The controller's lines as levels (V) for forced codes, an optional step and HOLD/CAL."""
+    levels = {name: 0.0 for name in CONTROLS}
+    levels["hold"] = env.vdd if hold else 0.0
+    levels["cal"] = env.vdd if cal else 0.0
+    if step:
+        levels[step] = env.vdd
+    for port, value in (("ca", ca), ("cb", cb)):
+        if not 0 <= value <= 63:
+            raise MeasureError(f"code {value} lies outside 0 to 63")
+        for bit in range(6):
+            levels[f"{port}{bit}"] = env.vdd * ((value >> bit) & 1)
+    return levels
 
-    cases: dicts with ca, cb (codes) and step ('sap', 'san', 'sbp' or 'sbn'). Returns, per case,
-    (OUTP - OUTN, QP - QN at the quad gates, BP - BN at the lower gates) in volts.
-    """
-    sources = "\n".join(f"v{name} {name} 0 0" for name in CONTROLS)
-    lines = []
-    for k, case in enumerate(cases):
-        levels = {name: 0.0 for name in CONTROLS}
-        levels["hold"] = levels["cal"] = env.vdd
-        levels[case["step"]] = env.vdd
-        for port in ("ca", "cb"):
-            for bit in range(6):
-                levels[f"{port}{bit}"] = env.vdd * ((case[port] >> bit) & 1)
-        lines += [f"alter v{name} dc={value:g}" for name, value in levels.items()]
-        lines += ["op", f"let o{k} = v(outp) - v(outn)", f"let a{k} = v(xdut.xgil.qp) - v(xdut.xgil.qn)",
-                  f"let b{k} = v(xdut.bp) - v(xdut.bn)", f"print o{k} a{k} b{k}"]
-    # The same devices in the same order as the calibration run (host, then the core), so that the
-    # seed draws the same mismatch sample; the controller's glue holds no device with mismatch.
-    body = f"""{top_text(env)}
+
+def core_deck(env: Env, levels: dict, stimulus: str, control: str) -> str:
+    """ferdub_core with its controller's lines forced, in the same mismatch sample as the
+    calibration run: the same devices in the same order (host, then the core); the controller's
+    glue holds no device with mismatch."""
+    sources = "\n".join(f"v{name} {name} 0 {value:g}" for name, value in levels.items())
+    return f"""{top_text(env)}
 {host_text()}
-vin in 0 {{vref}}
-vref ref 0 {{vref}}
+{stimulus}
 vclk clk 0 {{vdd}}
 vmeas vdd vddf 0
 xdut in ref ibias outp outn hold cal sap san sbp sbn ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0 clk cmp vddf 0 ferdub_core
@@ -145,9 +139,25 @@ cl1 outp 0 {{cload}}
 cl2 outn 0 {{cload}}
 .control
 set width=200
-{chr(10).join(lines)}
+{control}
 .endc"""
-    text = simulate(env, "resid_dc", body)
+
+
+def dc_cases(env: Env, cases: list) -> list:
+    """DC operating points of ferdub_core at forced codes and steps, in the same mismatch sample.
+
+    cases: dicts with ca, cb (codes), step ('sap', 'san', 'sbp', 'sbn' or None) and optionally
+    hold and cal (default high, as in calibration). Returns, per case, (OUTP - OUTN, QP - QN at
+    the quad gates, BP - BN at the lower gates) in volts.
+    """
+    lines = []
+    for k, case in enumerate(cases):
+        levels = control_levels(env, case["ca"], case["cb"], case.get("step"), case.get("hold", True), case.get("cal", True))
+        lines += [f"alter v{name} dc={value:g}" for name, value in levels.items()]
+        lines += ["op", f"let o{k} = v(outp) - v(outn)", f"let a{k} = v(xdut.xgil.qp) - v(xdut.xgil.qn)",
+                  f"let b{k} = v(xdut.bp) - v(xdut.bn)", f"print o{k} a{k} b{k}"]
+    stimulus = "vin in 0 {vref}\nvref ref 0 {vref}"
+    text = simulate(env, "resid_dc", core_deck(env, control_levels(env, 32, 32), stimulus, "\n".join(lines)))
     values = {name.lower(): float(value) for name, value in re.findall(r"(?m)^([oab]\d+)\s*=\s*([-+0-9.eE]+)", text)}
     try:
         return [(values[f"o{k}"], values[f"a{k}"], values[f"b{k}"]) for k in range(len(cases))]
@@ -155,13 +165,41 @@ set width=200
         raise MeasureError(f"the DC run printed no {missing}") from None
 
 
+def rf_at_codes(env: Env, name: str, ca: int, cb: int, hold: bool = False) -> dict:
+    """The carrier with the codes forced and the tone running (CAL low, as after calibration).
+
+    Over the last 8 of RF_PERIODS whole periods: the output's fundamental as a phasor (V peak),
+    its second harmonic, and each port's differential DC, drive and HD2. HOLD high instead gives
+    what reaches the ports while the controller holds the input.
+    """
+    periods = 8
+    stimulus = f".param fin={FIN:g}\nvgate gate 0 1\n.include {ROOT / 'benches/tone.inc'}"
+    control = f"""tran 50p {RF_PERIODS / FIN:g}
+write {name}.raw v(outp) v(outn) v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn)"""
+    simulate(env, name, core_deck(env, control_levels(env, ca, cb, None, hold, False), stimulus, control))
+    raw = read_raw(env.dir / f"{name}.raw")
+    t = vector(raw, "time")
+    end = RF_PERIODS / FIN
+    if abs(t[-1] - end) > 1e-3 / FIN:
+        raise MeasureError(f"{name} ended at {t[-1]:.5g} s, not after {RF_PERIODS} periods ({end:.5g} s)")
+    end = t[-1]
+    out = vector(raw, "v(outp)") - vector(raw, "v(outn)")
+    h = harmonics(t, out, FIN, end, periods)
+    figures = {"lead": phasor(t, out, FIN, end, periods, k=1), "h2": h[2], "out_dc": h[0]}
+    for port, (p, n) in (("a", ("v(xdut.xgil.qp)", "v(xdut.xgil.qn)")), ("b", ("v(xdut.bp)", "v(xdut.bn)"))):
+        hp = harmonics(t, vector(raw, p) - vector(raw, n), FIN, end, periods)
+        figures[f"dc_{port}"], figures[f"drive_{port}"], figures[f"hd2_{port}"] = hp[0], hp[1], hp[2] / hp[1]
+    return figures
+
+
 def port_offsets(env: Env, ca: int, cb: int) -> dict:
     """Input-referred offsets of both ports at codes ca, cb, with the gains used, in mV."""
     na = ca + 1 if ca < 63 else ca - 1
     nb = cb + 1 if cb < 63 else cb - 1
     cases = [dict(ca=ca, cb=cb, step="sbp"), dict(ca=ca, cb=cb, step="sbn"), dict(ca=na, cb=cb, step="sbp"),
-             dict(ca=ca, cb=cb, step="sap"), dict(ca=ca, cb=cb, step="san"), dict(ca=ca, cb=nb, step="sap")]
-    (o_ap, a_ap, _), (o_an, _, _), (o_a1, a_a1, _), (o_bp, _, b_bp), (o_bn, _, _), (o_b1, _, b_b1) = dc_cases(env, cases)
+             dict(ca=ca, cb=cb, step="sap"), dict(ca=ca, cb=cb, step="san"), dict(ca=ca, cb=nb, step="sap"),
+             dict(ca=ca, cb=cb, step=None, hold=False, cal=False)]
+    (o_ap, a_ap, _), (o_an, _, _), (o_a1, a_a1, _), (o_bp, _, b_bp), (o_bn, _, _), (o_b1, _, b_b1), (_, a_q, b_q) = dc_cases(env, cases)
     if a_a1 == a_ap or b_b1 == b_bp:
         raise MeasureError("a one-code step moved no port gate: the trim DAC is not connected")
     gain_a = (o_a1 - o_ap) / (a_a1 - a_ap)
@@ -169,7 +207,8 @@ def port_offsets(env: Env, ca: int, cb: int) -> dict:
     if not (gain_a > 0 and gain_b > 0):
         raise MeasureError(f"port gains of the wrong sign (A {gain_a:.3g}, B {gain_b:.3g}): the calibration polarity is broken")
     return {"a_mv": 1e3 * (o_ap - o_an) / (2 * gain_a), "b_mv": 1e3 * (o_bp - o_bn) / (2 * gain_b),
-            "gain_a": gain_a, "gain_b": gain_b, "lsb_a_mv": 1e3 * abs(a_a1 - a_ap), "lsb_b_mv": 1e3 * abs(b_b1 - b_bp)}
+            "gain_a": gain_a, "gain_b": gain_b, "lsb_a_mv": 1e3 * abs(a_a1 - a_ap), "lsb_b_mv": 1e3 * abs(b_b1 - b_bp),
+            "quiet_a": a_q, "quiet_b": b_q}
 
 
 def resid(env: Env) -> dict:
@@ -181,21 +220,78 @@ def resid(env: Env) -> dict:
             "gain_a": after["gain_a"], "gain_b": after["gain_b"], "lsb_a_mv": after["lsb_a_mv"], "lsb_b_mv": after["lsb_b_mv"]}
 
 
+def sup_db(rf: dict) -> float:
+    """Fundamental suppression of a forced-code RF run: second harmonic over fundamental, in dB."""
+    return db(rf["h2"] / abs(rf["lead"]))
+
+
 def hold(env: Env) -> dict:
+    """Calibration with the tone running through it, as in use, against one with it held; then, at
+    the codes found with the tone running, each port's residual (as resid takes it) and the
+    suppression with the tone on (the design review, S2)."""
     quiet = calibrate(env, "hold_quiet", tone=False)
     running = calibrate(env, "hold_tone", tone=True)
-    return {"hold_code_diff": max(abs(quiet["code_a"] - running["code_a"]), abs(quiet["code_b"] - running["code_b"])),
-            "code_a_quiet": quiet["code_a"], "code_b_quiet": quiet["code_b"],
-            "code_a_tone": running["code_a"], "code_b_tone": running["code_b"]}
+    ca, cb = running["code_a"], running["code_b"]
+    offsets = port_offsets(env, ca, cb)
+    carrier = rf_at_codes(env, "hold_rf", ca, cb)
+    return {"hold_code_diff": max(abs(quiet["code_a"] - ca), abs(quiet["code_b"] - cb)),
+            "code_a_quiet": quiet["code_a"], "code_b_quiet": quiet["code_b"], "code_a_tone": ca, "code_b_tone": cb,
+            "sat_tone": running["sat"], "resid_a_mv": abs(offsets["a_mv"]), "resid_b_mv": abs(offsets["b_mv"]),
+            "sup_db": sup_db(carrier), "h2_mvpp": 2e3 * carrier["h2"]}
+
+
+def ledger(env: Env) -> dict:
+    """What parts the codes that calibration finds from the codes the carrier wants.
+
+    Calibration (tone held, as in top and resid) gives codes (ca, cb). Forced-code RF runs at
+    (ca, cb), (ca + s, cb) and (ca, cb + s) give the output's fundamental phasor L and each port's
+    leakage phasor per code, ka and kb. The carrier's best code for a port, the other held at its
+    calibrated code, is where L's part along that port's phasor vanishes: gap = -Re(L conj(k))/|k|^2
+    codes from the calibrated code; what is left across it no code of that port removes. The terms
+    that can part the two (the ferdub architecture, section 4; the design review, S1): each port's
+    differential DC with the tone on against off at the same codes, each port's HD2, and the tone
+    that reaches each port while HOLD is high, in % of its drive.
+    """
+    cal = calibrate(env, "ledger_cal", tone=False)
+    ca, cb = cal["code_a"], cal["code_b"]
+    sa = STEP_CODES if ca + STEP_CODES <= 63 else -STEP_CODES
+    sb = STEP_CODES if cb + STEP_CODES <= 63 else -STEP_CODES
+    r0 = rf_at_codes(env, "ledger_rf0", ca, cb)
+    ra = rf_at_codes(env, "ledger_rfa", ca + sa, cb)
+    rb = rf_at_codes(env, "ledger_rfb", ca, cb + sb)
+    held = rf_at_codes(env, "ledger_hold", ca, cb, hold=True)
+    offsets = port_offsets(env, ca, cb)
+    figures = {"code_a": ca, "code_b": cb, "sup_db": sup_db(r0)}
+    for port, step, run in (("a", sa, ra), ("b", sb, rb)):
+        k = (run["lead"] - r0["lead"]) / step
+        if abs(k) == 0:
+            raise MeasureError(f"a {step}-code step of port {port.upper()} moved no fundamental: the trim is not connected")
+        gap = -(r0["lead"] * np.conj(k)).real / abs(k) ** 2
+        left = abs(r0["lead"] + gap * k)
+        drive = r0[f"drive_{port}"]
+        shift = r0[f"dc_{port}"] - offsets[f"quiet_{port}"]
+        figures.update({
+            f"gap_{port}_codes": gap,
+            f"best_sup_{port}_db": db(r0["h2"] / left) if left > 0 else 200.0,
+            f"shift_{port}_mv": 1e3 * shift,
+            f"shift_{port}_pct": 100 * abs(shift) / drive,
+            f"hd2_{port}_dbc": db(r0[f"hd2_{port}"]),
+            f"leak_{port}_pct": 100 * held[f"drive_{port}"] / drive,
+            f"resid_{port}_mv": offsets[f"{port}_mv"],
+        })
+    # The non-offset leakage of the plan's budget, in units of the drive: (hA + hB) + 2 (dA + dB)
+    nonoffset = r0["hd2_a"] + r0["hd2_b"] + 2 * (figures["shift_a_pct"] + figures["shift_b_pct"]) / 100
+    figures["nonoffset_dbc"] = db(nonoffset)
+    return figures
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("resid", "hold"):
+    if len(argv) != 2 or argv[1] not in ("resid", "hold", "ledger"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
         env = Env()
-        figures = {"resid": resid, "hold": hold}[argv[1]](env)
+        figures = {"resid": resid, "hold": hold, "ledger": ledger}[argv[1]](env)
     except (MeasureError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -90,6 +90,28 @@ def vector(raw: dict, name: str) -> np.ndarray:
     return raw[key]
 
 
+# ---------------------------------------------------------------- edges and codes
+
+def crossing(t, v, level, after=0.0):
+    """First time v rises through level after `after` (linear interpolation)."""
+    idx = np.flatnonzero((v[:-1] < level) & (v[1:] >= level) & (t[1:] > after))
+    if idx.size == 0:
+        raise MeasureError(f"the signal never rises through {level}")
+    k = idx[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def code(raw, prefix, t_at, vhalf):
+    """A 6-bit code read from the bit vectors PREFIX5..PREFIX0 (MSB first) at time t_at."""
+    bits = [vector(raw, f"v({prefix}{k})") for k in range(5, -1, -1)]
+    t = vector(raw, "time")
+    value = 0
+    for bit in bits:
+        level = float(np.interp(t_at, t, bit))
+        value = 2 * value + (1 if level > vhalf else 0)
+    return value
+
+
 # ---------------------------------------------------------------- harmonics
 
 def harmonics(t, v, f0: float, t_stop: float, periods: int, count: int = 4, points_per_period: int = 64):

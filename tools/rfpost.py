@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ferdub_meas import MeasureError, db, harmonics, print_figures, read_raw, vector  # noqa: E402
+from ferdub_meas import MeasureError, code, crossing, db, harmonics, print_figures, read_raw, vector  # noqa: E402
 
 PERIODS = 8          # whole periods of the tone in each spectrum window
 SETTLE = 5           # whole periods after the gate opens before a window may start
@@ -54,25 +54,6 @@ def window_end(start, stop, fin):
     if usable < PERIODS - 1e-6:
         raise MeasureError(f"the gate-on interval {start:.4g} to {stop:.4g} s holds under {SETTLE + PERIODS} periods")
     return start + (SETTLE + np.floor(usable + 1e-6)) / fin
-
-
-def crossing(t, v, level, after=0.0):
-    """First time v rises through level after `after` (linear interpolation)."""
-    idx = np.flatnonzero((v[:-1] < level) & (v[1:] >= level) & (t[1:] > after))
-    if idx.size == 0:
-        raise MeasureError(f"the signal never rises through {level}")
-    k = idx[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
-def code(raw, prefix, t_at, vhalf):
-    bits = [vector(raw, f"v({prefix}{k})") for k in range(5, -1, -1)]
-    t = vector(raw, "time")
-    value = 0
-    for bit in bits:
-        level = float(np.interp(t_at, t, bit))
-        value = 2 * value + (1 if level > vhalf else 0)
-    return value
 
 
 def top(folder: Path):
