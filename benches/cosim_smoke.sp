@@ -42,14 +42,14 @@ xctl clk en cmp hold cal sa_p sa_n sb_p sb_n ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3
 
 .control
 set num_threads=1
-tran 50p 1.45u
+tran 50p 1.8u
 meas tran t_en when v(en)=0.5*vdd rise=1
 meas tran t_done when v(done)=0.5*vdd rise=1
-meas tran ca_v find v(cda) at=1.44u
-meas tran cb_v find v(cdb) at=1.44u
-meas tran sat_v find v(sat) at=1.44u
-meas tran hold_v find v(hold) at=1.44u
-meas tran icmp_a avg i(vcmp) from=1.36u to=1.44u
+meas tran ca_v find v(cda) at=1.79u
+meas tran cb_v find v(cdb) at=1.79u
+meas tran sat_v find v(sat) at=1.79u
+meas tran hold_v find v(hold) at=1.79u
+meas tran icmp_a avg i(vcmp) from=1.71u to=1.79u
 let ca_code = floor(ca_v + 0.5)
 let cb_code = floor(cb_v + 0.5)
 let vsup = v(vdd)[0]

@@ -2,19 +2,19 @@
 * from power-up through calibration to the running carrier (the ferdub architecture, section 5).
 * Timeline: the tone runs before enable (codes 32) for the figure before calibration; it is held
 * at its DC while the controller holds the input (design review R10; the hold bench covers a
-* running tone); EN rises at 120 ns; the tone runs again from 1.52 us, after DONE, for the
+* running tone); EN rises at 120 ns; the tone runs again from 1.69 us, after DONE, for the
 * figure after calibration. Each spectrum is taken over 8 whole periods by tools/rfpost.py.
 .param fin=1.22e9
 .param tper={1/fin}
 .include host.inc
 .include ../cells/ferdub.spice
 * the VCO tap: a sine about vref from a source of rsrc ohm, gated at whole periods
-vgate gate 0 pwl(0 0 {108*tper} 0 {108*tper+1p} 1 {122*tper} 1 {122*tper+1p} 0 {1855*tper} 0 {1855*tper+1p} 1)
+vgate gate 0 pwl(0 0 {108*tper} 0 {108*tper+1p} 1 {122*tper} 1 {122*tper+1p} 0 {2060*tper} 0 {2060*tper+1p} 1)
 .param ten=120n
 .include tone.inc
 .include stim.inc
 .meas tran fin_hz param='fin'
-.tran 100p {1869*tper}
+.tran 100p {2074*tper}
 .control
 run
 write top.raw v(outp) v(outn) v(gate) v(en) v(done) v(sat) i(vmeas) i(vbgs)

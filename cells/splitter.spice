@@ -57,28 +57,34 @@ xq2b xr gn VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
 xd1 xr VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ---- Up-shift of the pair gates: AP = GP + 10 uA x 20 kohm (0.2 V at every corner: V/R current
-* ---- times the same resistor type). A PMOS source feeds AP, the resistor carries the current to
-* ---- GP and an NMOS sink takes it there, so no DC flows in IN or REF (0.2 mV at GP at ss_cold
-* ---- from the source/sink mismatch). The RF passes through the bypass capacitor.
-* PMOS reference: 10 uA (a 2 um sink on NB) into a W=8 L=16 diode. The shift's two sources must
-* match: 0.2 V x their current mismatch is an input offset. At W=10 L=1 (weak inversion, Vth
-* sigma 1.85 mV) that was about 8 %, 15 mV at the input (tt mismatch runs: trim A codes 3 to 56).
-* At W=8 L=16 (strong inversion, gm/I about 6 /V, Vth sigma 0.52 mV) it is about 0.45 %, 0.9 mV.
+* ---- Up-shift of the pair gates: AP = GP + I x 20 kohm (I about 7 to 11 uA over the corners, a
+* ---- ratio of IBIAS, so the shift holds with the V/R current). A PMOS source feeds AP, the
+* ---- resistor carries the current to GP and an NMOS sink takes it there, so that no DC flows in
+* ---- IN or REF. The RF passes through the bypass capacitor.
+* PMOS reference: a 2 um sink on NB into a W=32 L=8 diode. The shift's two sources must match:
+* 0.2 V x their current mismatch is an input offset. At W=10 L=1 (weak inversion, Vth sigma
+* 1.85 mV) that was about 8 %, 15 mV at the input (tt mismatch runs: trim A codes 3 to 56).
+* W=8 L=16 fixed that but needed 1.53 V of Vsg at ss_hot: the reference sink sat at 0.09 V in
+* triode, the sources gave 4.4 uA against the sinks' 7.6 uA, and the difference, 2.4 uA from IN
+* and 4 uA from REF, flowed through the host's source resistance and the hold network, which
+* moved each port's DC by 0.5 to 1.2 mV between HOLD high and low (design notes). W=32 L=8 (twice
+* the area, W/L 8 times larger) keeps the reference sink at 0.29 to 0.62 V
+* over the corners: under 1 uA then flows in IN or REF, from the sinks' channel-length modulation
+* (Vds 0.9 V against the reference's 0.3 to 0.6 V). Vth sigma about 0.3 mV over 256 um2.
 xqb qd IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqd qd qd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* IN side: sink 2 um on NB (10 uA; its mismatch flows out through the input network's 220 ohm,
-* not the 20 kohm), source W=8 L=16 from qd (10 uA), 20 kohm (w=1.41: 0.2 % sigma, 0.4 mV),
+xqd qd qd VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* IN side: sink 2 um on NB (its mismatch flows out through the input network's 220 ohm, not the
+* 20 kohm), source W=32 L=8 from qd, 20 kohm (w=1.41: 0.2 % sigma, 0.4 mV),
 * bypass: nfet_01v8_lvt gate at AP, channel and deep-n-well body at GP, W x L = 200 um2, about
 * 0.6 pF at 0.2 V: 0.83 of GP's swing reaches AP at 1.22 GHz against AP's own load (pair gate,
 * neutralising caps); the zero-pole pair of the resistor and this cap sits near 13 MHz
 xkp gp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjp ap qd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xjp ap qd VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrhp ap gp VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
 xcbp gp ap gp gp sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * REF side: the same
 xkn gn IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xjn an qd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xjn an qd VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrhn an gn VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
 xcbn gn an gn gn sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

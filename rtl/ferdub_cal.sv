@@ -23,24 +23,26 @@
 // Sequence (clock rises counted from the first rise that samples en high, R1):
 //   R1, R2   en through two flops (the second flop's output is en_s)
 //   R3       hold = cal = 1, sb = SB_P, ca = cb = 32                   pass A+ (plain)
-//   R3..R10  A+: R3 to R4 settles the step (its decision is discarded); the trial bit of 5 is the
-//            code 32 itself; R5..R10 take the decisions on bits 5..0. Result a.
-//   R10      sb = SB_N, ca = 32                                       pass A- (inverted)
-//   R10..R17 A-, as A+. Result b.
-//   R17      ca = (a + b + 1) >> 1, sb = 0, sa = SA_P, cb = 32         pass B+ (plain)
-//   R17..R24 B+. Result c.
-//   R24      sa = SA_N, cb = 32                                       pass B- (inverted)
-//   R24..R31 B-. Result d.
-//   R31      cb = (c + d + 1) >> 1, sa = 0, hold = cal = 0, done = 1
-// A pass is 7 cycles: one to settle the new step (a step of the whole port, hundreds of mV behind
-// the comparator's 2.5 ns RC, needs more than the 20 ns high half to settle to 0.1 LSB) and six
-// decisions. The trial bit is set on clk's rise, the analog settles while clk is high, the
-// StrongARM decides while clk is low and its SR latch holds the decision, and the SAR takes it on
-// the next rise: one bit a cycle.
+//   R3..R12  A+: R3 to R6 settle the step (SETTLE = 3 cycles; no decision is taken); the trial
+//            bit of 5 is the code 32 itself; R7..R12 take the decisions on bits 5..0. Result a.
+//   R12      sb = SB_N, ca = 32                                       pass A- (inverted)
+//   R12..R21 A-, as A+. Result b.
+//   R21      ca = (a + b + 1) >> 1, sb = 0, sa = SA_P, cb = 32         pass B+ (plain)
+//   R21..R30 B+. Result c.
+//   R30      sa = SA_N, cb = 32                                       pass B- (inverted)
+//   R30..R39 B-. Result d.
+//   R39      cb = (c + d + 1) >> 1, sa = 0, hold = cal = 0, done = 1
+// A pass is 9 cycles: three to settle the new step and six decisions. The step is a whole port
+// switched by hundreds of mV; releasing port B's step leaves the lower gates recovering for about
+// 100 ns (a forced-step transient from pass A- into pass B+ at ss_hot: 0.27 mV of error at the
+// output 60 ns after the switch, where one settle cycle put the first decision, against 0.1 LSB
+// of budget; 0.025 mV after 140 ns, where three put it; design notes). The trial bit is set on
+// clk's rise, the analog settles while clk is high, the StrongARM decides while clk is low and its
+// SR latch holds the decision, and the SAR takes it on the next rise: one bit a cycle.
 //
-// Cycle budget: done rises on R31, 30 cycles after R1. en rises asynchronously up to one cycle
-// before R1, and one more cycle is lost if en misses R1's setup window: at most 32 cycles from en
-// to done, 1.28 us at 25 MHz (the specification's row is 2 us).
+// Cycle budget: done rises on R39, 38 cycles after R1. en rises asynchronously up to one cycle
+// before R1, and one more cycle is lost if en misses R1's setup window: at most 40 cycles from en
+// to done, 1.6 us at 25 MHz (the specification's row is 2 us).
 //
 // Reset: en low clears every flop asynchronously (codes 32, hold = cal = 0, sa = sb = 0, done = 0,
 // sat = 0). Its release is synchronised by the two flops: while en_s is low the state flops hold
@@ -70,6 +72,8 @@ module ferdub_cal (
     localparam logic [1:0] P_BN  = 2'd3;   // port B searched, port A stepped "-", inverted
     localparam logic [1:0] STEP_P = 2'b01;  // {N, P}
     localparam logic [1:0] STEP_N = 2'b10;
+    localparam logic [3:0] SETTLE = 4'd3;   // cycles that a new step settles before bit 5 is decided
+    localparam logic [3:0] LAST   = SETTLE + 4'd5;   // the cycle that decides bit 0
 
     // Two-flop synchroniser of en; en low clears it at once.
     logic en_s1, en_s;
@@ -85,7 +89,7 @@ module ferdub_cal (
 
     logic       run;     // a pass is in progress
     logic [1:0] pass;    // which of the four passes
-    logic [2:0] cyc;     // 0: settle; 1..6: decide bits 5..0
+    logic [3:0] cyc;     // 0..SETTLE-1: settle; SETTLE..LAST: decide bits 5..0
     logic [5:0] trial;   // one-hot trial bit
     logic [5:0] first;   // result of the plus pass of the port being searched
 
@@ -101,7 +105,7 @@ module ferdub_cal (
         if (!en) begin
             run   <= 1'b0;
             pass  <= P_AP;
-            cyc   <= 3'd0;
+            cyc   <= 4'd0;
             trial <= MID;
             first <= MID;
             hold  <= 1'b0;
@@ -116,7 +120,7 @@ module ferdub_cal (
             if (en_s && !done) begin                  // start: pass A+
                 run   <= 1'b1;
                 pass  <= P_AP;
-                cyc   <= 3'd0;
+                cyc   <= 4'd0;
                 trial <= MID;
                 hold  <= 1'b1;
                 cal   <= 1'b1;
@@ -124,15 +128,15 @@ module ferdub_cal (
                 ca    <= MID;
                 cb    <= MID;
             end
-        end else if (cyc == 3'd0) begin
-            cyc <= 3'd1;                              // the step has settled; bit 5 is on trial
-        end else if (cyc != 3'd6) begin
-            cyc   <= cyc + 3'd1;
+        end else if (cyc < SETTLE) begin
+            cyc <= cyc + 4'd1;                        // the step settles; bit 5 is on trial
+        end else if (cyc != LAST) begin
+            cyc   <= cyc + 4'd1;
             trial <= trial >> 1;
             if (pass[1]) cb <= next_code;
             else         ca <= next_code;
         end else begin                                // bit 0 decided: the pass ends
-            cyc   <= 3'd0;
+            cyc   <= 4'd0;
             trial <= MID;
             sat   <= sat | (decided == 6'd0) | (decided == 6'd63);
             case (pass)

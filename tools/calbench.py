@@ -34,7 +34,7 @@ EN_AT = 40e-9          # enable, after the circuit settles
 FIN = 1.22e9           # the tone: the VCO at half the 2.44 GHz carrier
 RF_PERIODS = 14        # forced-code RF runs: whole periods of the tone, the last 8 measured (as rf)
 STEP_CODES = 4         # forced-code step that gives each port's leakage phasor per code
-CAL_STOP = 1.45e-6     # the calibration takes 32 cycles of 40 ns after enable, 1.28 us
+CAL_STOP = 1.8e-6      # the calibration takes at most 40 cycles of 40 ns after enable, 1.6 us
 
 
 class Env:
@@ -156,7 +156,10 @@ def dc_cases(env: Env, cases: list) -> list:
         lines += [f"alter v{name} dc={value:g}" for name, value in levels.items()]
         lines += ["op", f"let o{k} = v(outp) - v(outn)", f"let a{k} = v(xdut.xgil.qp) - v(xdut.xgil.qn)",
                   f"let b{k} = v(xdut.bp) - v(xdut.bn)", f"print o{k} a{k} b{k}"]
-    stimulus = "vin in 0 {vref}\nvref ref 0 {vref}"
+    # IN and REF at vref through the host's source resistance, the tone off: the calibration's own
+    # conditions (the splitter draws a few uA from IN and REF at some corners, so an ideal source
+    # here moved port B's null by 0.4 mV at ss_hot against the calibration run; design notes)
+    stimulus = f".param fin={FIN:g}\nvgate gate 0 0\n.include {ROOT / 'benches/tone.inc'}"
     text = simulate(env, "resid_dc", core_deck(env, control_levels(env, 32, 32), stimulus, "\n".join(lines)))
     values = {name.lower(): float(value) for name, value in re.findall(r"(?m)^([oab]\d+)\s*=\s*([-+0-9.eE]+)", text)}
     try:
@@ -198,8 +201,8 @@ def port_offsets(env: Env, ca: int, cb: int) -> dict:
     nb = cb + 1 if cb < 63 else cb - 1
     cases = [dict(ca=ca, cb=cb, step="sbp"), dict(ca=ca, cb=cb, step="sbn"), dict(ca=na, cb=cb, step="sbp"),
              dict(ca=ca, cb=cb, step="sap"), dict(ca=ca, cb=cb, step="san"), dict(ca=ca, cb=nb, step="sap"),
-             dict(ca=ca, cb=cb, step=None, hold=False, cal=False)]
-    (o_ap, a_ap, _), (o_an, _, _), (o_a1, a_a1, _), (o_bp, _, b_bp), (o_bn, _, _), (o_b1, _, b_b1), (_, a_q, b_q) = dc_cases(env, cases)
+             dict(ca=ca, cb=cb, step=None, hold=False, cal=False), dict(ca=ca, cb=cb, step=None, hold=True, cal=False)]
+    (o_ap, a_ap, _), (o_an, _, _), (o_a1, a_a1, _), (o_bp, _, b_bp), (o_bn, _, _), (o_b1, _, b_b1), (_, a_q, b_q), (_, a_h, b_h) = dc_cases(env, cases)
     if a_a1 == a_ap or b_b1 == b_bp:
         raise MeasureError("a one-code step moved no port gate: the trim DAC is not connected")
     gain_a = (o_a1 - o_ap) / (a_a1 - a_ap)
@@ -208,7 +211,7 @@ def port_offsets(env: Env, ca: int, cb: int) -> dict:
         raise MeasureError(f"port gains of the wrong sign (A {gain_a:.3g}, B {gain_b:.3g}): the calibration polarity is broken")
     return {"a_mv": 1e3 * (o_ap - o_an) / (2 * gain_a), "b_mv": 1e3 * (o_bp - o_bn) / (2 * gain_b),
             "gain_a": gain_a, "gain_b": gain_b, "lsb_a_mv": 1e3 * abs(a_a1 - a_ap), "lsb_b_mv": 1e3 * abs(b_b1 - b_bp),
-            "quiet_a": a_q, "quiet_b": b_q}
+            "quiet_a": a_q, "quiet_b": b_q, "held_a": a_h, "held_b": b_h}
 
 
 def resid(env: Env) -> dict:
@@ -249,8 +252,9 @@ def ledger(env: Env) -> dict:
     calibrated code, is where L's part along that port's phasor vanishes: gap = -Re(L conj(k))/|k|^2
     codes from the calibrated code; what is left across it no code of that port removes. The terms
     that can part the two (the ferdub architecture, section 4; the design review, S1): each port's
-    differential DC with the tone on against off at the same codes, each port's HD2, and the tone
-    that reaches each port while HOLD is high, in % of its drive.
+    differential DC with the tone on against off at the same codes, each port's HD2, the tone
+    that reaches each port while HOLD is high, in % of its drive, and each port's DC with HOLD high
+    against low (tone off): calibration runs held, the carrier does not.
     """
     cal = calibrate(env, "ledger_cal", tone=False)
     ca, cb = cal["code_a"], cal["code_b"]
@@ -278,6 +282,7 @@ def ledger(env: Env) -> dict:
             f"hd2_{port}_dbc": db(r0[f"hd2_{port}"]),
             f"leak_{port}_pct": 100 * held[f"drive_{port}"] / drive,
             f"resid_{port}_mv": offsets[f"{port}_mv"],
+            f"held_{port}_mv": 1e3 * (offsets[f"held_{port}"] - offsets[f"quiet_{port}"]),
         })
     # The non-offset leakage of the plan's budget, in units of the drive: (hA + hB) + 2 (dA + dB)
     nonoffset = r0["hd2_a"] + r0["hd2_b"] + 2 * (figures["shift_a_pct"] + figures["shift_b_pct"]) / 100

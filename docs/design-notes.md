@@ -123,3 +123,95 @@ made them and whether it was the schematic (no layout is drawn yet).
   the Gilbert current; the sink follows IBIAS alone. The spread (0.73 of the second harmonic) is
   wider than the row's window, so no fixed ratio fits.
 - Fix: not yet: a slow differential DC servo on the Gilbert loads (off while CAL is high).
+
+## Leakage ledger: what parts the calibrated codes from the carrier's best (before the corner work)
+- Run: `signoff sim signoff/ferdub.toml ledger --corner tt,ss_hot,ss_cold,ff_cold --samples 0`
+  (schematic, no mismatch; the bench `ledger` of tools/calbench.py). Codes after calibration
+  (tone held) and the figures at those codes with the tone running:
+
+  | corner | codes | sup dB | gap A / B (codes) | best by A alone / B alone (dB) | port DC shift A / B (% of drive) | port HD2 A / B (dBc) | tone at ports in HOLD (% of drive) | non-offset (dBc) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 30, 32 | 42.6 | +0.5 / +1.3 | 44.5 / 46.9 | 0.13 / 0.16 | -55.8 / -55.9 | 11.9 / 12.0 | -40.8 |
+  | ss_hot | 30, 31 | 32.8 | -0.9 / -0.2 | 33.9 / 32.8 | 0.58 / 0.66 | -42.1 / -46.3 | 29.4 / 29.9 | -28.5 |
+  | ss_cold | 30, 31 | 35.3 | +2.8 / +2.1 | 58.5 / 47.9 | 0.17 / 0.31 | -43.6 / -45.9 | 28.0 / 28.7 | -33.4 |
+  | ff_cold | 30, 32 | 37.2 | +2.2 / +4.0 | 107.9 / 46.0 | 0.12 / 0.08 | -54.7 / -56.1 | 5.7 / 5.8 | -42.6 |
+
+- What dominates. At ss_hot the leak left after calibration lies almost across both ports' offset
+  phasors (moving either code alone gains 1 dB): it is the non-offset part, port HD2 and the
+  tone-on DC shift (both from the splitter; design review S1), -28.5 dBc in the plan's units. At
+  ss_cold and ff_cold the leak lies along port A's phasor: a code of A 2 to 3 away removes it
+  (58.5 and 107.9 dB), so there the calibration misses an offset-like term: the tone-on DC shift
+  of both ports (same sign at both, about 1 code in all at ff_cold), the rounding of the chopped
+  mean (residuals at the calibrated codes -0.5 to -1.2 mV, all negative) and the HD2 terms.
+  The tone that reaches the ports while HOLD is high (6 to 30 % of the drive) does not enter
+  these figures, since the ledger calibrates with the tone held; it is what the `hold` bench
+  judges.
+- Where the splitter makes them (scratch probe of the `ledger` deck with more nodes saved, codes
+  32, tone on minus off): at ss_hot the pair gates after the up-shift already carry HD2 of
+  -36.6 dBc (AP, single-ended: the IN side alone swings, 85 mV of common mode), the TIA inputs
+  -45 dBc, the splitter outputs -39.6 dBc with +1.8 mV of DC shift that is not at the TIA inputs
+  (-0.03 mV): stage 2 rectifies. Its pair runs at Vgs - Vth = 30 mV at ss_hot (weak inversion,
+  gm/I = 13 /V) with 190 mV of differential swing at its inputs, and the common-mode fundamental
+  at its inputs (16.5 mV at ss_hot, 10 mV at tt) times the differential swing gives both the
+  differential HD2 and the DC shift. At tt the same terms are -54.3 dBc and +0.45 mV.
+
+## Tails out of saturation at the slow corners (design review R2; open)
+- Symptom: `margins` (schematic, codes 32, tone running, least Vds - Vdsat over the last 8
+  periods): the Gilbert cell's lower-pair tails at -3 mV (tt), -113 mV (ss_hot), -118 mV
+  (ss_cold), +129 mV (ff_cold); stage 1's IN-side tail 37 mV at ss_cold; every other tail and
+  sink above 100 mV. The plan asks Vdsat + 50 mV.
+- Cause: the stack at 1.62 V. The splitter's outputs sit at VDD - 0.2 V, the followers shift
+  0.585 V (ss_hot), so the lower gates sit at 0.83 V, as the plan asked; but the lower pair
+  (nfet_01v8_lvt W=48 L=0.35, 0.8 mA a side) needs 0.70 V of Vgs at ss_hot, leaving its split
+  tails 0.136 V at rest and 0.08 V at the drive's trough against a Vdsat of 0.196 V (NB's
+  density, 5 uA/um at L=1). The plan's level table assumed a smaller Vgs.
+- Tried (scratch copies of the `margins` deck at ss_hot): lower pair W=96: -69 mV; lower pair
+  W=96 and followers twice as wide: -31 mV (both load SP/SN and BP/BN, where drive_b has 2 mV of
+  margin at ss_hot). A tail of lower density needs its own gate line; with the lower pair's Vgs
+  as it is, even a 0.11 V Vdsat leaves the trough below it.
+- Fix: not yet. What is left: a lower Gilbert current with higher loads (costs bandwidth at
+  2.44 GHz), or a lower-pair bias from its own lower-density line together with a wider pair.
+  The spec rows that these tails serve (h2, band, drive) are met at every corner on the
+  schematic, so the tails' triode region is in those figures.
+
+## The residual's DC runs used ideal sources (measurement)
+- Symptom: at ss_hot, no mismatch, calibration put port B at code 31 while the `resid` DC runs
+  put its null at 32.28; a probe of the calibration transient showed the output at code 32
+  positive in pass B+ and negative in pass B-, as if the null sat below 32.
+- Cause: tools/calbench.py took the DC operating points with IN and REF driven by ideal sources,
+  while the calibration (and the host) drive them through 100 ohm; the splitter drew 2.4 uA
+  from IN and 4 uA from REF at ss_hot (next note), which moved port B's null by 0.42 mV. The
+  calibration was right and the residual figure wrong, and every residual printed since had
+  the same bias (all negative).
+- Fix: the DC runs use the same IN and REF network as the calibration (benches/tone.inc with the
+  tone off). `ledger` at the four corners then gave residuals -0.13 to -0.93 mV where it had
+  printed -0.25 to -1.18 mV.
+
+## Up-shift reference starved at the slow corners: DC in IN and REF, and HOLD moves the ports
+- Symptom: `ledger` (the measurement fix above applied): each port's DC with HOLD high against
+  HOLD low, tone off, +0.69 mV (tt), +0.81 (ss_hot), +1.15 (ss_cold), +0.46 (ff_cold), the same
+  sign at both ports: calibration, run held, nulls a circuit whose offsets differ from the running
+  circuit's by about one code at each port. A DC operating point at ss_hot: 2.4 uA flowing in at
+  IN and 4 uA at REF.
+- Cause: the up-shift's PMOS reference diode (W=8 L=16) needed 1.53 V of Vsg at ss_hot, which
+  left its 2 um reference sink at 0.09 V, in triode: the PMOS sources gave 4.4 uA against the
+  NMOS sinks' 7.6 uA, and the difference left through GP and GN into the input network, whose
+  path changes with HOLD (the shunts to REF against the series resistors and the host's 100 ohm).
+  It also cut the up-shift from 0.2 V to 0.09 V at ss_hot.
+- Fix: PMOS sources and their diode W=32 L=8: the reference sink sits at 0.29 to 0.62 V over the
+  corners and under 1 uA flows in IN or REF (DC operating points at the four corners). `ledger`:
+  HOLD's move 0.10 to 0.21 mV a port; codes 31 and 31 at every corner; `margins`: stage 1's
+  tail 37 -> 102 mV at ss_cold; `rf`: h2 at ss_hot 232 -> 241 mVpp, port A HD2 -42 -> -46 dBc.
+  Tried first: the NMOS side at W=8 L=4: those devices carry 11 to 16 uA (their threshold is
+  lower than L=1's), which starved the reference again at ss_cold (2.1 uA in IN).
+
+## Step release: port B recovers for about 100 ns
+- Symptom: a forced-step transient (the `ledger` deck's core with controls as sources, pass A-
+  into pass B+ at ss_hot, codes 30 and 32): the output 60 ns after the switch, where the first
+  decision of a pass fell with one settle cycle, was 0.27 mV from its final value; 0.09 mV
+  after 100 ns, 0.025 mV after 140 ns. The budget for it is 0.1 LSB (about 0.1 mV).
+- Cause: releasing step B lets BP (pulled to 0.27 V) and trim B's output node return to 0.83 V;
+  the lower gates and trim B's weakly inverted unit gates settle with a tail of about 100 ns.
+  The reverse transitions (B+ into B-, A+ into A-) settled within 30 ns.
+- Fix: three settle cycles at the start of each pass (rtl/ferdub_cal.sv, SETTLE): a pass takes 9
+  cycles and the calibration 40 at most, 1.6 us (cosim_smoke: 1.54 us at tt; the row is 2 us).
