@@ -4,7 +4,7 @@ CONFIG  := signoff/ferdub.toml
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all rtl typ cal test signoff clean
+.PHONY: all rtl typ cal test signoff crossings clean
 all: rtl
 
 include rtl/Makefile.inc
@@ -16,6 +16,12 @@ typ: rtl
 # Calibration, then the RF transient: prints both codes and the suppression before and after.
 cal: rtl
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
+
+# Each block's shortest bench at the crossings of process, supply, temperature and resistor corner
+# that the sign-off's four corners leave out (benches/crossings.toml). Outside CI; the results go
+# into the design notes.
+crossings: rtl
+	$(SIGNOFF) sim benches/crossings.toml rf dac stab margins cosim_smoke --out build/signoff/crossings
 
 test:
 	$(PYTHON) -m pytest -q tests

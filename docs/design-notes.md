@@ -215,3 +215,32 @@ made them and whether it was the schematic (no layout is drawn yet).
   The reverse transitions (B+ into B-, A+ into A-) settled within 30 ns.
 - Fix: three settle cycles at the start of each pass (rtl/ferdub_cal.sv, SETTLE): a pass takes 9
   cycles and the calibration 40 at most, 1.6 us (cosim_smoke: 1.54 us at tt; the row is 2 us).
+
+## Splitter: tone-on DC shift and HD2 at the outer corners (open)
+- Symptom: `ledger` after the up-shift fix (schematic, no mismatch): nominal suppression after
+  calibration 43.3 dB (tt), 33.5 (ss_hot), 35.5 (ss_cold), 37.1 (ff_cold), against the plan's
+  40 dB; each port's DC with the tone on against off +0.37 mV (tt), +1.7 (ss_hot), -0.47
+  (ss_cold), -0.65 (ff_cold), the same at both ports (0.1 to 0.66 % of the drive; the plan asks
+  0.1 %); port HD2 -46.9 to -57.7 dBc (the plan asks -60).
+- Cause (scratch probes of the `ledger` deck at codes 32, nodes along the path): the shift is made
+  in stage 2, the TIA. Its inputs carry a common-mode fundamental of 8 to 17 mV (stage 1's
+  common-mode rejection at 1.22 GHz rests on the neutralising capacitors, gate capacitors in
+  depletion that do not track the sources' junction capacitance over the corners) beside 200 mV
+  of differential swing; the TIA's common tail passes the common mode as a current through its
+  capacitance (about 140 fF), which multiplies the differential signal into DC and HD2. At
+  ss_hot the TIA pair runs at Vgs - Vth = 30 mV.
+- Tried, each at ss_hot and tt (probe of SP - SN, codes 32; shift in mV, HD2 in dBc):
+  1. up-shift bypass capacitor twice as large: drive +6 %, shift 1.8 -> 2.9 at ss_hot; no.
+  2. TIA pair W=36 (stronger inversion): ss_hot shift 2.6, HD2 -40.6; tt HD2 -56; no.
+  3. TIA tail 1.8 mA (pull-ups W=133): ss_hot shift 1.13, HD2 -39.4; tt shift 0.0, HD2 -56.8;
+     drive +10 %; costs 0.45 mA; not taken alone.
+  4. neutralising capacitors 8, 14, 16 um (now 12): the shift crosses zero near 14 um at ss_hot
+     (8 um: +4.8; 16 um: -0.8) and near 12 um at tt (14 um: -0.68); `ledger` with 14 um: tt
+     falls from 42.6 to 31.6 dB. The cancellation is a knife edge that moves with the corner.
+  5. neutralising capacitors as inversion-mode gates (gate at AP, channel at the source),
+     W=3 to 5 um: under-neutralised at every size tried (TIA-input common mode 25 to 32 mV).
+  6. TIA on split tails with a 100 ohm degeneration resistor, with and without 33 % more current:
+     drive at ss_hot 326 -> 241 to 247 mV (row drive_a at 1.25 GHz would fail), shift 2.2 to 2.3.
+- Fix: not yet. What is left: stage-1 common-mode rejection that does not rest on matching
+  unlike capacitances (a single-ended-to-differential input stage), or a TIA whose tail carries
+  no common-mode current at RF.
