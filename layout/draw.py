@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+"""ferdub's analog core drawn with klayout.db: the followers, the Gilbert cell and the splitter.
+
+Writes build/gds/{follower,gilbert,splitter}.gds (or the blocks named on the command line). Each
+block is one flat top cell named after its subcircuit in cells/, every port labelled on metal.
+Sizes are the schematics' (cells/*.spice); a changed size is a change of one argument here.
+
+Conventions: coordinates in nm (the database unit is 1 nm); devices have vertical poly fingers,
+source/drain stripes of li and metal 1, horizontal metal-2 straps across them for each net, and a
+metal-1 gate bar (with a metal-2 strap over it) above or below the diffusion. Blocks connect
+straps with vertical metal-3 jumpers and horizontal metal-2 or metal-3 runs.
+"""
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20),
+              licon=(66, 44), npc=(95, 20), nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44),
+              li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20),
+              via2=(69, 44), m3=(70, 20), rpm=(86, 20), polyres=(66, 13))
+TEXT = dict(li=(67, 5), m1=(68, 5), m2=(69, 5), m3=(70, 5))
+
+SD = 290        # source/drain diffusion between fingers (ad = 0.29 W)
+BAR = 350       # gate bar's distance from the diffusion edge
+TAPW = 340      # tap column width
+TAPGAP = 300    # tap column to device diffusion
+
+
+def snap(v):
+    return int(round(v / 5.0)) * 5
+
+
+class Block:
+    """One flat cell and a transform (for mirrored halves)."""
+
+    def __init__(self, name):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.cell = self.ly.create_cell(name)
+        self.t = db.Trans()
+
+    def box(self, layer, x1, y1, x2, y2):
+        b = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.ly.layer(*LAYERS[layer])).insert(b.transformed(self.t))
+        return b
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.ly.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(snap(x), snap(y))).transformed(self.t))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """As many square cuts as fit in the box, centred (at least one, centred, if none fits)."""
+        nx = int(max(1, (x2 - x1 - size) // (size + space) + 1))
+        ny = int(max(1, (y2 - y1 - size) // (size + space) + 1))
+        x0 = (x1 + x2 - (nx * size + (nx - 1) * space)) / 2
+        y0 = (y1 + y2 - (ny * size + (ny - 1) * space)) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x = x0 + i * (size + space)
+                y = y0 + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    # ---- wiring
+    def via1(self, x, y, m2=True):
+        self.box("via1", x - 75, y - 75, x + 75, y + 75)
+        if m2:
+            self.box("m2", x - 160, y - 160, x + 160, y + 160)
+
+    def via2(self, x, y):
+        self.box("via2", x - 100, y - 100, x + 100, y + 100)
+        self.box("m2", x - 185, y - 185, x + 185, y + 185)
+        self.box("m3", x - 200, y - 200, x + 200, y + 200)
+
+    def m2h(self, x1, x2, y, w=320):
+        self.box("m2", min(x1, x2) - 160, y - w / 2, max(x1, x2) + 160, y + w / 2)
+
+    def m3v(self, x, y1, y2, w=400, vias=True):
+        """A vertical metal-3 jumper with a via2 onto metal 2 at each end."""
+        self.box("m3", x - w / 2, min(y1, y2) - 200, x + w / 2, max(y1, y2) + 200)
+        if vias:
+            self.via2(x, y1)
+            self.via2(x, y2)
+
+    def col(self, x, *ys):
+        """A vertical metal-3 column at x with a via2 onto metal 2 at each of ys."""
+        self.box("m3", x - 200, min(ys) - 200, x + 200, max(ys) + 200)
+        for y in ys:
+            self.via2(x, y)
+
+    def m3h(self, x1, x2, y, w=400):
+        self.box("m3", min(x1, x2) - 200, y - w / 2, max(x1, x2) + 200, y + w / 2)
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.ly.write(str(path))
+
+
+class Pins(dict):
+    """net -> list of (x1, x2, y) metal-2 straps a device offers."""
+
+    def add(self, net, x1, x2, y):
+        self.setdefault(net, []).append((x1, x2, y))
+
+    def x(self, net, i=0):
+        x1, x2, y = self[net][i]
+        return (x1 + x2) / 2
+
+    def y(self, net, i=0):
+        return self[net][i][2]
+
+
+def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_ext=0):
+    """A MOS device (or an interdigitated group sharing one diffusion).
+
+    kind 'n' or 'p'; L, W (one finger) in nm; fingers: one (gate net, side) a finger, side 't' or 'b'
+    for the gate bar above or below, or (net, 'dt') for a dummy whose gate gets a pad of its own at
+    the top, tied by metal 1 to the nearer tap column (its net is then the tap's); sd: the net of
+    each source/drain stripe (len(fingers) + 1); straps: [(net, y)] metal-2 straps across the device
+    at height y above its diffusion's bottom, via1 onto each stripe of that net; taps: the net of a
+    tap column at each end (p taps for 'n', n taps for 'p'), or None.
+    Returns (pins, bbox of everything but wells).
+    """
+    nf = len(fingers)
+    pitch = L + SD
+    xs = [x0 + SD / 2 + k * pitch for k in range(nf + 1)]          # stripe centres
+    xg = [x0 + SD + k * pitch + L / 2 for k in range(nf)]           # finger centres
+    x1d, x2d = x0, x0 + nf * pitch + SD
+    imp = "nsdm" if kind == "n" else "psdm"
+    timp = "psdm" if kind == "n" else "nsdm"
+    b.box("diff", x1d, y0, x2d, y0 + W)
+    b.box(imp, x1d - 125, y0 - 125, x2d + 125, y0 + W + 125)
+    if lvt:
+        b.box("lvtn", x1d - 180, y0 - 180, x2d + 180, y0 + W + 180)
+    # metal 1 of the stripes reaches every strap, also straps beside the diffusion (small devices)
+    m1lo = min([y0] + [y0 + y - 160 for _, y in straps])
+    m1hi = max([y0 + W] + [y0 + y + 160 for _, y in straps])
+    # source/drain stripes
+    nl = int(max(1, (W - 240 - 170) // 340 + 1))
+    ly1 = y0 + (W - (nl * 170 + (nl - 1) * 170)) / 2
+    for x in xs:
+        for j in range(nl):
+            b.box("licon", x - 85, ly1 + j * 340, x + 85, ly1 + j * 340 + 170)
+        lyb, lyt = ly1 - 80, ly1 + (nl - 1) * 340 + 170 + 80
+        b.box("li", x - 85, min(lyb, y0), x + 85, max(lyt, y0 + W))
+        b.cuts("mcon", x - 85, y0 + 60, x + 85, y0 + W - 60, 170, 190)
+        b.box("m1", x - 130, m1lo, x + 130, m1hi)
+    pins = Pins()
+    stripes = list(zip(xs, sd))
+    # tap columns
+    if taps:
+        for xt in (x1d - TAPGAP - TAPW, x2d + TAPGAP):
+            b.box("tap", xt, y0, xt + TAPW, y0 + W)
+            b.box(timp, xt - 125, y0 - 125, xt + TAPW + 125, y0 + W + 125)
+            xc = xt + TAPW / 2
+            b.cuts("licon", xc - 85, y0 + 130, xc + 85, y0 + W - 130, 170, 170)
+            b.box("li", xc - 85, y0, xc + 85, y0 + W)
+            b.cuts("mcon", xc - 85, y0 + 60, xc + 85, y0 + W - 60, 170, 190)
+            b.box("m1", xc - 130, m1lo, xc + 130, m1hi)
+            stripes.append((xc, taps))
+    for net, y in straps:
+        xa = min(x for x, n in stripes if n == net) if net in sd or net == taps else x1d
+        xb = max(x for x, n in stripes if n == net) if net in sd or net == taps else x2d
+        xa, xb = min(xa, x1d + 130) - strap_ext, max(xb, x2d - 130) + strap_ext
+        b.m2h(xa, xb, y0 + y)
+        for x, n in stripes:
+            if n == net:
+                b.via1(x, y0 + y, m2=False)
+        pins.add(net, xa, xb, y0 + y)
+    # fingers and gate bars
+    groups = {}
+    for k, (net, side) in enumerate(fingers):
+        groups.setdefault((net, side), []).append(k)
+    for (net, side), ks in groups.items():
+        top = side in ("t", "dt")
+        yb = y0 + W + BAR if top else y0 - BAR          # bar edge nearest the diffusion
+        sgn = 1 if top else -1
+        ybar = yb + sgn * 200                            # bar centre line
+        for k in ks:
+            x = xg[k]
+            if top:
+                b.box("poly", x - L / 2, y0 - 130, x + L / 2, yb + 400)
+            else:
+                b.box("poly", x - L / 2, yb - 400, x + L / 2, y0 + W + 130)
+        if side == "dt":
+            for k in ks:
+                x = xg[k]
+                hw = max(L / 2, 135)
+                b.box("poly", x - hw, ybar - 200, x + hw, ybar + 200)
+                b.box("licon", x - 85, ybar - 85, x + 85, ybar + 85)
+                b.box("npc", x - 185, ybar - 185, x + 185, ybar + 185)
+                b.box("li", x - 85, ybar - 165, x + 85, ybar + 165)
+                b.box("mcon", x - 85, ybar - 85, x + 85, ybar + 85)
+                # tie to the nearer tap column with metal 1 above the stripes
+                xt = (x1d - TAPGAP - TAPW / 2) if x - x1d < x2d - x else (x2d + TAPGAP + TAPW / 2)
+                b.box("m1", min(x, xt) - 130, ybar - 145, max(x, xt) + 130, ybar + 145)
+                b.box("m1", xt - 130, m1hi - 10, xt + 130, ybar + 145)
+            continue
+        xa = xg[ks[0]] - 185
+        xb = xg[ks[-1]] + 185
+        b.box("poly", xa, ybar - 200, xb, ybar + 200)
+        b.box("npc", xa, ybar - 185, xb, ybar + 185)
+        for k in ks:
+            b.box("licon", xg[k] - 85, ybar - 85, xg[k] + 85, ybar + 85)
+        b.box("li", xa + 20, ybar - 165, xb - 20, ybar + 165)
+        b.cuts("mcon", xa + 80, ybar - 85, xb - 80, ybar + 85, 170, 190)
+        b.box("m1", xa, ybar - 145, xb, ybar + 145)
+        b.m2h(xa + 100, xb - 100, ybar)
+        b.cuts("via1", xa + 100, ybar - 75, xb - 100, ybar + 75, 150, 400)
+        pins.add(net, xa + 100, xb - 100, ybar)
+    xl = x1d - (TAPGAP + TAPW if taps else 0)
+    xr = x2d + (TAPGAP + TAPW if taps else 0)
+    tops = [s for n, s in groups if s in ("t", "dt")]
+    bots = [s for n, s in groups if s == "b"]
+    bbox = db.Box(snap(xl), snap(y0 - (BAR + 400 if bots else 130)), snap(xr), snap(y0 + W + (BAR + 400 if tops else 130)))
+    return pins, bbox
+
+
+def res_hpo(b, x0, y0, w, l, n1, n2):
+    """res_high_po of width w (one of the kit's 350, 690, 1410, 2850, 5730) and body length l, vertical,
+    lower-left of its poly at (x0, y0); heads of 2.08 um with the kit's 0.19 x 2 um contacts.
+    Returns pins: n1 on the bottom head's metal-2 strap, n2 on the top one's."""
+    head = 2080
+    y1, y2 = y0 + head, y0 + head + l                 # body
+    yt = y2 + head
+    b.box("poly", x0, y0, x0 + w, yt)
+    b.box("polyres", x0, y1, x0 + w, y2)
+    g = 460 if w < 1000 else 200
+    b.box("rpm", x0 - g, y0 - 200, x0 + w + g, yt + 200)
+    b.box("psdm", x0 - 110, y0 - 110, x0 + w + 110, yt + 110)
+    b.box("npc", x0 - 95, y0 - 95, x0 + w + 95, yt + 95)
+    n = int(max(1, (w - 190 - 160) // 710 + 1))
+    xc = x0 + w / 2
+    pins = Pins()
+    for (ha, hb, net) in ((y0, y1, n1), (y2, yt, n2)):
+        cy1 = ha + 80 if ha == y0 else ha
+        for i in range(n):
+            x = xc + (i - (n - 1) / 2) * 710
+            b.box("licon", x - 95, cy1, x + 95, cy1 + 2000)
+        b.box("li", x0, ha - (0 if ha == y0 else 80), x0 + w, hb + (80 if ha == y0 else 0))
+        mb1, mb2 = (ha + 60, hb + 25) if ha == y0 else (ha - 25, hb - 60)
+        hm = max(w / 2 - (20 if w > 1000 else 50), 160)
+        b.box("m1", xc - hm, mb1, xc + hm, mb2)
+        b.cuts("mcon", max(xc - hm, x0 + 40) + 30, mb1 + 60, min(xc + hm, x0 + w - 40) - 30, mb2 - 60, 170, 190)
+        ym = (mb1 + mb2) / 2
+        b.cuts("via1", xc - hm + 70, ym - 500, xc + hm - 70, ym + 500, 150, 250)
+        b.box("m2", xc - hm, ym - 650, xc + hm, ym + 650)
+        pins.add(net, x0 + w / 2, x0 + w / 2, ym)
+    return pins, db.Box(snap(x0 - g), snap(y0 - 200), snap(x0 + w + g), snap(yt + 200))
+
+
+def pocket(b, inner, ring_net_y=None):
+    """A deep n-well pocket around inner (a Box: the devices and p-tap columns inside it): the
+    p-well hole clears inner by 0.35 um, deep n-well 1.1 um past the hole, an n-well ring from
+    1.1 um inside to 0.45 um outside the deep n-well's edge, with an n-tap strip along its top
+    (metal 1, tied to VDD by the caller). Returns (outer box, n-tap strip centre y)."""
+    hole = inner.enlarged(350, 350)
+    dn = hole.enlarged(1100, 1100)
+    nw = dn.enlarged(450, 450)
+    b.box("dnwell", dn.left, dn.bottom, dn.right, dn.top)
+    for (x1, y1, x2, y2) in ((nw.left, nw.bottom, nw.right, hole.bottom), (nw.left, hole.top, nw.right, nw.top),
+                             (nw.left, hole.bottom, hole.left, hole.top), (hole.right, hole.bottom, nw.right, hole.top)):
+        b.box("nwell", x1, y1, x2, y2)
+    yc = (hole.top + nw.top) / 2
+    tapstrip(b, "n", nw.left + 600, nw.right - 600, yc)
+    return nw, yc
+
+
+def tapstrip(b, kind, x1, x2, yc, h=400):
+    """A horizontal tap strip (p taps for kind 'p' in the substrate, n taps for 'n' in an n-well)
+    with li and metal 1 along it."""
+    b.box("tap", x1, yc - h / 2, x2, yc + h / 2)
+    b.box("psdm" if kind == "p" else "nsdm", x1 - 125, yc - h / 2 - 125, x2 + 125, yc + h / 2 + 125)
+    b.cuts("licon", x1 + 130, yc - 85, x2 - 130, yc + 85, 170, 170)
+    b.box("li", x1, yc - 85, x2, yc + 85)
+    b.cuts("mcon", x1 + 60, yc - 85, x2 - 60, yc + 85, 170, 190)
+    b.box("m1", x1, yc - 145, x2, yc + 145)
+
+
+BLOCKS = {}
+
+
+def mirrored(b, fn, *args):
+    """Runs fn(b, *args) mirrored about x = 0."""
+    b.t = db.Trans(db.Trans.M90, 0, 0)
+    try:
+        return fn(b, *args)
+    finally:
+        b.t = db.Trans()
+
+
+def block(fn):
+    BLOCKS[fn.__name__] = fn
+    return fn
+
+
+# ---------------------------------------------------------------------------------------------
+# follower (cells/follower.spice): two halves mirrored about x = 0, the N side (SN -> XN -> BN) at
+# x > 0 and the P side at x < 0. Each half: the nfet_01v8_lvt follower in its deep n-well pocket
+# (body and dummies on its source), the sink below it, RT and RI to its right, and a row with the
+# step switch and its two inverters at the bottom.
+
+FOLLOWER = dict(
+    f=dict(L=350, W=10000, n=16),        # xfp1 + xfp2 (xfn1 + xfn2): 2 x W=80 as 16 fingers of 10 um
+    k=dict(L=1000, W=10000, n=8),        # xkp (xkn): W=80 L=1 as 8 fingers
+    rt=dict(w=2850, l=3360),             # xrtp (xrtn)
+    ri=dict(w=350, l=1000),              # xrip (xrin)
+    sw=dict(L=150, W=2000, n=2),         # xsbn (xsbp): W=4 L=0.15 as 2 fingers
+    i1=dict(L=150, Wn=500, Wp=1000),     # xi1 (xi3): SB_P -> SBPN
+    i2=dict(L=150, Wn=1500, Wp=3000),    # xi2 (xi4): SBPN -> GBN
+)
+
+
+def follower_half(b, n):
+    """One follower half in the x > 0 frame; n maps the N side's nets to this half's."""
+    S = FOLLOWER
+    f, k = S["f"], S["k"]
+    # follower in its pocket: dummies at both ends, every stripe from the outer ones on the source
+    sd = [n["XN"]] + [n["XN"] if i % 2 == 0 else "VDD" for i in range(f["n"] + 1)] + [n["XN"]]
+    fing = [(n["XN"], "dt")] + [(n["SN"], "t")] * f["n"] + [(n["XN"], "dt")]
+    fp, fb = mos(b, 5300, 0, "n", f["L"], f["W"], fing, sd,
+                 [(n["XN"], 1000), ("VDD", 3500), (n["XN"], 6000), ("VDD", 8500)], lvt=True, taps=n["XN"])
+    nw, ytap = pocket(b, fb)
+    fx = (fb.left + fb.right) / 2
+    # sink below, centred under the follower
+    kw = k["n"] * (k["L"] + SD) + SD
+    ky = nw.bottom - 1000 - k["W"]
+    ksd = ["VSS" if i % 2 == 0 else n["XN"] for i in range(k["n"] + 1)]
+    kp, kb = mos(b, fx - kw / 2, ky, "n", k["L"], k["W"], [("IB", "b")] * k["n"], ksd,
+                 [(n["XN"], k["W"] - 1000), ("VSS", k["W"] - 3500), (n["XN"], k["W"] - 6000), ("VSS", k["W"] - 8500)],
+                 taps="VSS")
+    # XN: follower source straps to sink drain straps; VDD: drain straps to the rail over the n-tap strip
+    for x in (fx - 4200, fx, fx + 4200):
+        b.col(x, *[y for _, _, y in fp[n["XN"]]], *[y for _, _, y in kp[n["XN"]]])
+    for x in (fx - 2100, fx + 2100):
+        b.col(x, *[y for _, _, y in fp["VDD"]], ytap)
+        b.col(x, *[y for _, _, y in kp["VSS"]], kb.bottom - 1200)
+    # RT and RI to the right of the sink; RI's top head level with RT's bottom head
+    rt, ri = S["rt"], S["ri"]
+    rx = kb.right + 1300
+    ry = ky + 1000
+    rtp, rtb = res_hpo(b, rx, ry, rt["w"], rt["l"], n["BN"], n["XN"])
+    ix = rtb.right + 900 + 460
+    iy = rtp.y(n["BN"]) - 997 - 2080 - ri["l"]
+    rip, rib = res_hpo(b, ix, iy, ri["w"], ri["l"], n["TB_N"], n["BN"])
+    b.m2h(rtp.x(n["BN"]), rip.x(n["BN"]), rtp.y(n["BN"]))
+    yx = kp.y(n["XN"])                                   # sink's top XN strap, carried out to RT's top head
+    b.m2h(kp[n["XN"]][0][1], rtp.x(n["XN"]), yx)
+    b.col(rtp.x(n["XN"]), yx, rtp.y(n["XN"]))
+    # bottom row: inverters and the step switch, nfets (gate bars below) over pfets (gate bars above)
+    yv = kb.bottom - 1200                                # VSS rail
+    yn = yv - 4200                                       # nfets' diffusion bottom
+    ys, yd = yv - 1600, yv - 2100                        # nfets' VSS and drain straps
+    yp = yn - 3000                                       # pfets' diffusion top
+    ypd, yps = yp - 3400, yp - 3900                      # pfets' drain and VDD straps
+    yga, ygb = yn - 1110, yn - 1710                      # two metal-2 tracks between the gate bars
+    sw, i1, i2 = S["sw"], S["i1"], S["i2"]
+    cells_x = []
+    x = fb.left + 700
+    outs = {}
+    for d, inp, out, yo in ((i1, n["SB_P"], n["SBPN"], yga), (i2, n["SBPN"], n["GBN"], ygb)):
+        np_, nb = mos(b, x, yn, "n", d["L"], d["Wn"], [(inp, "b")], ["VSS", out], [(out, yd - yn), ("VSS", ys - yn)], taps="VSS")
+        pp, pb = mos(b, x, yp - d["Wp"], "p", d["L"], d["Wp"], [(inp, "t")], ["VDD", out],
+                     [(out, ypd - yp + d["Wp"]), ("VDD", yps - yp + d["Wp"])], taps="VDD")
+        xg = x + SD + d["L"] / 2
+        b.box("m1", xg - 130, yp + BAR + 200, xg + 130, yn - BAR - 200)      # gate: n bar to p bar
+        xo = x + SD + d["L"] + SD / 2
+        b.col(xo, np_.y(out), pp.y(out), yo)
+        outs[out] = xo
+        cells_x.append((nb.left, pb.left, nb.right, pb.right))
+        if inp != n["SB_P"]:
+            b.via1(xg, yga)
+            b.m2h(outs[inp], xg, yga)
+        else:
+            b.label("m2", inp, np_.x(inp), np_.y(inp))
+        x = max(nb.right, pb.right) + 1500
+    # step switch under RT: its drain stripe right under RT's bottom head
+    xs0 = rtp.x(n["BN"]) - SD / 2 - sw["L"] - SD
+    swp, swb = mos(b, xs0, yn, "n", sw["L"], sw["W"], [(n["GBN"], "b")] * sw["n"], ["VSS", n["BN"], "VSS"],
+                   [(n["BN"], yd - yn), ("VSS", ys - yn)], taps="VSS")
+    xsd = xs0 + SD / 2 + sw["L"] + SD
+    b.col(xsd, swp.y(n["BN"]), rtp.y(n["BN"]))
+    xgs = swp.x(n["GBN"])
+    b.box("m1", xgs - 130, ygb - 160, xgs + 130, yn - BAR - 200)
+    b.via1(xgs, ygb)
+    b.m2h(outs[n["GBN"]], xgs, ygb)
+    # local VSS and VDD lines along the row, tied to the rails
+    b.m2h(fb.left + 700, swb.right, ys)
+    nwl = min(c[1] for c in cells_x) - 400
+    b.m2h(nwl + 300, cells_x[-1][3], yps)
+    b.col(x - 750, ys, yv)
+    b.col(swb.right - 300, ys, yv)
+    nwr = max(c[3] for c in cells_x) + 400
+    ybot = yps - 1500
+    b.box("nwell", nwl, ybot - 700, nwr, yp + 200)
+    tapstrip(b, "n", nwl + 500, nwr - 500, ybot)
+    b.cuts("via1", nwl + 700, ybot - 75, nwr - 700, ybot + 75, 150, 850)
+    b.m2h(nwl + 500, nwr - 500, ybot, w=600)
+    b.col(nwl + 600, yps, ybot)
+    # labels
+    b.label("m2", n["SN"], fp.x(n["SN"]), fp.y(n["SN"]))
+    b.label("m2", n["BN"], rtp.x(n["BN"]), rtp.y(n["BN"]))
+    b.label("m2", n["TB_N"], rip.x(n["TB_N"]), rip.y(n["TB_N"]))
+    return dict(ytap=ytap, right=max(nw.right, rib.right), yv=yv, ib=kp.y("IB"), ibx=kp["IB"][0][0],
+                ybot=ybot, vssr=swb.right, vddx=nwl + 500)
+
+
+@block
+def follower():
+    b = Block("follower")
+    nn = dict(SN="SN", XN="XN", BN="BN", TB_N="TB_N", SB_P="SB_P", SBPN="SBPN", GBN="GBN")
+    pn = dict(SN="SP", XN="XP", BN="BP", TB_N="TB_P", SB_P="SB_N", SBPN="SBNN", GBN="GBP")
+    h = follower_half(b, nn)
+    mirrored(b, follower_half, pn)
+    # rails across both halves: VDD over the pockets' n-tap strips and along the bottom, VSS between
+    b.m2h(-h["right"] + 600, h["right"] - 600, h["ytap"], w=1000)
+    b.m2h(-h["vssr"], h["vssr"], h["yv"], w=800)
+    b.m2h(-h["ibx"], h["ibx"], h["ib"])
+    b.col(0, h["ytap"], h["ybot"])
+    b.m2h(-h["vddx"], h["vddx"], h["ybot"], w=600)
+    b.label("m2", "VDD", 0, h["ytap"])
+    b.label("m2", "VSS", 0, h["yv"])
+    b.label("m2", "IB", 0, h["ib"])
+    return b
+
+
+def main(argv):
+    root = Path(__file__).resolve().parent.parent
+    for name in argv or list(BLOCKS):
+        b = BLOCKS[name]()
+        b.write(root / "build" / "gds" / f"{name}.gds")
+        bb = b.cell.bbox()
+        print(f"{name}: {bb.width() / 1000:.2f} x {bb.height() / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
