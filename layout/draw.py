@@ -423,6 +423,247 @@ def follower():
     return b
 
 
+def ctl_row(b, x, ys, stages, ytrack):
+    """A row of CMOS stages left to right: nfets (gate bars below) over pfets (gate bars above), each
+    stage's two gate bars joined by metal 1 at its first finger, each output a metal-3 column from the
+    nfet's drain strap to the pfet's; an output feeds the next stage's gate over one of two metal-2
+    tracks between the bars; the last output runs on to the track at ytrack. ys is the row's VSS line.
+    stages: dicts L, Wn, Wp, np (pfet fingers), inp, out, src (pfet source net; VDD for an inverter).
+    Returns the pins of the first stage's nfet (its input), the last stage's pfet, and the row's extent."""
+    yd = ys - 500                                        # nfets' drain straps
+    yn = ys - 2600                                       # nfets' diffusion bottom
+    yp = yn - 3000                                       # pfets' diffusion top
+    ypd, yps, ypx = yp - 3400, yp - 3900, yp - 4400      # pfets' drain straps, VDD line, other sources
+    lev = (yn - 1110, yn - 1710)                         # the two tracks between the gate bars
+    x0, prev, first, lastp, right = x, None, None, None, x
+    for k, d in enumerate(stages):
+        L = d["L"]
+        np_, nb = mos(b, x, yn, "n", L, d["Wn"], [(d["inp"], "b")], ["VSS", d["out"]],
+                      [(d["out"], yd - yn), ("VSS", ys - yn)], taps="VSS")
+        nfp = d.get("np", 1)
+        psd = [d["src"] if i % 2 == 0 else d["out"] for i in range(nfp + 1)]
+        wf = d["Wp"] // nfp
+        pstr = [(d["out"], ypd - yp + wf), ("VDD", yps - yp + wf)]
+        if d["src"] != "VDD":
+            pstr.append((d["src"], ypx - yp + wf))
+        pp, pb = mos(b, x, yp - wf, "p", L, wf, [(d["inp"], "t")] * nfp, psd, pstr, taps="VDD")
+        xg = x + SD + L / 2
+        b.box("m1", xg - 130, yp + BAR + 200, xg + 130, yn - BAR - 200)
+        xo = x + SD + L + SD / 2
+        if k == len(stages) - 1:
+            b.col(xo, np_.y(d["out"]), pp.y(d["out"]), ytrack)
+        else:
+            b.col(xo, np_.y(d["out"]), pp.y(d["out"]), lev[k % 2])
+        if prev is None:
+            first = np_
+        else:
+            b.via1(xg, lev[(k - 1) % 2])
+            b.m2h(prev, xg, lev[(k - 1) % 2])
+        prev, lastp = xo, pp
+        right = max(nb.right, pb.right)
+        x = right + 1500
+    b.m2h(x0 - 300, right, ys)
+    nwl, nwr = x0 - 1040, right + 400
+    ybot = yps - 1500
+    b.m2h(nwl + 300, right, yps)
+    b.box("nwell", nwl, ybot - 700, nwr, yp + 200)
+    tapstrip(b, "n", nwl + 500, nwr - 500, ybot)
+    b.cuts("via1", nwl + 700, ybot - 75, nwr - 700, ybot + 75, 150, 850)
+    b.m2h(nwl + 500, nwr - 500, ybot, w=600)
+    b.col(nwl + 600, yps, ybot)
+    return first, lastp, dict(left=nwl, right=nwr, ys=ys, yps=yps, bottom=ybot - 700)
+
+
+# ---------------------------------------------------------------------------------------------
+# gilbert (cells/gilbert.spice), mirrored about x = 0 where the circuit is: from the top, the
+# loads (RLP left, RLN right) under the VDD rail; the GP, GN and QP tracks; the upper quad in two
+# deep n-well pockets (X1 left: xm3/xm4, X2 right: xm5/xm6), each pair common-centroid (A A B B
+# B B A A with a dummy at each end); the QN, X2 and X1 tracks; the lower pair in three pockets,
+# S1 | S2 | S1 (xm1 split in two, xm2 whole in the middle: common centroid in one dimension);
+# the BP track; the split tails in one diffusion (S1 S2 S1 fingers) with RD at their right; the
+# VSS rail. The iso switches, pull-downs and their inverters sit in a row at each side.
+
+GILBERT = dict(
+    quad=dict(L=350, W=4000, n=4),       # xm3..xm6: W=16 as 4 fingers of 4 um
+    pair=dict(L=350, W=6000, n=4),       # xm1, xm2: W=48 as 8 fingers of 6 um (xm1 in two pockets of 4)
+    tail=dict(L=1000, W=10000, n=16),    # xt1a + xt1b (S1), xt2a + xt2b (S2): W=160 a side, 16 fingers
+    rd=dict(w=2850, l=2300),             # xrd
+    rl=dict(w=5730, l=5800),             # xrlp, xrln
+    iso=dict(L=150, W=8000, n=2),        # xsp, xsn: W=8 as 2 fingers
+    pd=dict(L=150, W=2000),              # xpp, xpn
+    i1=dict(L=150, Wn=840, Wp=1680),     # xi1/xi2 (xi5/xi6): SA_P -> sapb
+    i2=dict(L=150, Wn=1680, Wp=3360),    # xi3/xi4 (xi7/xi8): sapb -> sap
+)
+GAP = 5400                               # between two pockets' n-well rings (deep n-well 6.3 um apart)
+
+
+def centroid_pair(n):
+    """Fingers and stripes of two devices A (gate bar above) and B (below) sharing a source in one
+    diffusion: A x n/2, B x n, A x n/2, a dummy on the source at each end."""
+    groups = ["A"] * (n // 2) + ["B"] * n + ["A"] * (n // 2)
+    return groups
+
+
+def gilbert_quad(b, x0, y0, n, tr):
+    """A quad pocket in the x > 0 frame (X2: xm5 = A, xm6 = B; mirrored, X1: xm3 = A, xm4 = B).
+    n: X, DA, DB (source, A's drain, B's drain). tr: track y by net. Returns the pocket's box."""
+    q = GILBERT["quad"]
+    g = centroid_pair(q["n"])
+    fing = [(n["X"], "dt")] + [("QP", "t") if c == "A" else ("QN", "b") for c in g] + [(n["X"], "dt")]
+    sd = [n["X"], n["X"]]
+    for i, c in enumerate(g):
+        sd.append(n["X"] if i % 2 else (n["DA"] if c == "A" else n["DB"]))
+    sd.append(n["X"])
+    W = q["W"]
+    p, bb = mos(b, x0, y0, "n", q["L"], W, fing, sd, [(n["DA"], W - 700), (n["DB"], W // 2), (n["X"], 700)],
+                lvt=True, taps=n["X"])
+    nw, ytap = pocket(b, bb)
+    pitch = q["L"] + SD
+    xa, xbq, xq = x0 + SD / 2 + 2 * pitch + 375, x0 + SD / 2 + (len(g) / 2 + 1) * pitch, x0 + SD / 2 + (len(g) - 1) * pitch
+    b.col(xa, p.y(n["DA"]), tr[n["DA"]])
+    b.col(xbq, p.y(n["DB"]), tr[n["DB"]])
+    b.col(xq, p.y("QP"), tr["QP"])
+    b.col(xa, p.y(n["X"]), tr[n["X"]])
+    b.col(xbq, p.y("QN"), tr["QN"])
+    # the ring's n taps to VDD
+    b.m2h(nw.left + 700, nw.right - 700, ytap)
+    b.cuts("via1", nw.left + 800, ytap - 75, nw.right - 800, ytap + 75, 150, 850)
+    b.col(nw.right - 900, ytap, tr["VDD"])
+    b.label("m2", "QP" if n["X"] == "X2" else "QN", p.x("QP" if n["X"] == "X2" else "QN"),
+            p.y("QP" if n["X"] == "X2" else "QN"))
+    return nw
+
+
+def gilbert_pair(b, x0, y0, nf, n, tr, cols):
+    """One lower-pair pocket: nf fingers of xm1 (or xm2) between dummies, gate bar below; n: X, S, G.
+    cols: x offsets (from x0) of the columns to the X track and to the tails' source strap."""
+    d = GILBERT["pair"]
+    W = d["W"]
+    fing = [(n["S"], "dt")] + [(n["G"], "b")] * nf + [(n["S"], "dt")]
+    sd = [n["S"]] + [n["S"] if i % 2 == 0 else n["X"] for i in range(nf + 1)] + [n["S"]]
+    p, bb = mos(b, x0, y0, "n", d["L"], W, fing, sd, [(n["X"], W - 700), (n["S"], 700), (n["S"], W // 2)],
+                lvt=True, taps=n["S"])
+    nw, ytap = pocket(b, bb)
+    for cx in cols:
+        b.col(x0 + cx, p.y(n["X"]), tr[n["X"]])
+        b.col(x0 + cx, *[y for _, _, y in p[n["S"]]], tr[n["S"]])
+    b.m2h(nw.left + 700, nw.right - 700, ytap)
+    b.cuts("via1", nw.left + 800, ytap - 75, nw.right - 800, ytap + 75, 150, 850)
+    return p, nw, ytap
+
+
+@block
+def gilbert():
+    G = GILBERT
+    b = Block("gilbert")
+    q, pr, t = G["quad"], G["pair"], G["tail"]
+    # ---- vertical plan (y of rows and tracks)
+    qh = q["W"] + 2 * (BAR + 400) + 2 * (350 + 1100 + 450)       # a quad pocket's height
+    ph = pr["W"] + 2 * (BAR + 400) + 2 * (350 + 1100 + 450)
+    yq = 0                                                       # quad diffusion bottom
+    qtop = yq + q["W"] + BAR + 400 + 1900
+    qbot = yq - BAR - 400 - 1900
+    tr = {"QP": qtop + 900, "GN": qtop + 1500, "GP": qtop + 2100,
+          "QN": qbot - 900, "X2": qbot - 1500, "X1": qbot - 2100}
+    ptop = qbot - GAP                                            # deep n-wells 6.3 um apart
+    yp0 = ptop - 1900 - BAR - 400 - pr["W"]                      # lower pair diffusion bottom
+    pbot = yp0 - BAR - 400 - 1900
+    tr["BP"] = pbot - 900
+    yt0 = tr["BP"] - 1200 - t["W"]                               # tails' diffusion bottom
+    tr["S1"] = yt0 + t["W"] - 1000
+    tr["S2"] = tr["S1"] - (G["rd"]["l"] + 1995)
+    yvss = yt0 - BAR - 400 - 1400
+    tr["VSS"] = yvss
+    # loads above the tracks
+    rl = G["rl"]
+    yl = tr["GP"] + 1200
+    tr["VDD"] = yl + 2080 + rl["l"] + 997                        # the loads' top heads
+    # ---- quad pockets: X2 at x > 0, X1 mirrored
+    qx0 = GAP // 2 + 450 + 1100 + 350 + TAPW + TAPGAP
+    qn = dict(X="X2", DA="GN", DB="GP")
+    nwq = gilbert_quad(b, qx0, yq, qn, tr)
+    mirrored(b, gilbert_quad, qx0, yq, dict(X="X1", DA="GP", DB="GN"), tr)
+    # loads: RLN over X2 at x > 0, RLP mirrored
+    def load(b, net):
+        lx = nwq.right - 900 - 1200 - rl["w"]
+        p, bb = res_hpo(b, lx, yl, rl["w"], rl["l"], net, "VDD")
+        b.col(qx0 + 1800, p.y(net), tr[net])                    # on the quad's drain column
+        return p
+    lp = load(b, "GN")
+    mirrored(b, load, "GP")
+    # tracks above the quad: from the X1 pocket's columns to the X2 pocket's
+    xr = nwq.right
+    for net in ("QP", "GN", "GP", "QN"):
+        b.m2h(-xr + 2000, xr - 2000, tr[net])
+    b.m2h(-xr, xr, tr["VDD"], w=1300)
+    # ---- lower pair: S2 (xm2 whole) in the middle, S1 (xm1 in two halves) at each side
+    pitch = pr["L"] + SD
+    n2 = 2 * pr["n"]
+    w2 = (n2 + 2) * pitch + SD
+    p2, nw2, yt2 = gilbert_pair(b, -w2 / 2, yp0, n2, dict(X="X2", S="S2", G="BN"), tr,
+                                (SD / 2 + 2 * pitch + 375, w2 - SD / 2 - 2 * pitch - 375))
+    x1 = nw2.right + GAP + 450 + 1100 + 350 + TAPW + TAPGAP
+    w1 = (pr["n"] + 2) * pitch + SD
+    def s1pocket(b):
+        p1, nw1, yt1 = gilbert_pair(b, x1, yp0, pr["n"], dict(X="X1", S="S1", G="BP"), tr, (w1 / 2,))
+        b.col(p1.x("BP") + 900, p1.y("BP"), tr["BP"])
+        return nw1, yt1
+    nw1, yt1 = s1pocket(b)
+    mirrored(b, s1pocket)
+    b.m2h(-nw1.right + 700, nw1.right - 700, yt1)               # pockets' n taps, joined
+    b.col(0, yt1, tr["VDD"])
+    b.m2h(-nw1.right + 2000, nw1.right - 2000, tr["X1"])
+    b.m2h(-w2 / 2, qx0 + 3000, tr["X2"])
+    b.m2h(-nw1.right + 2000, nw1.right - 2000, tr["BP"])
+    # ---- tails: one diffusion, S1 S2 S1 groups, gate bar below; RD at their right
+    tn = t["n"]
+    groups = ["S1"] * (tn // 2) + ["S2"] * tn + ["S1"] * (tn // 2)
+    tsd = ["VSS" if i % 2 == 0 else groups[i - 1] for i in range(len(groups) + 1)]
+    tw = len(groups) * (t["L"] + SD) + SD
+    tp, tb = mos(b, -tw / 2, yt0, "n", t["L"], t["W"], [("IB", "b")] * len(groups), tsd,
+                 [("S1", tr["S1"] - yt0), ("VSS", tr["S1"] - yt0 - 2000), ("S2", tr["S2"] - yt0), ("VSS", 2000)],
+                 taps="VSS")
+    rd = G["rd"]
+    rdx = tb.right + 1500
+    rdp, rdb = res_hpo(b, rdx, tr["S2"] - 1082, rd["w"], rd["l"], "S2", "S1")
+    b.m2h(tp["S1"][0][1], rdp.x("S1"), tr["S1"])
+    b.m2h(tp["S2"][0][1], rdp.x("S2"), tr["S2"])
+    for x in (-tw / 2 + 3000, -tw / 4, tw / 4, tw / 2 - 3000):
+        b.col(x, *[y for _, _, y in tp["VSS"]], yvss)
+    b.m2h(-tw / 2 - 1500, rdb.right + 2000, yvss, w=800)
+    tapstrip(b, "p", -tw / 2, tw / 2, yvss)                     # substrate taps under the tails' rail
+    b.cuts("via1", -tw / 2 + 200, yvss - 75, tw / 2 - 200, yvss + 75, 150, 850)
+    # ---- control rows: QN side (SA_P) at x > 0, QP side (SA_N) mirrored
+    iso, pd, i1, i2 = G["iso"], G["pd"], G["i1"], G["i2"]
+    def ctl(b, sa, sab, sa_, q, spn):
+        st = [dict(L=i1["L"], Wn=i1["Wn"], Wp=i1["Wp"], inp=sa, out=sab, src="VDD"),
+              dict(L=i2["L"], Wn=i2["Wn"], Wp=i2["Wp"], inp=sab, out=sa_, src="VDD"),
+              dict(L=iso["L"], Wn=pd["W"], Wp=iso["W"], np=iso["n"], inp=sa_, out=q, src=spn)]
+        xc = max(nw1.right + 5100, rdb.right + 1500, nwq.right + 5100)
+        first, lastp, e = ctl_row(b, xc, tr[q] - 1500, st, tr[q])
+        b.label("m2", sa, first.x(sa), first.y(sa))
+        b.label("m2", spn, lastp.x(spn), lastp.y(spn))
+        b.m2h(e["right"] - 400, e["right"] + 600, e["ys"])
+        b.m2h(e["right"] - 400, e["right"] + 1300, e["yps"])
+        b.col(e["right"] + 600, e["ys"], yvss)
+        b.col(e["right"] + 1300, e["yps"], tr["VDD"])
+        b.m2h(xr - 2000, lastp[q][0][1], tr[q])
+        return e
+    e = ctl(b, "SA_P", "sapb", "sap", "QN", "SN")
+    mirrored(b, ctl, "SA_N", "sanb", "san", "QP", "SP")
+    b.m2h(-e["right"] - 600, e["right"] + 600, yvss, w=800)
+    b.m2h(-e["right"] - 1300, e["right"] + 1300, tr["VDD"], w=1300)
+    # labels
+    b.label("m2", "GP", -xr + 2000, tr["GP"])
+    b.label("m2", "GN", xr - 2000, tr["GN"])
+    b.label("m2", "BP", 0, tr["BP"])
+    b.label("m2", "BN", p2.x("BN"), p2.y("BN"))
+    b.label("m2", "IB", tp.x("IB"), tp.y("IB"))
+    b.label("m2", "VDD", 0, tr["VDD"])
+    b.label("m2", "VSS", 0, yvss)
+    return b
+
+
 def main(argv):
     root = Path(__file__).resolve().parent.parent
     for name in argv or list(BLOCKS):
