@@ -6,7 +6,7 @@ PYTHON  ?= python3
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 # Blocks drawn by layout/draw.py, each with its own configuration signoff/NAME.toml.
-DRAWN   := follower
+DRAWN   := follower gilbert
 
 .PHONY: all rtl typ cal test signoff gds layout clean
 all: rtl

@@ -251,8 +251,8 @@ def res_hpo(b, x0, y0, w, l, n1, n2):
 def pocket(b, inner, ring_net_y=None):
     """A deep n-well pocket around inner (a Box: the devices and p-tap columns inside it): the
     p-well hole clears inner by 0.35 um, deep n-well 1.1 um past the hole, an n-well ring from
-    1.1 um inside to 0.45 um outside the deep n-well's edge, with an n-tap strip along its top
-    (metal 1, tied to VDD by the caller). Returns (outer box, n-tap strip centre y)."""
+    1.1 um inside to 0.45 um outside the deep n-well's edge, with an n-tap ring in it under a
+    metal-1 ring (tied to VDD by the caller on its top side). Returns (outer box, top side's y)."""
     hole = inner.enlarged(350, 350)
     dn = hole.enlarged(1100, 1100)
     nw = dn.enlarged(450, 450)
@@ -261,7 +261,17 @@ def pocket(b, inner, ring_net_y=None):
                              (nw.left, hole.bottom, hole.left, hole.top), (hole.right, hole.bottom, nw.right, hole.top)):
         b.box("nwell", x1, y1, x2, y2)
     yc = (hole.top + nw.top) / 2
-    tapstrip(b, "n", nw.left + 600, nw.right - 600, yc)
+    yb = (hole.bottom + nw.bottom) / 2
+    xl, xr = (hole.left + nw.left) / 2, (hole.right + nw.right) / 2
+    tapstrip(b, "n", xl - 200, xr + 200, yc)
+    tapstrip(b, "n", xl - 200, xr + 200, yb)
+    for x in (xl, xr):
+        b.box("tap", x - 200, yb + 200, x + 200, yc - 200)
+        b.box("nsdm", x - 325, yb + 200, x + 325, yc - 200)
+        b.cuts("licon", x - 85, yb + 330, x + 85, yc - 330, 170, 170)
+        b.box("li", x - 85, yb + 85, x + 85, yc - 85)
+        b.cuts("mcon", x - 85, yb + 330, x + 85, yc - 330, 170, 190)
+        b.box("m1", x - 145, yb, x + 145, yc)
     return nw, yc
 
 
@@ -400,7 +410,7 @@ def follower_half(b, n):
     b.label("m2", n["SN"], fp.x(n["SN"]), fp.y(n["SN"]))
     b.label("m2", n["BN"], rtp.x(n["BN"]), rtp.y(n["BN"]))
     b.label("m2", n["TB_N"], rip.x(n["TB_N"]), rip.y(n["TB_N"]))
-    return dict(ytap=ytap, right=max(nw.right, rib.right), yv=yv, ib=kp.y("IB"), ibx=kp["IB"][0][0],
+    return dict(ytap=ytap, right=max(nw.right, rib.right), nwr=nw.right, yv=yv, ib=kp.y("IB"), ibx=kp["IB"][0][0],
                 ybot=ybot, vssr=swb.right, vddx=nwl + 500)
 
 
@@ -413,6 +423,8 @@ def follower():
     mirrored(b, follower_half, pn)
     # rails across both halves: VDD over the pockets' n-tap strips and along the bottom, VSS between
     b.m2h(-h["right"] + 600, h["right"] - 600, h["ytap"], w=1000)
+    for sx in (-1, 1):                                           # the pockets' n-tap rings onto it
+        b.cuts("via1", sx * 3400, h["ytap"] - 75, sx * (h["nwr"] - 800), h["ytap"] + 75, 150, 850)
     b.m2h(-h["vssr"], h["vssr"], h["yv"], w=800)
     b.m2h(-h["ibx"], h["ibx"], h["ib"])
     b.col(0, h["ytap"], h["ybot"])
@@ -563,13 +575,14 @@ def gilbert():
     yq = 0                                                       # quad diffusion bottom
     qtop = yq + q["W"] + BAR + 400 + 1900
     qbot = yq - BAR - 400 - 1900
-    tr = {"QP": qtop + 900, "GN": qtop + 1500, "GP": qtop + 2100,
+    tr = {"GN": qtop + 900, "QP": qtop + 1500, "GP": qtop + 2100,      # QP between GN and GP
           "QN": qbot - 900, "X2": qbot - 1500, "X1": qbot - 2100}
     ptop = qbot - GAP                                            # deep n-wells 6.3 um apart
     yp0 = ptop - 1900 - BAR - 400 - pr["W"]                      # lower pair diffusion bottom
     pbot = yp0 - BAR - 400 - 1900
     tr["BP"] = pbot - 900
-    yt0 = tr["BP"] - 1200 - t["W"]                               # tails' diffusion bottom
+    tr["BN"] = tr["BP"] - 600                  # BN's track as long as BP's, for equal loads
+    yt0 = tr["BN"] - 1200 - t["W"]                               # tails' diffusion bottom
     tr["S1"] = yt0 + t["W"] - 1000
     tr["S2"] = tr["S1"] - (G["rd"]["l"] + 1995)
     yvss = yt0 - BAR - 400 - 1400
@@ -615,6 +628,8 @@ def gilbert():
     b.m2h(-nw1.right + 2000, nw1.right - 2000, tr["X1"])
     b.m2h(-w2 / 2, qx0 + 3000, tr["X2"])
     b.m2h(-nw1.right + 2000, nw1.right - 2000, tr["BP"])
+    b.m2h(-nw1.right + 2000, nw1.right - 2000, tr["BN"])
+    b.col(p2.x("BN"), p2.y("BN"), tr["BN"])
     # ---- tails: one diffusion, S1 S2 S1 groups, gate bar below; RD at their right
     tn = t["n"]
     groups = ["S1"] * (tn // 2) + ["S2"] * tn + ["S1"] * (tn // 2)
