@@ -487,13 +487,15 @@ def ctl_row(b, x, ys, stages, ytrack):
 
 
 # ---------------------------------------------------------------------------------------------
-# gilbert (cells/gilbert.spice), mirrored about x = 0 where the circuit is: from the top, the
-# loads (RLP left, RLN right) under the VDD rail; the GP, GN and QP tracks; the upper quad in two
-# deep n-well pockets (X1 left: xm3/xm4, X2 right: xm5/xm6), each pair common-centroid (A A B B
-# B B A A with a dummy at each end); the QN, X2 and X1 tracks; the lower pair in three pockets,
-# S1 | S2 | S1 (xm1 split in two, xm2 whole in the middle: common centroid in one dimension);
-# the BP track; the split tails in one diffusion (S1 S2 S1 fingers) with RD at their right; the
-# VSS rail. The iso switches, pull-downs and their inverters sit in a row at each side.
+# gilbert (cells/gilbert.spice), mirrored about x = 0 where the circuit is. From the top: the loads
+# (RLP left, RLN right) under the VDD rail; the GP and GN tracks; the QP pull-down at the centre on
+# the QP track; the upper quad in two deep n-well pockets (X1 left: xm3/xm4, X2 right: xm5/xm6),
+# each pair common-centroid (A A B B B B A A, a dummy at each end), the iso switches between them
+# in the n-well that joins the two rings; the QN pull-down and track below; the X2 and X1 tracks;
+# the lower pair in three pockets, S1 | S2 | S1 (xm1 split in two, xm2 whole in the middle:
+# common centroid in one dimension); the BP track; the split tails in one diffusion (S1 S2 S1
+# fingers) with RD at their right; the VSS rail. The RF nets QP/QN, GP/GN and BP each run on a
+# short track of their own, away from the others. The SA_P/SA_N inverters sit in a row at each side.
 
 GILBERT = dict(
     quad=dict(L=350, W=4000, n=4),       # xm3..xm6: W=16 as 4 fingers of 4 um
@@ -501,7 +503,7 @@ GILBERT = dict(
     tail=dict(L=1000, W=10000, n=16),    # xt1a + xt1b (S1), xt2a + xt2b (S2): W=160 a side, 16 fingers
     rd=dict(w=2850, l=2300),             # xrd
     rl=dict(w=5730, l=5800),             # xrlp, xrln
-    iso=dict(L=150, W=8000, n=2),        # xsp, xsn: W=8 as 2 fingers
+    iso=dict(L=150, W=8000, n=4),        # xsp, xsn: W=8 as 4 fingers of 2 um
     pd=dict(L=150, W=2000),              # xpp, xpn
     i1=dict(L=150, Wn=840, Wp=1680),     # xi1/xi2 (xi5/xi6): SA_P -> sapb
     i2=dict(L=150, Wn=1680, Wp=3360),    # xi3/xi4 (xi7/xi8): sapb -> sap
@@ -510,10 +512,9 @@ GAP = 5400                               # between two pockets' n-well rings (de
 
 
 def centroid_pair(n):
-    """Fingers and stripes of two devices A (gate bar above) and B (below) sharing a source in one
-    diffusion: A x n/2, B x n, A x n/2, a dummy on the source at each end."""
-    groups = ["A"] * (n // 2) + ["B"] * n + ["A"] * (n // 2)
-    return groups
+    """Finger order of two devices A (gate bar above) and B (below) sharing a source in one
+    diffusion: A x n/2, B x n, A x n/2."""
+    return ["A"] * (n // 2) + ["B"] * n + ["A"] * (n // 2)
 
 
 def gilbert_quad(b, x0, y0, n, tr):
@@ -531,19 +532,19 @@ def gilbert_quad(b, x0, y0, n, tr):
                 lvt=True, taps=n["X"])
     nw, ytap = pocket(b, bb)
     pitch = q["L"] + SD
-    xa, xbq, xq = x0 + SD / 2 + 2 * pitch + 375, x0 + SD / 2 + (len(g) / 2 + 1) * pitch, x0 + SD / 2 + (len(g) - 1) * pitch
+    xa = x0 + 1500                                   # drain A up, source down
+    xg = x0 + SD + 3 * pitch + q["L"] / 2            # first B finger: QP above, QN below
+    xbq = x0 + SD / 2 + (len(g) / 2 + 1) * pitch     # drain B up
     b.col(xa, p.y(n["DA"]), tr[n["DA"]])
     b.col(xbq, p.y(n["DB"]), tr[n["DB"]])
-    b.col(xq, p.y("QP"), tr["QP"])
+    b.col(xg, p.y("QP"), tr["QP"])
     b.col(xa, p.y(n["X"]), tr[n["X"]])
-    b.col(xbq, p.y("QN"), tr["QN"])
-    # the ring's n taps to VDD
+    b.col(xg, p.y("QN"), tr["QN"])
+    # the ring's n taps to VDD, and the lower pockets' rings too
     b.m2h(nw.left + 700, nw.right - 700, ytap)
     b.cuts("via1", nw.left + 800, ytap - 75, nw.right - 800, ytap + 75, 150, 850)
-    b.col(nw.right - 900, ytap, tr["VDD"])
-    b.label("m2", "QP" if n["X"] == "X2" else "QN", p.x("QP" if n["X"] == "X2" else "QN"),
-            p.y("QP" if n["X"] == "X2" else "QN"))
-    return nw
+    b.col(nw.right - 900, tr["RING"], ytap, tr["VDD"])
+    return nw, xg, xbq
 
 
 def gilbert_pair(b, x0, y0, nf, n, tr, cols):
@@ -564,51 +565,77 @@ def gilbert_pair(b, x0, y0, nf, n, tr, cols):
     return p, nw, ytap
 
 
+def gilbert_port_a(b, qtop, yq, n):
+    """One side of port A at the centre, drawn for QP in the upper half (mirrored top to bottom
+    for QN): the iso switch in the n-well between the pockets, its drain on the Q track at yq, and
+    the pull-down beyond the track, its gate bar outermost. n: Q, S, G (gate: san or sap).
+    Returns the y of the pull-down's VSS strap and of its gate strap."""
+    iso, pd = GILBERT["iso"], GILBERT["pd"]
+    L, nf, wf = iso["L"], iso["n"], iso["W"] // iso["n"]
+    wi = nf * (L + SD) + SD
+    yi = qtop - 1200 - BAR - 400 - wf                 # iso switch diffusion bottom
+    sd = [n["S"] if i % 2 == 0 else n["Q"] for i in range(nf + 1)]
+    ip, ib = mos(b, -wi / 2, yi, "p", L, wf, [(n["G"], "t")] * nf, sd, [(n["Q"], wf - 400), (n["S"], 400)])
+    b.col(750, ip.y(n["Q"]), yq)
+    wd = SD + pd["L"] + SD
+    yd = yq + 700
+    dp, db_ = mos(b, -wd / 2, yd, "n", pd["L"], pd["W"], [(n["G"], "t")], ["VSS", n["Q"]],
+                  [(n["Q"], yq - yd), ("VSS", 1000)], taps="VSS")
+    b.col(0, ip.y(n["G"]), dp.y(n["G"]))
+    b.label("m2", n["S"], ip.x(n["S"]), ip.y(n["S"]))
+    return dp.y("VSS"), dp.y(n["G"])
+
+
 @block
 def gilbert():
     G = GILBERT
     b = Block("gilbert")
     q, pr, t = G["quad"], G["pair"], G["tail"]
     # ---- vertical plan (y of rows and tracks)
-    qh = q["W"] + 2 * (BAR + 400) + 2 * (350 + 1100 + 450)       # a quad pocket's height
-    ph = pr["W"] + 2 * (BAR + 400) + 2 * (350 + 1100 + 450)
     yq = 0                                                       # quad diffusion bottom
     qtop = yq + q["W"] + BAR + 400 + 1900
     qbot = yq - BAR - 400 - 1900
-    tr = {"GN": qtop + 900, "QP": qtop + 1500, "GP": qtop + 2100,      # QP between GN and GP
-          "QN": qbot - 900, "X2": qbot - 1500, "X1": qbot - 2100}
-    ptop = qbot - GAP                                            # deep n-wells 6.3 um apart
+    tr = {"QP": qtop + 300, "GN": qtop + 4300, "GP": qtop + 5500,
+          "QN": qbot - 300, "X2": qbot - 4300, "X1": qbot - 5500}
+    ptop = tr["X1"] - 700
     yp0 = ptop - 1900 - BAR - 400 - pr["W"]                      # lower pair diffusion bottom
     pbot = yp0 - BAR - 400 - 1900
+    tr["RING"] = ptop - 775                                      # the lower pockets' n-tap rings
     tr["BP"] = pbot - 900
-    tr["BN"] = tr["BP"] - 600                  # BN's track as long as BP's, for equal loads
-    yt0 = tr["BN"] - 1200 - t["W"]                               # tails' diffusion bottom
+    yt0 = tr["BP"] - 1200 - t["W"]                               # tails' diffusion bottom
     tr["S1"] = yt0 + t["W"] - 1000
     tr["S2"] = tr["S1"] - (G["rd"]["l"] + 1995)
+    tr["VSSt"] = yt0 + t["W"] - 3000                             # a VSS strap of the tails
     yvss = yt0 - BAR - 400 - 1400
-    tr["VSS"] = yvss
-    # loads above the tracks
     rl = G["rl"]
     yl = tr["GP"] + 1200
     tr["VDD"] = yl + 2080 + rl["l"] + 997                        # the loads' top heads
-    # ---- quad pockets: X2 at x > 0, X1 mirrored
+    # ---- quad pockets: X2 at x > 0, X1 mirrored; the n-well between their rings joins them
     qx0 = GAP // 2 + 450 + 1100 + 350 + TAPW + TAPGAP
-    qn = dict(X="X2", DA="GN", DB="GP")
-    nwq = gilbert_quad(b, qx0, yq, qn, tr)
+    nwq, xg, xbq = gilbert_quad(b, qx0, yq, dict(X="X2", DA="GN", DB="GP"), tr)
     mirrored(b, gilbert_quad, qx0, yq, dict(X="X1", DA="GP", DB="GN"), tr)
-    # loads: RLN over X2 at x > 0, RLP mirrored
+    b.box("nwell", -GAP / 2 - 10, qbot, GAP / 2 + 10, qtop)
+    # port A: iso switches and pull-downs at the centre; one VSS column down to the tails
+    xv = -750
+    yvp, ysan = gilbert_port_a(b, qtop, tr["QP"], dict(Q="QP", S="SP", G="san"))
+    b.t = db.Trans(db.Trans.M0, 0, 0)                            # QN side: mirrored top to bottom
+    yvn, ysap = gilbert_port_a(b, -qbot, -tr["QN"], dict(Q="QN", S="SN", G="sap"))
+    b.t = db.Trans()
+    yvn, ysap = -yvn, -ysap
+    b.col(xv, yvp, yvn, tr["VSSt"])
+    # loads: RLN over X2 at x > 0, RLP mirrored, each on its pocket's drain-A column
     def load(b, net):
-        lx = nwq.right - 900 - 1200 - rl["w"]
+        lx = qx0 + 1500 - 1000
         p, bb = res_hpo(b, lx, yl, rl["w"], rl["l"], net, "VDD")
-        b.col(qx0 + 1800, p.y(net), tr[net])                    # on the quad's drain column
-        return p
-    lp = load(b, "GN")
+        b.col(qx0 + 1500, p.y(net), tr[net])
+        return bb
+    lb = load(b, "GN")
     mirrored(b, load, "GP")
-    # tracks above the quad: from the X1 pocket's columns to the X2 pocket's
-    xr = nwq.right
-    for net in ("QP", "GN", "GP", "QN"):
-        b.m2h(-xr + 2000, xr - 2000, tr[net])
-    b.m2h(-xr, xr, tr["VDD"], w=1300)
+    for net in ("GN", "GP"):
+        b.m2h(-xbq, xbq, tr[net])
+    b.m2h(-xg, xg, tr["QP"])
+    b.m2h(-xg, xg, tr["QN"])
+    b.m2h(-max(nwq.right, lb.right), max(nwq.right, lb.right), tr["VDD"], w=1300)
     # ---- lower pair: S2 (xm2 whole) in the middle, S1 (xm1 in two halves) at each side
     pitch = pr["L"] + SD
     n2 = 2 * pr["n"]
@@ -620,23 +647,20 @@ def gilbert():
     def s1pocket(b):
         p1, nw1, yt1 = gilbert_pair(b, x1, yp0, pr["n"], dict(X="X1", S="S1", G="BP"), tr, (w1 / 2,))
         b.col(p1.x("BP") + 900, p1.y("BP"), tr["BP"])
-        return nw1, yt1
-    nw1, yt1 = s1pocket(b)
+        return nw1, yt1, p1.x("BP") + 900
+    nw1, yt1, xbp = s1pocket(b)
     mirrored(b, s1pocket)
     b.m2h(-nw1.right + 700, nw1.right - 700, yt1)               # pockets' n taps, joined
-    b.col(0, yt1, tr["VDD"])
-    b.m2h(-nw1.right + 2000, nw1.right - 2000, tr["X1"])
-    b.m2h(-w2 / 2, qx0 + 3000, tr["X2"])
-    b.m2h(-nw1.right + 2000, nw1.right - 2000, tr["BP"])
-    b.m2h(-nw1.right + 2000, nw1.right - 2000, tr["BN"])
-    b.col(p2.x("BN"), p2.y("BN"), tr["BN"])
+    b.m2h(-x1 - w1 / 2, x1 + w1 / 2, tr["X1"])
+    b.m2h(-w2 / 2 + SD / 2 + 2 * pitch + 375, qx0 + 1500, tr["X2"])
+    b.m2h(-xbp, xbp, tr["BP"])
     # ---- tails: one diffusion, S1 S2 S1 groups, gate bar below; RD at their right
     tn = t["n"]
     groups = ["S1"] * (tn // 2) + ["S2"] * tn + ["S1"] * (tn // 2)
     tsd = ["VSS" if i % 2 == 0 else groups[i - 1] for i in range(len(groups) + 1)]
     tw = len(groups) * (t["L"] + SD) + SD
     tp, tb = mos(b, -tw / 2, yt0, "n", t["L"], t["W"], [("IB", "b")] * len(groups), tsd,
-                 [("S1", tr["S1"] - yt0), ("VSS", tr["S1"] - yt0 - 2000), ("S2", tr["S2"] - yt0), ("VSS", 2000)],
+                 [("S1", tr["S1"] - yt0), ("VSS", tr["VSSt"] - yt0), ("S2", tr["S2"] - yt0), ("VSS", 2000)],
                  taps="VSS")
     rd = G["rd"]
     rdx = tb.right + 1500
@@ -648,29 +672,29 @@ def gilbert():
     b.m2h(-tw / 2 - 1500, rdb.right + 2000, yvss, w=800)
     tapstrip(b, "p", -tw / 2, tw / 2, yvss)                     # substrate taps under the tails' rail
     b.cuts("via1", -tw / 2 + 200, yvss - 75, tw / 2 - 200, yvss + 75, 150, 850)
-    # ---- control rows: QN side (SA_P) at x > 0, QP side (SA_N) mirrored
-    iso, pd, i1, i2 = G["iso"], G["pd"], G["i1"], G["i2"]
-    def ctl(b, sa, sab, sa_, q, spn):
+    # ---- inverter rows: SA_N -> san at the left (top side), SA_P -> sap at the right (bottom side)
+    i1, i2 = G["i1"], G["i2"]
+    def ctl(b, sa, sab, sa_, yline, xmin):
         st = [dict(L=i1["L"], Wn=i1["Wn"], Wp=i1["Wp"], inp=sa, out=sab, src="VDD"),
-              dict(L=i2["L"], Wn=i2["Wn"], Wp=i2["Wp"], inp=sab, out=sa_, src="VDD"),
-              dict(L=iso["L"], Wn=pd["W"], Wp=iso["W"], np=iso["n"], inp=sa_, out=q, src=spn)]
-        xc = max(nw1.right + 5100, rdb.right + 1500, nwq.right + 5100)
-        first, lastp, e = ctl_row(b, xc, tr[q] - 1500, st, tr[q])
+              dict(L=i2["L"], Wn=i2["Wn"], Wp=i2["Wp"], inp=sab, out=sa_, src="VDD")]
+        first, lastp, e = ctl_row(b, xmin, yline - 1000, st, yline)
         b.label("m2", sa, first.x(sa), first.y(sa))
-        b.label("m2", spn, lastp.x(spn), lastp.y(spn))
         b.m2h(e["right"] - 400, e["right"] + 600, e["ys"])
         b.m2h(e["right"] - 400, e["right"] + 1300, e["yps"])
         b.col(e["right"] + 600, e["ys"], yvss)
         b.col(e["right"] + 1300, e["yps"], tr["VDD"])
-        b.m2h(xr - 2000, lastp[q][0][1], tr[q])
+        b.m2h(0, lastp[sa_][0][1], yline)
         return e
-    e = ctl(b, "SA_P", "sapb", "sap", "QN", "SN")
-    mirrored(b, ctl, "SA_N", "sanb", "san", "QP", "SP")
-    b.m2h(-e["right"] - 600, e["right"] + 600, yvss, w=800)
-    b.m2h(-e["right"] - 1300, e["right"] + 1300, tr["VDD"], w=1300)
-    # labels
-    b.label("m2", "GP", -xr + 2000, tr["GP"])
-    b.label("m2", "GN", xr - 2000, tr["GN"])
+    eq = mirrored(b, ctl, "SA_N", "sanb", "san", ysan, max(nwq.right, lb.right) + 5100)
+    e = ctl(b, "SA_P", "sapb", "sap", ysap, max(nw1.right, rdb.right, nwq.right) + 5100)
+    right = max(e["right"], eq["right"]) + 1300
+    b.m2h(-right, right, yvss, w=800)
+    b.m2h(-right, right, tr["VDD"], w=1300)
+    # labels (SP and SN are on the iso switches' sources)
+    b.label("m2", "GP", -xbq, tr["GP"])
+    b.label("m2", "GN", xbq, tr["GN"])
+    b.label("m2", "QP", xg, tr["QP"])
+    b.label("m2", "QN", xg, tr["QN"])
     b.label("m2", "BP", 0, tr["BP"])
     b.label("m2", "BN", p2.x("BN"), p2.y("BN"))
     b.label("m2", "IB", tp.x("IB"), tp.y("IB"))
