@@ -215,10 +215,11 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
     return pins, bbox
 
 
-def res_hpo(b, x0, y0, w, l, n1, n2):
+def res_hpo(b, x0, y0, w, l, n1, n2, pad=0):
     """res_high_po of width w (one of the kit's 350, 690, 1410, 2850, 5730) and body length l, vertical,
     lower-left of its poly at (x0, y0); heads of 2.08 um with the kit's 0.19 x 2 um contacts.
-    Returns pins: n1 on the bottom head's metal-2 strap, n2 on the top one's."""
+    Returns pins: n1 on the bottom head's metal-2 strap, n2 on the top one's; pad widens both
+    straps by that much to each side, for metal-3 columns beside the resistor."""
     head = 2080
     y1, y2 = y0 + head, y0 + head + l                 # body
     yt = y2 + head
@@ -243,8 +244,8 @@ def res_hpo(b, x0, y0, w, l, n1, n2):
         b.cuts("mcon", max(xc - hm, x0 + 40) + 30, mb1 + 60, min(xc + hm, x0 + w - 40) - 30, mb2 - 60, 170, 190)
         ym = (mb1 + mb2) / 2
         b.cuts("via1", xc - hm + 70, ym - 500, xc + hm - 70, ym + 500, 150, 250)
-        b.box("m2", xc - hm, ym - 650, xc + hm, ym + 650)
-        pins.add(net, x0 + w / 2, x0 + w / 2, ym)
+        b.box("m2", xc - hm - pad, ym - 650, xc + hm + pad, ym + 650)
+        pins.add(net, xc - hm - pad + 200, xc + hm + pad - 200, ym)
     return pins, db.Box(snap(x0 - g), snap(y0 - 200), snap(x0 + w + g), snap(yt + 200))
 
 
@@ -700,6 +701,335 @@ def gilbert():
     b.label("m2", "IB", tp.x("IB"), tp.y("IB"))
     b.label("m2", "VDD", 0, tr["VDD"])
     b.label("m2", "VSS", 0, yvss)
+    return b
+
+
+class Router:
+    """Vertical metal-3 columns from devices' metal-2 straps to one horizontal metal-2 track a net,
+    each column at an x that keeps clear of every other column (and of blocked boxes) it meets."""
+
+    def __init__(self, b):
+        self.b, self.cols, self.blocked, self.tracks = b, [], [], {}
+
+    def ok(self, x, y1, y2, net=None):
+        if any(bx1 - 500 < x < bx2 + 500 and y1 - 500 < by2 and by1 < y2 + 500 for bx1, by1, bx2, by2 in self.blocked):
+            return False
+        return all((n == net and cx == x) or abs(cx - x) >= 700 or y2 + 700 <= a1 or a2 + 700 <= y1
+                   for cx, a1, a2, n in self.cols)
+
+    @staticmethod
+    def base(key):
+        """The net of a track key (VDDe, VSSm, IBb, hB: more tracks of VDD, VSS, IB, h)."""
+        return {"VDDe": "VDD", "VDDf": "VDD", "VDDg": "VDD", "VDDb": "VDD", "VSSc": "VSS", "VSSm": "VSS",
+                "VSSb": "VSS", "IBb": "IB", "hB": "h"}.get(key, key)
+
+    def drop(self, net, straps, ty, prefer=None):
+        """One column from straps (a device's [(x1, x2, y)] of net) to net's track at ty."""
+        x1 = max(s[0] for s in straps) + 30
+        x2 = min(s[1] for s in straps) - 30
+        if x1 > x2:
+            x1 = x2 = (x1 + x2) / 2
+        ys = [s[2] for s in straps] + [ty]
+        y1, y2 = min(ys), max(ys)
+        c = (x1 + x2) / 2 if prefer is None else prefer
+        same = [cx for cx, _, _, n in self.cols if n == self.base(net) and x1 <= cx <= x2]
+        for x in same + (sorted(range(int(x1), int(x2) + 1, 50), key=lambda v: abs(v - c)) or [c]):
+            x = snap(x)
+            if self.ok(x, y1, y2, self.base(net)):
+                self.b.col(x, *ys)
+                self.cols.append((x, y1, y2, self.base(net)))
+                self.tracks.setdefault(net, [ty, []])[1].append(x)
+                return x
+        raise RuntimeError(f"no room for a column of {net} from {straps} to {ty}")
+
+    def net(self, net, devices, ty):
+        """Every device's straps of net (devices: Pins) to one track at ty."""
+        for p in devices:
+            self.drop(net, p[net], ty)
+
+    def finish(self, ext=()):
+        for net, (ty, xs) in self.tracks.items():
+            self.b.m2h(min(xs), max(xs), ty)
+
+
+# ---------------------------------------------------------------------------------------------
+# splitter (cells/splitter.spice), drawn from the version in this tree; its hold network and
+# output stage are still changing, so every size is one entry of SPLITTER. Rows from the top: the
+# PMOS (output pull-ups, stage-1 loads, the reference diodes, the up-shift sources) in one n-well;
+# the resistors RL, RF and RS; stage 2 (TIA pair and its tail); stage 1 (pair in deep n-well
+# pockets, split tails); the neutralising caps (pocket AP), the hold shunts (pocket REF) and the
+# bypass caps (pockets GP, GN) with the hold T-network; the sinks on NB and the HOLD inverters.
+# The up-shift resistors RH (84.5 um) run down the two sides. IN-side devices at x < 0, REF-side
+# ones mirrored at x > 0. Nets go from straps to one metal-2 track each, by a small router.
+
+SPLITTER = dict(
+    pop=dict(L=500, W=10000, n=10),      # xpop, xpon: W=100 L=0.5
+    plp=dict(L=1000, W=10000, n=7),      # xplp, xpln: W=70 L=1
+    pbd=dict(L=500, W=5000, n=1),        # xpbd: W=5 L=0.5
+    pbd2=dict(L=1000, W=10000, n=1),     # xpbd2: W=10 L=1
+    jp=dict(L=16000, W=8000, n=1),       # xqd, xjp, xjn: W=8 L=16
+    rl=dict(w=1410, l=9640),             # xrlp, xrln
+    rf=dict(w=1410, l=8770),             # xrfp, xrfn
+    rs=dict(w=2850, l=4010),             # xrs
+    rh=dict(w=1410, l=84500),            # xrhp, xrhn
+    s2=dict(L=150, W=9000, n=8),         # x2p, x2n: W=72 L=0.15
+    t2=dict(L=1000, W=10000, n=27),      # xt2a + xt2b + xt2c: 3 x W=90 L=1
+    s1=dict(L=350, W=6000, n=8),         # x1p, x1n: W=48 L=0.35
+    t1=dict(L=1000, W=10000, n=8),       # xt1p, xt1n: W=80 L=1
+    cn=dict(L=1000, W=6000, n=2),        # xcnp, xcnn: W=12 L=1
+    sh=dict(L=350, W=10000, n=4),        # xh1, xh2, xd1, xd2: W=40 L=0.35
+    cb=dict(L=5000, W=20000, n=2),       # xcbp, xcbn: W=40 L=5
+    rt=dict(w=5730, l=800),              # xr1a..xq2b: the hold T-network, two in parallel a section
+    sk=dict(L=1000, W=2000),             # xqb, xkp, xkn: W=2 L=1
+    pbn=dict(L=1000, W=10000),           # xpbn, xpbn2: W=10 L=1
+    ih1=dict(L=150, Wn=1000, Wp=2000),   # xih1, xih2: HOLD -> hb
+    ih2=dict(L=150, Wn=2000, Wp=4000),   # xih3, xih4: hb -> h
+)
+
+
+def width(d, taps=True):
+    return d["n"] * (d["L"] + SD) + SD + (2 * (TAPW + TAPGAP) if taps else 0)
+
+
+def alt(n, a, b):
+    """Stripe nets of n fingers alternating a, b, a, ..."""
+    return [a if i % 2 == 0 else b for i in range(n + 1)]
+
+
+class Rowp:
+    """Places devices left to right in a row, centred on x = 0 once all are known."""
+
+    def __init__(self):
+        self.items = []
+
+    def add(self, name, w, fn, gap=1000):
+        self.items.append((name, w, fn, gap))
+
+    def draw(self, xoff=0):
+        total = sum(w + g for _, w, _, g in self.items) - self.items[-1][3]
+        x = xoff - total / 2
+        out = {}
+        for name, w, fn, g in self.items:
+            out[name] = fn(x)
+            x += w + g
+        return out
+
+
+@block
+def splitter():
+    S = SPLITTER
+    b = Block("splitter")
+    r = Router(b)
+    P = {}                                       # device -> Pins
+    box = {}                                     # device or pocket -> Box
+    def dev(name, x, y, kind, d, fingers, sd, straps, taps, lvt=False, W=None, ext=0):
+        p, bb = mos(b, x + (TAPW + TAPGAP if taps else 0), y, kind, d["L"], W or d["W"], fingers, sd, straps, lvt=lvt,
+                    taps=taps, strap_ext=ext)
+        P[name], box[name] = p, bb
+        return bb
+    def pk(name, x, y, d, fingers, sd, straps, net):
+        """A device in a deep n-well pocket whose p-well is net; its ring tied up to VDD's track."""
+        bb = dev(name, x + 1900, y, "n", d, fingers, sd, straps, net, lvt=True)
+        nw, yt = pocket(b, bb)
+        b.m2h(nw.left + 700, nw.right - 700, yt)
+        b.cuts("via1", nw.left + 800, yt - 75, nw.right - 800, yt + 75, 150, 850)
+        P[name].add("VDD", nw.left + 700, nw.right - 700, yt)
+        box[name] = nw
+        return nw
+    T = {}                                        # net -> track y
+    # ---- row A (PMOS, gate bars below): output pull-ups, stage-1 loads, the pb and pb2 diodes
+    W = 10000
+    T["VDD"] = W + 1500
+    ra = Rowp()
+    def pmos_a(name, d, dn, g):
+        return lambda x: dev(name, x, 0, "p", d, [(g, "b")] * d["n"], alt(d["n"], "VDD", dn),
+                             [(dn, W - 1000), ("VDD", W - 2500), (dn, 3000)], "VDD")
+    ra.add("pop", width(S["pop"]), pmos_a("pop", S["pop"], "SP", "pb"))
+    ra.add("plp", width(S["plp"]), pmos_a("plp", S["plp"], "TA_P", "pb2"))
+    ra.add("pbd", width(S["pbd"]), lambda x: dev("pbd", x, W - S["pbd"]["W"], "p", S["pbd"], [("pb", "b")], ["VDD", "pb"],
+                                                [("pb", S["pbd"]["W"] - 1000), ("VDD", S["pbd"]["W"] - 2500)], "VDD"))
+    ra.add("pbd2", width(S["pbd2"]), pmos_a("pbd2", S["pbd2"], "pb2", "pb2"))
+    ra.add("pln", width(S["plp"]), pmos_a("pln", S["plp"], "TA_N", "pb2"))
+    ra.add("pon", width(S["pop"]), pmos_a("pon", S["pop"], "SN", "pb"))
+    ra.draw()
+    T["pb"], T["pb2"], T["qd"] = -750 - 700, -750 - 1300, -750 - 1900
+    # ---- row B (PMOS, gate bars above): the up-shift sources and their qd diode
+    jw = S["jp"]["W"]
+    yb = T["qd"] - 700 - 750 - jw
+    rb = Rowp()
+    for name, dn in (("jp", "ap"), ("qdd", "qd"), ("jn", "an")):
+        rb.add(name, width(S["jp"]), (lambda name, dn: lambda x: dev(name, x, yb, "p", S["jp"], [("qd", "t")], ["VDD", dn],
+                                                                      [(dn, jw - 1500), ("VDD", 1500)], "VDD"))(name, dn))
+    rb.draw()
+    xl = min(bx.left for bx in box.values()) - 600
+    xr = max(bx.right for bx in box.values()) + 600
+    b.box("nwell", xl, yb - 800, xr, W + 800)
+    # ---- row C: RL, RF, RS and the bias sinks (pb, pb2, qd) on NB
+    T["ap"], T["an"] = yb - 750 - 700, yb - 750 - 1500
+    yc = T["an"] - 1500
+    rl, rf, rs = S["rl"], S["rf"], S["rs"]
+    hc = 2 * 2080 + rl["l"]
+    rc = Rowp()
+    def res(name, d, n1, n2, ytop):
+        def f(x):
+            p, bb = res_hpo(b, x + 1360, ytop - 2 * 2080 - d["l"], d["w"], d["l"], n1, n2, pad=900)
+            P[name], box[name] = p, bb
+            return bb
+        return f
+    def nsink(name, d, dn):
+        return lambda x: dev(name, x + 1500, yc - d["W"], "n", d, [("IB", "b")], ["VSS", dn],
+                             [(dn, d["W"] - 500), ("VSS", d["W"] - 1500)], "VSS", ext=1500)
+    rc.add("rlp", rl["w"] + 2720, res("rlp", rl, "SP", "VDD", yc))
+    rc.add("rfp", rf["w"] + 2720, res("rfp", rf, "TA_P", "SP", yc))
+    rc.add("pbn", width(S["pbn"] | dict(n=1)) + 3000, nsink("pbn", S["pbn"], "pb"))
+    rc.add("qb", width(S["sk"] | dict(n=1)) + 3000, nsink("qb", S["sk"], "qd"))
+    rc.add("pbn2", width(S["pbn"] | dict(n=1)) + 3000, nsink("pbn2", S["pbn"], "pb2"))
+    rc.add("rfn", rf["w"] + 2720, res("rfn", rf, "TA_N", "SN", yc))
+    rc.add("rln", rl["w"] + 2720, res("rln", rl, "SN", "VDD", yc))
+    rc.draw()
+    ycb = yc - hc - 400
+    T["SP"], T["SN"], T["TA_P"], T["TA_N"] = ycb - 700, ycb - 1300, ycb - 1900, ycb - 2500
+    T["VSSc"] = ycb - 3100
+    # ---- row D: stage 2, the TIA pair and its tail, gate bars above (TA_P, TA_N) and below (NB)
+    s2, t2 = S["s2"], S["t2"]
+    yd = T["VSSc"] - 700 - 750 - t2["W"]
+    rd = Rowp()
+    rd.add("x2p", width(s2), lambda x: dev("x2p", x, yd + t2["W"] - s2["W"], "n", s2, [("TA_P", "t")] * s2["n"],
+                                           alt(s2["n"], "s2", "SP"), [("SP", s2["W"] - 1000), ("s2", 1000)], None))
+    for name, nt in (("t2a", (t2["n"] + 1) // 2), ("t2b", t2["n"] // 2)):     # two halves, taps between
+        d = t2 | dict(n=nt)
+        rd.add(name, width(d), (lambda name, d: lambda x: dev(name, x, yd, "n", d, [("IB", "b")] * d["n"], alt(d["n"], "VSS", "s2"),
+                                                              [("s2", 8000), ("VSS", 4000)], "VSS"))(name, d))
+    rd.add("x2n", width(s2), lambda x: dev("x2n", x, yd + t2["W"] - s2["W"], "n", s2, [("TA_N", "t")] * s2["n"],
+                                           alt(s2["n"], "s2", "SN"), [("SN", s2["W"] - 1000), ("s2", 1000)], None))
+    rd.draw()
+    T["IB"], T["s2"], T["VDDe"] = yd - 750 - 700, yd - 750 - 1300, yd - 750 - 1900
+    # ---- row E: stage 1, the pair in pockets s1p and s1n, split tails beside them
+    s1, t1 = S["s1"], S["t1"]
+    ye = T["VDDe"] - 700 - 1900 - 750 - s1["W"]
+    re_ = Rowp()
+    pw1 = width(s1 | dict(n=s1["n"] + 2)) + 3800
+    re_.add("t1p", width(t1), lambda x: dev("t1p", x, ye + s1["W"] - t1["W"], "n", t1, [("IB", "b")] * t1["n"],
+                                            alt(t1["n"], "VSS", "s1p"), [("s1p", t1["W"] - 1000), ("VSS", t1["W"] - 4000)], "VSS"))
+    for name, g, dn, sn in (("x1p", "ap", "TA_P", "s1p"), ("x1n", "an", "TA_N", "s1n")):
+        fing = [(sn, "dt")] + [(g, "t")] * s1["n"] + [(sn, "dt")]
+        sd = [sn] + alt(s1["n"], sn, dn) + [sn]
+        re_.add(name, pw1, (lambda name, fing, sd, dn, sn: lambda x: pk(name, x, ye, s1, fing, sd,
+                                                                      [(dn, s1["W"] - 1000), (sn, 1000), (sn, 3000)], sn))(name, fing, sd, dn, sn),
+                gap=GAP if name == "x1p" else 1000)
+    re_.add("t1n", width(t1), lambda x: dev("t1n", x, ye + s1["W"] - t1["W"], "n", t1, [("IB", "b")] * t1["n"],
+                                            alt(t1["n"], "VSS", "s1n"), [("s1n", t1["W"] - 1000), ("VSS", t1["W"] - 4000)], "VSS"))
+    re_.draw()
+    gx = (box["x1p"].right + box["x1n"].left) / 2              # RS in the gap between the pockets
+    P["rs"], box["rs"] = res_hpo(b, gx - rs["w"] / 2, ye + s1["W"] / 2 - (2 * 2080 + rs["l"]) / 2,
+                                 rs["w"], rs["l"], "s1p", "s1n")
+    yeb = min(box["x1p"].bottom, box["t1p"].bottom)
+    T["s1p"], T["s1n"], T["VSSm"], T["VDDf"] = yeb - 700, yeb - 1300, yeb - 1900, yeb - 2500
+    # ---- row F: pocket AP (neutralising caps, gates s1p above and s1n below), pocket REF (shunts)
+    cn, sh = S["cn"], S["sh"]
+    yf = min(T["VDDf"] - 700, yeb - GAP) - 1900 - 750 - sh["W"]
+    rf_ = Rowp()
+    fing = [("s1p", "t")] * (cn["n"] // 2) + [("s1n", "b")] * cn["n"] + [("s1p", "t")] * (cn["n"] // 2)
+    rf_.add("cn", width(cn | dict(n=2 * cn["n"])) + 3800,
+            lambda x: pk("cn", x, yf + sh["W"] - cn["W"], cn, fing, ["ap"] * (2 * cn["n"] + 1), [("ap", cn["W"] // 2)], "ap"), gap=GAP)
+    shf = [("h", "t")] * (2 * sh["n"]) + [("VSS", "b")] * (2 * sh["n"])
+    shd = []
+    for dn in ("xt", "gp", "xr", "gn"):
+        shd += alt(sh["n"], "REF", dn)[:-1]
+    shd.append("REF")
+    rf_.add("sh", width(sh | dict(n=4 * sh["n"])) + 3800,
+            lambda x: pk("sh", x, yf, sh, shf, shd, [("xt", sh["W"] - 900), ("gp", sh["W"] - 2700), ("REF", sh["W"] // 2),
+                                                     ("xr", 3300), ("gn", 1500)], "REF"))
+    rf_.draw()
+    yfb = min(box["cn"].bottom, box["sh"].bottom)
+    T["h"], T["REF"], T["VDDg"] = yfb - 700, yfb - 1300, yfb - 1900
+    # ---- row G: the bypass caps in pockets GP and GN (gate ap / an above), the T-network below them
+    cb = S["cb"]
+    yg = min(T["VDDg"] - 700, yfb - GAP) - 1900 - 750 - cb["W"]
+    rg = Rowp()
+    for name, g, n in (("cbp", "ap", "gp"), ("cbn", "an", "gn")):
+        rg.add(name, width(cb) + 3800, (lambda name, g, n: lambda x: pk(name, x, yg, cb, [(g, "t")] * cb["n"], [n] * (cb["n"] + 1),
+                                                                        [(n, cb["W"] // 2)], n))(name, g, n), gap=GAP)
+    rg.draw()
+    ygb = min(box["cbp"].bottom, box["cbn"].bottom)
+    T["gp"], T["gn"], T["xt"], T["xr"] = ygb - 700, ygb - 1300, ygb - 1900, ygb - 2500
+    rt = S["rt"]
+    yh = T["xr"] - 1000 - 2 * 2080 - rt["l"]
+    rh_ = Rowp()
+    for name, n1, n2 in (("r1a", "IN", "xt"), ("r1b", "IN", "xt"), ("r2a", "gp", "xt"), ("r2b", "gp", "xt"),
+                         ("q2b", "gn", "xr"), ("q2a", "gn", "xr"), ("q1b", "REF", "xr"), ("q1a", "REF", "xr")):
+        rh_.add(name, rt["w"] + 400, (lambda name, n1, n2: lambda x: (lambda p_bb: (P.__setitem__(name, p_bb[0]), box.__setitem__(name, p_bb[1]), p_bb[1])[2])(
+            res_hpo(b, x + 200, yh, rt["w"], rt["l"], n1, n2)))(name, n1, n2), gap=900)
+    rh_.draw()
+    T["IN"], T["IBb"], T["VSSb"] = yh - 900, yh - 1500, yh - 2100
+    T["hB"] = yh - 2700
+    # ---- row I: the sinks of the up-shift (gp, gn) and the HOLD inverters (HOLD -> hb -> h)
+    sk = S["sk"]
+    yi = T["hB"] - 1200 - sk["W"]
+    dev("kp", -12000, yi, "n", sk | dict(n=1), [("IB", "t")], ["VSS", "gp"], [("gp", 1500), ("VSS", 500)], "VSS", ext=1500)
+    dev("kn", 12000 - width(sk | dict(n=1)), yi, "n", sk | dict(n=1), [("IB", "t")], ["VSS", "gn"],
+        [("gn", 1500), ("VSS", 500)], "VSS", ext=1500)
+    ih1, ih2 = S["ih1"], S["ih2"]
+    st = [dict(L=ih1["L"], Wn=ih1["Wn"], Wp=ih1["Wp"], inp="HOLD", out="hb", src="VDD"),
+          dict(L=ih2["L"], Wn=ih2["Wn"], Wp=ih2["Wp"], inp="hb", out="h", src="VDD")]
+    first, lastp, e = ctl_row(b, -3000, yi - 1500, st, T["hB"])
+    b.label("m2", "HOLD", first.x("HOLD"), first.y("HOLD"))
+    r.blocked.append((e["left"], e["bottom"], e["right"], yi - 1500 + 400))
+    xh = lastp["h"][0][0] + 400
+    eyps = e["yps"]
+    b.m2h(e["right"] - 400, e["right"] + 300, eyps)
+    # ---- the up-shift resistors RH down the two sides: ap (top) to gp (bottom)
+    rh = S["rh"]
+    xl = min(bx.left for bx in box.values()) - 1500 - rh["w"]
+    xr = max(bx.right for bx in box.values()) + 1500
+    ytop = T["ap"] - 1500
+    for name, x, n1, n2 in (("rhp", xl, "gp", "ap"), ("rhn", xr, "gn", "an")):
+        p, bb = res_hpo(b, x, ytop - 2 * 2080 - rh["l"], rh["w"], rh["l"], n1, n2, pad=900)
+        P[name], box[name] = p, bb
+    # ---- nets: each device's straps of a net to that net's track
+    nets = {
+        "VDD": ["pop", "plp", "pbd", "pbd2", "pln", "pon", "jp", "qdd", "jn", "rlp", "rln"],
+        "VDDe": ["x1p", "x1n"], "VDDf": ["cn", "sh"], "VDDg": ["cbp", "cbn"],
+        "pb": ["pop", "pon", "pbd", "pbn"], "pb2": ["plp", "pln", "pbd2", "pbn2"], "qd": ["jp", "qdd", "jn", "qb"],
+        "ap": ["jp", "x1p", "cn", "cbp", "rhp"], "an": ["jn", "x1n", "cbn", "rhn"],
+        "SP": ["pop", "rlp", "rfp", "x2p"], "SN": ["pon", "rln", "rfn", "x2n"],
+        "TA_P": ["plp", "rfp", "x2p", "x1p"], "TA_N": ["pln", "rfn", "x2n", "x1n"],
+        "s2": ["x2p", "x2n", "t2a", "t2b"], "IB": ["pbn", "qb", "pbn2", "t2a", "t2b", "t1p", "t1n"], "IBb": ["kp", "kn"],
+        "s1p": ["x1p", "t1p", "rs", "cn"], "s1n": ["x1n", "t1n", "rs", "cn"],
+        "VSSc": ["pbn", "qb", "pbn2"], "VSSm": ["t2a", "t2b", "t1p", "t1n", "sh"], "VSSb": ["kp", "kn"],
+        "h": ["sh"], "REF": ["sh", "q1a", "q1b"], "xt": ["sh", "r1a", "r1b", "r2a", "r2b"],
+        "xr": ["sh", "q1a", "q1b", "q2a", "q2b"], "gp": ["sh", "cbp", "r2a", "r2b", "rhp", "kp"],
+        "gn": ["sh", "cbn", "q2a", "q2b", "rhn", "kn"], "IN": ["r1a", "r1b"],
+    }
+    drops = []
+    for key, devs in nets.items():
+        net = {"IBb": "IB", "VDDe": "VDD", "VDDf": "VDD", "VDDg": "VDD", "VSSc": "VSS", "VSSm": "VSS", "VSSb": "VSS"}.get(key, key)
+        for d in devs:
+            st = P[d][net]
+            drops.append((min(x2 for _, x2, _ in st) - max(x1 for x1, _, _ in st), key, st))
+    for _, key, st in sorted(drops, key=lambda t: t[0]):        # the narrowest pins first
+        r.drop(key, st, T[key])
+    # tracks of one net joined at the sides: VDD at the right, VSS, NB and h at the left
+    r.tracks["hB"] = [T["hB"], [xh]]
+    xe = max(bx.right for bx in box.values()) + 1000
+    xw = min(bx.left for bx in box.values()) - 1000
+    def join(a, c, x):
+        r.drop(c, [(x - 100, x + 100, T[a])], T[c])
+        r.tracks[a][1].append(x)
+    for k in ("VDDe", "VDDf", "VDDg"):
+        join("VDD", k, xe)
+    join("VSSc", "VSSm", xw)
+    join("VSSm", "VSSb", xw)
+    join("IB", "IBb", xw - 800)
+    join("h", "hB", xw - 1600)
+    r.drop("VDDg", [(xe - 100, xe + 100, eyps)], T["VDDg"])
+    b.m2h(e["right"] - 400, e["right"] + 1200, e["ys"])
+    r.drop("VSSb", [(e["right"] + 800, e["right"] + 1200, e["ys"])], T["VSSb"])
+    b.m2h(e["right"] - 400, xe, eyps)
+    r.finish()
+    for net in ("IN", "REF", "SP", "SN", "TA_P", "TA_N", "IB", "VDD"):
+        b.label("m2", net, sum(r.tracks[net][1]) / len(r.tracks[net][1]), T[net])
+    b.label("m2", "VSS", sum(r.tracks["VSSm"][1]) / len(r.tracks["VSSm"][1]), T["VSSm"])
     return b
 
 
