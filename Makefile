@@ -6,7 +6,7 @@ PYTHON  ?= python3
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 # Blocks drawn by layout/draw.py, each with its own configuration signoff/NAME.toml.
-DRAWN   := follower gilbert
+DRAWN   := follower gilbert splitter
 
 .PHONY: all rtl typ cal test signoff gds layout clean
 all: rtl
@@ -22,14 +22,14 @@ cal: rtl
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 
 # The drawn core: GDS of each drawn block (build/gds), then each block's own sign-off (DRC, LVS,
-# extraction and its row), the extracted netlists for the whole circuit's benches, and the areas.
+# extraction and its row), its extracted netlist (build/extracted), and the areas and wiring.
 gds:
 	$(PYTHON_EXE) layout/draw.py $(DRAWN)
 
 layout: gds
 	@for b in $(DRAWN); do $(SIGNOFF) run signoff/$$b.toml > build/layout-$$b.log 2>&1; \
 	  s=$$?; tail -1 build/layout-$$b.log; [ $$s -eq 0 ] || { cat build/layout-$$b.log; exit 1; }; done
-	$(SIGNOFF) extract $(CONFIG) $(DRAWN)
+	@for b in $(DRAWN); do $(SIGNOFF) extract signoff/$$b.toml $$b || exit 1; done
 	@for b in $(DRAWN); do $(PYTHON) -c 'import json, sys; f = json.load(open(sys.argv[1]))["figures"]; \
 	  print(*(f"{k} = {v:.1f}" for k, v in f.items() if k.endswith(("area_um2", "wiring_fF"))))' build/signoff/$$b/report.json; done
 
