@@ -33,7 +33,8 @@ the Gilbert cell. 32 cycles of the 25 MHz clock, 1.28 us (the ferdub architectur
 | `rtl/` | `ferdub_cal.sv` (the calibration controller) and its one-vector wrapper for ngspice's d_cosim |
 | `benches/` | ngspice decks: `top`, `rf`, `dac`, `stab`; `host.inc` is the host's supply and V/R bias current |
 | `tools/` | Python measurement code: raw-file reader and harmonics by FFT over whole periods (`ferdub_meas.py`), the RF benches' figures (`rfpost.py`), the calibration command benches (`calbench.py`) |
-| `signoff/` | `ferdub.toml` (cells, benches, the project's own rows, planted faults), the locked `ferdub.limits.toml`, and `pending`, the list of what is not met or not built yet |
+| `layout/` | `draw.py`, the one klayout.db script that draws the core's blocks (follower, Gilbert cell, splitter) into `build/gds/`; `picture.py`, the picture `docs/core.png` |
+| `signoff/` | `ferdub.toml` (cells, benches, the project's own rows, planted faults), the locked `ferdub.limits.toml`, `pending` (what is not met or not built yet), and one configuration of kind analog for each drawn block (`follower.toml`, `gilbert.toml`, `splitter.toml`) |
 | `tests/` | pytest cases for the measurement code; `cases/` holds the generator of their raw-file inputs (made at test time), `faults/` the planted test bugs |
 | `docs/` | `design-notes.md` (each design failure: symptom, cause, fix), `review.md` (the design review's findings and what shows each closed) |
 
@@ -56,14 +57,16 @@ The tests:
 Other targets: `make typ` runs the whole doubler at typical with a 1.22 GHz sine from a 100-ohm
 source (codes at mid-scale) and prints its figures; `make cal` runs the calibration and then the
 RF transient, and prints both codes and the suppression before and after calibration.
+`make layout` draws the core's blocks, runs each drawn block's own sign-off (DRC in KLayout and
+Magic, LVS, extraction, the block's row) and prints each block's area and wiring capacitance.
 `.ci/run` does all of the above on a fresh machine.
 
 ## Results
 
 Every figure below comes from one `signoff run signoff/ferdub.toml` on this machine (8 cores,
 23.8 minutes), on the **schematic**: the hand-written netlists with junction areas and estimated
-wire loads. No block is drawn yet, so nothing here is from an extracted layout, and no model
-exists yet. Worst values over the corners (tt; ss 1.62 V 85 C; ss 1.62 V -20 C; ff 1.98 V -20 C)
+wire loads. That run was made before any block was drawn; no model exists yet. The drawn blocks
+and their extracted figures are in the next section. Worst values over the corners (tt; ss 1.62 V 85 C; ss 1.62 V -20 C; ff 1.98 V -20 C)
 and, where a row asks, ten fixed-seed mismatch samples at each. `signoff/pending` lists what is
 not met and what is not built.
 
@@ -83,6 +86,24 @@ not met and what is not built.
 | Splitter loop phase margin | >= 45 deg | 90.2 deg (ss_cold) | met, schematic |
 | Model against transistors | within 3 dB | no model yet | pending |
 | Controller bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | pending |
+
+The drawn core (`make layout`, 51 s; each block's `signoff run signoff/NAME.toml` took 13 to 27 s
+with other runs on the machine, the follower's including its planted layout fault, which LVS
+catches). Every block is DRC clean in the kit's KLayout
+deck and Magic's full rules, and LVS matched:
+
+| Block | Area | Wiring (extracted) | Own row, worst of the four corners |
+|---|---|---|---|
+| follower | 1938 um2 | 279 fF | gain 0.982 (>= 0.93) |
+| gilbert | 4338 um2 | 357 fF | step symmetry 1.000 (0.95 to 1.05) |
+| splitter | 9961 um2 | 1071 fF | DC gain 2.87 (>= 1.5); bandwidth, outputs unloaded, 1.02 to 1.38 GHz (printed) |
+
+`rf` with the extracted follower and Gilbert cell (splitter still schematic), against the
+schematic, at 1.22 GHz: tt 292 / 337 mVpp, drive A 340 / 354 mV, drive B 312 / 333 mV; ss_hot
+188 / 232 mVpp, 271 / 289 mV, 235 / 261 mV. The extracted blocks miss h2_core and drive_b at
+ss_hot (pending). `top` at tt with them calibrates to codes 30 and 32 and 43.2 dB of suppression.
+With the splitter's extraction too, h2 falls to 176 mVpp at tt: its extraction is not in the
+benches yet (pending, layout-core).
 
 The project's own rows, from the design review:
 
