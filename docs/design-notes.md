@@ -133,12 +133,13 @@ made them and whether it was the schematic (no layout is drawn yet).
   Gilbert cell: QP 14 fF, QN 11 fF, GP/GN 14 fF, BP 10 fF, and about 50 fF on S1/S2 and 30 fF on
   X1/X2, most of it the deep n-well pockets' junctions (body to source puts the p-well junction
   on the source node) and the drain stripes beside the source stripes. In the splitter: SP/SN
-  41 fF (13 fF of it the stage-2 drains beside their tail stripes at L = 0.15), TA_P/TA_N 39 fF,
+  41 fF (13 fF of it the stage-2 pair's drain stripes beside its source stripes, the tail node s2,
+  at L = 0.15), TA_P/TA_N 39 fF,
   ap 50 fF, gp 71 fF (39 fF of it the bypass cap's pocket). Scratch copies of the ss_hot run
   with one group of the Gilbert cell's capacitors removed each: QP/QN +23 mVpp, GP/GN +16,
   S1/S2/X1/X2 +15, BP/BN +9.
 - Tried: the Gilbert cell's first layout ran QP next to GN and GP over 40 um and put 7 fF more on
-  QP than on QN (port A HD2 -43 dBc, 12 dB worse than the schematic); with the iso switches and
+  QP than on QN (port A HD2 -43 dBc at tt against -52.6 dBc on the schematic); with the iso switches and
   pull-downs between the quad pockets and each RF net on a short track of its own, QP went from
   20 to 14 fF and ss_hot from 179 to 188 mVpp.
 - Fix: not yet. The layout has little left to give on these nets; the margin has to come from
