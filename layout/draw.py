@@ -7,8 +7,10 @@ Sizes are the schematics' (cells/*.spice); a changed size is a change of one arg
 
 Conventions: coordinates in nm (the database unit is 1 nm); devices have vertical poly fingers,
 source/drain stripes of li and metal 1, horizontal metal-2 straps across them for each net, and a
-metal-1 gate bar (with a metal-2 strap over it) above or below the diffusion. Blocks connect
-straps with vertical metal-3 jumpers and horizontal metal-2 or metal-3 runs.
+metal-1 gate bar (with a metal-2 strap over it) above or below the diffusion. LVT devices whose
+body is their source sit in deep n-well pockets (p taps on the source, an n-tap ring on VDD).
+Blocks connect straps with vertical metal-3 columns to horizontal metal-2 tracks, placed by hand
+in the follower and the Gilbert cell and by a small router in the splitter.
 """
 import sys
 from pathlib import Path
@@ -117,7 +119,8 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
     the top, tied by metal 1 to the nearer tap column (its net is then the tap's); sd: the net of
     each source/drain stripe (len(fingers) + 1); straps: [(net, y)] metal-2 straps across the device
     at height y above its diffusion's bottom, via1 onto each stripe of that net; taps: the net of a
-    tap column at each end (p taps for 'n', n taps for 'p'), or None.
+    tap column at each end (p taps for 'n', n taps for 'p'), or None; strap_ext: straps carried that
+    far past the device each side (room for several columns on a small device).
     Returns (pins, bbox of everything but wells).
     """
     nf = len(fingers)
@@ -249,7 +252,7 @@ def res_hpo(b, x0, y0, w, l, n1, n2, pad=0):
     return pins, db.Box(snap(x0 - g), snap(y0 - 200), snap(x0 + w + g), snap(yt + 200))
 
 
-def pocket(b, inner, ring_net_y=None):
+def pocket(b, inner):
     """A deep n-well pocket around inner (a Box: the devices and p-tap columns inside it): the
     p-well hole clears inner by 0.35 um, deep n-well 1.1 um past the hole, an n-well ring from
     1.1 um inside to 0.45 um outside the deep n-well's edge, with an n-tap ring in it under a
@@ -747,7 +750,7 @@ class Router:
         for p in devices:
             self.drop(net, p[net], ty)
 
-    def finish(self, ext=()):
+    def finish(self):
         for net, (ty, xs) in self.tracks.items():
             self.b.m2h(min(xs), max(xs), ty)
 
@@ -956,10 +959,14 @@ def splitter():
     rt = S["rt"]
     yh = T["xr"] - 1000 - 2 * 2080 - rt["l"]
     rh_ = Rowp()
+    def tres(name, n1, n2):
+        def f(x):
+            P[name], box[name] = res_hpo(b, x + 200, yh, rt["w"], rt["l"], n1, n2)
+            return box[name]
+        return f
     for name, n1, n2 in (("r1a", "IN", "xt"), ("r1b", "IN", "xt"), ("r2a", "gp", "xt"), ("r2b", "gp", "xt"),
                          ("q2b", "gn", "xr"), ("q2a", "gn", "xr"), ("q1b", "REF", "xr"), ("q1a", "REF", "xr")):
-        rh_.add(name, rt["w"] + 400, (lambda name, n1, n2: lambda x: (lambda p_bb: (P.__setitem__(name, p_bb[0]), box.__setitem__(name, p_bb[1]), p_bb[1])[2])(
-            res_hpo(b, x + 200, yh, rt["w"], rt["l"], n1, n2)))(name, n1, n2), gap=900)
+        rh_.add(name, rt["w"] + 400, tres(name, n1, n2), gap=900)
     rh_.draw()
     T["IN"], T["IBb"], T["VSSb"] = yh - 900, yh - 1500, yh - 2100
     T["hB"] = yh - 2700
