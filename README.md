@@ -101,7 +101,9 @@ deck and Magic's full rules, and LVS matched:
 `rf` with the extracted follower and Gilbert cell (splitter still schematic), against the
 schematic, at 1.22 GHz: tt 292 / 337 mVpp, drive A 340 / 354 mV, drive B 312 / 333 mV; ss_hot
 188 / 232 mVpp, 271 / 289 mV, 235 / 261 mV. The extracted blocks miss h2_core and drive_b at
-ss_hot (pending). `top` at tt with them calibrates to codes 30 and 32 and 43.2 dB of suppression.
+ss_hot (pending). `top` at tt with them: 43.2 dB of suppression after calibration with no
+mismatch, and 35.0 to 51.9 dB over the ten fixed-seed samples of function_typ (the schematic's
+run gave 32.9 to 54.9 dB); the other corners' `top` runs were not made on the drawn blocks.
 With the splitter's extraction too, h2 falls to 176 mVpp at tt: its extraction is not in the
 benches yet (pending, layout-core).
 
