@@ -351,7 +351,7 @@ def follower_half(b, n):
     # RT and RI to the right of the sink; RI's top head level with RT's bottom head
     rt, ri = S["rt"], S["ri"]
     rx = kb.right + 1300
-    ry = ky + 1000
+    ry = min(ky + 1000, ky + k["W"] - 2500 - (2080 + rt["l"] + 997))   # top head clear of the XN run
     rtp, rtb = res_hpo(b, rx, ry, rt["w"], rt["l"], n["BN"], n["XN"])
     ix = rtb.right + 900 + 460
     iy = rtp.y(n["BN"]) - 997 - 2080 - ri["l"]
@@ -401,7 +401,10 @@ def follower_half(b, n):
     b.m2h(fb.left + 700, swb.right, ys)
     nwl = min(c[1] for c in cells_x) - 400
     b.m2h(nwl + 300, cells_x[-1][3], yps)
-    b.col(x - 750, ys, yv)
+    xv = x - 750
+    if abs(xv - (fx - 2100)) < 700:                       # meet the sinks' VSS column rather than crowd it
+        xv = fx - 2100
+    b.col(xv, ys, yv)
     b.col(swb.right - 300, ys, yv)
     nwr = max(c[3] for c in cells_x) + 400
     ybot = yps - 1500
