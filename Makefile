@@ -4,7 +4,11 @@ CONFIG  := signoff/ferdub.toml
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all rtl typ cal test signoff crossings clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+# Blocks drawn by layout/draw.py, each with its own configuration signoff/NAME.toml.
+DRAWN   := follower gilbert splitter
+
+.PHONY: all rtl typ cal test signoff gds layout crossings clean
 all: rtl
 
 include rtl/Makefile.inc
@@ -23,10 +27,22 @@ cal: rtl
 crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml rf dac stab margins cosim_smoke --out build/signoff/crossings
 
+# The drawn core: GDS of each drawn block (build/gds), then each block's own sign-off (DRC, LVS,
+# extraction and its row), its extracted netlist (build/extracted), and the areas and wiring.
+gds:
+	$(PYTHON_EXE) layout/draw.py $(DRAWN)
+
+layout: gds
+	@for b in $(DRAWN); do $(SIGNOFF) run signoff/$$b.toml > build/layout-$$b.log 2>&1; \
+	  s=$$?; tail -1 build/layout-$$b.log; [ $$s -eq 0 ] || { cat build/layout-$$b.log; exit 1; }; done
+	@for b in $(DRAWN); do $(SIGNOFF) extract signoff/$$b.toml $$b || exit 1; done
+	@for b in $(DRAWN); do $(PYTHON) -c 'import json, sys; f = json.load(open(sys.argv[1]))["figures"]; \
+	  print(*(f"{k} = {v:.1f}" for k, v in f.items() if k.endswith(("area_um2", "wiring_fF"))))' build/signoff/$$b/report.json; done
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
