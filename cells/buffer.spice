@@ -17,8 +17,11 @@ xt1a S IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=
 xt1b S IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xt2a S IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xt2b S IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* loads, about 300 ohm: gain near 1.4 at 2.44 GHz (scratch run with ideal drives at tt: 314 mVpp
-* out for 227 mVpp from the Gilbert loads), pole 300 ohm x 60 fF near 9 GHz
-xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=4.0
+* loads, about 400 ohm (l=5.4): the drawn follower and Gilbert cell cost the carrier 19 % at ss_hot
+* against the schematic, so the margin for the extracted core comes from here, the one stage
+* after them that is not drawn: `rf` at ss_hot 1.22 GHz with the extracted blocks gave 195 mVpp at
+* 300 ohm and 235 mVpp at 400 ohm (tt 297 and 362). Pole 400 ohm x about 60 fF near 6.6 GHz;
+* output common mode VDD - 0.32 V, inside the comparator's input range at 1.62 V
+xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=5.4
+xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.4
 .ends buffer
