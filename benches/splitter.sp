@@ -13,7 +13,7 @@ rin ins in {rsrc}
 vref refs 0 {vref}
 rref refs ref {rsrc}
 vhold hold 0 0
-xdut in ref hold sp sn ibias tap tan vdd 0 splitter
+xdut in ref hold sp sn ibias tap tan tap tan vdd 0 splitter
 .control
 set num_threads=1
 alterparam vd=0.01

@@ -24,7 +24,7 @@
 .subckt ferdub_core IN REF IBIAS OUTP OUTN HOLD CAL SA_P SA_N SB_P SB_N
 + CA5 CA4 CA3 CA2 CA1 CA0 CB5 CB4 CB3 CB2 CB1 CB0 CLK CMP VDD VSS
 xbias IBIAS NB VDD VSS bias
-xspl IN REF HOLD SP SN NB TA_P TA_N VDD VSS splitter
+xspl IN REF HOLD SP SN NB TA_P TA_N TA_P TA_N VDD VSS splitter
 xfol SP SN BP BN SB_P SB_N TB_P TB_N NB VDD VSS follower
 xgil SP SN BP BN GP GN SA_P SA_N NB VDD VSS gilbert
 xsrv GP GN CAL NB VDD VSS servo
