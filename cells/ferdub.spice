@@ -30,7 +30,8 @@ xgil SP SN BP BN GP GN SA_P SA_N NB VDD VSS gilbert
 xsrv GP GN CAL NB VDD VSS servo
 xbuf GP GN OUTP OUTN NB VDD VSS buffer
 xda CA5 CA4 CA3 CA2 CA1 CA0 TA_P TA_N NB VDD VSS trimdac wd=740
-xdb CB5 CB4 CB3 CB2 CB1 CB0 TB_N TB_P NB VDD VSS trimdac
+* trim B's unit for RT = 300 ohm (cells/follower.spice): wd = 490 um x (RT + 1/gm) / kohm, trimmed on dac
+xdb CB5 CB4 CB3 CB2 CB1 CB0 TB_N TB_P NB VDD VSS trimdac wd=204
 xcmp OUTP OUTN CLK CAL CMP VDD VSS comparator
 * wire estimates: SP/SN run 60 um to the quad and the followers; BP/BN 30 um; GP/GN 30 um to the
 * buffer; OUTP/OUTN 80 um to the output pins and the comparator; NB 200 um across the core

@@ -10,8 +10,8 @@
 * of IBIAS, so the RT part holds over corners; the 1/gm part (a fifth) follows kT/q over the
 * follower current and moves the span by a few percent (24.5 to 26.4 mV over the four corners).
 * RI keeps the DAC's output capacitance (about 20 fF) behind 2 kohm, off the RF node.
-* Step B: SB_P high pulls BN to VSS through a switch (RT limits the current: 0.8 to 1.7 mA while
-* on, over corners); BN falls to 0.2 to 0.3 V and the lower pair carries all of its tail on the
+* Step B: SB_P high pulls BN to VSS through a switch (RT limits the current to a few mA while
+* on); BN falls to about 0.2 V and the lower pair carries all of its tail on the
 * BP side (the off side below 5 nA in a 0.4 to 0.9 mA stand-in tail). SB_N does the same to BP.
 .subckt follower SP SN BP BN SB_P SB_N TB_P TB_N IB VDD VSS
 * followers: two nfet_01v8_lvt W=80 L=0.35 a side (160 um in all: Vgs about 0.58 V at 400 uA
@@ -26,20 +26,27 @@ xfn2 VDD SN XN XN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=12 as=12 pd=84.8 ps
 * eight 10 um fingers like the followers (their drain capacitance loads the follower sources)
 xkp XP IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=12 as=12 pd=84.8 ps=84.8
 xkn XN IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=12 as=12 pd=84.8 ps=84.8
-* RT: res_high_po w=2.85 l=3.36, 526 ohm at tt (115 ohm of it the heads, which keep the corner
-* factor but lack the body's temperature coefficient: under 1 % of span). Sets span B with the
-* DAC's 40.6 uA full scale; with the lower gate (40 fF) its pole is near 7 GHz
-xrtp XP BP VSS sky130_fd_pr__res_high_po w=2.85 l=3.36
-xrtn XN BN VSS sky130_fd_pr__res_high_po w=2.85 l=3.36
+* RT: res_high_po w=2.85 l=1.5, about 300 ohm at tt (heads included; they keep the corner factor
+* but lack the body's temperature coefficient: about 1 % of span). With the lower gate and the drawn
+* block's wiring its pole sits near 4 GHz. It was 526 ohm (l=3.36): with the drawn follower and
+* Gilbert cell extracted, drive B at ss_hot 1.25 GHz was 231.5 mV against 250 (the source XP
+* already 16 % down on SP, the RT pole 10 % more); at 350 ohm 247.8 mV, at 300 ohm 252.2 mV (rf,
+* extracted follower and Gilbert cell, schematic splitter). Trim B's unit is raised to keep
+* the span (wd = 204, cells/ferdub.spice): span B 24.8 to 27.2 mV over the corners (dac)
+xrtp XP BP VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+xrtn XN BN VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 * RI: res_high_po w=0.35 l=1, about 2 kohm, from each lower gate to the DAC's sink node; the
-* DAC's current (at most about 41 uA) drops 80 mV across it, which its cascodes can spare
+* DAC's current (at most about 62 uA at wd = 204) drops 125 mV across it, which its cascodes can
+* spare
 xrip BP TB_P VSS sky130_fd_pr__res_high_po w=0.35 l=1
 xrin BN TB_N VSS sky130_fd_pr__res_high_po w=0.35 l=1
-* step switches: nfet_01v8 W=4 L=0.15, about 150 ohm at 1.62 V, against RT: the pulled gate
-* sits near 0.2 V, far below the pair's common source, at every corner; small, since its drain
-* loads the RF node while off
-xsbn BN GBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbp BP GBP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* step switches: nfet_01v8 W=8 L=0.15, about 75 ohm at 1.62 V, against RT's 300 ohm: the pulled
+* gate sits far below the pair's common source at every corner (margins: the stepped-off device
+* carries 72 ppm of the pair's current at ss_hot, 0.2 to 7 ppm elsewhere; W=4 left 3600 ppm at
+* ss_hot once RT came down, against the 1000 ppm that design review R8 allows); no larger, since
+* its drain loads the RF node while off
+xsbn BN GBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbp BP GBP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * SB_P and SB_N each through two inverters: pfet W=1 / nfet W=0.5 into pfet W=3 / nfet W=1.5,
 * which drives the switch gate (about 12 fF) in well under 100 ps
 xi1p SBPN SB_P VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -316,9 +316,9 @@ def block(fn):
 FOLLOWER = dict(
     f=dict(L=350, W=10000, n=16),        # xfp1 + xfp2 (xfn1 + xfn2): 2 x W=80 as 16 fingers of 10 um
     k=dict(L=1000, W=10000, n=8),        # xkp (xkn): W=80 L=1 as 8 fingers
-    rt=dict(w=2850, l=3360),             # xrtp (xrtn)
+    rt=dict(w=2850, l=1500),             # xrtp (xrtn)
     ri=dict(w=350, l=1000),              # xrip (xrin)
-    sw=dict(L=150, W=2000, n=2),         # xsbn (xsbp): W=4 L=0.15 as 2 fingers
+    sw=dict(L=150, W=4000, n=2),         # xsbn (xsbp): W=8 L=0.15 as 2 fingers
     i1=dict(L=150, Wn=500, Wp=1000),     # xi1 (xi3): SB_P -> SBPN
     i2=dict(L=150, Wn=1500, Wp=3000),    # xi2 (xi4): SBPN -> GBN
 )
