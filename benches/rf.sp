@@ -5,6 +5,10 @@
 * differential DC against its second harmonic's amplitude (dc_ratio, design review R5).
 .param fin=1.22e9
 .param tper={1/fin}
+* The output's DC servo (cells/servo.spice) starts from the tone-off state at t = 0 and settles
+* within about 60 ns at every corner (schematic): the run lasts 60 ns and then 8 more whole periods,
+* so that the last 8 periods, where tools/rfpost.py takes its figures, see it settled.
+.param nper={ceil(60e-9*fin) + 8}
 .include host.inc
 .include ../cells/ferdub.spice
 vgate gate 0 1
@@ -21,7 +25,7 @@ xdut in ref clk en ibias outp outn done sat vddf 0 ferdub
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 .meas tran fin_hz param='fin'
-.tran 50p {14*tper}
+.tran 50p {nper*tper}
 .control
 run
 write rf.raw v(outp) v(outn) v(gate) v(xdut.xcore.xgil.qp) v(xdut.xcore.xgil.qn) v(xdut.xcore.bp) v(xdut.xcore.bn)

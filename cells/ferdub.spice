@@ -27,7 +27,7 @@ xbias IBIAS NB VDD VSS bias
 xspl IN REF HOLD SP SN NB TA_P TA_N VDD VSS splitter
 xfol SP SN BP BN SB_P SB_N TB_P TB_N NB VDD VSS follower
 xgil SP SN BP BN GP GN SA_P SA_N NB VDD VSS gilbert
-xsrv GP GN CAL NB VDD VSS servo
+xsrv GP GN OUTP OUTN CAL NB VDD VSS servo
 xbuf GP GN OUTP OUTN NB VDD VSS buffer
 xda CA5 CA4 CA3 CA2 CA1 CA0 TA_P TA_N NB VDD VSS trimdac wd=740
 xdb CB5 CB4 CB3 CB2 CB1 CB0 TB_N TB_P NB VDD VSS trimdac
