@@ -15,9 +15,10 @@ mismatch sample (the ferdub specification, section 1).
                                                                └─ followers ─RT─► port B: lower pair
                                                                   trim B (6 b) behind RT
  Gilbert loads ─GP/GN─► CML buffer ─OUTP/OUTN─► next divider (30 fF a side)
-   (DC-cancel sink)                  └─[cal sw]─RC─► StrongARM ─CMP─┐
+   ▲ (DC servo, off in CAL) ◄────────┤
+                                     └─[cal sw]─RC─► StrongARM ─CMP─┐
  CLK (25 MHz), EN ─► ferdub_cal (SystemVerilog SAR) ─► HOLD CAL SA± SB± CA[5:0] CB[5:0] DONE SAT
- IBIAS (a V/R current from the host) ─► bias ─► every tail, sink and DAC
+ IBIAS (a V/R current from the host) ─► bias ─► every tail and DAC
 ```
 
 At enable the controller holds the input at REF and, for each port in turn, switches the other
@@ -29,9 +30,9 @@ the Gilbert cell. 32 cycles of the 25 MHz clock, 1.28 us (the ferdub architectur
 
 | path | what |
 |---|---|
-| `cells/*.spice` | one block a file, hand-written SPICE: `bias`, `splitter`, `follower`, `gilbert`, `buffer`, `trimdac`, `comparator`; `ferdub.spice` is the analog top the benches include, `ctl.spice` the controller's co-simulation glue |
+| `cells/*.spice` | one block a file, hand-written SPICE: `bias`, `splitter`, `follower`, `gilbert`, `servo` (the output's DC servo on the Gilbert loads), `buffer`, `trimdac`, `comparator`; `ferdub.spice` is the analog top the benches include, `ctl.spice` the controller's co-simulation glue |
 | `rtl/` | `ferdub_cal.sv` (the calibration controller) and its one-vector wrapper for ngspice's d_cosim |
-| `benches/` | ngspice decks: `top`, `rf`, `dac`, `stab`; `host.inc` is the host's supply and V/R bias current |
+| `benches/` | ngspice decks: `top`, `rf`, `dac`, `stab`, `servostab` (the DC servo's loop gain); `host.inc` is the host's supply and V/R bias current |
 | `tools/` | Python measurement code: raw-file reader and harmonics by FFT over whole periods (`ferdub_meas.py`), the RF benches' figures (`rfpost.py`), the calibration command benches (`calbench.py`) |
 | `signoff/` | `ferdub.toml` (cells, benches, the project's own rows, planted faults), the locked `ferdub.limits.toml`, and `pending`, the list of what is not met or not built yet |
 | `tests/` | pytest cases for the measurement code; `cases/` holds the generator of their raw-file inputs (made at test time), `faults/` the planted test bugs |
@@ -67,6 +68,15 @@ exists yet. Worst values over the corners (tt; ss 1.62 V 85 C; ss 1.62 V -20 C; 
 and, where a row asks, ten fixed-seed mismatch samples at each. `signoff/pending` lists what is
 not met and what is not built.
 
+The whole run above predates the output DC servo (cells/servo.spice), which replaced a fixed
+DC-cancel sink, and the longer tone intervals that `rf` and `top` now run so that the servo has
+settled in each spectrum window. Runs since, one bench at a time with `signoff sim`, schematic,
+nominal: `top` at tt 39.3 dB after calibration and 31.0 dB before it, 7.35 mA; at ss_hot 29.9 dB
+after calibration. The fixed sink in the same `top` timing gave 38.8 dB at tt: the drop from the
+42.8 dB of the whole run is the ports' own DC settling with the tone on, which a spectrum taken
+5 periods after the tone starts did not see (design notes). The rows of the table for
+suppression, current and second harmonic have not been rerun whole since.
+
 | Row (the ferdub specification, section 4) | Limit | Figure (worst, where) | State |
 |---|---|---|---|
 | Fundamental suppression after calibration, tt, 10 samples (function_typ) | >= 30 dB | 32.9 dB (sample 10); 32.9 to 54.9 dB | met, schematic |
@@ -88,7 +98,8 @@ The project's own rows, from the design review:
 
 | Row | Limit | Figure | State |
 |---|---|---|---|
-| Output DC against the second harmonic, 1.22 GHz (output_crosses_zero, R5) | <= 0.3 | 0.07 at tt; 0.40 at ff_cold | pending |
+| Output DC against the second harmonic, 0.8 to 1.25 GHz in (output_crosses_zero, R5) | <= 0.3 | 0.074 (ss_hot, 0.8 GHz); 0.012 to 0.074 over four corners and four frequencies, `signoff sim` of `rf`, after the DC servo | met, schematic |
+| Output DC servo, phase margin of its loop (servo_stability) | >= 45 deg | 64.2 deg (ss_cold); 64 to 80 deg over the four corners, `signoff sim` of `servostab` | met, schematic |
 | Codes with the tone running through calibration against held (hold_codes, R7) | <= 1 | 2 at tt, 14 at ss_cold | pending |
 | Controller and comparator around a bench model: codes 22 and 40 | = 22, = 40 | 22 and 40 at all four corners | met, schematic comparator |
 | Port HD2 at 1.22 GHz (printed, budget -51 dBc) | - | -41.3 (A), -45.8 dBc (B) at ss_hot | printed |

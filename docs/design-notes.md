@@ -117,9 +117,81 @@ made them and whether it was the schematic (no layout is drawn yet).
   ss_hot); a series element that isolates without rectifying (a bootstrapped switch, or a hold
   at a node of small swing) is the next thing to try.
 
-## DC-cancel sink cannot follow the corners (open)
-- Symptom: output_crosses_zero: 0.07 at tt, -0.33 at ss_hot, +0.33 at ss_cold, +0.40 at ff_cold.
+## DC-cancel sink cannot follow the corners
+- Symptom: output_crosses_zero: 0.07 at tt, -0.33 at ss_hot, +0.33 at ss_cold, +0.40 at ff_cold
+  (`rf`, 1.22 GHz, schematic), and 0.50 to 0.58 at 0.8 GHz at every corner.
 - Cause: the product's mean follows the drive (289 to 433 mV at 1.22 GHz over the corners) and
   the Gilbert current; the sink follows IBIAS alone. The spread (0.73 of the second harmonic) is
-  wider than the row's window, so no fixed ratio fits.
-- Fix: not yet: a slow differential DC servo on the Gilbert loads (off while CAL is high).
+  wider than the row's window, so no fixed ratio fits. Without any correction the mean is 1.18 to
+  1.48 times the carrier's amplitude at the output (scratch runs of the `rf` stimulus with ideal
+  sinks in place of the block, 0.8 and 1.25 GHz, all four corners).
+- Fix: the servo block (cells/servo.spice): a differential DC servo on the Gilbert loads. The
+  output's DC through 50 kohm sense resistors into a two-stage amplifier and a correction pair on
+  GP/GN. `rf`, codes 32, schematic: dc_ratio 0.012 to 0.074 at 0.8, 1.0, 1.22 and 1.25 GHz at all
+  four corners (worst 0.8 GHz, ss_hot). `servostab`: 64 to 80 degrees of phase margin. The notes
+  below are the failures on the way.
+
+## DC servo: a correction pair with free gates loads the Gilbert loads
+- Symptom: first servo (correction pair W=8 L=0.15 with its gates on the 40 kohm loads of the
+  second stage): `rf` at tt, 1.22 GHz, run for 100 periods: 297.9 mVpp of second harmonic against
+  341.7 with the fixed sink on the same run length (-13 %); 214 against 237 at ss_hot.
+- Cause: two loads on GP/GN at the carrier. GN's swing reaches the pair's gate through its
+  gate-drain capacitance; a gate behind 40 kohm follows it, and the pair's gm turns that into a
+  current in phase with GN: a conductance of gm times Cgd over the gate's capacitance, about 8 %
+  of the 400-ohm load. And the drain resistance of an L=0.15 device at 0.3 mA, about 4 kohm a side
+  (scratch AC runs of the differential impedance at GP/GN, tt: 559 ohm at 2.44 GHz against 656
+  with ideal sinks).
+- Fix: the pair's gates held still by about 0.15 pF each, driven by a second stage with 5.5 kohm
+  loads (pole near 190 MHz, not 8 MHz as the same capacitor on 40 kohm gave); the pair at L=0.4
+  (634 ohm in the same AC run). Putting the loop's dominant pole on the pair's gates instead
+  (2 uA into 3 pF) made the loop slew-limited: the output's DC fell by only 0.06 of the carrier's
+  amplitude every 7 ns.
+
+## DC servo: the correction tail starved at ss
+- Symptom: with the second stage's loads dropping 0.47 V, the correction pair's common source sat
+  at 0.18 V at ss_hot and ss_cold (operating point, no tone, schematic), so its 0.7 mA tail left
+  saturation.
+- Cause: the LVT pair at 0.35 mA needs about 1 V of gate-source voltage at ss.
+- Fix: second-stage loads of 5.5 kohm (0.3 V of drop): the common source now sits at 0.39 V or
+  more at ss.
+
+## DC servo: a steered pair slows the loop at 0.8 GHz
+- Symptom: `rf` at ss_hot, 0.8 GHz (56 periods, schematic): dc_ratio 0.129 at the end, still
+  falling with a 20 ns time constant, against 8 ns at 1.22 GHz.
+- Cause: at 0.8 GHz the mean needs about 0.5 mA of the pair's 0.7 mA difference; the pair and the
+  second stage near full steering have little gm, so the loop gain falls.
+- Fix: the pair drawn 2:1 (W=12 on GN, W=6 on GP), so that at equal gates it already pulls about a
+  third of its tail more from GN; dc_ratio 0.074 there. Equal W=16 devices settled too (0.056)
+  but cost 2 % of the second harmonic.
+
+## DC servo: holding the running correction would overload the trims
+- Symptom: analysis, before a run: the plan held the servo's correction while CAL is high.
+- Cause: calibration holds the input at REF, which takes the tone off the ports, so the mean the
+  correction cancels is gone: a held correction stands as an output offset of about 200 mV at tt
+  (the mean at 1.22 GHz, `rf`, schematic). The ports' DC gain to the output is about 1.8 (`resid`,
+  tt, schematic), so that is about 110 mV at a port against the trims' +/-24 mV: every pass would
+  end at a rail. The chopped calibration cancels an output-side offset only while each pass's
+  null stays inside the trim's range.
+- Fix: while CAL is high the sense switches open (stage 1's gates keep their charge, so the
+  stages hold their state) and the correction pair's tail is switched off (the correction is a
+  constant zero). `resid` at tt gives the same codes, gains and residuals as with the fixed sink,
+  which was off in CAL too.
+
+## The top bench measured the suppression before the ports had settled
+- Symptom: with the tone gated on 5 periods before each spectrum window, `top` at tt gave 42.8 dB
+  after calibration and 35.8 dB before it; with the tone running 64 periods before each window
+  (needed for the DC servo to settle), 39.3 and 31.0 dB, and the fixed sink in the same bench
+  gives 38.8 and 31.0 dB (schematic, nominal).
+- Cause: not the servo. After the tone starts, each port's DC moves by about 1.6 mV over 60 ns
+  (port A from -1.27 to +0.31 mV, port B from -0.73 to +0.82 mV after calibration, top at tt): the
+  tone's own DC shift at the ports (design review S1) builds up with a time constant of tens of
+  ns, and a window 5 periods after the gate saw it half-formed. The suppression is still falling
+  slowly at the end of the 64 periods (39.2 dB in the last window, 43.7 dB 40 periods earlier).
+- Fix: not in the servo. The benches now run the tone long enough for the servo; the ports' slow
+  DC shift is the splitter's and followers', left open (pending list).
+
+## rf bench: the port HD2 figures move with the run length
+- Symptom: `rf` at tt, 1.22 GHz, fixed sink: port HD2 -52.6 / -53.9 dBc after 14 periods, -49.6 /
+  -50.7 dBc after 100 (schematic); the servo's longer run shows the later figures.
+- Cause: the same slow settling of the ports with the tone on as in the previous note.
+- Fix: none in the servo; the rows port_a_hd2 and port_b_hd2 are stretch rows, and print it.
