@@ -7,11 +7,13 @@
 * settles near zero at every corner and input frequency. A sink ratioed to IBIAS could not: the
 * mean follows the drive and the Gilbert current over the corners (design notes).
 *
-* Loop (schematic, servostab bench at tt): sense low-pass -> stage 1 (gain about 8, the dominant
-* pole on its 1.2 pF loads) -> stage 2 (gain about 4.4) -> correction pair (0.6 V/V from its
-* gates to GP - GN) -> buffer (1.43): loop gain about 30 at DC, unity near 20 MHz with about 73
-* degrees of margin, about 3e-4 at 1.22 GHz. So the loop neither adds nor cancels fundamental
-* through its own gain, and settles within about 60 ns of a step in the product's mean.
+* Loop: sense low-pass -> stage 1 (gain about 8, the dominant pole on its 1.2 pF loads) -> stage 2
+* (gain about 4.4) -> correction pair (0.6 V/V from its gates to GP - GN) -> buffer (1.43) (stage
+* gains from a scratch AC run at tt, schematic). servostab bench, schematic: loop gain 30 at DC,
+* unity at 20 MHz with 73 degrees of margin at tt (12 to 32 MHz and 64 to 80 degrees over the
+* corners), 3.3e-4 at 1.22 GHz and 6.5e-5 at 2.44 GHz, so the loop neither adds nor cancels
+* fundamental or carrier through its own gain. rf bench, schematic: it settles within about 60 ns
+* (ss_hot, its slowest corner) of the tone's start.
 *
 * Calibration (CAL high): the sense switches open, so stage 1's gates keep their charge and the
 * stages hold their state, and the correction pair's tail is switched off, so the correction stays
@@ -22,8 +24,12 @@
 * the pair turns back on at the held state.
 *
 * Fundamental: the correction is a pair's differential current, and every tail here hangs on NB
-* through its own RC low-pass (tau about 20 ns), so bias ripple at 1.22 GHz on NB moves the tails
-* by a few nA; the stages' loads go to VDD.
+* through its own RC low-pass (tau about 25 ns), so bias ripple at 1.22 GHz on NB moves the tails
+* by a few nA; the stages' loads go to VDD. top bench at tt, nominal, schematic, with the same tone
+* timing: 39.3 dB after calibration, against 38.8 dB with the fixed sink this block replaced.
+* Cost: the pair's drains and the CM current they draw from the loads take 2 to 4 % of the second
+* harmonic (rf bench at 1.22 GHz, against the fixed sink on the same run length, schematic:
+* 231.1 against 236.8 mVpp at ss_hot); 0.8 mA of supply in all.
 * Sizes in um (the kit sets scale=1u). Junctions: ad=as=0.29 W, pd=ps=2 (W + 0.29).
 .subckt servo GP GN OUTP OUTN CAL IB VDD VSS
 * ---- CAL through two transistor inverters: calb low and cald high while CAL is high
@@ -50,13 +56,13 @@ xswn XN cald SEN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xm1p D1P XP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm1n D1N XN S1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt1 S1 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 4 uA
-* loads about 200 kohm: about 0.37 V of drop (IBIAS x res_high_po, so it holds over the corners),
-* which leaves stage 1 0.35 V of Vds at ss_cold; gain about 8
+* loads about 200 kohm: about 0.37 V of drop at tt (IBIAS x res_high_po, so it holds over the
+* corners), which leaves stage 1 about 0.55 V of Vds at ss_cold (operating point, schematic)
 xr1p VDD D1P VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ about 200 kohm
 xr1n VDD D1N VSS sky130_fd_pr__res_high_po w=0.35 l=220
 * the dominant pole: about 1.2 pF of nfet_01v8 gate on each stage-1 load (W x L = 144 um2),
-* 0.7 MHz with 200 kohm, which puts the loop's unity gain near 20 MHz; a smaller capacitor
-* raised it to 26 to 32 MHz at ss_cold and ff_cold and cut their margin under 60 degrees
+* 0.7 MHz with 200 kohm: the loop's unity gain from 12 MHz (ss_hot, settling within the rf and
+* top benches' tone intervals) to 32 MHz (ff_cold, 66 degrees of margin), servostab, schematic
 xc1p VSS D1P VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc1n VSS D1N VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * ---- stage 2: LVT pair, 50 uA a side, W=16 L=0.5 (its offset is divided by stage 1's gain).
@@ -68,9 +74,9 @@ xm2p D2P D1P S2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32
 xm2n D2N D1N S2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xt2a S2 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
 xt2b S2 NBF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
-* loads about 5.5 kohm: about 0.3 V of drop, so the correction pair's gates sit at VDD - 0.3 V
-* and its common source stays at 0.39 V or more at ss (0.4 V of drop left it at 0.19 V and
-* starved its tail); gain about 4.4
+* loads about 5.5 kohm: about 0.3 V of drop, so the correction pair's gates sit near VDD - 0.3 V
+* and its common source stays at 0.39 V or more at ss (operating point, schematic; 0.47 V of drop
+* left it at 0.18 V and starved its tail); gain about 4.4
 xr2p VDD D2P VSS sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5.5 kohm
 xr2n VDD D2N VSS sky130_fd_pr__res_high_po w=0.35 l=5
 * about 0.15 pF of gate on each correction gate (W x L = 17.5 um2): 100 times the pair's
