@@ -181,7 +181,8 @@ made them and whether it was the schematic (no layout is drawn yet).
 - Symptom: with the tone gated on 5 periods before each spectrum window, `top` at tt gave 42.8 dB
   after calibration and 35.8 dB before it; with the tone running 64 periods before each window
   (needed for the DC servo to settle), 39.3 and 31.0 dB, and the fixed sink in the same bench
-  gives 38.8 and 31.0 dB (schematic, nominal).
+  gives 38.8 and 31.0 dB (schematic, nominal). At ss_hot: 29.9 dB after calibration with the
+  servo, 29.0 dB with the fixed sink, in the same bench.
 - Cause: not the servo. After the tone starts, each port's DC moves by about 1.6 mV over 60 ns
   (port A from -1.27 to +0.31 mV, port B from -0.73 to +0.82 mV after calibration, top at tt): the
   tone's own DC shift at the ports (design review S1) builds up with a time constant of tens of
