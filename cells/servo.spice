@@ -12,8 +12,8 @@
 * gains from a scratch AC run at tt, schematic). servostab bench, schematic: loop gain 30 at DC,
 * unity at 20 MHz with 73 degrees of margin at tt (12 to 32 MHz and 64 to 80 degrees over the
 * corners), 3.3e-4 at 1.22 GHz and 6.5e-5 at 2.44 GHz, so the loop neither adds nor cancels
-* fundamental or carrier through its own gain. rf bench, schematic: it settles within about 60 ns
-* (ss_hot, its slowest corner) of the tone's start.
+* fundamental or carrier through its own gain. rf bench, schematic: after the tone starts its DC
+* error falls with a time constant of about 7 ns (tt, 1.22 GHz) to about 18 ns (ss_hot, 0.8 GHz).
 *
 * Calibration (CAL high): the sense switches open, so stage 1's gates keep their charge and the
 * stages hold their state, and the correction pair's tail is switched off, so the correction stays

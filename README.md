@@ -100,7 +100,7 @@ The project's own rows, from the design review:
 
 | Row | Limit | Figure | State |
 |---|---|---|---|
-| Output DC against the second harmonic, 0.8 to 1.25 GHz in (output_crosses_zero, R5) | <= 0.3 | 0.074 (ss_hot, 0.8 GHz); 0.012 to 0.074 over four corners and four frequencies, `signoff sim` of `rf`, after the DC servo | met, schematic |
+| Output DC against the second harmonic, 0.8 to 1.25 GHz in (output_crosses_zero, R5) | <= 0.3 | 0.059 (ss_hot, 0.8 GHz); 0.017 to 0.059 over four corners and four frequencies, `signoff sim` of `rf`, after the DC servo | met, schematic |
 | Output DC servo, phase margin of its loop (servo_stability) | >= 45 deg | 64.2 deg (ss_cold); 64 to 80 deg over the four corners, `signoff sim` of `servostab` | met, schematic |
 | Codes with the tone running through calibration against held (hold_codes, R7) | <= 1 | 2 at tt, 14 at ss_cold | pending |
 | Controller and comparator around a bench model: codes 22 and 40 | = 22, = 40 | 22 and 40 at all four corners | met, schematic comparator |
@@ -108,6 +108,9 @@ The project's own rows, from the design review:
 
 `.ci/run` in a fresh clone of this repository (tests, then the same whole sign-off run, ending
 `SIGNOFF OPEN`) took 1409 s on 8 cores. Bench run times in the whole run (one ngspice thread each): `top` 112 to 171 s, `resid` 117 to
-147 s, `hold` 451 to 530 s, `rf` 7 to 14 s, `dac` 5 to 7 s, `stab` under 2 s. The planted fault
+147 s, `hold` 451 to 530 s, `rf` 7 to 14 s, `dac` 5 to 7 s, `stab` under 2 s. Since the output DC servo, which needs the tone to run longer
+(64 periods) before each spectrum: `rf` 33 to 57 s over its 16 runs (two at a time), and `top` 271 s
+against 238 s for the fixed-sink version run side by side on the same load (+14 %); `servostab` 5 to
+9 s. The planted fault
 (`tests/faults/trim_msb_half.patch`, the trim DAC's bit 5 at half weight) was caught by the `dac`
 bench.

@@ -127,8 +127,8 @@ made them and whether it was the schematic (no layout is drawn yet).
   sinks in place of the block, 0.8 and 1.25 GHz, all four corners).
 - Fix: the servo block (cells/servo.spice): a differential DC servo on the Gilbert loads. The
   output's DC through 50 kohm sense resistors into a two-stage amplifier and a correction pair on
-  GP/GN. `rf`, codes 32, schematic: dc_ratio 0.012 to 0.074 at 0.8, 1.0, 1.22 and 1.25 GHz at all
-  four corners (worst 0.8 GHz, ss_hot). `servostab`: 64 to 80 degrees of phase margin. The notes
+  GP/GN. `rf`, codes 32, 64 periods, schematic: dc_ratio 0.017 to 0.059 at 0.8, 1.0, 1.22 and
+  1.25 GHz at all four corners (worst 0.8 GHz, ss_hot). `servostab`: 64 to 80 degrees of phase margin. The notes
   below are the failures on the way.
 
 ## DC servo: a correction pair with free gates loads the Gilbert loads
@@ -161,7 +161,8 @@ made them and whether it was the schematic (no layout is drawn yet).
 - Cause: at 0.8 GHz the mean needs about 0.5 mA of the pair's 0.7 mA difference; the pair and the
   second stage near full steering have little gm, so the loop gain falls.
 - Fix: the pair drawn 2:1 (W=12 on GN, W=6 on GP), so that at equal gates it already pulls about a
-  third of its tail more from GN; dc_ratio 0.074 there. Equal W=16 devices settled too (0.056)
+  third of its tail more from GN; dc_ratio 0.074 there after 56 periods (0.059 after the 64 that
+  the bench now runs). Equal W=16 devices settled too (0.056 after 56)
   but cost 2 % of the second harmonic.
 
 ## DC servo: holding the running correction would overload the trims
