@@ -71,8 +71,8 @@ not met and what is not built.
 The whole run above predates the output DC servo (cells/servo.spice), which replaced a fixed
 DC-cancel sink, and the longer tone intervals that `rf` and `top` now run so that the servo has
 settled in each spectrum window. Runs since, one bench at a time with `signoff sim`, schematic,
-nominal: `top` at tt 39.3 dB after calibration and 31.0 dB before it, 7.35 mA; at ss_hot 29.9 dB
-after calibration. The fixed sink in the same `top` timing gave 38.8 dB at tt and 29.0 dB at
+nominal: `top` at tt 39.3 dB after calibration and 31.0 dB before it, 7.35 mA; after calibration
+29.9 dB at ss_hot, 35.4 dB at ss_cold, 43.2 dB at ff_cold. The fixed sink in the same `top` timing gave 38.8 dB at tt and 29.0 dB at
 ss_hot: the drop from the 42.8 dB of the whole run is the ports' own DC settling with the tone
 on, which a spectrum taken 5 periods after the tone starts did not see (design notes). `top` at tt
 over the 10 fixed-seed samples of function_typ: 31.7 to 50.7 dB after calibration (sample 8
