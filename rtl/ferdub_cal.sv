@@ -7,7 +7,7 @@
 //   en    enable, asynchronous to clk; low returns every output to reset at any time
 //   cmp   the StrongARM comparator's latched decision
 //   hold  input held at REF (the splitter's shunts to REF on)
-//   cal   comparator's input switches closed, comparator clocked; DC-cancel sink off
+//   cal   comparator's input switches closed, comparator clocked; the output servo holds its state
 //   sa    port A step: sa[0] = SA_P (port A stepped "+"), sa[1] = SA_N (port A stepped "-")
 //   sb    port B step: sb[0] = SB_P, sb[1] = SB_N
 //   ca    trim A code, cb trim B code; 32 is mid-scale

@@ -32,7 +32,8 @@ from ferdub_meas import MeasureError, code, crossing, db, harmonics, phasor, pri
 ROOT = Path.cwd()
 EN_AT = 40e-9          # enable, after the circuit settles
 FIN = 1.22e9           # the tone: the VCO at half the 2.44 GHz carrier
-RF_PERIODS = 14        # forced-code RF runs: whole periods of the tone, the last 8 measured (as rf)
+RF_PERIODS = 64        # forced-code RF runs: whole periods of the tone, the last 8 measured (as rf: the
+                       # output servo and the ports' own DC shift with the tone settle first)
 STEP_CODES = 4         # forced-code step that gives each port's leakage phasor per code
 CAL_STOP = 1.8e-6      # the calibration takes at most 40 cycles of 40 ns after enable, 1.6 us
 
