@@ -1,18 +1,19 @@
 * splitter: the first block of ferdub's signal path (the ferdub architecture, sections 1, 2 and 4).
-* Hold T-network, an up-shift of the pair gates, then a Cherry-Hooper differential amplifier: a
+* Hold switch, an up-shift of the pair gates, then a Cherry-Hooper differential amplifier: a
 * source-degenerated nfet_01v8_lvt pair on split tails (stage 1) into a shunt-feedback TIA pair
 * (stage 2, feedback RF). It turns the single-ended VCO tap IN and the DC reference REF into the two
 * symmetrical drives SP/SN.
 *   IN, REF  VCO tap and its DC reference (0.9 V); IN carries 0.2 V peak from 100 ohm
-*   HOLD     0/VDD; high holds the splitter's input at REF (shunts on)
+*   HOLD     0/VDD; high holds the splitter's input at REF (series switch off, shunt on)
 *   SP, SN   outputs, common mode VDD - 0.22 V at rest, about 35 mV lower with the tone running
 *   IB       NB from the bias block: every tail and sink is nfet_01v8 L=1, 50 uA per 10 um of W
 *   TA_P/N   the TIA inputs, where trim A's sinks connect: a current I drawn at TA_P raises SP - SN
 *            by I x 0.68 RF (RF = 2.3 kohm; 1.56 kohm at tt), so the trim span is I_fs x 0.68 RF
 * Port HD2 and rectification come from the input's common mode: the single-ended drive puts half
 * of IN's swing on both pair gates (design review R3 and R4). This cut answers it with:
-*   - a hold T-network of kit resistors and shunts in place of series switches (no Ron in the RF
-*     path to rectify the tone; see the T-network below);
+*   - a hold made of one wide series switch whose gate and body are fed through large resistors,
+*     so that they ride with the channel and its Ron does not follow the tone, and one shunt to
+*     REF at the pair gate (see "Hold switch" below);
 *   - the up-shift (10 uA through 20 kohm, bypassed by a MOS capacitor), which lifts the pair's
 *     sources to about 0.42 V, so the split tails stay out of their knee at IN's trough;
 *   - neutralising capacitors from the IN-side pair gate to both sources, which supply the
@@ -22,40 +23,52 @@
 
 .subckt splitter IN REF HOLD SP SN IB TA_P TA_N VDD VSS
 
-* ---- HOLD through two inverters of our own: HB = not HOLD, H = HOLD buffered (shunt gates).
-* ---- Minimum length; H drives the four shunt gates, about 0.3 pF (HOLD changes once a
-* ---- calibration).
+* ---- HOLD through two inverters of our own: HB = not HOLD (the series switch's gate feed), H =
+* ---- HOLD buffered (the clamps and the shunt). Minimum length; HOLD changes once a calibration.
 xih1 hb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xih2 hb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xih3 h hb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xih4 h hb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- Hold T-network on the IN side: R1 (IN -> xt), shunt xt -> REF, R2 (xt -> gp), shunt gp -> REF.
-* The series elements are kit resistors, not switches. A series switch in the RF path rectified
-* the tone: its Ron, modulated by IN's 0.2 V swing, carries the gate network's current, and left
-* 2.7 mV (tt) to 19.9 mV (ss_cold, 1.62 V) of differential DC at SP/SN with the tone running, an
-* offset that calibration, run with the input held, never sees (see the design notes). With the
-* resistors the shift is under 1.2 mV at tt and ss_cold. In HOLD the two shunts hold the gate at
-* REF; the tone that still reaches it is the price (design review R7, the hold bench).
-* R1, R2: two res_high_po w=5.73 l=0.8 in parallel, about 59 ohm a section (the least that keeps
-* the shunts' attenuation; each section adds to the 100-ohm source's RC with the gate network).
-xr1a IN xt VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-xr1b IN xt VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-xr2a xt gp VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-xr2b xt gp VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-* shunts to REF while HOLD is high (body to REF, deep n-well), 40 um, about 70 ohm at tt; the
-* second at the gate takes what passes R2 (review R7)
-xh1 xt h REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xh2 gp h REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* ---- Hold switch on the IN side: IN -> series switch -> gp, and a shunt from gp to REF.
+* The hold must keep the running tone off the ports while HOLD is high (<= 1 % of the drive at
+* every corner) and add no DC with the tone on while HOLD is low (the ferdub architecture,
+* sections 2 and 4). Two earlier cuts failed (design notes): a transmission gate driven to the
+* rails rectified the tone (its Ron swings with IN and carries the gate network's current), and a
+* T-network of kit resistors with shunts to REF let 12 % (tt) to 29 % (ss_hot) of the tone through,
+* because a shunt that is not behind an open series element drives its current into REF, whose
+* own 100 ohm then moves it.
+* Series switch: nfet_01v8_lvt in deep n-well, W=200 L=0.35. L=0.35 gives the most conductance
+* per um at ss_cold, 1.62 V, -20 C (Vth 0.60 V against 0.67 V at L=0.15, with Vgs only 0.72 V):
+* about 45 ohm there, under the 118 ohm of the T-network it replaces, so the drive rises.
+* Gate and body are fed through large res_high_po resistors, so at 1.22 GHz both follow the
+* channel through its own capacitance (about 0.6 pF of gate, 0.1 pF of junction a side) and
+* Vgs, Vbs and so Ron stay put while IN swings: that is what keeps the tone from being rectified.
+*   gate: 56 kohm (w=0.35 l=60) from HB: 1/(2 pi R C) about 5 MHz, far under the tone; the gate
+*         reaches VDD about 35 ns after HOLD falls
+*   body: 220 kohm (w=0.35 l=240) from REF, the channel's DC level, so Vbs = 0 at DC
+* While HOLD is high both are clamped to VSS (gate clamp W=2; body clamp W=30, which holds the
+* body quiet against the 0.2 V that IN puts on it through the drain junction: with W=10 the
+* junction's current lifted the body and 1.7 % of the tone reached the ports at ss_cold). The
+* body clamp then draws 0.9 V / 220 kohm = 4 uA from REF, 0.4 mV on both pair gates alike.
+xs1p IN g1 gp b1 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xrgp hb g1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrbp REF b1 VSS sky130_fd_pr__res_high_po w=0.35 l=240
+xcgp g1 h VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbp b1 h VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* shunt from the pair gate to REF while HOLD is high (body to REF, deep n-well), W=80 L=0.35:
+* about 110 ohm at ss_cold against the off switch's few fF. W=40 left 1.7 % at ss_cold.
+xh2 gp h REF REF sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* ---- Matching network on the REF side: the same resistors and the same two shunts held off, so
-* ---- both gates see the same series resistance and capacitance.
-xq1a REF xr VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-xq1b REF xr VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-xq2a xr gn VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-xq2b xr gn VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
-xd1 xr VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* ---- Matching network on the REF side: the same switch, always on (gate fed from VDD through the
+* ---- same 56 kohm, body from REF through the same 220 kohm), its clamps and the shunt held off,
+* ---- so both pair gates see the same series resistance and capacitance.
+xs1n REF g1r gn b1r sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xrgn VDD g1r VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrbn REF b1r VSS sky130_fd_pr__res_high_po w=0.35 l=240
+xcgn g1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbn b1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * ---- Up-shift of the pair gates: AP = GP + 10 uA x 20 kohm (0.2 V at every corner: V/R current
 * ---- times the same resistor type). A PMOS source feeds AP, the resistor carries the current to
