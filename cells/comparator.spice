@@ -25,10 +25,11 @@ xevn2 ev calb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * ---- cal switches: transmission gates, on while CAL is high ----
 * at a 1.3 to 1.6 V common mode the PMOS carries the signal (Vsg 1.27 V at ss_cold against a
-* threshold near 1 V); the NMOS covers a low common mode. The switch is the first section's
-* resistor (below), so its spread over the corners moves the filter's first pole: PMOS W=20
-* (about 0.3 kohm at ss_cold). W=12 left the filter 0.14 LSB from settled at ss_cold; W=30 added
-* 15 fF more to each output while CAL is low (cmpfilt runs, schematic).
+* threshold near 1 V); the NMOS covers a low common mode. The switch is part of the filter's first
+* section (below), so its spread over the corners moves the first pole: PMOS W=20. At W=12 the
+* filter was 0.14 LSB from settled at the decision at ss_cold (cmpfilt, schematic). The price is
+* load on the outputs while CAL is low: rf at ss_hot, 1.25 GHz, h2_mvpp 217.4 mVpp with the
+* former W=4 switches, 213.2 with W=20 (schematic, before the hold switch was changed).
 xsnp INP cald xp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xspp INP calb xp VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsnn INN cald xn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,25 +37,26 @@ xspn INN calb xn VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 
 
 * ---- RC low-pass: three sections ----
 * It must take >= 50 dB off the tone left at 1.22 GHz (the ferdub architecture, section 4) and
-* still settle to 0.1 LSB of a 16-LSB trial step in the 20 ns high half-cycle at ss_cold. One
-* pole of 1.7 ns took 22 dB. RC spreads about 1.4 times a pole between ss_cold and ff_cold
-* (res_high_po, gate oxide, the switch), so a ladder that settles at ss_cold takes 9 to 11 dB less
-* at ff_cold; three sections are the most that the 20 ns allow here (see the design notes).
+* still settle to 0.1 LSB of a 16-LSB trial step in the 20 ns high half-cycle at ss_cold. The
+* former single pole took 23.7 dB at tt and 26.4 dB at ss_cold (cmpfilt, schematic). The RC of a
+* section moves by about 1.45 times between ss_cold and ff_cold (res_high_po 370 against 277 ohm
+* a square, the gate oxide, the switch): three sections that settle in 18 ns at ss_cold take
+* 51 dB there and about 41 dB at ff_cold (see the design notes for the attempts).
 * Each capacitor is about three times the next one and each resistor about a third, so a section
 * barely loads the one before it. MOS capacitors: nfet_01v8 gates over inverted channels at the
 * 1.3 to 1.6 V common mode, channel and body at VSS, L = 4 so the channel's resistance is small.
 * section 1: the buffer's 230 ohm and the switch into 2 pF (W=60 L=4)
 xc1p VSS xp VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xc1n VSS xn VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* section 2: about 1.1 kohm (w=1.41 l=4.7) into 0.8 pF (W=24 L=4)
-xr2p xp f2p VSS sky130_fd_pr__res_high_po w=1.41 l=4.7
-xr2n xn f2n VSS sky130_fd_pr__res_high_po w=1.41 l=4.7
+* section 2: about 1.15 kohm (w=1.41 l=5) into 0.8 pF (W=24 L=4)
+xr2p xp f2p VSS sky130_fd_pr__res_high_po w=1.41 l=5
+xr2n xn f2n VSS sky130_fd_pr__res_high_po w=1.41 l=5
 xc2p VSS f2p VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xc2n VSS f2n VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* section 3: about 3.3 kohm (w=1.41 l=14.1) into the StrongARM's input gate (about 0.35 pF),
-* which is the last capacitor and takes the kickback through 3.3 kohm
-xr3p f2p fp VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
-xr3n f2n fn VSS sky130_fd_pr__res_high_po w=1.41 l=14.1
+* section 3: about 3.5 kohm (w=1.41 l=15) into the StrongARM's input gate (about 0.35 pF),
+* which is the last capacitor and takes the kickback through 3.5 kohm
+xr3p f2p fp VSS sky130_fd_pr__res_high_po w=1.41 l=15
+xr3n f2n fn VSS sky130_fd_pr__res_high_po w=1.41 l=15
 
 * ---- StrongARM ----
 * input pair: W x L = 48 um2 a device, Vth sigma 3.36 mV um / sqrt(48) = 0.48 mV a device,

@@ -106,16 +106,101 @@ made them and whether it was the schematic (no layout is drawn yet).
   calibration, nominal 42.8 dB; 6.69 mA. The splitter's output common mode is a difference of
   currents across RL and moves the gain with it; see the corner rows.
 
-## Hold leakage and the running-tone calibration (open)
-- Symptom: `hold` in the whole sign-off run: codes with the tone running through calibration
-  differ from codes with it held by 2 at tt and 14 at ss_cold (the project's row allows 1).
-- Cause: the resistive hold network (previous note) lets about 22 mV of tone reach the held gate
-  at tt (7.7 mV with the switched T-network), more at ss_cold, where the LVT shunts' Ron rises;
-  the comparator's RC filter takes only 26 dB off it and the StrongARM samples the rest at fixed
-  phases. Part of the leak is the shunts' current moving REF through its source resistance.
-- Fix: not yet. Stronger or more shunts load the signal path (drive_b has 2 mV of margin at
-  ss_hot); a series element that isolates without rectifying (a bootstrapped switch, or a hold
-  at a node of small swing) is the next thing to try.
+## Hold leakage: resistive sections cannot hold with the tone running
+- Symptom: `holdleak` (HOLD forced high, tone running, codes 32, schematic): the resistive hold
+  T-network let 11.9 % (tt), 29.3 % (ss_hot), 28.0 % (ss_cold) and 5.7 % (ff_cold) of port A's
+  drive through (port B the same within 0.7 %); the aim is 1 % (the ferdub architecture,
+  section 4). `hold` in the whole sign-off run: codes with the tone running differed from the held
+  codes by 2 at tt and 14 at ss_cold.
+- Cause: a shunt that is not behind an open series element carries the whole tone current
+  (0.2 V over about 320 ohm of sources and sections), and the 100-ohm source of REF turns it into
+  tens of mV on both pair gates; the splitter converts that common mode into a differential at the
+  ports. At ss_cold, 1.62 V, -20 C the LVT shunts also have only 0.12 V of overdrive (Vth 0.60 V at
+  L=0.35 against Vgs 0.72 V; 0.67 V at L=0.15; op runs), about 220 ohm for W=40.
+- Tried (`holdleak`, schematic; leak % of port A, DC shift at ports A/B in mV, drive A/B in mV):
+  - shunts made differential (xt to xr, gp to gn, 2 x 20 um, L=0.35): 7.9 % tt, 21.4 % ss_cold;
+    drive 345.8/326.0 at tt against 355.8/335.3. Only the second shunt differential: 7.7 %,
+    21.5 %, drive 350.2/330.1 at tt.
+  - shunt gates driven to 1.5 x VDD by an ideal source (scratch only, to see what a charge pump
+    would buy), differential shunts 2 x 20 um L=0.15: 2.44 % at ss_cold; a third shunt from IN to
+    REF 2.83 %; shunts 2 x 40 um 2.86 %. The floor is the common mode that the gates keep while
+    the tone current flows into REF, so no shunt strength closes it.
+  - series switch with its gate fed from HB through a large resistor (bootstrapped), body to the
+    gate side, W=60 L=0.15, the 59-ohm second section and differential shunts kept: 0.34 % at tt
+    (shift 1.44/1.49, drive 355.3/334.9) but 3.4 % at ss_cold, shift -4.63/-4.42, drive
+    311.8/290.4: at ss_cold the switch is near threshold (about 200 ohm) and its Vds swings.
+  - W=200 and W=120, L=0.35, body to the gate side: 2.15 % / 1.35 % at ss_cold, shift -1.02/-0.53
+    and -1.58/-1.20, drive 283.6/265.5 and 265.6/249.3: the body tied to one terminal makes Ron
+    asymmetric in Vds, which rectifies, and the drain junction couples IN to the held node.
+  - W=120 (and W=60) as two halves with the body tied to either terminal, so Ron is even in Vds:
+    shift 0.27/0.91 (1.00/1.57), close to no hold element at all, but 4.8 % (2.3 %) of leak and
+    drive 315.1/293.3 (289.0/270.2) at ss_cold.
+  - W=60 L=0.25 halves without the second section, one differential shunt at the gate: 5.1 % at
+    ss_cold, shift 2.69/3.63; `rf` at ss_hot, 1.25 GHz: drive_b 244.3 mV (row 250), port HD2 -39.9
+    and -44.2 dBc.
+- Fix: one series switch, nfet_01v8_lvt W=200 L=0.35 in deep n-well, with its gate fed from HB
+  through 56 kohm and its body from REF through 220 kohm, both clamped to VSS while HOLD is high
+  (gate clamp W=2, body clamp W=30), and one shunt (W=80 L=0.35) from the pair gate to REF. The
+  REF side has the same switch always on, its clamps and shunt off. At 1.22 GHz gate and body
+  ride on the channel, so Ron (about 45 ohm at ss_cold, under the 118 ohm of the T-network) does
+  not follow the tone (45 ohm from an operating point of a 10 um device at ss_cold); in HOLD the clamped gate and body leave only a few fF across the switch.
+  Steps on the way, at ss_cold: body clamp W=10 and shunt W=40: 1.68 %; body clamp W=30: 1.19 %;
+  shunt W=80: 0.90 %; both: 0.64 %; gate and body resistors 20 and 48 kohm: shift 0.72/1.35,
+  56 and 111 kohm: 0.56/1.18, 56 and 220 kohm: 0.55/1.17. An estimated 40 fF of p-well to deep
+  n-well capacitance on each body (not in the device model) changed the leak from 0.642 % to
+  0.638 % and the drive by 1.3 mV.
+  Final, `holdleak` (schematic), port A / port B:
+
+  | corner | leak % | shift mV | drive mV | T-network: leak %, shift mV, drive mV |
+  |---|---|---|---|---|
+  | tt | 0.257 / 0.258 | 1.59 / 1.63 | 361.5 / 340.7 | 11.9, 1.53 / 1.58, 355.8 / 335.3 |
+  | ss_hot | 0.872 / 0.890 | 2.88 / 3.05 | 295.7 / 266.2 | 29.3, 2.83 / 3.00, 291.9 / 262.9 |
+  | ss_cold | 0.642 / 0.660 | 0.55 / 1.17 | 346.8 / 320.8 | 28.0, 0.48 / 1.10, 343.2 / 317.6 |
+  | ff_cold | 0.100 / 0.101 | 0.23 / 0.35 | 439.9 / 413.7 | 5.7, 0.22 / 0.34, 434.5 / 408.7 |
+
+  `rf` at ss_hot, 1.25 GHz: drive 284.7/255.5 mV (280.8/252.2 before), port HD2 -41.6/-46.3 dBc
+  (-41.2/-45.7 before). The DC that the held input puts on the ports against the running input
+  (tone off, codes 32, tt, operating point): -0.21 mV at each port, against +0.69/+0.68 mV with the
+  T-network. `top` at tt: codes 32/31 (30/32 before), 40.0 dB after calibration (42.9 dB before).
+
+## The tone-on DC shift is the splitter's own, and settles in about 100 ns
+- Symptom: `holdleak` at tt gave a shift of +1.53/+1.58 mV at the ports with the T-network, where
+  the earlier note gave -0.06 mV at SP/SN; in 40 periods the port DC still moved by 0.07 mV every 4
+  periods.
+- Cause: the DC with the tone on settles with a time constant of about 20 ns (it reached its end
+  value within 0.01 mV after about 150 periods); a window a few periods after the tone starts reads
+  a DC that is still moving. With no hold element at all (IN and REF wired straight to the pair
+  gates, scratch only) the shift is 1.74/1.79 (tt), 3.03/3.27 (ss_hot), 0.62/1.10 (ss_cold) and
+  0.37/0.48 mV (ff_cold): the splitter's own rectification, 2 to 10 times the 0.3 mV budget
+  (design review S1). With the hold switch it is -0.22 to +0.07 mV from that reference at the four corners (the
+  reference has 2 to 4 % more drive).
+- Fix: `holdleak` runs 200 periods with the tone on and takes the last 8. The shift itself is
+  left to the splitter's stages; the rows tone_shift_a/b print it.
+
+## Comparator input filter: two RC poles cannot both reject and settle over the corners
+- Symptom: the single RC pole took 23.7 dB at tt and 26.4 dB at ss_cold off 1.22 GHz (`cmpfilt`,
+  schematic), against the 50 dB the plan asks.
+- Cause: the RC of a section moves by about 1.45 times between ss_cold and ff_cold
+  (res_high_po 370 against 277 ohm a square, the gate oxide, and the PMOS cal switch, weak at a
+  1.27 V common mode and 1.62 V): a ladder that settles a 16-LSB step to 0.1 LSB in 20 ns at
+  ss_cold loses about 3 dB a section at ff_cold. Ideal two-section ladders with that spread, the
+  buffer's 230 ohm and the switch in the first section (scratch calculation), give at best about
+  42 dB at the fast end when they settle in 20 ns at the slow end.
+- Tried (`cmpfilt`, schematic): three sections with 160 ohm and 3.6 pF first: the first section
+  also holds the buffer's 230 ohm and the switch, and left 1.5 LSB unsettled at ff_cold; switch
+  W=12, 2 pF / 1.1 kohm + 0.8 pF / 3.3 kohm + the StrongARM's gate: 52.7 dB and 0.14 LSB left at
+  ss_cold, 42.3 dB at ff_cold; the same with W=30: 48.1 dB, 15.7 ns at ss_cold, 39.2 dB at
+  ff_cold; four sections (1.6 pF, 0.53 kohm + 0.8 pF, 1.06 kohm + 0.3 pF, 2.1 kohm + gate):
+  55.4 dB at ss_cold but not settled at the decision, 44.1 dB at ff_cold.
+- Fix (partial): three sections, switch W=20, 2 pF / 1.15 kohm + 0.8 pF / 3.5 kohm + the
+  StrongARM's gate: 45.6 dB (tt), 50.3 dB (ss_hot), 50.7 dB (ss_cold), 41.1 dB (ff_cold) at
+  1.22 GHz; 62.8 to 68.2 dB at 2.44 GHz; at ss_cold 0.049 LSB left at the decision, under 0.1 LSB
+  from 18.0 ns after the step. The row cmp_filter_db stays open at tt and ff_cold. With the hold
+  switch the tone at the ports is under 1 % at every corner and smallest where the filter is
+  weakest (0.10 % at ff_cold, 0.26 % at tt), so in the plan's terms (leak times filter loss) the tone
+  reaching the StrongARM is 91.5 (ss_hot) to 101.1 dB (ff_cold) under the port's drive, against
+  the 90 dB that 1 % and 50 dB would give. The wider switch costs 4.2 mVpp of h2_mvpp at ss_hot,
+  1.25 GHz (217.4 to 213.2, schematic).
 
 ## DC-cancel sink cannot follow the corners (open)
 - Symptom: output_crosses_zero: 0.07 at tt, -0.33 at ss_hot, +0.33 at ss_cold, +0.40 at ff_cold.
