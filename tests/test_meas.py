@@ -228,3 +228,73 @@ def test_rfpost_top_needs_two_gate_windows(tmp_path):
     write_raw(folder / "top.raw", raw)
     with pytest.raises(MeasureError):
         rfpost.top(folder)
+
+
+# ---- holdpost on a run folder made here: three raw files (held, on, off) and a run.log
+
+import holdpost  # noqa: E402
+
+
+def hold_folder(tmp_path, fin=1.22e9, leak=(0.0034, 0.0016), drive=(0.17, 0.16), dc_on=(0.0020, -0.0005),
+                dc_off=(0.0005, 0.0010), skip=None):
+    """Port A = QP - QN and port B = BP - BN, each split over its two nodes; 40 whole periods."""
+    periods = 40
+    t = np.linspace(0, periods / fin, periods * 200 + 1)
+    w = 2 * np.pi * fin * t
+    runs = {"held": (leak, dc_off), "on": (drive, dc_on), "off": ((0.0, 0.0), dc_off)}
+    for name, ((amp_a, amp_b), (dc_a, dc_b)) in runs.items():
+        if name == skip:
+            continue
+        cols = {
+            "time": t,
+            "v(xdut.xgil.qp)": 1.58 + amp_a * np.cos(w) + dc_a,
+            "v(xdut.xgil.qn)": 1.58 - amp_a * np.cos(w),
+            "v(xdut.bp)": 1.0 + amp_b * np.cos(w),
+            "v(xdut.bn)": 1.0 - amp_b * np.cos(w) - dc_b,
+            "v(xdut.sp)": 1.58 + amp_a * np.cos(w) + dc_a,
+            "v(xdut.sn)": 1.58 - amp_a * np.cos(w),
+        }
+        write_raw(tmp_path / f"holdleak_{name}.raw", cols)
+    (tmp_path / "run.log").write_text(f"fin_hz = {fin:.6e}\n")
+    return tmp_path
+
+
+def test_holdpost_figures(tmp_path):
+    folder = hold_folder(tmp_path)
+    runs = [holdpost.port_harmonics(folder / f"holdleak_{n}.raw", 1.22e9) for n in ("held", "on", "off")]
+    f = holdpost.figures_from(*runs)
+    # leak: 2 x 3.4 mV of 2 x 170 mV is 2 %; port B 2 x 1.6 of 2 x 160 is 1 % (unequal, both orders)
+    assert f["leak_a_pct"] == pytest.approx(2.0, rel=0.005)
+    assert f["leak_b_pct"] == pytest.approx(1.0, rel=0.005)
+    assert f["drive_a_mv"] == pytest.approx(340.0, rel=0.005)
+    assert f["drive_b_mv"] == pytest.approx(320.0, rel=0.005)
+    # shift: on minus off; port B's sign is negative (a swapped sign shows)
+    assert f["shift_a_mv"] == pytest.approx(1.5, abs=0.005)
+    assert f["shift_b_mv"] == pytest.approx(-1.5, abs=0.005)
+
+
+def test_holdpost_swapped_ports(tmp_path):
+    folder = hold_folder(tmp_path, leak=(0.0016, 0.0034), drive=(0.16, 0.17))
+    runs = [holdpost.port_harmonics(folder / f"holdleak_{n}.raw", 1.22e9) for n in ("held", "on", "off")]
+    f = holdpost.figures_from(*runs)
+    assert f["leak_a_pct"] == pytest.approx(1.0, rel=0.005)
+    assert f["leak_b_pct"] == pytest.approx(2.0, rel=0.005)
+
+
+def test_holdpost_fails_without_a_run(tmp_path):
+    folder = hold_folder(tmp_path, skip="off")
+    assert holdpost.main(["holdpost", str(folder)]) == 1
+
+
+def test_holdpost_fails_on_garbled(tmp_path):
+    folder = hold_folder(tmp_path)
+    path = folder / "holdleak_held.raw"
+    path.write_bytes(path.read_bytes()[:700])
+    assert holdpost.main(["holdpost", str(folder)]) == 1
+
+
+def test_holdpost_fails_without_drive(tmp_path):
+    folder = hold_folder(tmp_path, drive=(0.0, 0.16))
+    runs = [holdpost.port_harmonics(folder / f"holdleak_{n}.raw", 1.22e9) for n in ("held", "on", "off")]
+    with pytest.raises(MeasureError):
+        holdpost.figures_from(*runs)

@@ -26,6 +26,7 @@ from ferdub_meas import MeasureError, harmonics, print_figures, read_raw, vector
 from rfpost import fin_from_log  # noqa: E402
 
 PERIODS = 8
+MIN_DRIVE = 1e-3     # V: a port with less drive than this is broken, not a reference
 PORTS = {"a": ("v(xdut.xgil.qp)", "v(xdut.xgil.qn)"), "b": ("v(xdut.bp)", "v(xdut.bn)")}
 SPLITTER = ("v(xdut.sp)", "v(xdut.sn)")
 
@@ -44,8 +45,8 @@ def figures_from(held: dict, on: dict, off: dict) -> dict:
     figures = {}
     for port in PORTS:
         drive = on[port][1]
-        if not drive > 0:
-            raise MeasureError(f"port {port} has no drive with HOLD low")
+        if not drive > MIN_DRIVE:
+            raise MeasureError(f"port {port} has {1e3 * drive:.3g} mV of drive with HOLD low; no leak can be stated against it")
         figures[f"leak_{port}_pct"] = 100 * held[port][1] / drive
     for port in list(PORTS) + ["s"]:
         figures[f"shift_{port}_mv"] = 1e3 * (on[port][0] - off[port][0])
