@@ -56,9 +56,14 @@ xrgp hb g1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrbp REF b1 VSS sky130_fd_pr__res_high_po w=0.35 l=240
 xcgp g1 h VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbp b1 h VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* shunt from the pair gate to REF while HOLD is high (body to REF, deep n-well), W=80 L=0.35:
-* about 110 ohm at ss_cold against the off switch's few fF. W=40 left 1.7 % at ss_cold.
-xh2 gp h REF REF sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* shunt from the pair gate to REF while HOLD is high (body to REF, deep n-well), W=100 L=0.35:
+* about 90 ohm at ss_cold against the off switch's few fF (W=40 left 1.7 % of the tone at ss_cold).
+* Its capacitance, and its twin's on GN, also set the splitter's port HD2 through the source
+* impedance the pair gates see (rf at 1.22 GHz, port A HD2 with W = 40 / 80 / 100 / 120 / 160:
+* -48.3 / -51.8 / -54.0 / -56.4 / -60.6 dBc at tt). W=100 keeps HD2 at or under the T-network's
+* at every corner but ff_cold's port B (-58.7 against -59.7 dBc) and the drive above it
+* (ss_hot, 1.25 GHz: 282.4/253.5 mV against 280.8/252.2); W=120 fell under it (279.9/251.4).
+xh2 gp h REF REF sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 
 * ---- Matching network on the REF side: the same switch, always on (gate fed from VDD through the
 * ---- same 56 kohm, body from REF through the same 220 kohm), its clamps and the shunt held off,
@@ -68,7 +73,7 @@ xrgn VDD g1r VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrbn REF b1r VSS sky130_fd_pr__res_high_po w=0.35 l=240
 xcgn g1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbn b1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 
 * ---- Up-shift of the pair gates: AP = GP + 10 uA x 20 kohm (0.2 V at every corner: V/R current
 * ---- times the same resistor type). A PMOS source feeds AP, the resistor carries the current to
