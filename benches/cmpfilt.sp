@@ -11,8 +11,9 @@
 * settles in a cycle of its own). An LSB is 0.87 mV at a port and about 1.5 times that at the
 * buffer output: 1.3 mV. settle_err_lsb is the gates' differential error, in LSB, when the
 * StrongARM starts to decide (CLK's fall, 20 ns after the step), against the value at the same
-* clock phase three cycles later; settle_ns is the time from the step after which the error stays
-* under 0.1 LSB up to that decision.
+* clock phase three cycles later; settle_ns, printed only when the error ends under 0.1 LSB, is
+* the time from the step after which it stays there up to that decision. The step here is sharp:
+* the trim DAC, splitter, Gilbert cell and buffer take their own share of the 20 ns.
 .param lsb=1.3m step={16*lsb} tstep=40n vcm={vdd-0.35}
 .csparam lsb_v={lsb}
 vdd vdd 0 {vdd}
@@ -45,7 +46,13 @@ meas tran dnow find d at=60n
 meas tran dfin find d at=180n
 let e = abs(d - dfin)/lsb_v
 let settle_err_lsb = abs(dnow - dfin)/lsb_v
-meas tran tlast when e=0.1 fall=LAST from=40.2n to=60n
-let settle_ns = (tlast - 40n)*1e9
-print settle_err_lsb settle_ns
+print settle_err_lsb
+* the last time the error crosses 0.1 LSB before the decision; a time only if it ends settled
+meas tran tlast when e=0.1 cross=LAST from=40.2n to=60n
+if settle_err_lsb < 0.1
+  let settle_ns = (tlast - 40n)*1e9
+  print settle_ns
+else
+  echo "the step is not settled to 0.1 LSB at the decision"
+end
 .endc

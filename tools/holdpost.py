@@ -36,7 +36,8 @@ def port_harmonics(path: Path, fin: float) -> dict:
     raw = read_raw(path)
     t = vector(raw, "time")
     if (t[-1] - t[0]) * fin < 2 * PERIODS - 1e-6:
-        raise MeasureError(f"{path.name} runs {(t[-1] - t[0]) * fin:.1f} periods; at least {2 * PERIODS} are needed")
+        raise MeasureError(f"{path.name} runs {(t[-1] - t[0]) * fin:.1f} periods; "
+                           f"at least {2 * PERIODS} are needed")
     return {port: harmonics(t, vector(raw, p) - vector(raw, n), fin, t[-1], PERIODS)
             for port, (p, n) in list(PORTS.items()) + [("s", SPLITTER)]}
 
@@ -46,7 +47,8 @@ def figures_from(held: dict, on: dict, off: dict) -> dict:
     for port in PORTS:
         drive = on[port][1]
         if not drive > MIN_DRIVE:
-            raise MeasureError(f"port {port} has {1e3 * drive:.3g} mV of drive with HOLD low; no leak can be stated against it")
+            raise MeasureError(f"port {port} has {1e3 * drive:.3g} mV of drive with HOLD low; "
+                               "no leak can be stated against it")
         figures[f"leak_{port}_pct"] = 100 * held[port][1] / drive
     for port in list(PORTS) + ["s"]:
         figures[f"shift_{port}_mv"] = 1e3 * (on[port][0] - off[port][0])
@@ -62,7 +64,8 @@ def main(argv):
         return 2
     try:
         fin = fin_from_log(folder)
-        runs = [port_harmonics(folder / f"holdleak_{name}.raw", fin) for name in ("held", "on", "off")]
+        runs = [port_harmonics(folder / f"holdleak_{name}.raw", fin)
+                for name in ("held", "on", "off")]
         figures = figures_from(*runs)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

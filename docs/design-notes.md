@@ -140,28 +140,41 @@ made them and whether it was the schematic (no layout is drawn yet).
     and -44.2 dBc.
 - Fix: one series switch, nfet_01v8_lvt W=200 L=0.35 in deep n-well, with its gate fed from HB
   through 56 kohm and its body from REF through 220 kohm, both clamped to VSS while HOLD is high
-  (gate clamp W=2, body clamp W=30), and one shunt (W=80 L=0.35) from the pair gate to REF. The
+  (gate clamp W=2, body clamp W=30), and one shunt (W=100 L=0.35) from the pair gate to REF. The
   REF side has the same switch always on, its clamps and shunt off. At 1.22 GHz gate and body
-  ride on the channel, so Ron (about 45 ohm at ss_cold, under the 118 ohm of the T-network) does
-  not follow the tone (45 ohm from an operating point of a 10 um device at ss_cold); in HOLD the clamped gate and body leave only a few fF across the switch.
+  ride on the channel, so Ron (about 45 ohm at ss_cold from an operating point of a 10 um device,
+  under the 118 ohm of the T-network) does not follow the tone; in HOLD the clamped gate and body
+  leave only a few fF across the switch.
   Steps on the way, at ss_cold: body clamp W=10 and shunt W=40: 1.68 %; body clamp W=30: 1.19 %;
   shunt W=80: 0.90 %; both: 0.64 %; gate and body resistors 20 and 48 kohm: shift 0.72/1.35,
   56 and 111 kohm: 0.56/1.18, 56 and 220 kohm: 0.55/1.17. An estimated 40 fF of p-well to deep
   n-well capacitance on each body (not in the device model) changed the leak from 0.642 % to
   0.638 % and the drive by 1.3 mV.
+  The shunt's capacitance (and its twin's on GN) turned out to set the splitter's port HD2 through
+  the impedance the pair gates see: `rf` at tt, 1.22 GHz, port A HD2 with a shunt of W = 40, 80,
+  100, 120, 160: -48.3, -51.8, -54.0, -56.4, -60.6 dBc (T-network: -52.6). With W=80, HD2 was up
+  to 1.1 dB worse than the T-network's at tt and ss_cold; W=120 took the ss_hot drive at 1.25 GHz
+  under the T-network's (279.9/251.4 mV against 280.8/252.2). W=100 is kept.
   Final, `holdleak` (schematic), port A / port B:
 
   | corner | leak % | shift mV | drive mV | T-network: leak %, shift mV, drive mV |
   |---|---|---|---|---|
-  | tt | 0.257 / 0.258 | 1.59 / 1.63 | 361.5 / 340.7 | 11.9, 1.53 / 1.58, 355.8 / 335.3 |
-  | ss_hot | 0.872 / 0.890 | 2.88 / 3.05 | 295.7 / 266.2 | 29.3, 2.83 / 3.00, 291.9 / 262.9 |
-  | ss_cold | 0.642 / 0.660 | 0.55 / 1.17 | 346.8 / 320.8 | 28.0, 0.48 / 1.10, 343.2 / 317.6 |
-  | ff_cold | 0.100 / 0.101 | 0.23 / 0.35 | 439.9 / 413.7 | 5.7, 0.22 / 0.34, 434.5 / 408.7 |
+  | tt | 0.205 / 0.206 | 1.55 / 1.60 | 359.6 / 338.9 | 11.9, 1.53 / 1.58, 355.8 / 335.3 |
+  | ss_hot | 0.711 / 0.725 | 2.84 / 3.00 | 293.3 / 264.2 | 29.3, 2.83 / 3.00, 291.9 / 262.9 |
+  | ss_cold | 0.519 / 0.534 | 0.52 / 1.17 | 344.6 / 318.9 | 28.0, 0.48 / 1.10, 343.2 / 317.6 |
+  | ff_cold | 0.079 / 0.080 | 0.20 / 0.32 | 438.2 / 412.1 | 5.7, 0.22 / 0.34, 434.5 / 408.7 |
 
-  `rf` at ss_hot, 1.25 GHz: drive 284.7/255.5 mV (280.8/252.2 before), port HD2 -41.6/-46.3 dBc
-  (-41.2/-45.7 before). The DC that the held input puts on the ports against the running input
-  (tone off, codes 32, tt, operating point): -0.21 mV at each port, against +0.69/+0.68 mV with the
-  T-network. `top` at tt: codes 32/31 (30/32 before), 40.0 dB after calibration (42.9 dB before).
+  `rf` (schematic), port HD2 A / B in dBc at 1.22 GHz, new against T-network: tt -54.0/-55.4
+  against -52.6/-53.9; ss_hot -42.2/-47.0 against -41.3/-45.8; ss_cold -42.7/-46.9 against
+  -42.8/-47.1; ff_cold -54.8/-58.7 against -54.8/-59.7. Drive at ss_hot, 1.25 GHz: 282.4/253.5 mV
+  against 280.8/252.2.
+  The DC that the held input puts on the ports against the running input (tone off, codes
+  32, tt, operating point): -0.14 mV at each port, against +0.69/+0.68 mV with the T-network,
+  an offset that calibration takes in and the carrier never sees. `hold` (schematic): the codes
+  found with the tone running equal the held codes at tt (31/32) and at ss_cold (32/31), where
+  the T-network's differed by 2 and 14. `top` at tt: codes 31/32 (30/32 before), 42.2 dB after
+  calibration (42.9 dB before), 1.24 us, 6.68 mA. With the W=80 shunt `hold` at tt was one code
+  apart and `top` at tt gave 40.0 dB at codes 32/31.
 
 ## The tone-on DC shift is the splitter's own, and settles in about 100 ns
 - Symptom: `holdleak` at tt gave a shift of +1.53/+1.58 mV at the ports with the T-network, where
@@ -172,8 +185,8 @@ made them and whether it was the schematic (no layout is drawn yet).
   a DC that is still moving. With no hold element at all (IN and REF wired straight to the pair
   gates, scratch only) the shift is 1.74/1.79 (tt), 3.03/3.27 (ss_hot), 0.62/1.10 (ss_cold) and
   0.37/0.48 mV (ff_cold): the splitter's own rectification, 2 to 10 times the 0.3 mV budget
-  (design review S1). With the hold switch it is -0.22 to +0.07 mV from that reference at the four corners (the
-  reference has 2 to 4 % more drive).
+  (design review S1). With the hold switch it is -0.27 to +0.07 mV from that reference at the
+  four corners (the reference has 2 to 4 % more drive), and within 0.07 mV of the T-network's.
 - Fix: `holdleak` runs 200 periods with the tone on and takes the last 8. The shift itself is
   left to the splitter's stages; the rows tone_shift_a/b print it.
 
@@ -197,8 +210,8 @@ made them and whether it was the schematic (no layout is drawn yet).
   1.22 GHz; 62.8 to 68.2 dB at 2.44 GHz; at ss_cold 0.049 LSB left at the decision, under 0.1 LSB
   from 18.0 ns after the step. The row cmp_filter_db stays open at tt and ff_cold. With the hold
   switch the tone at the ports is under 1 % at every corner and smallest where the filter is
-  weakest (0.10 % at ff_cold, 0.26 % at tt), so in the plan's terms (leak times filter loss) the tone
-  reaching the StrongARM is 91.5 (ss_hot) to 101.1 dB (ff_cold) under the port's drive, against
+  weakest (0.08 % at ff_cold, 0.21 % at tt), so in the plan's terms (leak times filter loss) the
+  tone reaching the StrongARM is 93.1 (ss_hot) to 103.0 dB (ff_cold) under the port's drive, against
   the 90 dB that 1 % and 50 dB would give. The wider switch costs 4.2 mVpp of h2_mvpp at ss_hot,
   1.25 GHz (217.4 to 213.2, schematic).
 
