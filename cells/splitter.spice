@@ -35,42 +35,47 @@ xih4 h hb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 * every corner) and add no DC with the tone on while HOLD is low (the ferdub architecture,
 * sections 2 and 4). Two earlier cuts failed (design notes): a transmission gate driven to the
 * rails rectified the tone (its Ron swings with IN and carries the gate network's current), and a
-* T-network of kit resistors with shunts to REF let 12 % (tt) to 29 % (ss_hot) of the tone through,
-* because a shunt that is not behind an open series element drives its current into REF, whose
-* own 100 ohm then moves it.
+* T-network of kit resistors with shunts to REF let 12 % (tt) to 29 % (ss_hot) of the tone
+* through (holdleak, schematic), because a shunt that is not behind an open series element drives
+* its current into REF, whose own 100 ohm then moves it.
 * Series switch: nfet_01v8_lvt in deep n-well, W=200 L=0.35. L=0.35 gives the most conductance
-* per um at ss_cold, 1.62 V, -20 C (Vth 0.60 V against 0.67 V at L=0.15, with Vgs only 0.72 V):
-* about 45 ohm there, under the 118 ohm of the T-network it replaces, so the drive rises.
+* per um at ss_cold, 1.62 V, -20 C (operating point of a 10 um device: Vth 0.60 V against 0.67 V
+* at L=0.15, with Vgs only 0.72 V): about 45 ohm there, under the 118 ohm of the T-network it
+* replaces, so the drive rises.
 * Gate and body are fed through large res_high_po resistors, so at 1.22 GHz both follow the
 * channel through its own capacitance (about 0.6 pF of gate, 0.1 pF of junction a side) and
 * Vgs, Vbs and so Ron stay put while IN swings: that is what keeps the tone from being rectified.
-*   gate: 56 kohm (w=0.35 l=60) from HB: 1/(2 pi R C) about 5 MHz, far under the tone; the gate
-*         reaches VDD about 35 ns after HOLD falls
-*   body: 220 kohm (w=0.35 l=240) from REF, the channel's DC level, so Vbs = 0 at DC
+*   gate: 56 kohm (w=0.35 l=60) from HB: 1/(2 pi R C) about 5 MHz, far under the tone
+*   body: 110 kohm (w=0.35 l=120) from REF, the channel's DC level, so Vbs = 0 at DC (220 kohm
+*         gave the same tone-on shift within 0.01 mV at ss_cold, and recovered slower)
+* After HOLD falls (holdleak's deck with HOLD stepped, ss_cold, tone running, schematic) the
+* drive is within 1 % of its final value in 70 ns and the port DC within 0.1 mV in about 140 ns.
 * While HOLD is high both are clamped to VSS (gate clamp W=2; body clamp W=30, which holds the
-* body quiet against the 0.2 V that IN puts on it through the drain junction: with W=10 the
-* junction's current lifted the body and 1.7 % of the tone reached the ports at ss_cold). The
-* body clamp then draws 0.9 V / 220 kohm = 4 uA from REF, 0.4 mV on both pair gates alike.
+* body quiet against the 0.2 V that IN puts on it through the drain junction: with W=10 (and a
+* W=40 shunt) the junction's current lifted the body and 1.7 % of the tone reached the ports at
+* ss_cold, holdleak, schematic). The body clamp then draws 0.9 V / 110 kohm = 8 uA from REF,
+* 0.8 mV on both pair gates alike.
 xs1p IN g1 gp b1 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
 xrgp hb g1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrbp REF b1 VSS sky130_fd_pr__res_high_po w=0.35 l=240
+xrbp REF b1 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xcgp g1 h VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbp b1 h VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * shunt from the pair gate to REF while HOLD is high (body to REF, deep n-well), W=100 L=0.35:
 * about 90 ohm at ss_cold against the off switch's few fF (W=40 left 1.7 % of the tone at ss_cold).
 * Its capacitance, and its twin's on GN, also set the splitter's port HD2 through the source
-* impedance the pair gates see (rf at 1.22 GHz, port A HD2 with W = 40 / 80 / 100 / 120 / 160:
-* -48.3 / -51.8 / -54.0 / -56.4 / -60.6 dBc at tt). W=100 keeps HD2 at or under the T-network's
-* at every corner but ff_cold's port B (-58.7 against -59.7 dBc) and the drive above it
-* (ss_hot, 1.25 GHz: 282.4/253.5 mV against 280.8/252.2); W=120 fell under it (279.9/251.4).
+* impedance the pair gates see (rf at tt, 1.22 GHz, schematic: port A HD2 with W = 40 / 80 / 100 /
+* 120 / 160: -48.3 / -51.8 / -54.0 / -56.4 / -60.6 dBc). W=100 keeps HD2 under or within 0.2 dB
+* of the T-network's at every corner but ff_cold's port B (-58.7 against -59.7 dBc), and the drive
+* above it (rf at ss_hot, 1.25 GHz: 282.4/253.5 mV against 280.8/252.2); W=120 fell under it
+* (279.9/251.4).
 xh2 gp h REF REF sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 
 * ---- Matching network on the REF side: the same switch, always on (gate fed from VDD through the
-* ---- same 56 kohm, body from REF through the same 220 kohm), its clamps and the shunt held off,
+* ---- same 56 kohm, body from REF through the same 110 kohm), its clamps and the shunt held off,
 * ---- so both pair gates see the same series resistance and capacitance.
 xs1n REF g1r gn b1r sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
 xrgn VDD g1r VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrbn REF b1r VSS sky130_fd_pr__res_high_po w=0.35 l=240
+xrbn REF b1r VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xcgn g1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbn b1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58

@@ -139,7 +139,7 @@ made them and whether it was the schematic (no layout is drawn yet).
     ss_cold, shift 2.69/3.63; `rf` at ss_hot, 1.25 GHz: drive_b 244.3 mV (row 250), port HD2 -39.9
     and -44.2 dBc.
 - Fix: one series switch, nfet_01v8_lvt W=200 L=0.35 in deep n-well, with its gate fed from HB
-  through 56 kohm and its body from REF through 220 kohm, both clamped to VSS while HOLD is high
+  through 56 kohm and its body from REF through 110 kohm, both clamped to VSS while HOLD is high
   (gate clamp W=2, body clamp W=30), and one shunt (W=100 L=0.35) from the pair gate to REF. The
   REF side has the same switch always on, its clamps and shunt off. At 1.22 GHz gate and body
   ride on the channel, so Ron (about 45 ohm at ss_cold from an operating point of a 10 um device,
@@ -147,7 +147,8 @@ made them and whether it was the schematic (no layout is drawn yet).
   leave only a few fF across the switch.
   Steps on the way, at ss_cold: body clamp W=10 and shunt W=40: 1.68 %; body clamp W=30: 1.19 %;
   shunt W=80: 0.90 %; both: 0.64 %; gate and body resistors 20 and 48 kohm: shift 0.72/1.35,
-  56 and 111 kohm: 0.56/1.18, 56 and 220 kohm: 0.55/1.17. An estimated 40 fF of p-well to deep
+  56 and 111 kohm: 0.56/1.18, 56 and 220 kohm: 0.55/1.17; 220 kohm left the body about
+  100 ns to recover after HOLD falls, so 110 kohm is kept. An estimated 40 fF of p-well to deep
   n-well capacitance on each body (not in the device model) changed the leak from 0.642 % to
   0.638 % and the drive by 1.3 mV.
   The shunt's capacitance (and its twin's on GN) turned out to set the splitter's port HD2 through
@@ -159,15 +160,16 @@ made them and whether it was the schematic (no layout is drawn yet).
 
   | corner | leak % | shift mV | drive mV | T-network: leak %, shift mV, drive mV |
   |---|---|---|---|---|
-  | tt | 0.205 / 0.206 | 1.55 / 1.60 | 359.6 / 338.9 | 11.9, 1.53 / 1.58, 355.8 / 335.3 |
-  | ss_hot | 0.711 / 0.725 | 2.84 / 3.00 | 293.3 / 264.2 | 29.3, 2.83 / 3.00, 291.9 / 262.9 |
-  | ss_cold | 0.519 / 0.534 | 0.52 / 1.17 | 344.6 / 318.9 | 28.0, 0.48 / 1.10, 343.2 / 317.6 |
-  | ff_cold | 0.079 / 0.080 | 0.20 / 0.32 | 438.2 / 412.1 | 5.7, 0.22 / 0.34, 434.5 / 408.7 |
+  | tt | 0.205 / 0.206 | 1.56 / 1.60 | 359.5 / 338.8 | 11.9, 1.53 / 1.58, 355.8 / 335.3 |
+  | ss_hot | 0.710 / 0.724 | 2.85 / 3.01 | 293.4 / 264.2 | 29.3, 2.83 / 3.00, 291.9 / 262.9 |
+  | ss_cold | 0.518 / 0.532 | 0.53 / 1.18 | 344.6 / 318.9 | 28.0, 0.48 / 1.10, 343.2 / 317.6 |
+  | ff_cold | 0.079 / 0.080 | 0.20 / 0.32 | 438.0 / 412.0 | 5.7, 0.22 / 0.34, 434.5 / 408.7 |
 
   `rf` (schematic), port HD2 A / B in dBc at 1.22 GHz, new against T-network: tt -54.0/-55.4
   against -52.6/-53.9; ss_hot -42.2/-47.0 against -41.3/-45.8; ss_cold -42.7/-46.9 against
   -42.8/-47.1; ff_cold -54.8/-58.7 against -54.8/-59.7. Drive at ss_hot, 1.25 GHz: 282.4/253.5 mV
-  against 280.8/252.2.
+  against 280.8/252.2. After HOLD falls (ss_cold, tone running) the drive is within 1 % in
+  70 ns and the port DC within 0.1 mV in about 140 ns.
   The DC that the held input puts on the ports against the running input (tone off, codes
   32, tt, operating point): -0.14 mV at each port, against +0.69/+0.68 mV with the T-network,
   an offset that calibration takes in and the carrier never sees. `hold` (schematic): the codes
@@ -185,8 +187,8 @@ made them and whether it was the schematic (no layout is drawn yet).
   a DC that is still moving. With no hold element at all (IN and REF wired straight to the pair
   gates, scratch only) the shift is 1.74/1.79 (tt), 3.03/3.27 (ss_hot), 0.62/1.10 (ss_cold) and
   0.37/0.48 mV (ff_cold): the splitter's own rectification, 2 to 10 times the 0.3 mV budget
-  (design review S1). With the hold switch it is -0.27 to +0.07 mV from that reference at the
-  four corners (the reference has 2 to 4 % more drive), and within 0.07 mV of the T-network's.
+  (design review S1). With the hold switch it is -0.26 to +0.08 mV from that reference at the
+  four corners (the reference has 2 to 4 % more drive), and within 0.08 mV of the T-network's.
 - Fix: `holdleak` runs 200 periods with the tone on and takes the last 8. The shift itself is
   left to the splitter's stages; the rows tone_shift_a/b print it.
 
