@@ -65,7 +65,7 @@ xcbp b1 h VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=
 * Its capacitance, and its twin's on GN, also set the splitter's port HD2 through the source
 * impedance the pair gates see (rf at tt, 1.22 GHz, schematic: port A HD2 with W = 40 / 80 / 100 /
 * 120 / 160: -48.3 / -51.8 / -54.0 / -56.4 / -60.6 dBc). W=100 keeps HD2 under or within 0.2 dB
-* of the T-network's at every corner but ff_cold's port B (-58.7 against -59.7 dBc), and the drive
+* of the T-network's at every corner but ff_cold's port B (-58.9 against -59.7 dBc), and the drive
 * above it (rf at ss_hot, 1.25 GHz: 282.4/253.5 mV against 280.8/252.2); W=120 fell under it
 * (279.9/251.4).
 xh2 gp h REF REF sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58

@@ -165,18 +165,19 @@ made them and whether it was the schematic (no layout is drawn yet).
   | ss_cold | 0.518 / 0.532 | 0.53 / 1.18 | 344.6 / 318.9 | 28.0, 0.48 / 1.10, 343.2 / 317.6 |
   | ff_cold | 0.079 / 0.080 | 0.20 / 0.32 | 438.0 / 412.0 | 5.7, 0.22 / 0.34, 434.5 / 408.7 |
 
-  `rf` (schematic), port HD2 A / B in dBc at 1.22 GHz, new against T-network: tt -54.0/-55.4
-  against -52.6/-53.9; ss_hot -42.2/-47.0 against -41.3/-45.8; ss_cold -42.7/-46.9 against
-  -42.8/-47.1; ff_cold -54.8/-58.7 against -54.8/-59.7. Drive at ss_hot, 1.25 GHz: 282.4/253.5 mV
+  `rf` (schematic), port HD2 A / B in dBc at 1.22 GHz, new against T-network: tt -54.0/-55.5
+  against -52.6/-53.9; ss_hot -42.2/-47.0 against -41.3/-45.8; ss_cold -42.7/-47.0 against
+  -42.8/-47.1; ff_cold -54.9/-58.9 against -54.8/-59.7. Drive at ss_hot, 1.25 GHz: 282.4/253.5 mV
   against 280.8/252.2. After HOLD falls (ss_cold, tone running) the drive is within 1 % in
   70 ns and the port DC within 0.1 mV in about 140 ns.
   The DC that the held input puts on the ports against the running input (tone off, codes
   32, tt, operating point): -0.14 mV at each port, against +0.69/+0.68 mV with the T-network,
   an offset that calibration takes in and the carrier never sees. `hold` (schematic): the codes
   found with the tone running equal the held codes at tt (31/32) and at ss_cold (32/31), where
-  the T-network's differed by 2 and 14. `top` at tt: codes 31/32 (30/32 before), 42.2 dB after
-  calibration (42.9 dB before), 1.24 us, 6.68 mA. With the W=80 shunt `hold` at tt was one code
-  apart and `top` at tt gave 40.0 dB at codes 32/31.
+  the T-network's differed by 2 and 14. `top` at tt: codes 31/32 (30/32 before), 43.0 dB after
+  calibration (42.9 dB before), 36.3 dB before it (35.7), 1.24 us, 6.68 mA. With the W=80 shunt
+  `hold` at tt was one code apart and `top` at tt gave 40.0 dB at codes 32/31; with the 220 kohm
+  body resistor, 42.2 dB at codes 31/32.
 
 ## The tone-on DC shift is the splitter's own, and settles in about 100 ns
 - Symptom: `holdleak` at tt gave a shift of +1.53/+1.58 mV at the ports with the T-network, where
