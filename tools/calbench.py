@@ -253,9 +253,9 @@ def ledger(env: Env) -> dict:
     calibrated code, is where L's part along that port's phasor vanishes: gap = -Re(L conj(k))/|k|^2
     codes from the calibrated code; what is left across it no code of that port removes. The terms
     that can part the two (the ferdub architecture, section 4; the design review, S1): each port's
-    differential DC with the tone on against off at the same codes, each port's HD2, the tone
-    that reaches each port while HOLD is high, in % of its drive, and each port's DC with HOLD high
-    against low (tone off): calibration runs held, the carrier does not.
+    differential DC with the tone on against off at the same codes, each port's HD2, and each
+    port's DC with HOLD high against low (tone off): calibration runs held, the carrier does not.
+    The tone that reaches each port while HOLD is high is the holdleak bench's.
     """
     cal = calibrate(env, "ledger_cal", tone=False)
     ca, cb = cal["code_a"], cal["code_b"]
@@ -264,7 +264,6 @@ def ledger(env: Env) -> dict:
     r0 = rf_at_codes(env, "ledger_rf0", ca, cb)
     ra = rf_at_codes(env, "ledger_rfa", ca + sa, cb)
     rb = rf_at_codes(env, "ledger_rfb", ca, cb + sb)
-    held = rf_at_codes(env, "ledger_hold", ca, cb, hold=True)
     offsets = port_offsets(env, ca, cb)
     figures = {"code_a": ca, "code_b": cb, "sup_db": sup_db(r0)}
     for port, step, run in (("a", sa, ra), ("b", sb, rb)):
@@ -281,7 +280,6 @@ def ledger(env: Env) -> dict:
             f"shift_{port}_mv": 1e3 * shift,
             f"shift_{port}_pct": 100 * abs(shift) / drive,
             f"hd2_{port}_dbc": db(r0[f"hd2_{port}"]),
-            f"leak_{port}_pct": 100 * held[f"drive_{port}"] / drive,
             f"resid_{port}_mv": offsets[f"{port}_mv"],
             f"held_{port}_mv": 1e3 * (offsets[f"held_{port}"] - offsets[f"quiet_{port}"]),
         })
