@@ -58,7 +58,7 @@ xs1p IN g1 gp b1 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 
 xrgp hb g1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrbp REF b1 VSS sky130_fd_pr__res_high_po w=0.35 l=240
 xcgp g1 h VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbp b1 h VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xbcp b1 h VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * shunt from the pair gate to REF while HOLD is high (body to REF, deep n-well), W=100 L=0.35:
 * about 90 ohm at ss_cold against the off switch's few fF (W=40 left 1.7 % of the tone at ss_cold).
 * Its capacitance, and its twin's on GN, also set the splitter's port HD2 through the source
@@ -75,7 +75,7 @@ xs1n REF g1r gn b1r sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.
 xrgn VDD g1r VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrbn REF b1r VSS sky130_fd_pr__res_high_po w=0.35 l=240
 xcgn g1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbn b1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xbcn b1r VSS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xd2 gn VSS REF REF sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 
 * ---- Up-shift of the pair gates: AP = GP + I x 20 kohm (I about 7 to 11 uA over the corners, a
