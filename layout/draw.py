@@ -111,7 +111,7 @@ class Pins(dict):
         return self[net][i][2]
 
 
-def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_ext=0):
+def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_ext=0, lean=(), local=False):
     """A MOS device (or an interdigitated group sharing one diffusion).
 
     kind 'n' or 'p'; L, W (one finger) in nm; fingers: one (gate net, side) a finger, side 't' or 'b'
@@ -121,6 +121,11 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
     at height y above its diffusion's bottom, via1 onto each stripe of that net; taps: the net of a
     tap column at each end (p taps for 'n', n taps for 'p'), or None; strap_ext: straps carried that
     far past the device each side (room for several columns on a small device).
+    lean: nets whose stripes get metal 1 (and mcon) only around their own straps, li along the rest:
+    for the drains of current sources and of the RF pairs, where the stripe's resistance is in
+    series with a high impedance, it takes the metal-1 sidewalls off the RF node. local: each strap
+    spans only its own net's stripes (not the whole device); a strap given as (net, y, 'l') or
+    (net, y, 'r') reaches only the leftmost or rightmost stripe or tap of its net.
     Returns (pins, bbox of everything but wells).
     """
     nf = len(fingers)
@@ -135,18 +140,24 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
     if lvt:
         b.box("lvtn", x1d - 180, y0 - 180, x2d + 180, y0 + W + 180)
     # metal 1 of the stripes reaches every strap, also straps beside the diffusion (small devices)
-    m1lo = min([y0] + [y0 + y - 160 for _, y in straps])
-    m1hi = max([y0 + W] + [y0 + y + 160 for _, y in straps])
+    m1lo = min([y0] + [y0 + st[1] - 160 for st in straps])
+    m1hi = max([y0 + W] + [y0 + st[1] + 160 for st in straps])
     # source/drain stripes
     nl = int(max(1, (W - 240 - 170) // 340 + 1))
     ly1 = y0 + (W - (nl * 170 + (nl - 1) * 170)) / 2
-    for x in xs:
+    for x, net in zip(xs, sd):
         for j in range(nl):
             b.box("licon", x - 85, ly1 + j * 340, x + 85, ly1 + j * 340 + 170)
         lyb, lyt = ly1 - 80, ly1 + (nl - 1) * 340 + 170 + 80
         b.box("li", x - 85, min(lyb, y0), x + 85, max(lyt, y0 + W))
-        b.cuts("mcon", x - 85, y0 + 60, x + 85, y0 + W - 60, 170, 190)
-        b.box("m1", x - 130, m1lo, x + 130, m1hi)
+        own = [y for st in straps for n, y in [st[:2]] if n == net]
+        if net in lean and own and all(300 <= y <= W - 300 for y in own):
+            for y in own:
+                b.box("mcon", x - 85, y0 + y - 85, x + 85, y0 + y + 85)
+                b.box("m1", x - 130, y0 + y - 200, x + 130, y0 + y + 200)
+        else:
+            b.cuts("mcon", x - 85, y0 + 60, x + 85, y0 + W - 60, 170, 190)
+            b.box("m1", x - 130, m1lo, x + 130, m1hi)
     pins = Pins()
     stripes = list(zip(xs, sd))
     # tap columns
@@ -160,14 +171,19 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
             b.cuts("mcon", xc - 85, y0 + 60, xc + 85, y0 + W - 60, 170, 190)
             b.box("m1", xc - 130, m1lo, xc + 130, m1hi)
             stripes.append((xc, taps))
-    for net, y in straps:
-        xa = min(x for x, n in stripes if n == net) if net in sd or net == taps else x1d
-        xb = max(x for x, n in stripes if n == net) if net in sd or net == taps else x2d
-        xa, xb = min(xa, x1d + 130) - strap_ext, max(xb, x2d - 130) + strap_ext
+    for st in straps:
+        net, y = st[:2]
+        own = sorted(x for x, n in stripes if n == net)
+        if len(st) > 2:
+            own = own[:1] if st[2] == "l" else own[-1:]
+        xa = min(own) if own else x1d
+        xb = max(own) if own else x2d
+        if not (local or len(st) > 2):
+            xa, xb = min(xa, x1d + 130), max(xb, x2d - 130)
+        xa, xb = xa - strap_ext, xb + strap_ext
         b.m2h(xa, xb, y0 + y)
-        for x, n in stripes:
-            if n == net:
-                b.via1(x, y0 + y, m2=False)
+        for x in own:
+            b.via1(x, y0 + y, m2=False)
         pins.add(net, xa, xb, y0 + y)
     # fingers and gate bars
     groups = {}
@@ -726,7 +742,7 @@ class Router:
     @staticmethod
     def base(key):
         """The net of a track key (VDDe, VSSm, IBb, hB: more tracks of VDD, VSS, IB, h)."""
-        return {"VDDe": "VDD", "VDDf": "VDD", "VDDg": "VDD", "VDDb": "VDD", "VSSc": "VSS", "VSSm": "VSS",
+        return {"VDDe": "VDD", "VDDf": "VDD", "VDDg": "VDD", "VDDh": "VDD", "VDDr": "VDD", "VSSc": "VSS", "VSSm": "VSS",
                 "VSSb": "VSS", "IBb": "IB", "hB": "h"}.get(key, key)
 
     def drop(self, net, straps, ty, prefer=None):
@@ -759,33 +775,39 @@ class Router:
 
 
 # ---------------------------------------------------------------------------------------------
-# splitter (cells/splitter.spice), drawn from the version in this tree; its hold network and
-# output stage are still changing, so every size is one entry of SPLITTER. Rows from the top: the
+# splitter (cells/splitter.spice); every size is one entry of SPLITTER. Rows from the top: the
 # PMOS (output pull-ups, stage-1 loads, the reference diodes, the up-shift sources) in one n-well;
-# the resistors RL, RF and RS; stage 2 (TIA pair and its tail); stage 1 (pair in deep n-well
-# pockets, split tails); the neutralising caps (pocket AP), the hold shunts (pocket REF) and the
-# bypass caps (pockets GP, GN) with the hold T-network; the sinks on NB and the HOLD inverters.
-# The up-shift resistors RH (84.5 um) run down the two sides. IN-side devices at x < 0, REF-side
-# ones mirrored at x > 0. Nets go from straps to one metal-2 track each, by a small router.
+# the resistors RL, RF and the bias sinks; stage 2 (TIA pair and its tail); stage 1 (pair in deep
+# n-well pockets, split tails); the neutralising caps (pocket AP) and the hold shunts (pocket REF,
+# centred); the bypass caps (pockets GP, GN); the series switches (pockets B1, B1R); the clamps,
+# the up-shift sinks and the HOLD inverters. The up-shift resistors RH (two segments each) and the
+# hold network's resistors (four 60 um segments for 240 um) stand at the two sides. IN-side devices
+# at x < 0, REF-side ones mirrored at x > 0. Nets go from straps to one metal-2 track each, by a
+# small router; the RF nets (SP/SN, TA_P/TA_N, ap/an, gp/gn) sit on drain stripes inside their
+# devices with metal 1 only at their straps, and on short tracks; IN and FB_P/FB_N are labelled on
+# their devices' own metal and have no track.
 
 SPLITTER = dict(
     pop=dict(L=500, W=10000, n=10),      # xpop, xpon: W=100 L=0.5
     plp=dict(L=1000, W=10000, n=7),      # xplp, xpln: W=70 L=1
     pbd=dict(L=500, W=5000, n=1),        # xpbd: W=5 L=0.5
     pbd2=dict(L=1000, W=10000, n=1),     # xpbd2: W=10 L=1
-    jp=dict(L=16000, W=8000, n=1),       # xqd, xjp, xjn: W=8 L=16
+    jp=dict(L=8000, W=16000, n=2),       # xqd, xjp, xjn: W=32 L=8 as 2 fingers, drain in the middle
     rl=dict(w=1410, l=9640),             # xrlp, xrln
     rf=dict(w=1410, l=8770),             # xrfp, xrfn
     rs=dict(w=2850, l=4010),             # xrs
-    rh=dict(w=1410, l=84500),            # xrhp, xrhn
+    rh=dict(w=1410, l=42250),            # xrhp, xrhn: l=84.5 as two segments in series
     s2=dict(L=150, W=9000, n=8),         # x2p, x2n: W=72 L=0.15
     t2=dict(L=1000, W=10000, n=27),      # xt2a + xt2b + xt2c: 3 x W=90 L=1
     s1=dict(L=350, W=6000, n=8),         # x1p, x1n: W=48 L=0.35
     t1=dict(L=1000, W=10000, n=8),       # xt1p, xt1n: W=80 L=1
     cn=dict(L=1000, W=6000, n=2),        # xcnp, xcnn: W=12 L=1
-    sh=dict(L=350, W=10000, n=4),        # xh1, xh2, xd1, xd2: W=40 L=0.35
+    sh=dict(L=350, W=10000, n=10),       # xh2, xd2: W=100 L=0.35, drain stripes inside
+    sw=dict(L=350, W=10000, n=20),       # xs1p, xs1n: W=200 L=0.35, gp/gn stripes inside
     cb=dict(L=5000, W=20000, n=2),       # xcbp, xcbn: W=40 L=5
-    rt=dict(w=5730, l=800),              # xr1a..xq2b: the hold T-network, two in parallel a section
+    hr=dict(w=350, l=60000),             # xrgp, xrgn: one segment; xrbp, xrbn: 240 um as four
+    cg=dict(L=150, W=2000, n=1),         # xcgp, xcgn: W=2 L=0.15
+    bc=dict(L=150, W=5000, n=6),         # xbcp, xbcn: W=30 L=0.15 as 6 fingers
     sk=dict(L=1000, W=2000),             # xqb, xkp, xkn: W=2 L=1
     pbn=dict(L=1000, W=10000),           # xpbn, xpbn2: W=10 L=1
     ih1=dict(L=150, Wn=1000, Wp=2000),   # xih1, xih2: HOLD -> hb
@@ -800,6 +822,33 @@ def width(d, taps=True):
 def alt(n, a, b):
     """Stripe nets of n fingers alternating a, b, a, ..."""
     return [a if i % 2 == 0 else b for i in range(n + 1)]
+
+
+def res_chain(b, x0, y0, d, n, n1, n2, pitch):
+    """n res_high_po segments (d: w, l each) side by side from x0 at pitch, in series: n1 on the
+    first segment's bottom head, n2 on the last one's (bottom head for even n, top for odd), the
+    segments joined by metal 2 at the top and the bottom heads in turn. One implant, marker and
+    nitride-cut region covers the group. Returns (pins, bbox)."""
+    w, l = d["w"], d["l"]
+    pins, heads = Pins(), []
+    for k in range(n):
+        p, bb = res_hpo(b, x0 + k * pitch, y0, w, l, "lo", "hi")
+        heads.append((p["lo"][0], p["hi"][0]))
+        if k == 0:
+            x1, y1 = bb.left, bb.bottom
+        x2, y2 = bb.right, bb.top
+    for k in range(n - 1):
+        (lo, hi), (lo2, hi2) = heads[k], heads[k + 1]
+        a, c = (hi, hi2) if k % 2 == 0 else (lo, lo2)
+        b.m2h((a[0] + a[1]) / 2, (c[0] + c[1]) / 2, a[2], w=1300)
+    g = 460 if w < 1000 else 200
+    b.box("rpm", x1, y1, x2, y2)
+    b.box("psdm", x1 + g - 110, y1 + 90, x2 - g + 110, y2 - 90)
+    b.box("npc", x1 + g - 95, y1 + 105, x2 - g + 95, y2 - 105)
+    last = heads[-1][0] if n % 2 == 0 else heads[-1][1]
+    pins.add(n1, *heads[0][0])
+    pins.add(n2, *last)
+    return pins, db.Box(x1, y1, x2, y2)
 
 
 class Rowp:
@@ -828,14 +877,14 @@ def splitter():
     r = Router(b)
     P = {}                                       # device -> Pins
     box = {}                                     # device or pocket -> Box
-    def dev(name, x, y, kind, d, fingers, sd, straps, taps, lvt=False, W=None, ext=0):
+    def dev(name, x, y, kind, d, fingers, sd, straps, taps, lvt=False, W=None, ext=0, lean=(), local=False):
         p, bb = mos(b, x + (TAPW + TAPGAP if taps else 0), y, kind, d["L"], W or d["W"], fingers, sd, straps, lvt=lvt,
-                    taps=taps, strap_ext=ext)
+                    taps=taps, strap_ext=ext, lean=lean, local=local)
         P[name], box[name] = p, bb
         return bb
-    def pk(name, x, y, d, fingers, sd, straps, net):
+    def pk(name, x, y, d, fingers, sd, straps, net, lean=(), local=False):
         """A device in a deep n-well pocket whose p-well is net; its ring tied up to VDD's track."""
-        bb = dev(name, x + 1900, y, "n", d, fingers, sd, straps, net, lvt=True)
+        bb = dev(name, x + 1900, y, "n", d, fingers, sd, straps, net, lvt=True, lean=lean, local=local)
         nw, yt = pocket(b, bb)
         b.m2h(nw.left + 700, nw.right - 700, yt)
         b.cuts("via1", nw.left + 800, yt - 75, nw.right - 800, yt + 75, 150, 850)
@@ -843,36 +892,31 @@ def splitter():
         box[name] = nw
         return nw
     T = {}                                        # net -> track y
-    # ---- row A (PMOS, gate bars below): output pull-ups, stage-1 loads, the pb and pb2 diodes
+    # ---- row A (PMOS, gate bars below): output pull-ups, stage-1 loads, the pb, qd and pb2 diodes
     W = 10000
     T["VDD"] = W + 1500
     ra = Rowp()
     def pmos_a(name, d, dn, g):
         return lambda x: dev(name, x, 0, "p", d, [(g, "b")] * d["n"], alt(d["n"], "VDD", dn),
-                             [(dn, W - 1000), ("VDD", W - 2500), (dn, 3000)], "VDD")
+                             [(dn, 3000), ("VDD", W - 2500)], "VDD", lean=(dn,))
     ra.add("pop", width(S["pop"]), pmos_a("pop", S["pop"], "SP", "pb"))
     ra.add("plp", width(S["plp"]), pmos_a("plp", S["plp"], "TA_P", "pb2"))
+    jw = S["jp"]["W"]
     ra.add("pbd", width(S["pbd"]), lambda x: dev("pbd", x, W - S["pbd"]["W"], "p", S["pbd"], [("pb", "b")], ["VDD", "pb"],
                                                 [("pb", S["pbd"]["W"] - 1000), ("VDD", S["pbd"]["W"] - 2500)], "VDD"))
-    ra.add("pbd2", width(S["pbd2"]), pmos_a("pbd2", S["pbd2"], "pb2", "pb2"))
+    ra.add("pbd2", width(S["pbd2"]), lambda x: dev("pbd2", x, 0, "p", S["pbd2"], [("pb2", "b")], ["VDD", "pb2"],
+                                                  [("pb2", W - 1000), ("VDD", W - 2500), ("pb2", 3000)], "VDD"))
+    ra.add("qdd", width(S["jp"]), lambda x: dev("qdd", x, 0, "p", S["jp"], [("qd", "b")] * 2, ["VDD", "qd", "VDD"],
+                                                [("qd", 3000), ("VDD", 6000)], "VDD"))
     ra.add("pln", width(S["plp"]), pmos_a("pln", S["plp"], "TA_N", "pb2"))
     ra.add("pon", width(S["pop"]), pmos_a("pon", S["pop"], "SN", "pb"))
     ra.draw()
     T["pb"], T["pb2"], T["qd"] = -750 - 700, -750 - 1300, -750 - 1900
-    # ---- row B (PMOS, gate bars above): the up-shift sources and their qd diode
-    jw = S["jp"]["W"]
-    yb = T["qd"] - 700 - 750 - jw
-    rb = Rowp()
-    for name, dn in (("jp", "ap"), ("qdd", "qd"), ("jn", "an")):
-        rb.add(name, width(S["jp"]), (lambda name, dn: lambda x: dev(name, x, yb, "p", S["jp"], [("qd", "t")], ["VDD", dn],
-                                                                      [(dn, jw - 1500), ("VDD", 1500)], "VDD"))(name, dn))
-    rb.draw()
     xl = min(bx.left for bx in box.values()) - 600
     xr = max(bx.right for bx in box.values()) + 600
-    b.box("nwell", xl, yb - 800, xr, W + 800)
-    # ---- row C: RL, RF, RS and the bias sinks (pb, pb2, qd) on NB
-    T["ap"], T["an"] = yb - 750 - 700, yb - 750 - 1500
-    yc = T["an"] - 1500
+    b.box("nwell", xl, -1000, xr, jw + 800)
+    # ---- row C: RL, RF and the bias sinks (pb, pb2, qd) on NB
+    yc = T["qd"] - 2200
     rl, rf, rs = S["rl"], S["rf"], S["rs"]
     hc = 2 * 2080 + rl["l"]
     rc = Rowp()
@@ -886,11 +930,11 @@ def splitter():
         return lambda x: dev(name, x + 1500, yc - d["W"], "n", d, [("IB", "b")], ["VSS", dn],
                              [(dn, d["W"] - 500), ("VSS", d["W"] - 1500)], "VSS", ext=1500)
     rc.add("rlp", rl["w"] + 2720, res("rlp", rl, "SP", "VDD", yc))
-    rc.add("rfp", rf["w"] + 2720, res("rfp", rf, "TA_P", "SP", yc))
+    rc.add("rfp", rf["w"] + 2720, res("rfp", rf, "FB_P", "SP", yc))
     rc.add("pbn", width(S["pbn"] | dict(n=1)) + 3000, nsink("pbn", S["pbn"], "pb"))
     rc.add("qb", width(S["sk"] | dict(n=1)) + 3000, nsink("qb", S["sk"], "qd"))
     rc.add("pbn2", width(S["pbn"] | dict(n=1)) + 3000, nsink("pbn2", S["pbn"], "pb2"))
-    rc.add("rfn", rf["w"] + 2720, res("rfn", rf, "TA_N", "SN", yc))
+    rc.add("rfn", rf["w"] + 2720, res("rfn", rf, "FB_N", "SN", yc))
     rc.add("rln", rl["w"] + 2720, res("rln", rl, "SN", "VDD", yc))
     rc.draw()
     ycb = yc - hc - 400
@@ -901,145 +945,195 @@ def splitter():
     yd = T["VSSc"] - 700 - 750 - t2["W"]
     rd = Rowp()
     rd.add("x2p", width(s2), lambda x: dev("x2p", x, yd + t2["W"] - s2["W"], "n", s2, [("TA_P", "t")] * s2["n"],
-                                           alt(s2["n"], "s2", "SP"), [("SP", s2["W"] - 1000), ("s2", 1000)], None))
+                                           alt(s2["n"], "s2", "SP"), [("SP", s2["W"] - 1000), ("s2", 1000)], None, lean=("SP",)))
     for name, nt in (("t2a", (t2["n"] + 1) // 2), ("t2b", t2["n"] // 2)):     # two halves, taps between
         d = t2 | dict(n=nt)
         rd.add(name, width(d), (lambda name, d: lambda x: dev(name, x, yd, "n", d, [("IB", "b")] * d["n"], alt(d["n"], "VSS", "s2"),
-                                                              [("s2", 8000), ("VSS", 4000)], "VSS"))(name, d))
+                                                              [("s2", 8000), ("VSS", 4000)], "VSS", lean=("s2",)))(name, d))
     rd.add("x2n", width(s2), lambda x: dev("x2n", x, yd + t2["W"] - s2["W"], "n", s2, [("TA_N", "t")] * s2["n"],
-                                           alt(s2["n"], "s2", "SN"), [("SN", s2["W"] - 1000), ("s2", 1000)], None))
+                                           alt(s2["n"], "s2", "SN"), [("SN", s2["W"] - 1000), ("s2", 1000)], None, lean=("SN",)))
     rd.draw()
     T["IB"], T["s2"], T["VDDe"] = yd - 750 - 700, yd - 750 - 1300, yd - 750 - 1900
-    # ---- row E: stage 1, the pair in pockets s1p and s1n, split tails beside them
+    # ---- row E: stage 1, the pair in pockets s1p and s1n (gate bars below), split tails beside them
     s1, t1 = S["s1"], S["t1"]
     ye = T["VDDe"] - 700 - 1900 - 750 - s1["W"]
     re_ = Rowp()
     pw1 = width(s1 | dict(n=s1["n"] + 2)) + 3800
     re_.add("t1p", width(t1), lambda x: dev("t1p", x, ye + s1["W"] - t1["W"], "n", t1, [("IB", "b")] * t1["n"],
-                                            alt(t1["n"], "VSS", "s1p"), [("s1p", t1["W"] - 1000), ("VSS", t1["W"] - 4000)], "VSS"))
+                                            alt(t1["n"], "VSS", "s1p"), [("s1p", t1["W"] - 1000), ("VSS", t1["W"] - 4000)], "VSS",
+                                            lean=("s1p",)))
     for name, g, dn, sn in (("x1p", "ap", "TA_P", "s1p"), ("x1n", "an", "TA_N", "s1n")):
-        fing = [(sn, "dt")] + [(g, "t")] * s1["n"] + [(sn, "dt")]
+        fing = [(sn, "dt")] + [(g, "b")] * s1["n"] + [(sn, "dt")]
         sd = [sn] + alt(s1["n"], sn, dn) + [sn]
         re_.add(name, pw1, (lambda name, fing, sd, dn, sn: lambda x: pk(name, x, ye, s1, fing, sd,
-                                                                      [(dn, s1["W"] - 1000), (sn, 1000), (sn, 3000)], sn))(name, fing, sd, dn, sn),
+                                                                      [(dn, s1["W"] - 1000), (sn, 1000), (sn, 3000)], sn,
+                                                                      lean=(dn,)))(name, fing, sd, dn, sn),
                 gap=GAP if name == "x1p" else 1000)
     re_.add("t1n", width(t1), lambda x: dev("t1n", x, ye + s1["W"] - t1["W"], "n", t1, [("IB", "b")] * t1["n"],
-                                            alt(t1["n"], "VSS", "s1n"), [("s1n", t1["W"] - 1000), ("VSS", t1["W"] - 4000)], "VSS"))
+                                            alt(t1["n"], "VSS", "s1n"), [("s1n", t1["W"] - 1000), ("VSS", t1["W"] - 4000)], "VSS",
+                                            lean=("s1n",)))
     re_.draw()
     gx = (box["x1p"].right + box["x1n"].left) / 2              # RS in the gap between the pockets
     P["rs"], box["rs"] = res_hpo(b, gx - rs["w"] / 2, ye + s1["W"] / 2 - (2 * 2080 + rs["l"]) / 2,
                                  rs["w"], rs["l"], "s1p", "s1n")
     yeb = min(box["x1p"].bottom, box["t1p"].bottom)
-    T["s1p"], T["s1n"], T["VSSm"], T["VDDf"] = yeb - 700, yeb - 1300, yeb - 1900, yeb - 2500
-    # ---- row F: pocket AP (neutralising caps, gates s1p above and s1n below), pocket REF (shunts)
+    T["s1p"], T["s1n"], T["VSSm"], T["VDDf"], T["h"] = yeb - 700, yeb - 1300, yeb - 1900, yeb - 2500, yeb - 3100
+    # ---- row F: pocket REF (the shunts xh2 | xd2, centred: gp stripes left, gn right) and pocket
+    # ---- AP (neutralising caps, gates s1p above and s1n below) at its left
     cn, sh = S["cn"], S["sh"]
-    yf = min(T["VDDf"] - 700, yeb - GAP) - 1900 - 750 - sh["W"]
-    rf_ = Rowp()
+    yf = min(T["h"] - 700, yeb - GAP) - 1900 - 750 - sh["W"]
+    shf = [("h", "t")] * sh["n"] + [("VSS", "t")] * sh["n"]
+    shd = alt(sh["n"], "REF", "gp")[:-1] + alt(sh["n"], "REF", "gn")
+    wsh = width(sh | dict(n=2 * sh["n"])) + 3800
+    pk("sh", -wsh / 2, yf, sh, shf, shd, [("gp", 1500), ("gn", 1500), ("REF", sh["W"] - 1500)], "REF", local=True)
     fing = [("s1p", "t")] * (cn["n"] // 2) + [("s1n", "b")] * cn["n"] + [("s1p", "t")] * (cn["n"] // 2)
-    rf_.add("cn", width(cn | dict(n=2 * cn["n"])) + 3800,
-            lambda x: pk("cn", x, yf + sh["W"] - cn["W"], cn, fing, ["ap"] * (2 * cn["n"] + 1), [("ap", cn["W"] // 2)], "ap"), gap=GAP)
-    shf = [("h", "t")] * (2 * sh["n"]) + [("VSS", "b")] * (2 * sh["n"])
-    shd = []
-    for dn in ("xt", "gp", "xr", "gn"):
-        shd += alt(sh["n"], "REF", dn)[:-1]
-    shd.append("REF")
-    rf_.add("sh", width(sh | dict(n=4 * sh["n"])) + 3800,
-            lambda x: pk("sh", x, yf, sh, shf, shd, [("xt", sh["W"] - 900), ("gp", sh["W"] - 2700), ("REF", sh["W"] // 2),
-                                                     ("xr", 3300), ("gn", 1500)], "REF"))
-    rf_.draw()
+    wcn = width(cn | dict(n=2 * cn["n"])) + 3800
+    pk("cn", -wsh / 2 - GAP - wcn, yf + sh["W"] - cn["W"], cn, fing, ["ap"] * (2 * cn["n"] + 1), [("ap", cn["W"] // 2)], "ap")
     yfb = min(box["cn"].bottom, box["sh"].bottom)
-    T["h"], T["REF"], T["VDDg"] = yfb - 700, yfb - 1300, yfb - 1900
-    # ---- row G: the bypass caps in pockets GP and GN (gate ap / an above), the T-network below them
+    T["ap"], T["an"], T["REF"], T["VDDg"] = yfb - 700, yfb - 1300, yfb - 1900, yfb - 2500
+    # ---- row G: the bypass caps in pockets GP and GN (gate ap / an above), the up-shift sources
+    # ---- (PMOS, 2 fingers, drain in the middle) in n-wells of their own outside them
     cb = S["cb"]
     yg = min(T["VDDg"] - 700, yfb - GAP) - 1900 - 750 - cb["W"]
     rg = Rowp()
+    def upshift(name, dn):
+        def f(x):
+            bb = dev(name, x + 400, yg + cb["W"] - jw, "p", S["jp"], [("qd", "t")] * 2, ["VDD", dn, "VDD"],
+                     [(dn, jw - 1500), ("VDD", 1500)], "VDD", lean=(dn,))
+            b.box("nwell", bb.left - 400, bb.bottom - 300, bb.right + 400, bb.top + 100)
+            return bb
+        return f
+    rg.add("jp", width(S["jp"]) + 800, upshift("jp", "ap"), gap=GAP)
     for name, g, n in (("cbp", "ap", "gp"), ("cbn", "an", "gn")):
         rg.add(name, width(cb) + 3800, (lambda name, g, n: lambda x: pk(name, x, yg, cb, [(g, "t")] * cb["n"], [n] * (cb["n"] + 1),
                                                                         [(n, cb["W"] // 2)], n))(name, g, n), gap=GAP)
+    rg.add("jn", width(S["jp"]) + 800, upshift("jn", "an"))
     rg.draw()
     ygb = min(box["cbp"].bottom, box["cbn"].bottom)
-    T["gp"], T["gn"], T["xt"], T["xr"] = ygb - 700, ygb - 1300, ygb - 1900, ygb - 2500
-    rt = S["rt"]
-    yh = T["xr"] - 1000 - 2 * 2080 - rt["l"]
+    T["gp"], T["gn"], T["VDDh"] = ygb - 700, ygb - 1300, ygb - 1900
+    # ---- row H: the series switches in pockets B1 and B1R (gate bars below, body tap at the outer side)
+    sw = S["sw"]
+    yh = min(T["VDDh"] - 700, ygb - GAP) - 1900 - 130 - sw["W"]
     rh_ = Rowp()
-    def tres(name, n1, n2):
-        def f(x):
-            P[name], box[name] = res_hpo(b, x + 200, yh, rt["w"], rt["l"], n1, n2)
-            return box[name]
-        return f
-    for name, n1, n2 in (("r1a", "IN", "xt"), ("r1b", "IN", "xt"), ("r2a", "gp", "xt"), ("r2b", "gp", "xt"),
-                         ("q2b", "gn", "xr"), ("q2a", "gn", "xr"), ("q1b", "REF", "xr"), ("q1a", "REF", "xr")):
-        rh_.add(name, rt["w"] + 400, tres(name, n1, n2), gap=900)
+    for name, dn, sn, g, bn, side in (("swp", "IN", "gp", "g1", "b1", "l"), ("swn", "REF", "gn", "g1r", "b1r", "r")):
+        rh_.add(name, width(sw) + 3800, (lambda name, dn, sn, g, bn, side: lambda x: pk(
+            name, x, yh, sw, [(g, "b")] * sw["n"], alt(sw["n"], dn, sn),
+            [(sn, sw["W"] - 1500), (dn, 1500), (bn, sw["W"] // 2, side)], bn))(name, dn, sn, g, bn, side), gap=GAP)
     rh_.draw()
-    T["IN"], T["IBb"], T["VSSb"] = yh - 900, yh - 1500, yh - 2100
-    T["hB"] = yh - 2700
-    # ---- row I: the sinks of the up-shift (gp, gn) and the HOLD inverters (HOLD -> hb -> h)
-    sk = S["sk"]
+    yhb = min(box["swp"].bottom, box["swn"].bottom)
+    T["g1"], T["g1r"], T["b1"], T["b1r"], T["hb"] = yhb - 700, yhb - 1300, yhb - 1900, yhb - 2500, yhb - 3100
+    T["IBb"], T["VSSb"], T["hB"] = yhb - 3700, yhb - 4300, yhb - 4900
+    # ---- row I: the sinks of the up-shift (gp, gn), the clamps (g1, b1: gates h; g1r, b1r: gates
+    # ---- VSS) and the HOLD inverters (HOLD -> hb -> h) at the centre
+    sk, cg, bc = S["sk"], S["cg"], S["bc"]
     yi = T["hB"] - 1200 - sk["W"]
-    dev("kp", -12000, yi, "n", sk | dict(n=1), [("IB", "t")], ["VSS", "gp"], [("gp", 1500), ("VSS", 500)], "VSS", ext=1500)
-    dev("kn", 12000 - width(sk | dict(n=1)), yi, "n", sk | dict(n=1), [("IB", "t")], ["VSS", "gn"],
-        [("gn", 1500), ("VSS", 500)], "VSS", ext=1500)
+    ytop_i = yi + sk["W"]
+    xg0 = 5500
+    for side, (kn_, cgn_, bcn_, gnet, g1n, b1n, gate) in ((-1, ("kp", "cgp", "bcp", "gp", "g1", "b1", "h")),
+                                                           (1, ("kn", "cgn", "bcn", "gn", "g1r", "b1r", "VSS"))):
+        x = xg0
+        for name, d, dn, yst in ((bcn_, bc, b1n, 4000), (cgn_, cg | dict(n=1), g1n, 1500), (kn_, sk | dict(n=1), gnet, 1500)):
+            w = width(d)
+            xd = x if side > 0 else -x - w
+            g = "IB" if name in ("kp", "kn") else gate
+            dev(name, xd, ytop_i - d["W"], "n", d, [(g, "t")] * d["n"], alt(d["n"], "VSS", dn),
+                [(dn, yst), ("VSS", 500 if d["W"] <= 2000 else 1000)], "VSS", ext=1200 if d["W"] <= 2000 else 0)
+            x += w + 3000
     ih1, ih2 = S["ih1"], S["ih2"]
     st = [dict(L=ih1["L"], Wn=ih1["Wn"], Wp=ih1["Wp"], inp="HOLD", out="hb", src="VDD"),
           dict(L=ih2["L"], Wn=ih2["Wn"], Wp=ih2["Wp"], inp="hb", out="h", src="VDD")]
-    first, lastp, e = ctl_row(b, -3000, yi - 1500, st, T["hB"])
+    x0i = -2000
+    first, lastp, e = ctl_row(b, x0i, yi - 1500, st, T["hB"])
     b.label("m2", "HOLD", first.x("HOLD"), first.y("HOLD"))
     r.blocked.append((e["left"], e["bottom"], e["right"], yi - 1500 + 400))
     xh = lastp["h"][0][0] + 400
+    xhb = x0i + SD + ih1["L"] + SD / 2                # the first inverter's output column, on to hb's track
+    b.col(xhb, yi - 1500 - 500, T["hb"])
+    r.cols.append((xhb, yi - 2000, T["hb"], "hb"))
+    r.tracks["hb"] = [T["hb"], [xhb]]
     eyps = e["yps"]
     b.m2h(e["right"] - 400, e["right"] + 300, eyps)
-    # ---- the up-shift resistors RH down the two sides: ap (top) to gp (bottom)
-    rh = S["rh"]
-    xl = min(bx.left for bx in box.values()) - 1500 - rh["w"]
+    # ---- the up-shift resistors RH (two segments, heads at the bottom: gp inside, ap outside) and
+    # ---- the hold network's resistors (RG: one segment, g1 at the bottom; RB: four, both ends at
+    # ---- the bottom) at the two sides
+    rh, hr = S["rh"], S["hr"]
+    xl = min(bx.left for bx in box.values()) - 1500
     xr = max(bx.right for bx in box.values()) + 1500
-    ytop = T["ap"] - 1500
-    for name, x, n1, n2 in (("rhp", xl, "gp", "ap"), ("rhn", xr, "gn", "an")):
-        p, bb = res_hpo(b, x, ytop - 2 * 2080 - rh["l"], rh["w"], rh["l"], n1, n2, pad=900)
-        P[name], box[name] = p, bb
+    yrh = T["gp"] + 1000 - 1080                    # the heads just over the tracks they drop to
+    yhr = T["g1"] + 1000 - 1080
+    ph = 1410 + 800
+    for name, x, side in (("rhp", xl, -1), ("rhn", xr, 1)):
+        n1, n2 = ("gp", "ap") if side < 0 else ("gn", "an")
+        x0 = x if side > 0 else x - 2 * rh["w"] - 800
+        first_, last_ = (n2, n1) if side < 0 else (n1, n2)
+        P[name], box[name] = res_chain(b, x0, yrh, rh, 2, first_, last_, ph)
+        xo = box[name].left - 1600 if side < 0 else box[name].right + 1600
+        gnet, bnet, top = ("g1", "b1", "hb") if side < 0 else ("g1r", "b1r", "VDD")
+        rg_, rb_ = ("rgp", "rbp") if side < 0 else ("rgn", "rbn")
+        # RG next to RH, then RB's four segments outwards
+        if side < 0:
+            P[rg_], box[rg_] = res_chain(b, xo - hr["w"] - 460, yhr, hr, 1, gnet, top, 1200)
+            P[rb_], box[rb_] = res_chain(b, xo - hr["w"] - 460 - 4 * 1200, yhr, hr, 4, "REF", bnet, 1200)
+            x1_, x2_, yt_ = P[rg_][top][0]                 # hb's column beside RG, off g1's
+            xc = (x1_ + x2_) / 2
+            b.m2h(xc, xc + 800, yt_)
+            P[rg_][top] = [(xc + 790, xc + 810, yt_)]
+        else:
+            P[rg_], box[rg_] = res_chain(b, xo + 460, yhr, hr, 1, gnet, top, 1200)
+            P[rb_], box[rb_] = res_chain(b, xo + 460 + 1200, yhr, hr, 4, bnet, "REF", 1200)
+    # the top heads of RG: hb runs down beside RG, VDD's from RGN to row E's VDD track
+    T["VDDr"] = T["VDDe"]
     # ---- nets: each device's straps of a net to that net's track
     nets = {
-        "VDD": ["pop", "plp", "pbd", "pbd2", "pln", "pon", "jp", "qdd", "jn", "rlp", "rln"],
-        "VDDe": ["x1p", "x1n"], "VDDf": ["cn", "sh"], "VDDg": ["cbp", "cbn"],
+        "VDD": ["pop", "plp", "pbd", "pbd2", "pln", "pon", "qdd", "rlp", "rln"],
+        "VDDe": ["x1p", "x1n"], "VDDf": ["cn", "sh"], "VDDg": ["cbp", "cbn"], "VDDh": ["swp", "swn", "jp", "jn"],
         "pb": ["pop", "pon", "pbd", "pbn"], "pb2": ["plp", "pln", "pbd2", "pbn2"], "qd": ["jp", "qdd", "jn", "qb"],
         "ap": ["jp", "x1p", "cn", "cbp", "rhp"], "an": ["jn", "x1n", "cbn", "rhn"],
         "SP": ["pop", "rlp", "rfp", "x2p"], "SN": ["pon", "rln", "rfn", "x2n"],
-        "TA_P": ["plp", "rfp", "x2p", "x1p"], "TA_N": ["pln", "rfn", "x2n", "x1n"],
+        "TA_P": ["plp", "x2p", "x1p"], "TA_N": ["pln", "x2n", "x1n"],
         "s2": ["x2p", "x2n", "t2a", "t2b"], "IB": ["pbn", "qb", "pbn2", "t2a", "t2b", "t1p", "t1n"], "IBb": ["kp", "kn"],
         "s1p": ["x1p", "t1p", "rs", "cn"], "s1n": ["x1n", "t1n", "rs", "cn"],
-        "VSSc": ["pbn", "qb", "pbn2"], "VSSm": ["t2a", "t2b", "t1p", "t1n", "sh"], "VSSb": ["kp", "kn"],
-        "h": ["sh"], "REF": ["sh", "q1a", "q1b"], "xt": ["sh", "r1a", "r1b", "r2a", "r2b"],
-        "xr": ["sh", "q1a", "q1b", "q2a", "q2b"], "gp": ["sh", "cbp", "r2a", "r2b", "rhp", "kp"],
-        "gn": ["sh", "cbn", "q2a", "q2b", "rhn", "kn"], "IN": ["r1a", "r1b"],
+        "VSSc": ["pbn", "qb", "pbn2"], "VSSm": ["t2a", "t2b", "t1p", "t1n", "sh"],
+        "VSSb": ["kp", "kn", "cgp", "bcp", "cgn", "bcn"],
+        "h": ["sh"], "hB": ["cgp", "bcp"], "REF": ["sh", "swn", "rbp", "rbn"],
+        "gp": ["sh", "cbp", "swp", "rhp", "kp"], "gn": ["sh", "cbn", "swn", "rhn", "kn"],
+        "g1": ["swp", "rgp", "cgp"], "g1r": ["swn", "rgn", "cgn"], "b1": ["swp", "rbp", "bcp"], "b1r": ["swn", "rbn", "bcn"],
+        "hb": ["rgp"], "VDDr": ["rgn"],
     }
+    alias = {"IBb": "IB", "VDDe": "VDD", "VDDf": "VDD", "VDDg": "VDD", "VDDh": "VDD", "VDDr": "VDD",
+             "VSSc": "VSS", "VSSm": "VSS", "VSSb": "VSS", "hB": "h"}
     drops = []
     for key, devs in nets.items():
-        net = {"IBb": "IB", "VDDe": "VDD", "VDDf": "VDD", "VDDg": "VDD", "VSSc": "VSS", "VSSm": "VSS", "VSSb": "VSS"}.get(key, key)
+        net = alias.get(key, key)
         for d in devs:
             st = P[d][net]
             drops.append((min(x2 for _, x2, _ in st) - max(x1 for x1, _, _ in st), key, st))
     for _, key, st in sorted(drops, key=lambda t: t[0]):        # the narrowest pins first
         r.drop(key, st, T[key])
     # tracks of one net joined at the sides: VDD at the right, VSS, NB and h at the left
-    r.tracks["hB"] = [T["hB"], [xh]]
+    r.tracks["hB"][1].append(xh)
     xe = max(bx.right for bx in box.values()) + 1000
     xw = min(bx.left for bx in box.values()) - 1000
     def join(a, c, x):
         r.drop(c, [(x - 100, x + 100, T[a])], T[c])
         r.tracks[a][1].append(x)
-    for k in ("VDDe", "VDDf", "VDDg"):
+    for k in ("VDDe", "VDDf", "VDDg", "VDDh"):
         join("VDD", k, xe)
     join("VSSc", "VSSm", xw)
     join("VSSm", "VSSb", xw)
     join("IB", "IBb", xw - 800)
     join("h", "hB", xw - 1600)
-    r.drop("VDDg", [(xe - 100, xe + 100, eyps)], T["VDDg"])
+    r.drop("VDDh", [(xe - 100, xe + 100, eyps)], T["VDDh"])
     b.m2h(e["right"] - 400, e["right"] + 1200, e["ys"])
     r.drop("VSSb", [(e["right"] + 800, e["right"] + 1200, e["ys"])], T["VSSb"])
     b.m2h(e["right"] - 400, xe, eyps)
     r.finish()
-    for net in ("IN", "REF", "SP", "SN", "TA_P", "TA_N", "IB", "VDD"):
+    for net in ("REF", "SP", "SN", "TA_P", "TA_N", "IB", "VDD"):
         b.label("m2", net, sum(r.tracks[net][1]) / len(r.tracks[net][1]), T[net])
     b.label("m2", "VSS", sum(r.tracks["VSSm"][1]) / len(r.tracks["VSSm"][1]), T["VSSm"])
+    b.label("m2", "IN", P["swp"].x("IN"), P["swp"].y("IN"))
+    b.label("m2", "FB_P", P["rfp"].x("FB_P"), P["rfp"].y("FB_P"))
+    b.label("m2", "FB_N", P["rfn"].x("FB_N"), P["rfn"].y("FB_N"))
     return b
 
 
