@@ -898,7 +898,7 @@ def splitter():
     ra = Rowp()
     def pmos_a(name, d, dn, g):
         return lambda x: dev(name, x, 0, "p", d, [(g, "b")] * d["n"], alt(d["n"], "VDD", dn),
-                             [(dn, 3000), ("VDD", W - 2500)], "VDD", lean=(dn,))
+                             [(dn, 3000), ("VDD", W - 2500)], "VDD", lean=(dn, "VDD"))
     ra.add("pop", width(S["pop"]), pmos_a("pop", S["pop"], "SP", "pb"))
     ra.add("plp", width(S["plp"]), pmos_a("plp", S["plp"], "TA_P", "pb2"))
     jw = S["jp"]["W"]
@@ -938,11 +938,10 @@ def splitter():
     rc.add("rln", rl["w"] + 2720, res("rln", rl, "SN", "VDD", yc))
     rc.draw()
     ycb = yc - hc - 400
-    T["SP"], T["SN"], T["TA_P"], T["TA_N"] = ycb - 700, ycb - 1300, ycb - 1900, ycb - 2500
-    T["VSSc"] = ycb - 3100
+    T["SP"], T["SN"], T["VSSc"], T["TA_P"], T["TA_N"] = ycb - 700, ycb - 1300, ycb - 1900, ycb - 2500, ycb - 3100
     # ---- row D: stage 2, the TIA pair and its tail, gate bars above (TA_P, TA_N) and below (NB)
     s2, t2 = S["s2"], S["t2"]
-    yd = T["VSSc"] - 700 - 750 - t2["W"]
+    yd = T["TA_N"] - 700 - 750 - t2["W"]
     rd = Rowp()
     rd.add("x2p", width(s2), lambda x: dev("x2p", x, yd + t2["W"] - s2["W"], "n", s2, [("TA_P", "t")] * s2["n"],
                                            alt(s2["n"], "s2", "SP"), [("SP", s2["W"] - 1000), ("s2", 1000)], None, lean=("SP",)))
@@ -966,8 +965,8 @@ def splitter():
         fing = [(sn, "dt")] + [(g, "b")] * s1["n"] + [(sn, "dt")]
         sd = [sn] + alt(s1["n"], sn, dn) + [sn]
         re_.add(name, pw1, (lambda name, fing, sd, dn, sn: lambda x: pk(name, x, ye, s1, fing, sd,
-                                                                      [(dn, s1["W"] - 1000), (sn, 1000), (sn, 3000)], sn,
-                                                                      lean=(dn,)))(name, fing, sd, dn, sn),
+                                                                      [(dn, s1["W"] - 1000), (sn, 3000)], sn,
+                                                                      lean=(dn, sn)))(name, fing, sd, dn, sn),
                 gap=GAP if name == "x1p" else 1000)
     re_.add("t1n", width(t1), lambda x: dev("t1n", x, ye + s1["W"] - t1["W"], "n", t1, [("IB", "b")] * t1["n"],
                                             alt(t1["n"], "VSS", "s1n"), [("s1n", t1["W"] - 1000), ("VSS", t1["W"] - 4000)], "VSS",
