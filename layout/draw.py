@@ -788,8 +788,8 @@ class Router:
 # their devices' own metal and have no track.
 
 SPLITTER = dict(
-    pop=dict(L=500, W=10000, n=10),      # xpop, xpon: W=100 L=0.5
-    plp=dict(L=1000, W=10000, n=7),      # xplp, xpln: W=70 L=1
+    pop=dict(L=500, W=20000, n=5),       # xpop, xpon: W=100 L=0.5 as 5 fingers of 20 um
+    plp=dict(L=1000, W=17500, n=4),      # xplp, xpln: W=70 L=1 as 4 fingers of 17.5 um
     pbd=dict(L=500, W=5000, n=1),        # xpbd: W=5 L=0.5
     pbd2=dict(L=1000, W=10000, n=1),     # xpbd2: W=10 L=1
     jp=dict(L=8000, W=16000, n=2),       # xqd, xjp, xjn: W=32 L=8 as 2 fingers, drain in the middle
@@ -799,15 +799,15 @@ SPLITTER = dict(
     rh=dict(w=1410, l=42250),            # xrhp, xrhn: l=84.5 as two segments in series
     s2=dict(L=150, W=9000, n=8),         # x2p, x2n: W=72 L=0.15
     t2=dict(L=1000, W=10000, n=27),      # xt2a + xt2b + xt2c: 3 x W=90 L=1
-    s1=dict(L=350, W=6000, n=8),         # x1p, x1n: W=48 L=0.35
+    s1=dict(L=350, W=8000, n=6),         # x1p, x1n: W=48 L=0.35 as 6 fingers of 8 um
     t1=dict(L=1000, W=10000, n=8),       # xt1p, xt1n: W=80 L=1
-    cn=dict(L=1000, W=6000, n=2),        # xcnp, xcnn: W=12 L=1
+    cn=dict(L=1000, W=12000, n=1),       # xcnp, xcnn: W=12 L=1, one finger each
     sh=dict(L=350, W=10000, n=10),       # xh2, xd2: W=100 L=0.35, drain stripes inside
     sw=dict(L=350, W=10000, n=20),       # xs1p, xs1n: W=200 L=0.35, gp/gn stripes inside
     cb=dict(L=5000, W=20000, n=2),       # xcbp, xcbn: W=40 L=5
     hr=dict(w=350, l=60000),             # xrgp, xrgn: one segment; xrbp, xrbn: 240 um as four
     cg=dict(L=150, W=2000, n=1),         # xcgp, xcgn: W=2 L=0.15
-    bc=dict(L=150, W=5000, n=6),         # xbcp, xbcn: W=30 L=0.15 as 6 fingers
+    bc=dict(L=150, W=10000, n=3),        # xbcp, xbcn: W=30 L=0.15 as 3 fingers
     sk=dict(L=1000, W=2000),             # xqb, xkp, xkn: W=2 L=1
     pbn=dict(L=1000, W=10000),           # xpbn, xpbn2: W=10 L=1
     ih1=dict(L=150, Wn=1000, Wp=2000),   # xih1, xih2: HOLD -> hb
@@ -893,16 +893,19 @@ def splitter():
         return nw
     T = {}                                        # net -> track y
     # ---- row A (PMOS, gate bars below): output pull-ups, stage-1 loads, the pb, qd and pb2 diodes
+    # Wide fingers: the loads' and pull-ups' current, and so the gain, follow the finger width
+    # through the models' narrow-width terms (design notes: 10 um fingers lost 5 % of the gain)
     W = 10000
-    T["VDD"] = W + 1500
+    RA = S["pop"]["W"]                            # the row's height
+    T["VDD"] = RA + 1500
     ra = Rowp()
     def pmos_a(name, d, dn, g):
         return lambda x: dev(name, x, 0, "p", d, [(g, "b")] * d["n"], alt(d["n"], "VDD", dn),
-                             [(dn, 3000), ("VDD", W - 2500)], "VDD", lean=(dn, "VDD"))
+                             [(dn, 3000), ("VDD", d["W"] - 2500)], "VDD", lean=(dn,))
     ra.add("pop", width(S["pop"]), pmos_a("pop", S["pop"], "SP", "pb"))
     ra.add("plp", width(S["plp"]), pmos_a("plp", S["plp"], "TA_P", "pb2"))
     jw = S["jp"]["W"]
-    ra.add("pbd", width(S["pbd"]), lambda x: dev("pbd", x, W - S["pbd"]["W"], "p", S["pbd"], [("pb", "b")], ["VDD", "pb"],
+    ra.add("pbd", width(S["pbd"]), lambda x: dev("pbd", x, RA - S["pbd"]["W"], "p", S["pbd"], [("pb", "b")], ["VDD", "pb"],
                                                 [("pb", S["pbd"]["W"] - 1000), ("VDD", S["pbd"]["W"] - 2500)], "VDD"))
     ra.add("pbd2", width(S["pbd2"]), lambda x: dev("pbd2", x, 0, "p", S["pbd2"], [("pb2", "b")], ["VDD", "pb2"],
                                                   [("pb2", W - 1000), ("VDD", W - 2500), ("pb2", 3000)], "VDD"))
@@ -914,7 +917,7 @@ def splitter():
     T["pb"], T["pb2"], T["qd"] = -750 - 700, -750 - 1300, -750 - 1900
     xl = min(bx.left for bx in box.values()) - 600
     xr = max(bx.right for bx in box.values()) + 600
-    b.box("nwell", xl, -1000, xr, jw + 800)
+    b.box("nwell", xl, -1000, xr, max(RA, jw) + 800)
     # ---- row C: RL, RF and the bias sinks (pb, pb2, qd) on NB
     yc = T["qd"] - 2200
     rl, rf, rs = S["rl"], S["rf"], S["rs"]
@@ -938,7 +941,10 @@ def splitter():
     rc.add("rln", rl["w"] + 2720, res("rln", rl, "SN", "VDD", yc))
     rc.draw()
     ycb = yc - hc - 400
-    T["SP"], T["SN"], T["VSSc"], T["TA_P"], T["TA_N"] = ycb - 700, ycb - 1300, ycb - 1900, ycb - 2500, ycb - 3100
+    # a P net and its N twin share one level (P at x < 0, N at x > 0), so both see the same neighbours
+    T["SP"] = T["SN"] = ycb - 700
+    T["VSSc"] = ycb - 1300
+    T["TA_P"] = T["TA_N"] = ycb - 1900
     # ---- row D: stage 2, the TIA pair and its tail, gate bars above (TA_P, TA_N) and below (NB)
     s2, t2 = S["s2"], S["t2"]
     yd = T["TA_N"] - 700 - 750 - t2["W"]
@@ -965,7 +971,7 @@ def splitter():
         fing = [(sn, "dt")] + [(g, "b")] * s1["n"] + [(sn, "dt")]
         sd = [sn] + alt(s1["n"], sn, dn) + [sn]
         re_.add(name, pw1, (lambda name, fing, sd, dn, sn: lambda x: pk(name, x, ye, s1, fing, sd,
-                                                                      [(dn, s1["W"] - 1000), (sn, 3000)], sn,
+                                                                      [(dn, s1["W"] - 1000), (sn, s1["W"] // 2)], sn,
                                                                       lean=(dn, sn)))(name, fing, sd, dn, sn),
                 gap=GAP if name == "x1p" else 1000)
     re_.add("t1n", width(t1), lambda x: dev("t1n", x, ye + s1["W"] - t1["W"], "n", t1, [("IB", "b")] * t1["n"],
@@ -980,16 +986,18 @@ def splitter():
     # ---- row F: pocket REF (the shunts xh2 | xd2, centred: gp stripes left, gn right) and pocket
     # ---- AP (neutralising caps, gates s1p above and s1n below) at its left
     cn, sh = S["cn"], S["sh"]
-    yf = min(T["h"] - 700, yeb - GAP) - 1900 - 750 - sh["W"]
+    hf = max(sh["W"], cn["W"])
+    yf = min(T["h"] - 700, yeb - GAP) - 1900 - 750 - hf
     shf = [("h", "t")] * sh["n"] + [("VSS", "t")] * sh["n"]
     shd = alt(sh["n"], "REF", "gp")[:-1] + alt(sh["n"], "REF", "gn")
     wsh = width(sh | dict(n=2 * sh["n"])) + 3800
     pk("sh", -wsh / 2, yf, sh, shf, shd, [("gp", 1500), ("gn", 1500), ("REF", sh["W"] - 1500)], "REF", local=True)
-    fing = [("s1p", "t")] * (cn["n"] // 2) + [("s1n", "b")] * cn["n"] + [("s1p", "t")] * (cn["n"] // 2)
+    fing = [("s1p", "t")] * cn["n"] + [("s1n", "b")] * cn["n"]
     wcn = width(cn | dict(n=2 * cn["n"])) + 3800
-    pk("cn", -wsh / 2 - GAP - wcn, yf + sh["W"] - cn["W"], cn, fing, ["ap"] * (2 * cn["n"] + 1), [("ap", cn["W"] // 2)], "ap")
+    pk("cn", -wsh / 2 - GAP - wcn, yf, cn, fing, ["ap"] * (2 * cn["n"] + 1), [("ap", cn["W"] // 2)], "ap")
     yfb = min(box["cn"].bottom, box["sh"].bottom)
-    T["ap"], T["an"], T["REF"], T["VDDg"] = yfb - 700, yfb - 1300, yfb - 1900, yfb - 2500
+    T["ap"] = T["an"] = yfb - 700
+    T["REF"], T["VDDg"] = yfb - 1300, yfb - 1900
     # ---- row G: the bypass caps in pockets GP and GN (gate ap / an above), the up-shift sources
     # ---- (PMOS, 2 fingers, drain in the middle) in n-wells of their own outside them
     cb = S["cb"]
@@ -1009,7 +1017,8 @@ def splitter():
     rg.add("jn", width(S["jp"]) + 800, upshift("jn", "an"))
     rg.draw()
     ygb = min(box["cbp"].bottom, box["cbn"].bottom)
-    T["gp"], T["gn"], T["VDDh"] = ygb - 700, ygb - 1300, ygb - 1900
+    T["gp"] = T["gn"] = ygb - 700
+    T["VDDh"] = ygb - 1300
     # ---- row H: the series switches in pockets B1 and B1R (gate bars below, body tap at the outer side)
     sw = S["sw"]
     yh = min(T["VDDh"] - 700, ygb - GAP) - 1900 - 130 - sw["W"]
@@ -1031,12 +1040,12 @@ def splitter():
     for side, (kn_, cgn_, bcn_, gnet, g1n, b1n, gate) in ((-1, ("kp", "cgp", "bcp", "gp", "g1", "b1", "h")),
                                                            (1, ("kn", "cgn", "bcn", "gn", "g1r", "b1r", "VSS"))):
         x = xg0
-        for name, d, dn, yst in ((bcn_, bc, b1n, 4000), (cgn_, cg | dict(n=1), g1n, 1500), (kn_, sk | dict(n=1), gnet, 1500)):
+        for name, d, dn, yst in ((bcn_, bc, b1n, 8500), (cgn_, cg | dict(n=1), g1n, 1500), (kn_, sk | dict(n=1), gnet, 1500)):
             w = width(d)
             xd = x if side > 0 else -x - w
             g = "IB" if name in ("kp", "kn") else gate
             dev(name, xd, ytop_i - d["W"], "n", d, [(g, "t")] * d["n"], alt(d["n"], "VSS", dn),
-                [(dn, yst), ("VSS", 500 if d["W"] <= 2000 else 1000)], "VSS", ext=1200 if d["W"] <= 2000 else 0)
+                [(dn, yst), ("VSS", 500 if d["W"] <= 2000 else 1000)], "VSS", ext=1200)
             x += w + 3000
     ih1, ih2 = S["ih1"], S["ih2"]
     st = [dict(L=ih1["L"], Wn=ih1["Wn"], Wp=ih1["Wp"], inp="HOLD", out="hb", src="VDD"),
@@ -1092,7 +1101,7 @@ def splitter():
         "TA_P": ["plp", "x2p", "x1p"], "TA_N": ["pln", "x2n", "x1n"],
         "s2": ["x2p", "x2n", "t2a", "t2b"], "IB": ["pbn", "qb", "pbn2", "t2a", "t2b", "t1p", "t1n"], "IBb": ["kp", "kn"],
         "s1p": ["x1p", "t1p", "rs", "cn"], "s1n": ["x1n", "t1n", "rs", "cn"],
-        "VSSc": ["pbn", "qb", "pbn2"], "VSSm": ["t2a", "t2b", "t1p", "t1n", "sh"],
+        "VSSc": ["pbn", "qb", "pbn2", "t2a", "t2b"], "VSSm": ["t2a", "t2b", "t1p", "t1n", "sh"],
         "VSSb": ["kp", "kn", "cgp", "bcp", "cgn", "bcn"],
         "h": ["sh"], "hB": ["cgp", "bcp"], "REF": ["sh", "swn", "rbp", "rbn"],
         "gp": ["sh", "cbp", "swp", "rhp", "kp"], "gn": ["sh", "cbn", "swn", "rhn", "kn"],
@@ -1118,7 +1127,6 @@ def splitter():
         r.tracks[a][1].append(x)
     for k in ("VDDe", "VDDf", "VDDg", "VDDh"):
         join("VDD", k, xe)
-    join("VSSc", "VSSm", xw)
     join("VSSm", "VSSb", xw)
     join("IB", "IBb", xw - 800)
     join("h", "hB", xw - 1600)
@@ -1126,6 +1134,8 @@ def splitter():
     b.m2h(e["right"] - 400, e["right"] + 1200, e["ys"])
     r.drop("VSSb", [(e["right"] + 800, e["right"] + 1200, e["ys"])], T["VSSb"])
     b.m2h(e["right"] - 400, xe, eyps)
+    for pn, nn in (("SP", "SN"), ("TA_P", "TA_N"), ("ap", "an"), ("gp", "gn")):   # twins on one level stay apart
+        assert max(r.tracks[pn][1]) + 1000 < min(r.tracks[nn][1]), (pn, nn)
     r.finish()
     for net in ("REF", "SP", "SN", "TA_P", "TA_N", "IB", "VDD"):
         b.label("m2", net, sum(r.tracks[net][1]) / len(r.tracks[net][1]), T[net])
