@@ -788,7 +788,7 @@ class Router:
 # their devices' own metal and have no track.
 
 SPLITTER = dict(
-    pop=dict(L=500, W=20000, n=5),       # xpop, xpon: W=100 L=0.5 as 5 fingers of 20 um
+    pop=dict(L=500, W=25000, n=4),       # xpop, xpon: W=100 L=0.5 as 4 fingers of 25 um (SP inside)
     plp=dict(L=1000, W=17500, n=4),      # xplp, xpln: W=70 L=1 as 4 fingers of 17.5 um
     pbd=dict(L=500, W=5000, n=1),        # xpbd: W=5 L=0.5
     pbd2=dict(L=1000, W=10000, n=1),     # xpbd2: W=10 L=1
