@@ -111,7 +111,7 @@ class Pins(dict):
         return self[net][i][2]
 
 
-def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_ext=0, lean=(), local=False):
+def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_ext=0, lean=(), local=False, tapside=None):
     """A MOS device (or an interdigitated group sharing one diffusion).
 
     kind 'n' or 'p'; L, W (one finger) in nm; fingers: one (gate net, side) a finger, side 't' or 'b'
@@ -125,7 +125,8 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
     for the drains of current sources and of the RF pairs, where the stripe's resistance is in
     series with a high impedance, it takes the metal-1 sidewalls off the RF node. local: each strap
     spans only its own net's stripes (not the whole device); a strap given as (net, y, 'l') or
-    (net, y, 'r') reaches only the leftmost or rightmost stripe or tap of its net.
+    (net, y, 'r') reaches only the leftmost or rightmost stripe or tap of its net. tapside 'l' or 'r':
+    one tap column only, at that end (a pocket needs one; the other's well area is capacitance).
     Returns (pins, bbox of everything but wells).
     """
     nf = len(fingers)
@@ -162,7 +163,7 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
     stripes = list(zip(xs, sd))
     # tap columns
     if taps:
-        for xt in (x1d - TAPGAP - TAPW, x2d + TAPGAP):
+        for xt in [x for x, sd_ in ((x1d - TAPGAP - TAPW, "l"), (x2d + TAPGAP, "r")) if tapside in (None, sd_)]:
             b.box("tap", xt, y0, xt + TAPW, y0 + W)
             b.box(timp, xt - 125, y0 - 125, xt + TAPW + 125, y0 + W + 125)
             xc = xt + TAPW / 2
@@ -226,8 +227,8 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
         b.m2h(xa + 100, xb - 100, ybar)
         b.cuts("via1", xa + 100, ybar - 75, xb - 100, ybar + 75, 150, 400)
         pins.add(net, xa + 100, xb - 100, ybar)
-    xl = x1d - (TAPGAP + TAPW if taps else 0)
-    xr = x2d + (TAPGAP + TAPW if taps else 0)
+    xl = x1d - (TAPGAP + TAPW if taps and tapside in (None, "l") else 0)
+    xr = x2d + (TAPGAP + TAPW if taps and tapside in (None, "r") else 0)
     tops = [s for n, s in groups if s in ("t", "dt")]
     bots = [s for n, s in groups if s == "b"]
     bbox = db.Box(snap(xl), snap(y0 - (BAR + 400 if bots else 130)), snap(xr), snap(y0 + W + (BAR + 400 if tops else 130)))
@@ -877,14 +878,14 @@ def splitter():
     r = Router(b)
     P = {}                                       # device -> Pins
     box = {}                                     # device or pocket -> Box
-    def dev(name, x, y, kind, d, fingers, sd, straps, taps, lvt=False, W=None, ext=0, lean=(), local=False):
-        p, bb = mos(b, x + (TAPW + TAPGAP if taps else 0), y, kind, d["L"], W or d["W"], fingers, sd, straps, lvt=lvt,
-                    taps=taps, strap_ext=ext, lean=lean, local=local)
+    def dev(name, x, y, kind, d, fingers, sd, straps, taps, lvt=False, W=None, ext=0, lean=(), local=False, tapside=None):
+        p, bb = mos(b, x + (TAPW + TAPGAP if taps and tapside != "r" else 0), y, kind, d["L"], W or d["W"], fingers, sd,
+                    straps, lvt=lvt, taps=taps, strap_ext=ext, lean=lean, local=local, tapside=tapside)
         P[name], box[name] = p, bb
         return bb
-    def pk(name, x, y, d, fingers, sd, straps, net, lean=(), local=False):
+    def pk(name, x, y, d, fingers, sd, straps, net, lean=(), local=False, tapside=None):
         """A device in a deep n-well pocket whose p-well is net; its ring tied up to VDD's track."""
-        bb = dev(name, x + 1900, y, "n", d, fingers, sd, straps, net, lvt=True, lean=lean, local=local)
+        bb = dev(name, x + 1900, y, "n", d, fingers, sd, straps, net, lvt=True, lean=lean, local=local, tapside=tapside)
         nw, yt = pocket(b, bb)
         b.m2h(nw.left + 700, nw.right - 700, yt)
         b.cuts("via1", nw.left + 800, yt - 75, nw.right - 800, yt + 75, 150, 850)
@@ -943,8 +944,8 @@ def splitter():
     ycb = yc - hc - 400
     # a P net and its N twin share one level (P at x < 0, N at x > 0), so both see the same neighbours
     T["SP"] = T["SN"] = ycb - 700
-    T["VSSc"] = ycb - 1300
-    T["TA_P"] = T["TA_N"] = ycb - 1900
+    T["VSSc"] = ycb - 1600
+    T["TA_P"] = T["TA_N"] = ycb - 2500
     # ---- row D: stage 2, the TIA pair and its tail, gate bars above (TA_P, TA_N) and below (NB)
     s2, t2 = S["s2"], S["t2"]
     yd = T["TA_N"] - 700 - 750 - t2["W"]
@@ -993,11 +994,11 @@ def splitter():
     wsh = width(sh | dict(n=2 * sh["n"])) + 3800
     pk("sh", -wsh / 2, yf, sh, shf, shd, [("gp", 1500), ("gn", 1500), ("REF", sh["W"] - 1500)], "REF", local=True)
     fing = [("s1p", "t")] * cn["n"] + [("s1n", "b")] * cn["n"]
-    wcn = width(cn | dict(n=2 * cn["n"])) + 3800
-    pk("cn", -wsh / 2 - GAP - wcn, yf, cn, fing, ["ap"] * (2 * cn["n"] + 1), [("ap", cn["W"] // 2)], "ap")
+    wcn = width(cn | dict(n=2 * cn["n"])) + 3800 - TAPW - TAPGAP
+    pk("cn", -wsh / 2 - GAP - wcn, yf, cn, fing, ["ap"] * (2 * cn["n"] + 1), [("ap", cn["W"] // 2)], "ap", tapside="l")
     yfb = min(box["cn"].bottom, box["sh"].bottom)
     T["ap"] = T["an"] = yfb - 700
-    T["REF"], T["VDDg"] = yfb - 1300, yfb - 1900
+    T["REF"], T["VDDg"] = yfb - 1900, yfb - 2500
     # ---- row G: the bypass caps in pockets GP and GN (gate ap / an above), the up-shift sources
     # ---- (PMOS, 2 fingers, drain in the middle) in n-wells of their own outside them
     cb = S["cb"]
@@ -1011,14 +1012,15 @@ def splitter():
             return bb
         return f
     rg.add("jp", width(S["jp"]) + 800, upshift("jp", "ap"), gap=GAP)
-    for name, g, n in (("cbp", "ap", "gp"), ("cbn", "an", "gn")):
-        rg.add(name, width(cb) + 3800, (lambda name, g, n: lambda x: pk(name, x, yg, cb, [(g, "t")] * cb["n"], [n] * (cb["n"] + 1),
-                                                                        [(n, cb["W"] // 2)], n))(name, g, n), gap=GAP)
+    for name, g, n, side in (("cbp", "ap", "gp", "l"), ("cbn", "an", "gn", "r")):        # one tap, outer side
+        rg.add(name, width(cb) + 3800 - TAPW - TAPGAP, (lambda name, g, n, side: lambda x: pk(
+            name, x, yg, cb, [(g, "t")] * cb["n"], [n] * (cb["n"] + 1), [(n, cb["W"] // 2)], n, tapside=side))(name, g, n, side),
+            gap=GAP)
     rg.add("jn", width(S["jp"]) + 800, upshift("jn", "an"))
     rg.draw()
     ygb = min(box["cbp"].bottom, box["cbn"].bottom)
     T["gp"] = T["gn"] = ygb - 700
-    T["VDDh"] = ygb - 1300
+    T["VDDh"] = ygb - 1900
     # ---- row H: the series switches in pockets B1 and B1R (gate bars below, body tap at the outer side)
     sw = S["sw"]
     yh = min(T["VDDh"] - 700, ygb - GAP) - 1900 - 130 - sw["W"]
