@@ -997,8 +997,9 @@ def splitter():
     wcn = width(cn | dict(n=2 * cn["n"])) + 3800 - TAPW - TAPGAP
     pk("cn", -wsh / 2 - GAP - wcn, yf, cn, fing, ["ap"] * (2 * cn["n"] + 1), [("ap", cn["W"] // 2)], "ap", tapside="l")
     yfb = min(box["cn"].bottom, box["sh"].bottom)
-    T["ap"] = T["an"] = yfb - 700
-    T["REF"], T["VDDg"] = yfb - 1900, yfb - 2500
+    T["REF"] = yfb - 700
+    T["ap"] = T["an"] = yfb - GAP / 2                   # midway between the pockets' rings
+    T["VDDg"] = yfb - GAP + 700
     # ---- row G: the bypass caps in pockets GP and GN (gate ap / an above), the up-shift sources
     # ---- (PMOS, 2 fingers, drain in the middle) in n-wells of their own outside them
     cb = S["cb"]
@@ -1019,8 +1020,8 @@ def splitter():
     rg.add("jn", width(S["jp"]) + 800, upshift("jn", "an"))
     rg.draw()
     ygb = min(box["cbp"].bottom, box["cbn"].bottom)
-    T["gp"] = T["gn"] = ygb - 700
-    T["VDDh"] = ygb - 1900
+    T["gp"] = T["gn"] = ygb - GAP / 2
+    T["VDDh"] = ygb - GAP + 700
     # ---- row H: the series switches in pockets B1 and B1R (gate bars below, body tap at the outer side)
     sw = S["sw"]
     yh = min(T["VDDh"] - 700, ygb - GAP) - 1900 - 130 - sw["W"]
