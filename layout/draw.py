@@ -111,7 +111,8 @@ class Pins(dict):
         return self[net][i][2]
 
 
-def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_ext=0, lean=(), local=False, tapside=None):
+def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_ext=0, lean=(), local=False, tapside=None,
+        halves=None):
     """A MOS device (or an interdigitated group sharing one diffusion).
 
     kind 'n' or 'p'; L, W (one finger) in nm; fingers: one (gate net, side) a finger, side 't' or 'b'
@@ -127,6 +128,8 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
     spans only its own net's stripes (not the whole device); a strap given as (net, y, 'l') or
     (net, y, 'r') reaches only the leftmost or rightmost stripe or tap of its net. tapside 'l' or 'r':
     one tap column only, at that end (a pocket needs one; the other's well area is capacitance).
+    halves: {net: 'lo' or 'hi'}: that net's stripes get metal 1 over the lower or upper half of the
+    diffusion only (the two nets of a wide switch, so that their metal-1 stripes never face).
     Returns (pins, bbox of everything but wells).
     """
     nf = len(fingers)
@@ -152,7 +155,11 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
         lyb, lyt = ly1 - 80, ly1 + (nl - 1) * 340 + 170 + 80
         b.box("li", x - 85, min(lyb, y0), x + 85, max(lyt, y0 + W))
         own = [y for st in straps for n, y in [st[:2]] if n == net]
-        if net in lean and own and all(300 <= y <= W - 300 for y in own):
+        if halves and net in halves:
+            ya, yb_ = (y0, y0 + W / 2 + 200) if halves[net] == "lo" else (y0 + W / 2 - 200, y0 + W)
+            b.cuts("mcon", x - 85, ya + 60, x + 85, yb_ - 60, 170, 190)
+            b.box("m1", x - 130, ya, x + 130, yb_)
+        elif net in lean and own and all(300 <= y <= W - 300 for y in own):
             for y in own:
                 b.box("mcon", x - 85, y0 + y - 85, x + 85, y0 + y + 85)
                 b.box("m1", x - 130, y0 + y - 200, x + 130, y0 + y + 200)
@@ -878,14 +885,16 @@ def splitter():
     r = Router(b)
     P = {}                                       # device -> Pins
     box = {}                                     # device or pocket -> Box
-    def dev(name, x, y, kind, d, fingers, sd, straps, taps, lvt=False, W=None, ext=0, lean=(), local=False, tapside=None):
+    def dev(name, x, y, kind, d, fingers, sd, straps, taps, lvt=False, W=None, ext=0, lean=(), local=False, tapside=None,
+            halves=None):
         p, bb = mos(b, x + (TAPW + TAPGAP if taps and tapside != "r" else 0), y, kind, d["L"], W or d["W"], fingers, sd,
-                    straps, lvt=lvt, taps=taps, strap_ext=ext, lean=lean, local=local, tapside=tapside)
+                    straps, lvt=lvt, taps=taps, strap_ext=ext, lean=lean, local=local, tapside=tapside, halves=halves)
         P[name], box[name] = p, bb
         return bb
-    def pk(name, x, y, d, fingers, sd, straps, net, lean=(), local=False, tapside=None):
+    def pk(name, x, y, d, fingers, sd, straps, net, lean=(), local=False, tapside=None, halves=None):
         """A device in a deep n-well pocket whose p-well is net; its ring tied up to VDD's track."""
-        bb = dev(name, x + 1900, y, "n", d, fingers, sd, straps, net, lvt=True, lean=lean, local=local, tapside=tapside)
+        bb = dev(name, x + 1900, y, "n", d, fingers, sd, straps, net, lvt=True, lean=lean, local=local, tapside=tapside,
+                 halves=halves)
         nw, yt = pocket(b, bb)
         b.m2h(nw.left + 700, nw.right - 700, yt)
         b.cuts("via1", nw.left + 800, yt - 75, nw.right - 800, yt + 75, 150, 850)
@@ -1029,7 +1038,8 @@ def splitter():
     for name, dn, sn, g, bn, side in (("swp", "IN", "gp", "g1", "b1", "l"), ("swn", "REF", "gn", "g1r", "b1r", "r")):
         rh_.add(name, width(sw) + 3800, (lambda name, dn, sn, g, bn, side: lambda x: pk(
             name, x, yh, sw, [(g, "b")] * sw["n"], alt(sw["n"], dn, sn),
-            [(sn, sw["W"] - 1500), (dn, 1500), (bn, sw["W"] // 2, side)], bn))(name, dn, sn, g, bn, side), gap=GAP)
+            [(sn, sw["W"] - 1500), (dn, 1500), (bn, sw["W"] // 2, side)], bn, halves={dn: "lo", sn: "hi"}))(name, dn, sn, g, bn, side),
+            gap=GAP)
     rh_.draw()
     yhb = min(box["swp"].bottom, box["swn"].bottom)
     T["g1"], T["g1r"], T["b1"], T["b1r"], T["hb"] = yhb - 700, yhb - 1300, yhb - 1900, yhb - 2500, yhb - 3100
