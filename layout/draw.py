@@ -904,7 +904,8 @@ def splitter():
     T = {}                                        # net -> track y
     # ---- row A (PMOS, gate bars below): output pull-ups, stage-1 loads, the pb, qd and pb2 diodes
     # Wide fingers: the loads' and pull-ups' current, and so the gain, follow the finger width
-    # through the models' narrow-width terms (design notes: 10 um fingers lost 5 % of the gain)
+    # through the models' narrow-width terms (design notes, "The drawn splitter against the drive":
+    # the schematic split into 10 um fingers lost 5 % of the splitter bench's gain at 1.22 GHz, tt)
     W = 10000
     RA = S["pop"]["W"]                            # the row's height
     T["VDD"] = RA + 1500

@@ -87,7 +87,7 @@ not met and what is not built.
 | Model against transistors | within 3 dB | no model yet | pending |
 | Controller bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | pending |
 
-The drawn core (`make layout`, 51 s; each block's `signoff run signoff/NAME.toml` took 13 to 27 s
+The drawn core (`make layout`, 57 s; each block's `signoff run signoff/NAME.toml` took 13 to 27 s
 with other runs on the machine, the follower's including its planted layout fault, which LVS
 catches). Every block is DRC clean in the kit's KLayout
 deck and Magic's full rules, and LVS matched:
@@ -96,16 +96,17 @@ deck and Magic's full rules, and LVS matched:
 |---|---|---|---|
 | follower | 1938 um2 | 279 fF | gain 0.982 (>= 0.93) |
 | gilbert | 4338 um2 | 357 fF | step symmetry 1.000 (0.95 to 1.05) |
-| splitter | 9961 um2 | 1071 fF | DC gain 2.87 (>= 1.5); bandwidth, outputs unloaded, 1.02 to 1.38 GHz (printed) |
+| splitter | 19432 um2 | 1351 fF | DC gain 2.94 (>= 1.5); bandwidth, outputs unloaded, 1.16 to 1.63 GHz (printed) |
 
-`rf` with the extracted follower and Gilbert cell (splitter still schematic), against the
-schematic, at 1.22 GHz: tt 292 / 337 mVpp, drive A 340 / 354 mV, drive B 312 / 333 mV; ss_hot
-188 / 232 mVpp, 271 / 289 mV, 235 / 261 mV. The extracted blocks miss h2_core and drive_b at
-ss_hot (pending). `top` at tt with them: 43.2 dB of suppression after calibration with no
-mismatch, and 35.0 to 51.9 dB over the ten fixed-seed samples of function_typ (the schematic's
-run gave 32.9 to 54.9 dB); the other corners' `top` runs were not made on the drawn blocks.
-With the splitter's extraction too, h2 falls to 176 mVpp at tt: its extraction is not in the
-benches yet (pending, layout-core).
+`rf` with all three drawn blocks extracted (run rfx), against the same run with the splitter
+schematic (run rf0, follower and Gilbert cell extracted), at 1.22 GHz: tt 308 / 369 mVpp, drive A
+317 / 347 mV, drive B 291 / 318 mV; ss_hot 190 / 238 mVpp, 251 / 278 mV, 219 / 240 mV. The
+extracted core misses h2_core, drive_a (at 1.25 GHz) and drive_b at ss_hot (pending; design
+notes, "The drawn splitter against the drive"). `stab` on the extracted splitter: 101.1 deg at
+tt and 94.6 deg at ss_cold. `top` at tt with the follower and Gilbert cell extracted: 43.2 dB of
+suppression after calibration with no mismatch, and 35.0 to 51.9 dB over the ten fixed-seed
+samples of function_typ (the schematic's run gave 32.9 to 54.9 dB); `top` was not rerun with the
+reworked splitter.
 
 The project's own rows, from the design review:
 

@@ -249,7 +249,8 @@ made them and whether it was the schematic (no layout is drawn yet).
 - Symptom: `rf` at 1.22 GHz with the drawn follower and Gilbert cell extracted (splitter still
   schematic): h2_mvpp 188 at ss_hot against 232 on the schematic (row h2_core, >= 200), drive B
   235 mV (1.22 GHz) and 227 mV (1.25 GHz) against 261 and 252 (row drive_b, >= 250); tt keeps
-  292 mVpp. With the drawn splitter extracted as well, tt falls to 176 mVpp.
+  292 mVpp. With the drawn splitter extracted as well, tt falls to 176 mVpp (the splitter before
+  the hold network's rework; the redrawn one: "The drawn splitter against the drive").
 - Cause: wiring and well capacitance that the schematic's 3 to 6 fF estimates leave out. In the
   Gilbert cell: QP 14 fF, QN 11 fF, GP/GN 14 fF, BP 10 fF, and about 50 fF on S1/S2 and 30 fF on
   X1/X2, most of it the deep n-well pockets' junctions (body to source puts the p-well junction
@@ -265,3 +266,44 @@ made them and whether it was the schematic (no layout is drawn yet).
   20 to 14 fF and ss_hot from 179 to 188 mVpp.
 - Fix: not yet. The layout has little left to give on these nets; the margin has to come from
   the circuit (drive or load bandwidth at ss_hot), sized against the extracted blocks.
+
+## Splitter schematic: two devices of one name
+- Symptom: ngspice refused every deck with the splitter after the hold network's rework ("device
+  already exists, bail out").
+- Cause: the body clamps of the series switches were named xcbp/xcbn, the names of the up-shift
+  bypass capacitors.
+- Fix: the body clamps are xbcp/xbcn; nothing else changed.
+
+## The drawn splitter against the drive (layout; open)
+- Symptom: `rf` with all three drawn blocks extracted (run rfx, extracted), against the same
+  run with the splitter schematic (run rf0, follower and Gilbert cell extracted), 1.22 / 1.25 GHz:
+  h2_mvpp at tt 308 / 288 against 369 / 348, ss_hot 190 / 175 against 238 / 220, ss_cold 451 /
+  431 against 503 / 484, ff_cold 526 / 508 against 576 / 560; drive A / B at ss_hot 251 / 219 mV
+  (1.22 GHz) and 243 / 211 mV (1.25 GHz) against 278 / 240 and 269 / 232. Rows h2_core, drive_a
+  and drive_b miss at ss_hot. `stab` on the extracted splitter: phase margin 101.1 deg (tt), 94.6
+  deg (ss_cold); schematic 97.1 and 89.5 (runs stabx and stab0).
+- Cause, from the splitter's own bench at tt (signoff/splitter.toml, gain at 1.22 GHz; scratch
+  copies of the extracted netlist with one group of wiring capacitors removed each): schematic
+  2.00, extracted 1.76, extracted without any wiring capacitance 1.98. Removing the wiring on
+  TA_P/TA_N gives +0.11, on ap/an +0.09, on SP/SN +0.04, on gp/gn +0.03. TA is the TIA's input,
+  a high-impedance node at 1.22 GHz (its loop gain is under one there), and much of its 21 fF is
+  the devices' own stripes beside their gates (plp's gate pb2, x1p's, x2p's) and the columns
+  that cross two rows to reach it; 2.3 fF of it is to SP, across the TIA. ap carries the
+  neutralising capacitors' pocket (15 fF to VDD), gp/gn the bypass capacitors' pockets (39 fF).
+  Also: the models' narrow-width terms make a device drawn as fingers differ from the
+  schematic's one wide device. With the pull-ups and stage-1 loads in 10 um fingers the gain at
+  1.22 GHz fell 5 % before any wiring (the output's DC level is a difference of currents, see the
+  splitter's schematic); fingers of 25 um (pull-ups) and 17.5 um (loads) leave 1 %. The tails in
+  10 um fingers are the bias diode's unit, so they mirror it as the reference does.
+- Tried (gain at 1.22 GHz, tt, extracted): the first cut of the new hold network with the old
+  rows (SP/SN 26 fF, TA 27 fF, ap 54 fF, gp 104 fF): 1.68; drain stripes of the RF nets with
+  metal 1 only at their straps, up-shift sources moved beside the bypass pockets, a VSS track
+  between the output and the TIA-input tracks: 1.70; P and N twins of each RF net on one track
+  level (symmetric to 0.1 fF: SP/SN 22.8/22.9, TA_P/TA_N 21.2/21.2, gp/gn 89.3/88.8), wider load
+  fingers: 1.75; one tap column in the AP, GP and GN pockets, the RF levels midway between
+  pocket rings: 1.76. The series switches' IN and gp stripes carry metal 1 on opposite halves:
+  IN to gp wiring 25 -> 12 fF (the path around the open switch while HOLD is high).
+- Fix: not yet. The splitter signs off on its own (DRC clean, LVS matched, 19432 um2, 1351 fF of
+  wiring, most of it on DC nets and the hold network); the margin at ss_hot has to come from
+  the circuit sized against the extracted blocks, or from a floor plan where stage 1, stage 2
+  and the loads sit in one row so that TA needs no column across other rows.
