@@ -156,7 +156,7 @@ def mos(b, x0, y0, kind, L, W, fingers, sd, straps, lvt=False, taps=None, strap_
         b.box("li", x - 85, min(lyb, y0), x + 85, max(lyt, y0 + W))
         own = [y for st in straps for n, y in [st[:2]] if n == net]
         if halves and net in halves:
-            ya, yb_ = (y0, y0 + W / 2 + 200) if halves[net] == "lo" else (y0 + W / 2 - 200, y0 + W)
+            ya, yb_ = (y0, y0 + W / 2 - 200) if halves[net] == "lo" else (y0 + W / 2 + 200, y0 + W)
             b.cuts("mcon", x - 85, ya + 60, x + 85, yb_ - 60, 170, 190)
             b.box("m1", x - 130, ya, x + 130, yb_)
         elif net in lean and own and all(300 <= y <= W - 300 for y in own):
