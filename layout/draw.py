@@ -993,7 +993,8 @@ def splitter():
     P["rs"], box["rs"] = res_hpo(b, gx - rs["w"] / 2, ye + s1["W"] / 2 - (2 * 2080 + rs["l"]) / 2,
                                  rs["w"], rs["l"], "s1p", "s1n")
     yeb = min(box["x1p"].bottom, box["t1p"].bottom)
-    T["s1p"], T["s1n"], T["VSSm"], T["VDDf"], T["h"] = yeb - 700, yeb - 1300, yeb - 1900, yeb - 2500, yeb - 3100
+    # s1n's other side kept clear of VSSm, as s1p's is of the pockets above (same capacitance)
+    T["s1p"], T["s1n"], T["VSSm"], T["VDDf"], T["h"] = yeb - 700, yeb - 1300, yeb - 2500, yeb - 3100, yeb - 3700
     # ---- row F: pocket REF (the shunts xh2 | xd2, centred: gp stripes left, gn right) and pocket
     # ---- AP (neutralising caps, gates s1p above and s1n below) at its left
     cn, sh = S["cn"], S["sh"]
