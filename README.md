@@ -96,7 +96,7 @@ deck and Magic's full rules, and LVS matched:
 |---|---|---|---|
 | follower | 1938 um2 | 279 fF | gain 0.982 (>= 0.93) |
 | gilbert | 4338 um2 | 357 fF | step symmetry 1.000 (0.95 to 1.05) |
-| splitter | 19432 um2 | 1351 fF | DC gain 2.94 (>= 1.5); bandwidth, outputs unloaded, 1.16 to 1.63 GHz (printed) |
+| splitter | 19432 um2 | 1347 fF | DC gain 2.94 (>= 1.5); bandwidth, outputs unloaded, 1.16 to 1.63 GHz (printed) |
 
 `rf` with all three drawn blocks extracted (run rfx), against the same run with the splitter
 schematic (run rf0, follower and Gilbert cell extracted), at 1.22 GHz: tt 308 / 369 mVpp, drive A

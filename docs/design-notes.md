@@ -299,11 +299,20 @@ made them and whether it was the schematic (no layout is drawn yet).
   rows (SP/SN 26 fF, TA 27 fF, ap 54 fF, gp 104 fF): 1.68; drain stripes of the RF nets with
   metal 1 only at their straps, up-shift sources moved beside the bypass pockets, a VSS track
   between the output and the TIA-input tracks: 1.70; P and N twins of each RF net on one track
-  level (symmetric to 0.1 fF: SP/SN 22.8/22.9, TA_P/TA_N 21.2/21.2, gp/gn 89.3/88.8), wider load
+  level (SP/SN 22.8/22.9, TA_P/TA_N 21.2/21.2, gp/gn 88.6/88.1 fF at the end), wider load
   fingers: 1.75; one tap column in the AP, GP and GN pockets, the RF levels midway between
   pocket rings: 1.76. The series switches' IN and gp stripes carry metal 1 on opposite halves:
-  IN to gp wiring 25 -> 12 fF (the path around the open switch while HOLD is high).
-- Fix: not yet. The splitter signs off on its own (DRC clean, LVS matched, 19432 um2, 1351 fF of
+  IN to gp wiring 25 -> 12 fF (the path around the open switch while HOLD is high). s1n's
+  track kept clear of the VSS track: s1p/s1n 32.2/35.7 fF (were 32.2/37.1). Left unequal: ap
+  46.6 against an 34.9 fF, 10 fF of it the neutralising capacitors' pocket, which the schematic
+  puts on ap alone.
+- The ledger (runs ledgerx, extracted, and ledger0, splitter schematic; tt and ss_cold only): the
+  tone at the ports while HOLD is high 1.14 / 1.18 % at ss_cold (0.56 / 0.58 schematic; rows
+  hold_leak_a/b, <= 1), the stripes beside the open switch's gates passing it; nominal
+  suppression after calibration 34.1 dB at tt (41.4 schematic) and 40.1 at ss_cold (38.0), the
+  tone-on DC shift at tt 0.91 / 1.03 mV (0.42 / 0.58 schematic); nonoffset leakage -35.2 dBc at
+  tt (-39.5 schematic).
+- Fix: not yet. The splitter signs off on its own (DRC clean, LVS matched, 19432 um2, 1347 fF of
   wiring, most of it on DC nets and the hold network); the margin at ss_hot has to come from
   the circuit sized against the extracted blocks, or from a floor plan where stage 1, stage 2
   and the loads sit in one row so that TA needs no column across other rows.
