@@ -28,7 +28,8 @@ crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml rf dac stab margins cosim_smoke --out build/signoff/crossings
 
 # The drawn core: GDS of each drawn block (build/gds), then each block's own sign-off (DRC, LVS,
-# extraction and its row), its extracted netlist (build/extracted), and the areas and wiring.
+# extraction and its row), its extracted netlist (build/extracted), the areas and wiring, and the
+# carrier's bench again on the extracted blocks (rf at tt, 1.22 GHz).
 gds:
 	$(PYTHON_EXE) layout/draw.py $(DRAWN)
 
@@ -38,6 +39,7 @@ layout: gds
 	@for b in $(DRAWN); do $(SIGNOFF) extract signoff/$$b.toml $$b || exit 1; done
 	@for b in $(DRAWN); do $(PYTHON) -c 'import json, sys; f = json.load(open(sys.argv[1]))["figures"]; \
 	  print(*(f"{k} = {v:.1f}" for k, v in f.items() if k.endswith(("area_um2", "wiring_fF"))))' build/signoff/$$b/report.json; done
+	$(SIGNOFF) sim $(CONFIG) rf --corner tt --samples 0 --at fin=1.22e9 --out build/signoff/layout-rf
 
 test:
 	$(PYTHON) -m pytest -q tests
