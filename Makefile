@@ -25,7 +25,7 @@ cal: rtl
 # that the sign-off's four corners leave out (benches/crossings.toml). Outside CI; the results go
 # into the design notes.
 crossings: rtl
-	$(SIGNOFF) sim benches/crossings.toml rf dac stab margins cosim_smoke --out build/signoff/crossings
+	$(SIGNOFF) sim benches/crossings.toml rf dac stab margins cosim_smoke holdleak --out build/signoff/crossings
 
 # The drawn core: GDS of each drawn block (build/gds), then each block's own sign-off (DRC, LVS,
 # extraction and its row), its extracted netlist (build/extracted), the areas and wiring, and the

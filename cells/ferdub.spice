@@ -4,7 +4,7 @@
 * that DC benches can force codes and steps. ferdub adds the calibration controller, co-simulated
 * in Icarus through d_cosim (cells/ctl.spice), and is what the whole-circuit benches run.
 *
-* Signal path (the ferdub architecture, section 1): IN and REF -> splitter (hold T-network,
+* Signal path (the ferdub architecture, section 1): IN and REF -> splitter (hold switch,
 * Cherry-Hooper) -> SP/SN -> port A (Gilbert quad, through its iso switches) and -> followers ->
 * RT -> BP/BN -> port B (lower pair); Gilbert loads GP/GN -> CML buffer -> OUTP/OUTN -> next
 * divider; OUTP/OUTN -> comparator (during calibration) -> CMP -> controller.
@@ -18,7 +18,8 @@
 *   OP -> TB_N, ON -> TB_P.
 * The minus passes reverse the step and the SAR inverts the comparator's sense.
 *
-* Estimated wire loads (schematic only; the drawn core replaces them with extracted capacitance):
+* Estimated wire loads of the runs between blocks: the drawn follower, Gilbert cell and splitter
+* are extracted block by block, and no wiring between blocks is drawn yet, so these stay:
 * about 0.1 fF/um of metal 1-2 over substrate, from a floor plan with the splitter, followers and
 * quad within 60 um of each other and the buffer 40 um away.
 .subckt ferdub_core IN REF IBIAS OUTP OUTN HOLD CAL SA_P SA_N SB_P SB_N

@@ -9,9 +9,9 @@ mismatch sample (the ferdub specification, section 1).
 
 ```
                 HOLD
- IN ──Rsrc──[hold T-network]┐
+ IN ──Rsrc──[hold switch]────┐  (gate and body fed through large resistors; shunt to REF in HOLD)
                             ├─ splitter (Cherry-Hooper) ─SP/SN─┬─[iso]─► port A: Gilbert quad
- REF ──────[matching sw]────┘   trim A (6 b) at its TIA inputs │
+ REF ──Rsrc─[matching sw]───┘   trim A (6 b) at its TIA inputs │
                                                                └─ followers ─RT─► port B: lower pair
                                                                   trim B (6 b) behind RT
  Gilbert loads ─GP/GN─► CML buffer ─OUTP/OUTN─► next divider (30 fF a side)
@@ -24,7 +24,9 @@ mismatch sample (the ferdub specification, section 1).
 At enable the controller holds the input at REF and, for each port in turn, switches the other
 port fully with a DC step of each sign and searches that port's 6-bit trim by successive
 approximation; each port's code is the mean of its two nulls, which cancels every offset behind
-the Gilbert cell. 32 cycles of the 25 MHz clock, 1.28 us (the ferdub architecture, section 3).
+the Gilbert cell. Each pass lets the new step settle for three cycles before its six decisions:
+at most 40 cycles of the 25 MHz clock, 1.6 us (the ferdub architecture, section 3, with the
+settle cycles the design notes give the reason for).
 
 ## Layout of the repository
 
@@ -32,8 +34,8 @@ the Gilbert cell. 32 cycles of the 25 MHz clock, 1.28 us (the ferdub architectur
 |---|---|
 | `cells/*.spice` | one block a file, hand-written SPICE: `bias`, `splitter`, `follower`, `gilbert`, `servo` (the output's DC servo on the Gilbert loads), `buffer`, `trimdac`, `comparator`; `ferdub.spice` is the analog top the benches include, `ctl.spice` the controller's co-simulation glue |
 | `rtl/` | `ferdub_cal.sv` (the calibration controller) and its one-vector wrapper for ngspice's d_cosim |
-| `benches/` | ngspice decks: `top`, `rf`, `dac`, `stab`, `servostab` (the DC servo's loop gain); `host.inc` is the host's supply and V/R bias current |
-| `tools/` | Python measurement code: raw-file reader and harmonics by FFT over whole periods (`ferdub_meas.py`), the RF benches' figures (`rfpost.py`), the calibration command benches (`calbench.py`) |
+| `benches/` | ngspice decks: `top`, `rf`, `dac`, `stab`, `servostab` (the DC servo's loop gain), `margins` (tails' headroom, step B's split), `holdleak` (the tone at the ports in HOLD, the tone-on shift), `cmpfilt` (the comparator's input filter), `cosim_smoke`, and each drawn block's own deck; `host.inc` is the host's supply and V/R bias current, `tone.inc` and `stim.inc` the VCO tap, REF, clock and enable that the calibration benches share; `crossings.toml` runs the shortest benches at the crossings outside the four corners (`make crossings`) |
+| `tools/` | Python measurement code: raw-file reader and harmonics by FFT over whole periods (`ferdub_meas.py`), the RF benches' figures (`rfpost.py`), the calibration command benches (`calbench.py`: `resid`, `hold`, `ledger`), the hold bench's figures (`holdpost.py`) |
 | `layout/` | `draw.py`, the one klayout.db script that draws the core's blocks (follower, Gilbert cell, splitter) into `build/gds/`; `picture.py`, the picture `docs/core.png` |
 | `signoff/` | `ferdub.toml` (cells, benches, the project's own rows, planted faults), the locked `ferdub.limits.toml`, `pending` (what is not met or not built yet), and one configuration of kind analog for each drawn block (`follower.toml`, `gilbert.toml`, `splitter.toml`) |
 | `tests/` | pytest cases for the measurement code; `cases/` holds the generator of their raw-file inputs (made at test time), `faults/` the planted test bugs |

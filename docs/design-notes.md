@@ -494,3 +494,21 @@ made them and whether it was the schematic (no layout is drawn yet).
   wiring, most of it on DC nets and the hold network); the margin at ss_hot has to come from
   the circuit sized against the extracted blocks, or from a floor plan where stage 1, stage 2
   and the loads sit in one row so that TA needs no column across other rows.
+
+## Crossings outside the four corners (run once, outside CI)
+- Run: `make crossings` (benches/crossings.toml: the drawn follower, Gilbert cell and splitter
+  extracted, the rest schematic), on the final design of this round; stopped part-way to free
+  the machine for the whole sign-off run, so `holdleak` and `cosim_smoke` were not reached at any
+  crossing and the figures below are all that ran. Crossings: ss 1.62 V -20 C with typical
+  resistors (ss_cold_rtyp); ff 1.62 V 85 C (ff_hot_low); ff 1.98 V -20 C with high resistors and
+  capacitors (ff_rhigh); ss 1.62 V with low resistors and capacitors at -20 C and 85 C
+  (ss_rlow_cold, ss_rlow_hot).
+- `rf` at 1.22 / 1.25 GHz: h2 224.7 / 209.8 mVpp (ff_hot_low), 211.5 / 201.9 (ss_rlow_hot), 347 to
+  510 elsewhere; drive A 284 mV or more, drive B 265 mV or more; output DC 0.025 of the carrier or
+  less. Nothing stops working; h2 at ss_rlow_hot sits 12 mVpp over the 200 mVpp row.
+- `dac`: spans 24.96 to 27.75 mV (A) and 24.92 to 27.69 mV (B): the rows' 24 mV holds; span A at
+  ff_rhigh and span B at ss_rlow_hot pass the plan's 27.4 mV window by 0.3 mV (LSB 0.88 mV).
+- `stab`: 91.8 to 103.1 degrees.
+- `margins`: the stepped-off lower-pair device at 155 ppm or less; the lower pair's tails out of
+  saturation at every crossing but ff_rhigh (-66 to -165 mV), as at the four corners (the
+  tails-headroom note above).
