@@ -228,8 +228,9 @@ made them and whether it was the schematic (no layout is drawn yet).
 
 ## Leakage ledger: what parts the calibrated codes from the carrier's best (before the corner work)
 - Run: `signoff sim signoff/ferdub.toml ledger --corner tt,ss_hot,ss_cold,ff_cold --samples 0`
-  (schematic, no mismatch; the bench `ledger` of tools/calbench.py). Codes after calibration
-  (tone held) and the figures at those codes with the tone running:
+  (schematic, no mismatch; the bench `ledger` of tools/calbench.py, then with forced-code runs of
+  14 tone periods, which read the ports' tone-on shift before it had built up; it now runs 64).
+  Codes after calibration (tone held) and the figures at those codes with the tone running:
 
   | corner | codes | sup dB | gap A / B (codes) | best by A alone / B alone (dB) | port DC shift A / B (% of drive) | port HD2 A / B (dBc) | tone at ports in HOLD (% of drive) | non-offset (dBc) |
   |---|---|---|---|---|---|---|---|---|
@@ -249,13 +250,11 @@ made them and whether it was the schematic (no layout is drawn yet).
   these figures, since the ledger calibrates with the tone held; it is what the `hold` bench
   judges.
 - Where the splitter makes them (scratch probe of the `ledger` deck with more nodes saved, codes
-  32, tone on minus off): at ss_hot the pair gates after the up-shift already carry HD2 of
-  -36.6 dBc (AP, single-ended: the IN side alone swings, 85 mV of common mode), the TIA inputs
-  -45 dBc, the splitter outputs -39.6 dBc with +1.8 mV of DC shift that is not at the TIA inputs
-  (-0.03 mV): stage 2 rectifies. Its pair runs at Vgs - Vth = 30 mV at ss_hot (weak inversion,
-  gm/I = 13 /V) with 190 mV of differential swing at its inputs, and the common-mode fundamental
-  at its inputs (16.5 mV at ss_hot, 10 mV at tt) times the differential swing gives both the
-  differential HD2 and the DC shift. At tt the same terms are -54.3 dBc and +0.45 mV.
+  32, tone on minus off, 14 periods): at ss_hot the pair gates after the up-shift already carry
+  HD2 of -36.6 dBc (AP, single-ended: the IN side alone swings, 85 mV of common mode), the TIA
+  inputs -45 dBc, the splitter outputs -39.6 dBc with +1.8 mV of DC shift. Read after 14 periods
+  this looked like stage 2's; a 200-period probe put it in stage 1 (the note on the splitter's
+  tone-on shift below).
 
 ## Tails out of saturation at the slow corners (design review R2; open)
 - Symptom: `margins` (schematic, codes 32, tone running, least Vds - Vdsat over the last 8
@@ -319,19 +318,26 @@ made them and whether it was the schematic (no layout is drawn yet).
   cycles and the calibration 40 at most, 1.6 us (cosim_smoke: 1.54 us at tt; the row is 2 us).
 
 ## Splitter: tone-on DC shift and HD2 at the outer corners (open)
-- Symptom: `ledger` after the up-shift fix (schematic, no mismatch): nominal suppression after
-  calibration 43.3 dB (tt), 33.5 (ss_hot), 35.5 (ss_cold), 37.1 (ff_cold), against the plan's
-  40 dB; each port's DC with the tone on against off +0.37 mV (tt), +1.7 (ss_hot), -0.47
-  (ss_cold), -0.65 (ff_cold), the same at both ports (0.1 to 0.66 % of the drive; the plan asks
-  0.1 %); port HD2 -46.9 to -57.7 dBc (the plan asks -60).
+- Symptom: `ledger` after the up-shift fix (schematic, no mismatch, 14 tone periods): nominal
+  suppression after calibration 43.3 dB (tt), 33.5 (ss_hot), 35.5 (ss_cold), 37.1 (ff_cold),
+  against the plan's 40 dB; each port's DC with the tone on against off +0.37 mV (tt), +1.7
+  (ss_hot), -0.47 (ss_cold), -0.65 (ff_cold), the same at both ports; port HD2 -46.9 to -57.7 dBc
+  (the plan asks -60). With 64 periods, once the shift has built up (the notes on the top bench
+  and the hold): 35.9, 26.5, 38.5 and 57.2 dB, shifts 0.13 to 2.6 mV (0.03 to 1.0 % of the drive;
+  the plan asks 0.1 %), with the new hold, the servo and the extracted follower and Gilbert cell.
 - Cause (scratch probes of the `ledger` deck at codes 32, nodes along the path): the shift is made
-  in stage 2, the TIA. Its inputs carry a common-mode fundamental of 8 to 17 mV (stage 1's
-  common-mode rejection at 1.22 GHz rests on the neutralising capacitors, gate capacitors in
-  depletion that do not track the sources' junction capacitance over the corners) beside 200 mV
-  of differential swing; the TIA's common tail passes the common mode as a current through its
-  capacitance (about 140 fF), which multiplies the differential signal into DC and HD2. At
-  ss_hot the TIA pair runs at Vgs - Vth = 30 mV.
-- Tried, each at ss_hot and tt (probe of SP - SN, codes 32; shift in mV, HD2 in dBc):
+  in stage 1 and builds up over about 20 ns. After 14 periods it showed at SP - SN (+0.36 mV at
+  tt) with an opposite part still on the pair gates (AP - AN -0.32 mV), which the first reading
+  took for stage 2's; after 200 periods AP - AN is back at 0 (the up-shift network restores its
+  DC through 20 kohm) and the whole shift stands at the TIA inputs (-0.86 mV) and outputs
+  (+1.08 mV). Stage 1 is driven single-ended: its IN-side gate carries the whole tone and 87 mV
+  of common mode, so its two devices compress unequally and their mean currents part. Stage 1's
+  common-mode rejection at 1.22 GHz also rests on the neutralising capacitors, gate capacitors in
+  depletion that do not track the sources' junction capacitance over the corners, which leaves
+  8 to 17 mV of common mode at the TIA inputs and the TIA's HD2 (at ss_hot its pair runs at
+  Vgs - Vth = 30 mV).
+- Tried, each at ss_hot and tt (probe of SP - SN after 14 periods, codes 32; shift in mV, HD2 in
+  dBc; the shifts read early, so they rank the attempts rather than give their final values):
   1. up-shift bypass capacitor twice as large: drive +6 %, shift 1.8 -> 2.9 at ss_hot; no.
   2. TIA pair W=36 (stronger inversion): ss_hot shift 2.6, HD2 -40.6; tt HD2 -56; no.
   3. TIA tail 1.8 mA (pull-ups W=133): ss_hot shift 1.13, HD2 -39.4; tt shift 0.0, HD2 -56.8;
@@ -343,9 +349,9 @@ made them and whether it was the schematic (no layout is drawn yet).
      W=3 to 5 um: under-neutralised at every size tried (TIA-input common mode 25 to 32 mV).
   6. TIA on split tails with a 100 ohm degeneration resistor, with and without 33 % more current:
      drive at ss_hot 326 -> 241 to 247 mV (row drive_a at 1.25 GHz would fail), shift 2.2 to 2.3.
-- Fix: not yet. What is left: stage-1 common-mode rejection that does not rest on matching
-  unlike capacitances (a single-ended-to-differential input stage), or a TIA whose tail carries
-  no common-mode current at RF.
+- Fix: not yet. What is left: a stage 1 that sees the tone differentially (a single-ended-to-
+  differential input stage ahead of it), with common-mode rejection that does not rest on
+  matching unlike capacitances.
 
 ## The extracted core misses the carrier at ss_hot (layout; open)
 - Symptom: `rf` at 1.22 GHz with the drawn follower and Gilbert cell extracted (splitter still
@@ -512,3 +518,17 @@ made them and whether it was the schematic (no layout is drawn yet).
 - `margins`: the stepped-off lower-pair device at 155 ppm or less; the lower pair's tails out of
   saturation at every crossing but ff_rhigh (-66 to -165 mV), as at the four corners (the
   tails-headroom note above).
+
+## The drawn splitter's extraction and the main function at typical (layout; open)
+- Symptom: the whole sign-off with all three drawn blocks extracted, stopped after its first
+  eight `top` runs at tt: 23.9 to 35.5 dB after calibration, six of the eight under the 30 dB of
+  function_typ; with the splitter schematic (the follower and the Gilbert cell extracted) the ten
+  tt samples gave 30.05 to 48.1 dB (`signoff sim ... top --samples 10`). The ledger at tt with
+  no mismatch: 34.1 dB extracted against 41.4 dB schematic (its run at the time).
+- Cause: besides the drive lost to wiring (the note above), the drawn splitter's P and N nets
+  carry unequal capacitance, ap 46.6 fF against an 34.9 fF (the neutralising capacitors' pocket
+  sits on ap, as in the schematic, but its wiring does not match on an) and s1p 32.2 against
+  s1n 35.7 fF: the two sides' phases part, which is a fundamental that no offset trim removes.
+- Fix: not yet; the splitter's layout key stays out of signoff/ferdub.toml (its own sign-off,
+  DRC and LVS, passes) until dummies balance its P and N nets and a one-row floor plan gives
+  back the drive; pending, layout-core.
