@@ -66,77 +66,71 @@ Magic, LVS, extraction, the block's row) and prints each block's area and wiring
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ferdub.toml` on this machine (8 cores,
-23.8 minutes), on the **schematic**: the hand-written netlists with junction areas and estimated
-wire loads. That run was made before any block was drawn; no model exists yet. The drawn blocks
-and their extracted figures are in the next section. Worst values over the corners (tt; ss 1.62 V 85 C; ss 1.62 V -20 C; ff 1.98 V -20 C)
-and, where a row asks, ten fixed-seed mismatch samples at each. `signoff/pending` lists what is
-not met and what is not built.
+What the design is: the follower and the Gilbert cell **extracted** from their drawn layouts (C
+only), the splitter drawn and signed off on its own but simulated from its **schematic** in the
+whole circuit (its extraction is not balanced yet: `signoff/pending`, layout-core), every other
+block **schematic** with estimated wire loads. No model exists yet. Corners: tt; ss 1.62 V 85 C;
+ss 1.62 V -20 C; ff 1.98 V -20 C. Each figure names the run that made it:
 
-The whole run above predates the output DC servo (cells/servo.spice), which replaced a fixed
-DC-cancel sink, and the longer tone intervals that `rf` and `top` now run so that the servo has
-settled in each spectrum window. Runs since, one bench at a time with `signoff sim`, schematic,
-nominal: `top` at tt 39.3 dB after calibration and 31.0 dB before it, 7.35 mA; after calibration
-29.9 dB at ss_hot, 35.4 dB at ss_cold, 43.2 dB at ff_cold. The fixed sink in the same `top` timing gave 38.8 dB at tt and 29.0 dB at
-ss_hot: the drop from the 42.8 dB of the whole run is the ports' own DC settling with the tone
-on, which a spectrum taken 5 periods after the tone starts did not see (design notes). `top` at tt
-over the 10 fixed-seed samples of function_typ: 31.7 to 50.7 dB after calibration (sample 8
-worst), 7.18 to 7.46 mA. The rows of the table for
-suppression, current and second harmonic have not been rerun whole since.
+- *whole run*: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone of this design
+  (every bench, every corner, the rows' mismatch samples); its verdict and time are below;
+- *quick*: `signoff sim signoff/ferdub.toml rf dac stab servostab margins holdleak cmpfilt
+  cosim_smoke --samples 0` on this design, four corners, no mismatch;
+- *ledger*: `signoff sim signoff/ferdub.toml ledger --samples 0`, four corners, no mismatch, on
+  this design but with the hold switch's body resistor at 220 kohm (now 110 kohm);
+- *top tt*: `signoff sim signoff/ferdub.toml top --corner tt --samples 10` on this design.
 
-| Row (the ferdub specification, section 4) | Limit | Figure (worst, where) | State |
+| Row (the ferdub specification, section 4) | Limit | Figure (worst, where; run) | State |
 |---|---|---|---|
-| Fundamental suppression after calibration, tt, 10 samples (function_typ) | >= 30 dB | 32.9 dB (sample 10); 32.9 to 54.9 dB | met, schematic |
-| Fundamental suppression after calibration, every corner, 10 samples each | >= 30 dB | 28.0 dB (ss_cold sample 1); 4 of 40 under | pending |
-| Fundamental suppression before calibration (printed) | - | 21.2 to 54.9 dB over 40 runs | printed |
-| Second harmonic at 2.44 GHz into 30 fF a side | >= 200 mVpp, extracted core | 232 mVpp (ss_hot) | met on the schematic; the core is not drawn (pending) |
-| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 217 mVpp (ss_hot, 2.5 GHz) | met, schematic |
-| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 281 / 252 mV (ss_hot, 1.25 GHz) | met, schematic |
-| Trim span, port A / port B | >= 24 mV | 26.3 (tt) / 24.5 mV (ss_cold) | met, schematic |
-| Residual offset after calibration, port A / port B, 10 samples | <= 1 mV | 0.73 / 0.58 mV | met, schematic |
-| Raw offset before calibration, port A / port B (printed) | - | -8.2 to 3.6 / -5.4 to 3.8 mV | printed |
-| Calibration time after enable, 25 MHz | <= 2 us | 1.24 us | met, schematic |
-| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 6.69 mA | met, schematic |
-| Splitter loop phase margin | >= 45 deg | 90.2 deg (ss_cold) | met, schematic |
+| Main function at tt, 10 samples (function_typ) | >= 30 dB | 30.05 dB (sample 3); 30.05 to 48.1 dB (top tt) | met, extracted follower and Gilbert cell |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 23.4 dB (ss_hot); 10 of 40 under 30 (9 at ss_hot, 29.6 dB at ss_cold); per corner worst / nominal: tt 30.05 / 34.1, ss_hot 23.4 / 25.4, ss_cold 29.6 / 37.4, ff_cold 35.4 / 51.6 (whole run) | pending |
+| Suppression before calibration (printed) | - | 17.4 to 31.6 dB over the tt samples (top tt) | printed |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 242 mVpp (ss_hot; quick) with the splitter schematic; 190 mVpp with all three blocks extracted | met with the splitter schematic; the extracted core is pending (layout-core) |
+| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 225.7 mVpp (ss_hot, 2.5 GHz; quick) | met |
+| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 273.0 / 252.1 mV (ss_hot, 1.25 GHz; quick) | met |
+| Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold; quick) | met |
+| Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.62 / 0.76 mV (whole run) | met |
+| Offset before calibration (printed), port A / port B | - | -13.7 to 9.8 / -9.2 to 8.7 mV (whole run) | printed |
+| Calibration time after enable, 25 MHz | <= 2 us | 1.56 us (top tt) | met |
+| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.18 mA (top tt, no mismatch); 7.01 to 7.31 mA over the samples | met |
+| Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold; quick) | met |
 | Model against transistors | within 3 dB | no model yet | pending |
-| Controller bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | pending |
+| Controller bench, reset test, flow | 0, 0, 0, slack >= 0 | not built yet | pending |
 
-The drawn core (`make layout`, 57 s; each block's `signoff run signoff/NAME.toml` took 13 to 27 s
-with other runs on the machine, the follower's including its planted layout fault, which LVS
-catches). Every block is DRC clean in the kit's KLayout
-deck and Magic's full rules, and LVS matched:
+The project's own rows, from the design review (the review table, docs/review.md, says which
+finding each answers):
+
+| Row | Limit | Figure (worst, where; run) | State |
+|---|---|---|---|
+| Output DC against the carrier, 0.8 to 1.25 GHz in (output_crosses_zero) | <= 0.3 | 0.045 (ss_hot, 0.8 GHz; quick) | met |
+| Output DC servo's phase margin (servo_stability) | >= 45 deg | 57.6 deg (ss_cold; quick) | met |
+| Tone at each port while HOLD is high (hold_leak_a/b) | <= 1 % | 0.74 / 0.75 % (ss_hot; quick) | met |
+| Codes with the tone running through calibration against held (hold_codes) | <= 1 | 0 at tt, ss_hot and ss_cold ({FF_HC} at ff_cold) (whole run) | met |
+| Residual at the tone-running codes (hold_residual_a/b) | <= 1 mV | 0.61 / 0.10 mV (ss_cold) (whole run) | met |
+| Suppression at the tone-running codes (hold_suppression) | >= 30 dB | 26.5 dB (ss_hot); tt 36.3, ss_cold 38.7 dB (whole run) | pending |
+| Nominal suppression after calibration (nominal_suppression) | >= 40 dB | 26.5 dB (ss_hot); 35.9 tt, 38.5 ss_cold, 57.2 ff_cold (ledger) | pending |
+| Leakage other than offsets (nonoffset_leakage) | <= -45 dBc | -26.5 dBc (ss_hot; ledger) | pending |
+| Each port's DC shift with the tone on (tone_shift_a/b, printed) | 0.3 mV | 2.59 / 2.67 mV (ss_hot; quick) | printed |
+| Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 / -50.3 dBc (ss_cold; quick) | printed |
+| Tails' headroom with the tone running (tail_headroom) | >= 50 mV | -119.3 mV (ss_cold, the lower pair's tails; quick) | pending |
+| Stepped-off lower-pair device's current (step_b_split) | <= 1000 ppm | 72 ppm (ss_hot; quick) | met |
+| Comparator filter's loss at 1.22 GHz (cmp_filter_db) | >= 50 dB | 41.1 dB (ff_cold; quick) | pending |
+| Comparator filter's settling at ss_cold (cmp_filter_settle) | <= 0.1 LSB | 0.049 LSB (quick) | met |
+| Controller and comparator around a bench model (controller_code_a/b) | 22, 40 | 22 and 40 at the four corners (quick) | met |
+
+The drawn core (`make layout`, about a minute: each block's `signoff run signoff/NAME.toml`, the
+follower's with its planted layout fault, which LVS catches, then the extractions, the areas and
+`rf` at tt on the extracted blocks). Every block is DRC clean in the kit's KLayout deck and in
+Magic's full rules, and LVS matched:
 
 | Block | Area | Wiring (extracted) | Own row, worst of the four corners |
 |---|---|---|---|
-| follower | 1938 um2 | 279 fF | gain 0.982 (>= 0.93) |
+| follower | 1938 um2 | 280 fF | gain 0.98 (>= 0.93) |
 | gilbert | 4338 um2 | 357 fF | step symmetry 1.000 (0.95 to 1.05) |
-| splitter | 19432 um2 | 1347 fF | DC gain 2.94 (>= 1.5); bandwidth, outputs unloaded, 1.16 to 1.63 GHz (printed) |
+| splitter | 18614 um2 | 1341 fF | DC gain 2.9 (>= 1.5); gain at 1.22 GHz, outputs unloaded, 1.8 (printed) |
 
-`rf` with all three drawn blocks extracted (run rfx), against the same run with the splitter
-schematic (run rf0, follower and Gilbert cell extracted), at 1.22 GHz: tt 308 / 369 mVpp, drive A
-317 / 347 mV, drive B 291 / 318 mV; ss_hot 190 / 238 mVpp, 251 / 278 mV, 219 / 240 mV. The
-extracted core misses h2_core, drive_a (at 1.25 GHz) and drive_b at ss_hot (pending; design
-notes, "The drawn splitter against the drive"). `stab` on the extracted splitter: 101.1 deg at
-tt and 94.6 deg at ss_cold. `top` at tt with the follower and Gilbert cell extracted: 43.2 dB of
-suppression after calibration with no mismatch, and 35.0 to 51.9 dB over the ten fixed-seed
-samples of function_typ (the schematic's run gave 32.9 to 54.9 dB); `top` was not rerun with the
-reworked splitter.
+Planted faults: `tests/faults/trim_msb_half.patch` (the trim DAC's bit 5 at half weight), caught
+by `dac` in the whole run; `tests/faults/follower_body_open.patch` (the followers' body taps on
+the wrong net), caught by LVS in `signoff/follower.toml`.
 
-The project's own rows, from the design review:
-
-| Row | Limit | Figure | State |
-|---|---|---|---|
-| Output DC against the second harmonic, 0.8 to 1.25 GHz in (output_crosses_zero, R5) | <= 0.3 | 0.059 (ss_hot, 0.8 GHz); 0.017 to 0.059 over four corners and four frequencies, `signoff sim` of `rf`, after the DC servo | met, schematic |
-| Output DC servo, phase margin of its loop (servo_stability) | >= 45 deg | 64.2 deg (ss_cold); 64 to 80 deg over the four corners, `signoff sim` of `servostab` | met, schematic |
-| Codes with the tone running through calibration against held (hold_codes, R7) | <= 1 | 2 at tt, 14 at ss_cold | pending |
-| Controller and comparator around a bench model: codes 22 and 40 | = 22, = 40 | 22 and 40 at all four corners | met, schematic comparator |
-| Port HD2 at 1.22 GHz (printed, budget -51 dBc) | - | -41.3 (A), -45.8 dBc (B) at ss_hot | printed |
-
-`.ci/run` in a fresh clone of this repository (tests, then the same whole sign-off run, ending
-`SIGNOFF OPEN`) took 1409 s on 8 cores. Bench run times in the whole run (one ngspice thread each): `top` 112 to 171 s, `resid` 117 to
-147 s, `hold` 451 to 530 s, `rf` 7 to 14 s, `dac` 5 to 7 s, `stab` under 2 s. Since the output DC servo, which needs the tone to run longer
-(64 periods) before each spectrum: `rf` 33 to 57 s over its 16 runs (two at a time), and `top` 271 s
-against 238 s for the fixed-sink version run side by side on the same load (+14 %); `servostab` 5 to
-9 s. The planted fault
-(`tests/faults/trim_msb_half.patch`, the trim DAC's bit 5 at half weight) was caught by the `dac`
-bench.
+{WHOLE_RUN}
