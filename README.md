@@ -105,7 +105,7 @@ finding each answers):
 | Output DC against the carrier, 0.8 to 1.25 GHz in (output_crosses_zero) | <= 0.3 | 0.045 (ss_hot, 0.8 GHz; quick) | met |
 | Output DC servo's phase margin (servo_stability) | >= 45 deg | 57.6 deg (ss_cold; quick) | met |
 | Tone at each port while HOLD is high (hold_leak_a/b) | <= 1 % | 0.74 / 0.75 % (ss_hot; quick) | met |
-| Codes with the tone running through calibration against held (hold_codes) | <= 1 | 0 at tt, ss_hot and ss_cold ({FF_HC} at ff_cold) (whole run) | met |
+| Codes with the tone running through calibration against held (hold_codes) | <= 1 | 0 at all four corners (whole run) | met |
 | Residual at the tone-running codes (hold_residual_a/b) | <= 1 mV | 0.61 / 0.10 mV (ss_cold) (whole run) | met |
 | Suppression at the tone-running codes (hold_suppression) | >= 30 dB | 26.5 dB (ss_hot); tt 36.3, ss_cold 38.7 dB (whole run) | pending |
 | Nominal suppression after calibration (nominal_suppression) | >= 40 dB | 26.5 dB (ss_hot); 35.9 tt, 38.5 ss_cold, 57.2 ff_cold (ledger) | pending |
@@ -133,4 +133,10 @@ Planted faults: `tests/faults/trim_msb_half.patch` (the trim DAC's bit 5 at half
 by `dac` in the whole run; `tests/faults/follower_body_open.patch` (the followers' body taps on
 the wrong net), caught by LVS in `signoff/follower.toml`.
 
-{WHOLE_RUN}
+The whole run: `.ci/run` in a fresh clone with an empty HOME (install, `make rtl`, `make gds`,
+24 pytest cases passed, then `signoff run` on each configuration) exited 0 in 4379 s on 8
+cores: `signoff/ferdub.toml` SIGNOFF OPEN in 4339 s (23 of 35 rows met; every row missed is on
+`signoff/pending`; the planted trim fault caught), `follower`, `gilbert` and `splitter` SIGNOFF
+PASS in 13 to 20 s each. Bench run times in it, eight side by side with one ngspice thread each:
+`top` about 8 minutes a run (44 runs, 47 minutes in all), `hold` about 15 minutes, `ledger`
+about 10, `resid` about 3, `rf` under a minute. The 30-minute aim is missed (pending, ci-time).
