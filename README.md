@@ -137,6 +137,6 @@ The whole run: `.ci/run` in a fresh clone with an empty HOME (install, `make rtl
 24 pytest cases passed, then `signoff run` on each configuration) exited 0 in 4379 s on 8
 cores: `signoff/ferdub.toml` SIGNOFF OPEN in 4339 s (23 of 35 rows met; every row missed is on
 `signoff/pending`; the planted trim fault caught), `follower`, `gilbert` and `splitter` SIGNOFF
-PASS in 13 to 20 s each. Bench run times in it, eight side by side with one ngspice thread each:
+PASS in 9 to 13 s each. Bench run times in it, eight side by side with one ngspice thread each:
 `top` about 8 minutes a run (44 runs, 47 minutes in all), `hold` about 15 minutes, `ledger`
 about 10, `resid` about 3, `rf` under a minute. The 30-minute aim is missed (pending, ci-time).
