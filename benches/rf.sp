@@ -14,10 +14,7 @@
 .include host.inc
 .include ../cells/ferdub.spice
 vgate gate 0 1
-bgen gen 0 v = vref + ain*sin(2*pi*fin*time)*v(gate)
-rsrc gen in {rsrc}
-vref refs 0 {vref}
-rref refs ref {rsrc}
+.include tone.inc
 vclk clks 0 0
 rclk clks clk 50
 ven ens 0 0
