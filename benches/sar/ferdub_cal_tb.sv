@@ -1,0 +1,290 @@
+// ferdub_cal_tb: the calibration controller's self-checking bench (the ferdub specification,
+// section 5: "Logic has a self-checking bench around the model"; the ferdub architecture,
+// sections 3 and 5, bench `sar`).
+//
+// Around the controller stands a behavioural model of the DC path as calibration sees it: input
+// held at REF, one port stepped fully so that the Gilbert cell passes the other port's DC to the
+// output, and the StrongARM comparator at the buffer output. With port B stepped "+" the
+// comparator sees GAIN * VA + VOS_OUT (+ its own offset and noise), with port B stepped "-" it sees
+// -GAIN * VA + VOS_OUT; likewise for port B with port A stepped. VA and VB are the ports' offsets
+// with their trims, input-referred: Vx + (ca - 32) LSB_A and Vy + (cb - 32) LSB_B, so a port's
+// null code is 32 - offset / LSB, a whole number only in the centre case. Trim A also moves port B a little
+// through the followers (KBA), which port B's search must absorb. The output-side offset is the
+// same in both signs of a pass, so only the sign alternation and the mean cancel it.
+//
+// The comparator decides on clk's fall from the codes set on the rise before, as in the ferdub
+// architecture, section 3. A step switched on the port lingers as a decaying error at the
+// comparator (TAU_STEP), which is why the controller lets a new step settle before it decides.
+//
+// Each check that fails prints one line and adds one to the failure count; the last lines are
+// `failures = N` and `checks = N`.
+
+`timescale 1ns / 100ps
+
+module ferdub_cal_tb;
+
+    localparam real TCLK     = 40.0;   // ns: 25 MHz calibration clock
+    localparam real LSB_A    = 0.80;   // mV a code at port A (25.5 mV of span over 32 codes)
+    localparam real LSB_B    = 0.78;   // mV a code at port B, a little apart from A's on purpose
+    localparam real GAIN     = 10.0;   // DC gain from either port to the comparator's input
+    localparam real KBA      = 0.05;   // port B moves by KBA of port A's trim step (followers)
+    localparam real E_STEP   = 100.0;  // mV at the comparator just after a step is switched
+    localparam real TAU_STEP = 20.0;   // ns; 0.09 mV left 140 ns later, where bit 5 is decided
+    localparam int  MAX_CYC  = 40;     // the controller's own bound: done within 40 cycles of en
+
+    logic       clk = 1'b0, en = 1'b0, cmp = 1'b0;
+    logic       hold, cal, done, sat;
+    logic [1:0] sa, sb;
+    logic [5:0] ca, cb;
+
+    ferdub_cal dut (.clk, .en, .cmp, .hold, .cal, .sa, .sb, .ca, .cb, .done, .sat);
+
+    always #(TCLK / 2) clk = ~clk;
+
+    int failures = 0, checks = 0;
+
+    // One check: counted; a failure prints a line that says what and when (no "=" in it, so that
+    // the line is never read as a figure).
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    // ---- The analog model
+
+    real vx, vy, vos_out, vos_cmp, sigma;   // the case's offsets (mV) and comparator noise (mV rms)
+    int  seed = 20261221;                   // fixed: the noise is the same on every run
+    real t_step = 0.0;                      // when the step last changed
+
+    always @(sa or sb) t_step = $realtime;
+
+    function automatic real port_a(input int code_a);
+        return vx + (code_a - 32) * LSB_A;
+    endfunction
+
+    function automatic real port_b(input int code_b, input int code_a);
+        return vy + (code_b - 32) * LSB_B + KBA * (code_a - 32) * LSB_A;
+    endfunction
+
+    // OUTP - OUTN at the comparator, noiseless, for a step and the codes. sign: +1 for "+", -1 for "-".
+    function automatic real v_cmp(input bit searched_b, input int sign, input int code_a, input int code_b);
+        real port;
+        port = searched_b ? port_b(code_b, code_a) : port_a(code_a);
+        return sign * GAIN * port + vos_out + vos_cmp;
+    endfunction
+
+    // The StrongARM decides while clk is low; its latch holds the decision for the next rise.
+    always @(negedge clk) if (cal) begin
+        real v;
+        case ({sa, sb})
+            4'b00_01: v = v_cmp(0, +1, ca, cb);
+            4'b00_10: v = v_cmp(0, -1, ca, cb);
+            4'b01_00: v = v_cmp(1, +1, ca, cb);
+            4'b10_00: v = v_cmp(1, -1, ca, cb);
+            default:  v = vos_out + vos_cmp;   // no port overdriven (the monitor flags what is illegal)
+        endcase
+        v += E_STEP * $exp(-($realtime - t_step) / TAU_STEP);
+        if (sigma > 0.0) v += sigma * $dist_normal(seed, 0, 1000) / 1000.0;
+        cmp <= (v > 0.0);
+    end
+
+    // ---- The reference: a floored search is the highest code (1..63) on the low side of the
+    // null, or 0 when there is none; it is found here by scanning every code, not by bisection.
+    function automatic int floor_ref(input bit searched_b, input int sign, input int code_a);
+        int r;
+        real v;
+        r = 0;
+        for (int c = 1; c < 64; c++) begin
+            v = searched_b ? v_cmp(1, sign, code_a, c) : v_cmp(0, sign, c, 32);
+            if (sign > 0 ? !(v > 0.0) : (v > 0.0)) r = c;   // plain: cmp = 0 keeps; inverted: cmp = 1
+        end
+        return r;
+    endfunction
+
+    // ---- Monitors that hold at every clock fall (the outputs change only on rises and on en)
+
+    logic sat_was = 1'b0;
+    always @(negedge en) sat_was = 1'b0;
+    always @(negedge clk) begin
+        check(sa != 2'b11 && sb != 2'b11, $sformatf("a port stepped both ways (sa %b, sb %b)", sa, sb));
+        check(sa == 2'b00 || sb == 2'b00, $sformatf("both ports stepped at once (sa %b, sb %b)", sa, sb));
+        if (sa != 2'b00 || sb != 2'b00)
+            check(hold && cal, "a step is on with hold or cal low");
+        if (done)
+            check(!hold && !cal && sa == 2'b00 && sb == 2'b00, "hold, cal or a step is on after done");
+        if (!en)
+            check(at_reset(), "an output is off its reset value while en is low");
+        if (en && sat_was)
+            check(sat, "sat fell while en stayed high");
+        sat_was = sat && en;
+    end
+
+    function automatic bit at_reset();
+        return ca == 6'd32 && cb == 6'd32 && !hold && !cal && sa == 2'b00 && sb == 2'b00 && !done && !sat;
+    endfunction
+
+    // ---- One calibration, traced rise by rise against the sequence of the controller's header
+
+    real t_en, t_done;
+    int  ref_a, ref_b, ref_c, ref_d;      // the last case's floored searches
+    logic [1:0] tr_sa [1:48];
+    logic [1:0] tr_sb [1:48];
+    logic [5:0] tr_ca [1:48];
+    logic [5:0] tr_cb [1:48];
+    logic       tr_hc [1:48], tr_done [1:48], tr_sat [1:48];
+
+    // en rises now; the outputs are sampled 1 ns after each of the next 48 rises.
+    task automatic trace_cal();
+        en = 1'b1;
+        t_en = $realtime;
+        t_done = -1.0;
+        for (int k = 1; k <= 48; k++) begin
+            @(posedge clk);
+            #1;
+            tr_sa[k] = sa; tr_sb[k] = sb; tr_ca[k] = ca; tr_cb[k] = cb;
+            tr_hc[k] = hold && cal; tr_done[k] = done; tr_sat[k] = sat;
+            if (done && t_done < 0.0) t_done = $realtime - 1.0;
+        end
+        check(t_done >= 0.0 && t_done - t_en <= MAX_CYC * TCLK,
+              $sformatf("done not within %0d cycles of en (%0.1f ns after it)", MAX_CYC, t_done - t_en));
+    endtask
+
+    // en rises `phase` ns after a clock rise.
+    task automatic run_cal(input real phase);
+        @(posedge clk);
+        #(phase) trace_cal();
+    endtask
+
+    // The header's sequence: rises 1, 2 synchronise en; A+ on 3..11, A- on 12..20, B+ on 21..29,
+    // B- on 30..38 (three settle cycles and six decisions each); done on 39. exact: noiseless,
+    // so sat is known rise by rise from the reference's searches.
+    task automatic check_sequence(input string name, input bit exact);
+        bit [3:0] ended;             // which passes have ended at 0 or 63 so far
+        int p;
+        bit running;
+        logic [1:0] want_sa, want_sb;
+        ended = 4'b0000;
+        for (int k = 1; k <= 48; k++) begin
+            p = k >= 3 ? (k - 3) / 9 : 0;   // pass 0..3 on rises 3..38
+            running = k >= 3 && k <= 38;
+            want_sa = !running ? 2'b00 : p == 2 ? 2'b01 : p == 3 ? 2'b10 : 2'b00;
+            want_sb = !running ? 2'b00 : p == 0 ? 2'b01 : p == 1 ? 2'b10 : 2'b00;
+            check(tr_sa[k] == want_sa && tr_sb[k] == want_sb,
+                  $sformatf("%s: rise %0d has sa %b sb %b, the sequence wants %b %b", name, k, tr_sa[k], tr_sb[k], want_sa, want_sb));
+            check(tr_hc[k] == running, $sformatf("%s: rise %0d has hold and cal %b", name, k, tr_hc[k]));
+            check(tr_done[k] == (k >= 39), $sformatf("%s: rise %0d has done %b", name, k, tr_done[k]));
+            // The searched code holds 32 while the new step settles (no decision is taken); the
+            // other code is 32 in A's passes and A's mean in B's.
+            if (running && (k - 3) % 9 < 4)
+                check((p < 2 ? tr_ca[k] : tr_cb[k]) == 6'd32, $sformatf("%s: a decision during the settling, rise %0d", name, k));
+            if (running)
+                check(p < 2 ? tr_cb[k] == 6'd32 : tr_ca[k] == tr_ca[48],
+                      $sformatf("%s: the code not searched moved on rise %0d", name, k));
+            if (exact) begin
+                if (k == 12) ended[0] = ref_a == 0 || ref_a == 63;
+                if (k == 21) ended[1] = ref_b == 0 || ref_b == 63;
+                if (k == 30) ended[2] = ref_c == 0 || ref_c == 63;
+                if (k == 39) ended[3] = ref_d == 0 || ref_d == 63;
+                check(tr_sat[k] == (ended != 0), $sformatf("%s: rise %0d has sat %b", name, k, tr_sat[k]));
+            end
+        end
+    endtask
+
+    // A case: en low for three cycles, one calibration from en rising `phase` ns after a clock
+    // rise, the codes against the reference. Noiseless (s = 0): equal to it; with noise: within
+    // one code of the noiseless reference.
+    task automatic one_case(input string name, input real x, y, o_out, o_cmp, s, phase);
+        int want_ca, want_cb;
+        bit exact;
+        vx = x; vy = y; vos_out = o_out; vos_cmp = o_cmp; sigma = s;
+        exact = s == 0.0;
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #1 check(at_reset(), $sformatf("%s: outputs not at reset with en low", name));
+        run_cal(phase);
+        ref_a = floor_ref(0, +1, 0);
+        ref_b = floor_ref(0, -1, 0);
+        want_ca = (ref_a + ref_b + 1) >> 1;
+        ref_c = floor_ref(1, +1, ca);   // port B's passes see the code that port A ended on
+        ref_d = floor_ref(1, -1, ca);
+        want_cb = (ref_c + ref_d + 1) >> 1;
+        check_sequence(name, exact);
+        if (exact) begin
+            check(ca == want_ca, $sformatf("%s: ca %0d, the reference (%0d + %0d + 1) >> 1 gives %0d", name, ca, ref_a, ref_b, want_ca));
+            check(cb == want_cb, $sformatf("%s: cb %0d, the reference (%0d + %0d + 1) >> 1 gives %0d", name, cb, ref_c, ref_d, want_cb));
+        end else begin
+            check(ca + 1 >= want_ca && ca <= want_ca + 1, $sformatf("%s: ca %0d, more than a code from %0d", name, ca, want_ca));
+            check(cb + 1 >= want_cb && cb <= want_cb + 1, $sformatf("%s: cb %0d, more than a code from %0d", name, cb, want_cb));
+        end
+        $display("case %s: a %0d b %0d ca %0d (reference %0d); c %0d d %0d cb %0d (reference %0d); sat %b",
+                 name, ref_a, ref_b, ca, want_ca, ref_c, ref_d, cb, want_cb, sat);
+    endtask
+
+    // en falls `phase` ns after rise `k` of a calibration: every output is back to reset at once.
+    task automatic abort_at(input string name, input int k, input real phase);
+        @(posedge clk);
+        #3 en = 1'b1;
+        repeat (k) @(posedge clk);
+        #(phase) en = 1'b0;
+        #0.2 check(at_reset(), $sformatf("%s: outputs not at reset 0.2 ns after en fell past rise %0d", name, k));
+    endtask
+
+    initial begin
+        logic [5:0] ca1, cb1;
+        vx = 0.0; vy = 0.0; vos_out = 0.0; vos_cmp = 0.0; sigma = 0.0;
+
+        // Offsets on both ports across the span, output-side offsets large enough to part the
+        // plus and minus searches by codes; en at several phases of the clock.
+        one_case("centre",         0.00,   0.00,   5.0,  0.0, 0.0,  1.0);
+        one_case("apart",          7.30, -11.60,  25.0,  1.5, 0.0, 39.0);
+        one_case("apart-swapped", -11.60,  7.30, -30.0, -2.0, 0.0, 17.3);
+        one_case("span-edges",    23.30, -23.90,  12.0,  0.7, 0.0,  5.5);
+        // Port A's plus search ends at 0 though its mean stays in range: sat rises after the first
+        // pass and must hold through the other three (checked rise by rise).
+        one_case("sat-sticky",    24.90,   3.10,  12.0,  0.0, 0.0, 22.0);
+        one_case("sat-cleared",    3.30,  -2.10,   8.0,  0.4, 0.0, 12.0);   // after en low, sat stays 0
+        check(!sat, "sat-cleared: sat high after a calibration that saturated nothing");
+        one_case("past-span",     35.00, -33.00,   6.0,  0.0, 0.0,  2.0);
+        check(ca == 6'd0 && cb == 6'd63 && sat, "past-span: codes not pinned at 0 and 63 with sat");
+        one_case("past-span-2",  -40.00,  45.00,  -6.0,  0.0, 0.0, 31.0);
+        check(ca == 6'd63 && cb == 6'd0 && sat, "past-span-2: codes not pinned at 63 and 0 with sat");
+        one_case("noisy",          3.10,  -4.40,  15.0,  0.5, 1.6, 11.0);   // 0.2 LSB rms at the port
+        one_case("noisy-2",      -12.20,   9.90,  -8.0, -0.3, 2.4, 27.0);   // 0.3 LSB rms
+
+        // en dropped in each pass, between clock edges, then a whole new calibration.
+        abort_at("abort in A+",  8, 13.3);
+        abort_at("abort in A-", 17, 29.1);
+        abort_at("abort in B+", 25,  7.7);
+        abort_at("abort in B-", 37, 35.2);
+        one_case("after-aborts",   7.30, -11.60,  25.0,  1.5, 0.0,  9.0);
+
+        // en held high after done starts nothing; then en low for 15 ns between two edges and
+        // high again, twice in a row: a new calibration each time, with the same result.
+        ca1 = ca; cb1 = cb;
+        repeat (12) @(posedge clk);
+        #1 check(done && ca == ca1 && cb == cb1 && !hold, "en held high after done: the controller moved");
+        for (int n = 1; n <= 2; n++) begin
+            @(posedge clk);
+            #4  en = 1'b0;
+            #15 check(at_reset(), $sformatf("en low after done (%0d): outputs not at reset", n));
+            trace_cal();
+            check_sequence($sformatf("again-%0d", n), 1);
+            check(ca == ca1 && cb == cb1, $sformatf("en again after done (%0d): codes %0d %0d, the first time %0d %0d", n, ca, cb, ca1, cb1));
+        end
+
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $finish;
+    end
+
+    // A bound in simulated time: a controller that never finishes must not hang the bench.
+    initial begin
+        #(2000 * TCLK);
+        $display("FAIL: the bench ran out of simulated time");
+        $fatal(1, "time-out");
+    end
+
+endmodule
