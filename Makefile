@@ -8,8 +8,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # Blocks drawn by layout/draw.py, each with its own configuration signoff/NAME.toml.
 DRAWN   := follower gilbert splitter
 
-.PHONY: all rtl typ cal test signoff gds layout crossings clean
-all: rtl
+.PHONY: all rtl va model sweeps typ cal test signoff gds layout crossings clean
+all: rtl va
 
 include rtl/Makefile.inc
 
@@ -40,6 +40,33 @@ layout: gds
 	@for b in $(DRAWN); do $(PYTHON) -c 'import json, sys; f = json.load(open(sys.argv[1]))["figures"]; \
 	  print(*(f"{k} = {v:.1f}" for k, v in f.items() if k.endswith(("area_um2", "wiring_fF"))))' build/signoff/$$b/report.json; done
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt --samples 0 --at fin=1.22e9 --out build/signoff/layout-rf
+
+# The behavioural model (model/ferdub.va), compiled by OpenVAF into the OSDI library that the model
+# bench and the sweeps load.
+OPENVAF ?= openvaf
+va: build/model/ferdub.osdi
+
+build/model/ferdub.osdi: model/ferdub.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
+# `make model`: the model bench at each corner with no mismatch, four side by side (each fits the
+# model from block runs at its corner, calibrates, and compares); then each corner's parameters,
+# printed with the run that made them, into build/model/params.json.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model: rtl va
+	@mkdir -p build/model
+	@pids=""; for c in $(MODEL_CORNERS); do \
+	  ($(SIGNOFF) sim $(CONFIG) model --corner $$c --samples 0 --out build/model/$$c > build/model/$$c.log 2>&1) & pids="$$pids $$!"; \
+	done; s=0; for p in $$pids; do wait $$p || s=1; done; \
+	for c in $(MODEL_CORNERS); do echo "== $$c"; grep -E '^ *(model\.)?[a-z_0-9]+ *=|sup_err|error' build/model/$$c.log | head -30; done; \
+	[ $$s -eq 0 ]
+	$(PYTHON) tools/sweeps.py collect $(MODEL_CORNERS)
+
+# `make sweeps`: input sweeps and long spectra on the model at each corner (outside CI), into
+# docs/model-sweeps.md and docs/model-*.png; needs matplotlib (pip install matplotlib).
+sweeps: va
+	$(PYTHON) tools/sweeps.py run
 
 test:
 	$(PYTHON) -m pytest -q tests
