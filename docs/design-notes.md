@@ -532,3 +532,41 @@ made them and whether it was the schematic (no layout is drawn yet).
 - Fix: not yet; the splitter's layout key stays out of signoff/ferdub.toml (its own sign-off,
   DRC and LVS, passes) until dummies balance its P and N nets and a one-row floor plan gives
   back the drive; pending, layout-core.
+
+## Model: one-pole port lags cannot reach the splitter's phase
+- Symptom: the `model` bench's first fit at tt (no mismatch) stopped: port A lags the input at the
+  IN and REF pins by 105 degrees at 1.22 GHz, past the 90 degrees of one pole.
+- Cause: the splitter and the followers act more like a delay than a pole: their gain is flat
+  past 4 GHz while the phase keeps turning.
+- Fix: each port's phase is a first-order all-pass in model/ferdub.va (flat gain, a lag of
+  2 atan(2 pi f tau)), which also keeps the band's gain flat in the sweeps.
+
+## Model: trim A moves port B
+- Symptom: the second fit left the model's response to port A's DC 27 % and port B's DC gain
+  20 % from the transistors', and the two responses 27 degrees apart against the model's 3.
+- Cause: the fit took each 4-code trim step as moving only its own port; trim A shifts SP/SN,
+  which the followers carry to port B (port A moved 2.93 mV and port B 2.87 mV in the step,
+  `model` at tt). And the quad switches later than its gates' tone: port B's DC comes out with
+  port A's switching phase, port A's DC with port B's tone.
+- Fix: both steps' fundamentals are solved together for the two responses (dF = SA dA + SB dB,
+  each port's DC read in each run), and port A's phase as the product sees it is fitted so that
+  the two responses part by the measured angle. The three figures at the tone (second harmonic
+  and both responses) now fit within 0.6 %; the ports' DC gains with the other port stepped
+  (which resid uses) stay 18 % (A) and 134 % (B) off in the tanh model, so they weigh a
+  twentieth in the fit. At tt the model then gave 37.4 dB against the transistors' 36.3 dB at
+  the calibrated codes (`signoff sim signoff/ferdub.toml model --corner tt --samples 0`).
+
+## Noise at the comparator: the up-shift's sources (estimate; open)
+- Symptom: `noise` (.noise at the calibration's operating point, an estimate) gives 535 to
+  585 uV rms at the StrongARM's gates referred to port A, over the four corners, against the
+  residual budget's 0.03 mV (the ferdub architecture, section 4, row Residual per port); about
+  0.6 LSB.
+- Cause: 89 % of the power is the splitter's, mostly its up-shift: the 10 uA PMOS sources and
+  the 20 kohm res_high_po, about 130 to 140 nV/rtHz at the quad gates, flat to about 13 MHz where
+  the up-shift's bypass rolls it off. The comparator's RC filter, whose corner lies far above,
+  does not limit it; below the 25 MHz clock the noise moves the nulls from one decision to the
+  next and from one calibration to the next, so it is a spread of the residual that the
+  transient benches (noiseless devices) do not show.
+- Fix: not yet (row port_noise, pending). Next: a larger up-shift bypass that takes the corner
+  below 1 MHz, or less resistance at more current in the up-shift, checked against the hold and
+  the tone-on shift, which that network also sets.
