@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # Blocks drawn by layout/draw.py, each with its own configuration signoff/NAME.toml.
 DRAWN   := follower gilbert splitter
 
-.PHONY: all rtl typ cal test signoff gds layout crossings clean
+.PHONY: all rtl typ cal test signoff gds layout crossings flow clean
 all: rtl
 
 include rtl/Makefile.inc
@@ -40,6 +40,15 @@ layout: gds
 	@for b in $(DRAWN); do $(PYTHON) -c 'import json, sys; f = json.load(open(sys.argv[1]))["figures"]; \
 	  print(*(f"{k} = {v:.1f}" for k, v in f.items() if k.endswith(("area_um2", "wiring_fF"))))' build/signoff/$$b/report.json; done
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt --samples 0 --at fin=1.22e9 --out build/signoff/layout-rf
+
+# The calibration controller through the kit's stock OpenROAD flow (flow/run.sh, working in
+# build/flow), then the picture of the routed block for the datasheet, docs/controller.png, drawn by
+# KLayout from the flow's final GDS. Outside CI; CI's sign-off runs the same script as the bench flow.
+FLOW_GDS := build/flow/orfs/results/sky130hd/ferdub_cal/base/6_final.gds
+flow:
+	flow/run.sh
+	klayout -zz -rd gds=$(FLOW_GDS) -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp \
+	  -rd png=docs/controller.png -r flow/picture.py
 
 test:
 	$(PYTHON) -m pytest -q tests
