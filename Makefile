@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # Blocks drawn by layout/draw.py, each with its own configuration signoff/NAME.toml.
 DRAWN   := follower gilbert splitter
 
-.PHONY: all rtl va model sweeps typ cal test signoff gds layout crossings clean
+.PHONY: all rtl va model sweeps plots typ cal test signoff gds layout crossings flow clean
 all: rtl va
 
 include rtl/Makefile.inc
@@ -67,6 +67,20 @@ model: rtl va
 # docs/model-sweeps.md and docs/model-*.png; needs matplotlib (pip install matplotlib).
 sweeps: va
 	$(PYTHON) tools/sweeps.py run
+
+# The calibration controller through the kit's stock OpenROAD flow (flow/run.sh, working in
+# build/flow), then the picture of the routed block for the datasheet, docs/controller.png, drawn by
+# KLayout from the flow's final GDS. Outside CI; CI's sign-off runs the same script as the bench flow.
+FLOW_GDS := build/flow/orfs/results/sky130hd/ferdub_cal/base/6_final.gds
+flow:
+	flow/run.sh
+	klayout -zz -rd gds=$(FLOW_GDS) -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp \
+	  -rd png=docs/controller.png -r flow/picture.py
+
+# The datasheet's plots from the last whole sign-off run (docs/suppression.png, docs/calibration.png;
+# needs matplotlib).
+plots:
+	$(PYTHON) tools/plots.py build/signoff/ferdub/spec
 
 test:
 	$(PYTHON) -m pytest -q tests
