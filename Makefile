@@ -85,7 +85,7 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl gds
+signoff: rtl va gds
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -14,8 +14,7 @@ from ferdub_meas import MeasureError  # noqa: E402
 
 W = 2 * math.pi * model.FIN
 TRUTH = {"f0": model.FIN, "ga": 1.8, "gb": 1.7, "taua": 1.4e-10, "taub": 1.75e-10, "vca": 0.5, "vcb": 0.3,
-         "k": 9.0, "taup": 5e-11, "lr": 2.5e-3, "li": 4e-4, "sa": 1.0, "ms0": 0.018, "taur": 30e-9}
-T1 = (model.EARLY - model.WINDOW / 2) / model.FIN
+         "k": 9.0, "taup": 5e-11, "lr": 2.5e-3, "li": 4e-4, "sa": 1.0, "ms0": 0.018, "taur": model.TAUR}
 T2 = (model.RF_PERIODS - model.WINDOW / 2) / model.FIN
 
 
@@ -31,14 +30,13 @@ def synthetic(truth, turn_out=cmath.exp(0.7j), x_ph=0.19 * cmath.exp(-1.78j), tr
     vx0, vy0 = 0.4e-3, 0.9e-3
     ub = p["vcb"] * np.tanh((b + vy0) / p["vcb"])
     p["sa"] = abs(model.harmonic((1 - np.tanh((a + vx0) / p["vca"]) ** 2) * ub, 1)) / abs(model.harmonic(ub, 1))
-    quiet_a, quiet_b, shift = 0.4e-3, 0.9e-3, 1.1e-3
+    shift = 1.1e-3
 
     def run(vx, vy):
         f, h2 = model.outputs(p, x, W, vx, vy, m_w)
         return {"x": x_ph, "f": f * turn_out * rot, "h2": h2 * turn_out * rot ** 2,
                 "a": model.port_phasor(p["ga"], p["taua"], W) * x_ph, "b": model.port_phasor(p["gb"], p["taub"], W) * x_ph,
-                "dc_a": vx + shift * m_w, "dc_b": vy + shift * m_w,
-                "dc0_a": vx + shift * (1 - math.exp(-T1 / p["taur"])), "dc0_b": vy + shift * (1 - math.exp(-T1 / p["taur"]))}
+                "dc_a": vx + shift * m_w, "dc_b": vy + shift * m_w}
 
     step = 3e-3
     runs = {"0": run(vx0, vy0), "a": run(vx0 + step, vy0 + trim_a_on_b * step), "b": run(vx0, vy0 + step)}
@@ -51,7 +49,7 @@ def synthetic(truth, turn_out=cmath.exp(0.7j), x_ph=0.19 * cmath.exp(-1.78j), tr
 def test_fit_recovers_known_parameters():
     runs, dc, env, truth = synthetic(TRUTH)
     p = model.fit(runs["0"]["x"], runs, dc, env)
-    for key, tol in (("ga", 1e-6), ("gb", 1e-6), ("taub", 1e-6), ("taur", 1e-3), ("k", 0.02), ("vca", 0.02),
+    for key, tol in (("ga", 1e-6), ("gb", 1e-6), ("taub", 1e-6), ("k", 0.02), ("vca", 0.02),
                      ("vcb", 0.02), ("taua", 0.02), ("lr", 0.02)):
         assert p[key] == pytest.approx(truth[key], rel=tol), key
     assert p["li"] == pytest.approx(truth["li"], abs=0.05 * truth["li"])
@@ -77,16 +75,6 @@ def test_a_port_that_leads_is_no_all_pass():
     with pytest.raises(MeasureError):
         model.allpass(cmath.exp(0.5j), W, "port A")
     assert model.allpass(cmath.exp(-1j * math.radians(90)), W, "port A") == pytest.approx(1 / W, rel=1e-9)
-
-
-def test_buildup_time_constant_both_orders():
-    for tau in (5e-9, 30e-9, 80e-9):
-        s1, s2 = 1 - math.exp(-T1 / tau), 1 - math.exp(-T2 / tau)
-        assert model.buildup(s1, s2, T1, T2) == pytest.approx(tau, rel=1e-6)
-        assert model.buildup(-2 * s1, -2 * s2, T1, T2) == pytest.approx(tau, rel=1e-6)
-    # a shift that falls back, or changes sign, doesn't pin a build-up: the bounds
-    assert model.buildup(2.0, 1.0, T1, T2) == 1e-9
-    assert model.buildup(-1.0, 1.0, T1, T2) == 200e-9
 
 
 def test_nominal_header_turns_mismatch_off(tmp_path):

@@ -35,7 +35,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from calbench import (FIN, RF_PERIODS, ROOT, Env, calibrate, control_levels, core_deck,  # noqa: E402
@@ -45,7 +45,10 @@ from ferdub_meas import MeasureError, db, harmonics, phasor, print_figures, read
 OSDI = ROOT / "build/model/ferdub.osdi"
 STEP = 4                 # codes of the port step that gives the output's response to each port's DC
 WINDOW = 8               # periods read at the end of each run
-EARLY = 32               # the tone-on shift is also read over the 8 periods ending here
+TAUR = 18e-9             # s, the build-up of the ports' tone-on shift: read off 448-period carrier
+                         # runs of the transistors at tt and ss_cold (calibrated codes, no mismatch),
+                         # where each port's DC moved by 0.10 to 0.12 mV between periods 64 and 112 and
+                         # by 0.012 to 0.015 mV in the 48 after (design notes)
 GRID = 512               # points of one period in the fit's own evaluation of the model's equations
 
 
@@ -66,8 +69,7 @@ def nominal(env: Env) -> Env:
 def carrier(env: Env, name: str, ca: int, cb: int) -> dict:
     """The carrier at forced codes (CAL and HOLD low, tone on from t = 0), as complex phasors
     (V peak) over the last WINDOW periods of RF_PERIODS: the input at the pins, each port, the
-    output's fundamental and second harmonic; each port's DC there and over the periods ending
-    at EARLY."""
+    output's fundamental and second harmonic; each port's DC there."""
     stimulus = f".param fin={FIN:g}\nvgate gate 0 1\n.include {ROOT / 'benches/tone.inc'}"
     control = f"""tran 50p {RF_PERIODS / FIN:g}
 write {name}.raw v(in) v(ref) v(outp) v(outn) v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn)"""
@@ -85,12 +87,11 @@ write {name}.raw v(in) v(ref) v(outp) v(outn) v(xdut.xgil.qp) v(xdut.xgil.qn) v(
 
 def measure(t, waves: dict, end: float, fin: float) -> dict:
     got = {"x": phasor(t, waves["in"], fin, end, WINDOW), "f": phasor(t, waves["out"], fin, end, WINDOW),
-           "h2": phasor(t, waves["out"], fin, end, WINDOW, k=2)}
+           "h2": phasor(t, waves["out"], fin, end, WINDOW, k=2), "h4": harmonics(t, waves["out"], fin, end, WINDOW)[4]}
     for port in ("a", "b"):
         if port in waves:
             got[port] = phasor(t, waves[port], fin, end, WINDOW)
             got[f"dc_{port}"] = harmonics(t, waves[port], fin, end, WINDOW)[0]
-            got[f"dc0_{port}"] = harmonics(t, waves[port], fin, EARLY / fin, WINDOW)[0]
     return got
 
 
@@ -144,6 +145,41 @@ def port_phasor(gain: float, tau: float, w: float) -> complex:
     return gain * (1 - 1j * w * tau) / (1 + 1j * w * tau)
 
 
+def responses(runs: dict):
+    """The output's fundamental per volt of each port's DC, SA and SB, from the STEP-code runs.
+    Trim A moves port B too (port B hangs off the splitter through the followers), so the two
+    steps' fundamentals are solved for both: dF = SA dA + SB dB, each port's DC read in each run."""
+    r0, ra, rb = runs["0"], runs["a"], runs["b"]
+    steps = np.array([[ra["dc_a"] - r0["dc_a"], ra["dc_b"] - r0["dc_b"]],
+                      [rb["dc_a"] - r0["dc_a"], rb["dc_b"] - r0["dc_b"]]])
+    if abs(steps[0, 0]) < 1e-5 or abs(steps[1, 1]) < 1e-5 or abs(np.linalg.det(steps)) < 1e-11:
+        raise MeasureError(f"the {STEP}-code steps moved the ports' DC by under 10 uV, or alike: the trims are not connected")
+    return np.linalg.solve(steps.astype(complex), np.array([ra["f"] - r0["f"], rb["f"] - r0["f"]]))
+
+
+def leakage(p: dict, f0: complex, sa_meas: complex, vx0: float, vy0: float) -> float:
+    """Set the non-offset leakage phasor (lr, li) so that the model's fundamental over its response
+    to port A's DC equals the measured f0 / sa_meas at offsets vx0, vy0 (ratios of output
+    phasors: the output's own phase drops out). Newton steps; returns what is left, in V."""
+    x, w, m_w = p["x"], 2 * math.pi * p["f0"], p["m_window"]
+    target = f0 / sa_meas
+
+    def ratio(q):
+        return outputs(q, x, w, vx0, vy0, m_w)[0] / slope(q, x, w, vx0, vy0, m_w, "a")
+
+    for _ in range(8):
+        miss = target - ratio(p)
+        if abs(miss) < 1e-8:
+            break
+        base = ratio(p)
+        jr = (ratio(dict(p, lr=p["lr"] + 1e-5)) - base) / 1e-5
+        ji = (ratio(dict(p, li=p["li"] + 1e-5)) - base) / 1e-5
+        step = np.linalg.solve(np.array([[jr.real, ji.real], [jr.imag, ji.imag]]), [miss.real, miss.imag])
+        p["lr"] += step[0]
+        p["li"] += step[1]
+    return float(abs(target - ratio(p)))
+
+
 def fit(x_ph: complex, runs: dict, dc: dict, env_params: dict) -> dict:
     """The model's parameters from the block runs (see the module's doc). Phasors are turned so
     that the input's is real; the output's own phase is not needed (only ratios of output phasors
@@ -152,14 +188,7 @@ def fit(x_ph: complex, runs: dict, dc: dict, env_params: dict) -> dict:
     r0, ra, rb = runs["0"], runs["a"], runs["b"]
     x = abs(x_ph)
     pa_g, pb_g = r0["a"] / x_ph, r0["b"] / x_ph
-    # the output's response to each port's DC, from the STEP-code runs. Trim A moves port B too
-    # (port B hangs off the splitter through the followers), so the two steps' fundamentals are
-    # solved for both responses: dF = SA dA + SB dB, with each port's DC read in each run.
-    steps = np.array([[ra["dc_a"] - r0["dc_a"], ra["dc_b"] - r0["dc_b"]],
-                      [rb["dc_a"] - r0["dc_a"], rb["dc_b"] - r0["dc_b"]]])
-    if abs(steps[0, 0]) < 1e-5 or abs(steps[1, 1]) < 1e-5 or abs(np.linalg.det(steps)) < 1e-11:
-        raise MeasureError(f"the {STEP}-code steps moved the ports' DC by under 10 uV, or alike: the trims are not connected")
-    sa_meas, sb_meas = np.linalg.solve(steps.astype(complex), np.array([ra["f"] - r0["f"], rb["f"] - r0["f"]]))
+    sa_meas, sb_meas = responses(runs)
     h2_meas = abs(r0["h2"])
 
     # the input: the tone's open-circuit phasor (a sine: -j ain) through rsrc on each side
@@ -168,12 +197,9 @@ def fit(x_ph: complex, runs: dict, dc: dict, env_params: dict) -> dict:
     p = {"f0": FIN, "rin": 1 / y_in.real if y_in.real > 1e-9 else 1e9, "cin": max(y_in.imag, 0.0) / w,
          "taua": allpass(pa_g, w, "port A"), "taub": allpass(pb_g, w, "port B"), "ga": abs(pa_g), "gb": abs(pb_g)}
 
-    # the tone-on shift's build-up: each port's DC against its tone-off DC, at two windows
-    t1, t2 = (EARLY - WINDOW / 2) / FIN, (RF_PERIODS - WINDOW / 2) / FIN
-    s1 = (r0["dc0_a"] - dc["quiet_a"]) + (r0["dc0_b"] - dc["quiet_b"])
-    s2 = (r0["dc_a"] - dc["quiet_a"]) + (r0["dc_b"] - dc["quiet_b"])
-    p["taur"] = buildup(s1, s2, t1, t2)
-    m_w = 1 - math.exp(-t2 / p["taur"])
+    # the tone-on shift builds up with TAUR from the tone's start: at the window read, the part m_w
+    p["taur"] = TAUR
+    m_w = 1 - math.exp(-((RF_PERIODS - WINDOW / 2) / FIN) / TAUR)
     p["ms0"] = x ** 2 / 2
     p.update({"lr": 0.0, "li": 0.0, "sa": 1.0})
     vx0, vy0 = dc["a_mv"] * 1e-3, dc["b_mv"] * 1e-3
@@ -221,45 +247,14 @@ def fit(x_ph: complex, runs: dict, dc: dict, env_params: dict) -> dict:
     p["sa"] = abs(harmonic((1 - np.tanh((a + vx0) / p["vca"]) ** 2) * ub, 1)) / abs(harmonic(ub, 1))
 
     # the non-offset leakage phasor: the output's fundamental at codes 32 over its response to port
-    # A's DC is an offset of port A, vx0 + vy0 SB / SA + leakage; Newton steps on lr, li make the
-    # model's ratio the measured one (ratios of output phasors: the output's phase drops out)
-    target = r0["f"] / sa_meas
-
-    def ratio(q):
-        return outputs(q, x, w, vx0, vy0, m_w)[0] / slope(q, x, w, vx0, vy0, m_w, "a")
-
-    for _ in range(8):
-        miss = target - ratio(p)
-        if abs(miss) < 1e-8:
-            break
-        base = ratio(p)
-        jr = (ratio(dict(p, lr=p["lr"] + 1e-5)) - base) / 1e-5
-        ji = (ratio(dict(p, li=p["li"] + 1e-5)) - base) / 1e-5
-        step = np.linalg.solve(np.array([[jr.real, ji.real], [jr.imag, ji.imag]]), [miss.real, miss.imag])
-        p["lr"] += step[0]
-        p["li"] += step[1]
-    p["leak_fit_err_mv"] = 1e3 * float(abs(target - ratio(p)))
+    # A's DC is an offset of port A, vx0 + vy0 SB / SA + leakage
+    p["x"] = x
+    p["m_window"] = m_w
+    p["leak_fit_err_mv"] = 1e3 * leakage(p, r0["f"], sa_meas, vx0, vy0)
     p["sb_over_sa_meas"] = [abs(sb_meas / sa_meas), math.degrees(np.angle(sb_meas / sa_meas))]
     q = slope(p, x, w, vx0, vy0, m_w, "b") / slope(p, x, w, vx0, vy0, m_w, "a")
     p["sb_over_sa_model"] = [abs(q), math.degrees(np.angle(q))]
-    p["x"] = x
-    p["m_window"] = m_w
     return p
-
-
-def buildup(s1: float, s2: float, t1: float, t2: float) -> float:
-    """Time constant of the tone-on shift from its values s1, s2 at t1 < t2 (1 - exp(-t/tau));
-    bounded to 1 to 200 ns where the two readings don't pin it (a shift too small or not growing)."""
-    lo, hi = 1e-9, 200e-9
-    if s2 == 0 or s1 / s2 <= 0:
-        return hi if s1 / s2 <= 0 else lo
-    ratio = s1 / s2
-    g = lambda tau: (1 - math.exp(-t1 / tau)) / (1 - math.exp(-t2 / tau)) - ratio  # noqa: E731
-    if g(lo) <= 0:
-        return lo
-    if g(hi) >= 0:
-        return hi
-    return brentq(g, lo, hi)
 
 
 # ------------------------------------------------------------------ the model in ngspice
@@ -280,7 +275,7 @@ cl1 outp 0 {{cload}}
 cl2 outn 0 {{cload}}
 .control
 pre_osdi {OSDI}
-tran {0.01 / fin:g} {periods / fin:g}
+tran {0.01 / fin:.9g} {periods / fin:.12g}
 write {name}.raw v(outp) v(outn) v(in) v(ref)
 .endc
 .end
@@ -331,6 +326,19 @@ def bench(env: Env) -> dict:
     sup_fit_tr = db(abs(runs["0"]["h2"]) / abs(runs["0"]["f"]))
     sup_fit_model = db(abs(check["h2"]) / abs(check["f"]))
 
+    # The non-offset leakage moves with mismatch: the tone-on shift of the splitter's first stage
+    # depends on its own offset, which the trims, injected after it, null at DC but not under the
+    # tone. In a mismatch sample the phasor is taken again from the same block runs at codes 32 in
+    # the sample (its raw offsets, not the calibrated ones); the rest of the fit stays the corner's.
+    sample = re.search(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", env.header.read_text()) is not None
+    if sample:
+        dc_s = port_offsets(env, 32, 32)
+        runs_s = {"0": carrier(env, "sample_rf0", 32, 32), "a": carrier(env, "sample_rfa", 32 + STEP, 32),
+                  "b": carrier(env, "sample_rfb", 32, 32 + STEP)}
+        sa_s, _ = responses(runs_s)
+        p = dict(p, x=abs(runs_s["0"]["x"]))
+        leakage(p, runs_s["0"]["f"], sa_s, dc_s["a_mv"] * 1e-3, dc_s["b_mv"] * 1e-3)
+
     # the run's own sample, as in use: calibrate, then the offsets and the carrier at the codes
     cal = calibrate(env, "model_cal", tone=False)
     ca, cb = cal["code_a"], cal["code_b"]
@@ -348,12 +356,14 @@ def bench(env: Env) -> dict:
     return {"sup_err_db": abs(sup_mo - sup_tr), "model_sup_db": sup_mo, "tr_sup_db": sup_tr,
             "model_h2_mvpp": 2e3 * abs(mo["h2"]), "tr_h2_mvpp": 2e3 * abs(tr["h2"]),
             "h2_err_pct": 100 * abs(abs(mo["h2"]) / abs(tr["h2"]) - 1),
+            "model_h4_dbc": db(mo["h4"] / abs(mo["h2"])), "tr_h4_dbc": db(tr["h4"] / abs(tr["h2"])),
             "fit_sup_err_db": abs(sup_fit_model - sup_fit_tr), "code_a": ca, "code_b": cb,
             "vx_mv": 1e3 * vx, "vy_mv": 1e3 * vy, "ga": p["ga"], "gb": p["gb"],
             "phase_a_deg": -2 * math.degrees(math.atan(2 * math.pi * FIN * p["taua"])),
             "phase_b_deg": -2 * math.degrees(math.atan(2 * math.pi * FIN * p["taub"])),
             "vca_mv": 1e3 * p["vca"], "vcb_mv": 1e3 * p["vcb"], "k": p["k"], "pole_ghz": 1e-9 / (2 * math.pi * p["taup"]) if p["taup"] > 0 else 1e3,
             "leak_mv": 1e3 * math.hypot(p["lr"], p["li"]), "leak_deg": math.degrees(math.atan2(p["li"], p["lr"])),
+            "leak_of_sample": int(sample),
             "taur_ns": 1e9 * p["taur"]}
 
 

@@ -17,7 +17,7 @@ extraction is pending, layout-core).
 | R3 | Hold element in the RF path: port HD2 small at every corner (the plan's budget, now -60 dBc after S1) | `rf` prints port HD2 at every corner (stretch rows port_a_hd2, port_b_hd2); `holdleak` prints the hold element's tone-on shift | Open for the HD2 budget: the hold is a series switch whose gate and body follow the channel, which adds no tone-on shift of its own (within 0.08 mV of a network without it, `holdleak`), but port HD2 is -41.4 to -59.0 dBc (A) and -50.3 to -59.0 dBc (B) (quick run of `rf`) against -60 dBc; the HD2 comes from the splitter's stages (S1). |
 | R4 | Stage 1 at IN's trough and ss_cold: tails starve; the input common mode modulates the tail | `margins` (stage 1's tails); `ledger` and `holdleak` (the tone-on shift, S1) | Tails closed: stage 1's least Vds - Vdsat 102 to 141 mV with the tone running after the up-shift's reference was taken out of triode (it had left the shift at 0.09 V at ss_hot; design notes). The common-mode term is open under S1. |
 | R5 | The doubled carrier must cross zero | `rf`, row output_crosses_zero at 0.8, 1.0, 1.22 and 1.25 GHz at every corner; `servostab`, row servo_stability | Closed: a differential servo on the Gilbert loads, held in CAL with its correction off; dc_ratio 0.010 to 0.045 over the four corners and four frequencies and phase margin 57.6 to 76.1 deg (quick runs of `rf` and `servostab`). |
-| R6 | Comparator and SAR timing, both minus passes inverted, rounding, SAT | `top` (cal_us, sup_db), `cosim_smoke` (codes 22 and 40 at every corner); the controller's own bench (`sar`) is not built yet | Shown on transistors: cal_us 1.56 us with three settle cycles a pass (a forced-step run showed 0.27 mV of unsettled output at the first decision with one; design notes); `cosim_smoke` lands on 22 and 40 at the four corners. `sar` is pending. |
+| R6 | Comparator and SAR timing, both minus passes inverted, rounding, SAT | `top` (cal_us, sup_db), `cosim_smoke` (codes 22 and 40 at every corner); `sar` (rows logic_bench and logic_reset): the controller in Icarus around a model of the DC path and comparator, with offsets across the span and past it, comparator offset and seeded noise, both minus passes, rounding against a reference, SAT, EN dropped in each pass and raised twice; the planted fault `sar_minus_not_inverted` (B- left plain) | Closed: cal_us 1.56 us with three settle cycles a pass (a forced-step run showed 0.27 mV of unsettled output at the first decision with one; design notes); `cosim_smoke` lands on 22 and 40 at the four corners; `sar` 0 failures in 5519 checks and 0 unknown outputs in 50 looks after reset (`signoff sim signoff/ferdub.toml sar`); the planted B- fault gives 84 failures (a scratch configuration with the two locked rows, `signoff run --only spec,faults`; the whole run checks it again). |
 | R7 | Tone leaking through the held input, sampled at fixed phases | `hold` at every corner (hold_codes); `holdleak` (hold_leak_a/b <= 1 % of the drive); `cmpfilt` (the comparator's filter) | Closed for the codes: with the tone running through calibration the codes equal the held ones at all four corners (`hold`, the whole run; 2 at tt and 14 at ss_cold before). Tone at the ports in HOLD 0.08 to 0.74 % of the drive (quick run of `holdleak`), from 12 to 29 % with the old network. The comparator's three-section filter takes 41.1 to 50.7 dB off 1.22 GHz against the plan's 50 (row cmp_filter_db, pending) and settles to 0.049 LSB at ss_cold. |
 | R8 | Step B must switch the lower pair fully (>= 99.9 %) | `margins`: current left in the stepped-off device (row step_b_split <= 1000 ppm); `resid` over mismatch | Closed: 72 ppm at worst (quick run of `margins`); the step switches went to W=8 when RT came down (W=4 left 3600 ppm at ss_hot). residual_a 0.62 (A) and 0.76 (B) mV worst of 10 samples. |
 | R9 | Offset arithmetic: raw offsets inside the trim span with room for the pass split | `resid` prints raw offsets over mismatch; `top` prints sat | Shown: raw offsets -13.7 to 9.8 mV (A) and -9.2 to 8.7 mV (B) (`resid`, 10 samples, extracted); no SAT in the whole run's `top` runs. |

@@ -1,0 +1,195 @@
+# ferdub datasheet
+
+Self-calibrating 2.4 GHz frequency doubler on SKY130 at 1.8 V, for the Bluetooth-band
+transmitter of a wearable sensor chip. Preliminary: the figures below come from simulation only,
+and several rows of the ferdub specification are not met yet (section 9 and `signoff/pending`).
+
+Every figure names the run that made it and what was simulated:
+
+- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit 5088360;
+  the circuits are unchanged since), ngspice 45, the kit's models at the four corners of
+  section 3, with the specification's mismatch samples (fixed seeds 1 to 10). The follower and
+  the Gilbert cell are simulated from their **extracted** layouts (C only), every other block
+  from its **schematic** with estimated wire loads, the controller in co-simulation (Icarus);
+- **model runs**: `make model` (the `model` bench at each corner, no mismatch) and `make sweeps`
+  (the behavioural model alone), named with each figure;
+- **noise runs**: `signoff sim signoff/ferdub.toml noise` at the four corners, **estimates** from
+  `.noise` at a DC operating point (ngspice has no periodic noise analysis);
+- **controller runs**: `signoff sim signoff/ferdub.toml sar` and `... flow` (Icarus; the stock
+  OpenROAD flow on sky130hd).
+
+## 1. What it is
+
+ferdub squares the VCO tap (1.22 GHz for a 2.44 GHz carrier) in a Gilbert cell whose two ports
+are driven by the same signal, and delivers the doubled carrier differentially to the next
+divider. The VCO runs at half the carrier, so the power amplifier cannot pull it. A Cherry-Hooper
+splitter turns the single-ended tap and its DC reference into the two ports' drives; source
+followers shift the lower port's level; a CML buffer drives the divider. At enable, a
+synchronous SAR controller nulls both ports' offsets through the real signal path with two 6-bit
+trim DACs and a StrongARM comparator: the fundamental falls with the sum of the port offsets,
+20 log(A / 2 |Vx + Vy|) below the carrier for a drive A.
+
+```
+ IN ──[hold]─┬─ splitter ─SP/SN─┬─[iso]─► port A: Gilbert quad ─┐
+ REF ────────┘  trim A          └─ followers ─RT─► port B: lower pair
+                                       trim B                    │
+ Gilbert loads (DC servo) ─► CML buffer ─► OUTP/OUTN ─► next divider (30 fF a side)
+                                  └─[cal]─RC─► StrongARM ─► ferdub_cal (SAR) ─► HOLD CAL steps codes
+```
+
+## 2. Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| IN | input | DC at REF, 0.2 V peak at 1.22 GHz open circuit from a 100-ohm source | the VCO tap, DC-coupled: its DC must equal REF (a difference is an offset that calibration never sees) |
+| REF | input | 0.9 V through 100 ohm | the VCO tap's DC level |
+| CLK | input | CMOS, 0 to VDD, 25 MHz | calibration clock; may stop after DONE |
+| EN | input | CMOS, asynchronous | high starts a calibration; low returns every output to reset at any time |
+| IBIAS | input | 50 uA typical, a V/R current (band-gap voltage over res_high_po) into the pin | every tail, sink and trim unit is ratioed to it, so swings and trim spans hold over corners |
+| OUTP, OUTN | output | common mode about VDD - 0.32 V, differential carrier at 2.44 GHz | CML, DC-coupled, into 30 fF a side |
+| DONE | output | CMOS | high once calibration has finished, until EN falls |
+| SAT | output | CMOS | a search ended at code 0 or 63 (an offset at or past the trim span), until EN falls |
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+
+## 3. Operating conditions
+
+| Condition | Range | Corners simulated (whole run) |
+|---|---|---|
+| Supply | 1.62 to 1.98 V | tt 1.8 V 27 C; ss 1.62 V 85 C (ss_hot); ss 1.62 V -20 C (ss_cold); ff 1.98 V -20 C (ff_cold); resistors and capacitors high at ss, low at ff |
+| Temperature | -20 to 85 C | as above |
+| Input | 0.8 to 1.25 GHz (output 1.6 to 2.5 GHz), 0.2 V peak from 100 ohm | |
+| Load | 30 fF a side (the next divider) | |
+
+## 4. Calibration
+
+The calibration runs once at enable, with the input held at REF, in four passes of a 6-bit
+successive-approximation search (the ferdub architecture, section 3):
+
+1. EN rises (asynchronously). Two flops synchronise it; the codes sit at 32 (mid-scale).
+2. HOLD and CAL rise: the splitter's input is held at REF, the comparator's input switches close
+   and the output's DC servo holds its state.
+3. **A+**: port B is switched fully with a DC step of one sign (SB_P); three cycles let the step
+   settle; six cycles decide trim A's bits 5 to 0, one a cycle (the trial bit is set on CLK's
+   rise, the analog settles while CLK is high, the StrongARM decides while CLK is low). Result a.
+4. **A-**: port B stepped the other way (SB_N), the comparator's sense inverted. Result b.
+   Trim A = (a + b + 1) >> 1: the sign alternation cancels every offset behind the Gilbert cell.
+5. **B+** and **B-**: the same for trim B, port A stepped each way (SA_P, SA_N). Trim B =
+   (c + d + 1) >> 1. Trim A moves port B a little (through the followers); B's search absorbs it.
+6. Release: HOLD and CAL fall, the steps open, DONE rises. A pass that ended at 0 or 63 sets SAT.
+
+Four passes of nine cycles and the synchroniser: DONE at most 40 cycles after EN, 1.6 us at
+25 MHz; 1.56 us at every corner (whole run, `top`). EN low at any time returns every output to
+reset; a later EN starts again.
+
+![calibration at tt](calibration.png)
+
+*The calibration at tt with no mismatch (whole run, `top` bench, transistors; plotted by
+`make plots`, tools/plots.py): EN, DONE and the bench's tone gate; the ports' differential DC as
+the steps switch (port B stepped + and -, then port A); both codes as the searches run; the
+output, with the carrier before and after. The bench holds the tone off while HOLD is high to keep
+CI short; the `hold` bench runs it through calibration at every corner and finds the same codes.*
+
+## 5. Figures against the specification
+
+Limits are the ferdub specification's, section 4, and the locked rows of its check. "Worst" is
+the worst over the corners and samples that the row names; the source says what was simulated.
+
+| Row | Limit | Worst (where) | Range | Source, run | State |
+|---|---|---|---|---|---|
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 242 mVpp (ss_hot) | 242 to 570 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp (pending, layout-core) |
+| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 225.7 mVpp (ss_hot, 2.5 GHz) | 226 to 759 | transistors; whole run, `rf` | met |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 23.4 dB (ss_hot sample 3) | 23.4 to 52.7 | transistors; whole run, `top` | missed: 10 of 40 under 30 (pending) |
+| Main function at tt, 10 samples | >= 30 dB | 30.05 dB (sample 3) | 30.05 to 48.1 | transistors; whole run, `top` | met |
+| Suppression before calibration (printed) | - | 14.2 dB (ss_hot) | 14.2 to 41.6 | transistors; whole run, `top` | printed |
+| Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.76 mV | 0.02 to 0.62 / 0.04 to 0.76 | transistors; whole run, `resid` | met (noise not included: section 7) |
+| Calibration time, 25 MHz | <= 2 us | 1.56 us | 1.56 at every corner | transistors and the controller; whole run, `top` | met |
+| Supply current at tt, carrier running | <= 7.5 mA | 7.18 mA | | transistors; whole run, `top` | met |
+| Model against transistors on suppression, tt, 5 samples | within 3 dB | {MODEL_ERR_WORST} | {MODEL_ERR_RANGE} | model and transistors; {MODEL_TT5_RUN} | {MODEL_ERR_STATE} |
+| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 273.0 / 252.1 mV (ss_hot, 1.25 GHz) | 273 to 505 / 252 to 488 | transistors; whole run, `rf` | met |
+| Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold) | 26.4 to 27.8 / 24.8 to 27.2 | transistors; whole run, `dac` | met |
+| Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold) | 89.5 to 97.1 | transistors; whole run, `stab` | met |
+| Controller bench failures | 0 | 0 of 5519 checks | | Icarus; `sar` | met |
+| Unknown outputs after reset | 0 | 0 (50 looks at 20 bits) | | Icarus; `sar` | met |
+| Controller routing and DRC violations | 0 | 0 | | stock OpenROAD flow, sky130hd; `flow` | met |
+| Worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 1.537 ns (slow) / 0.107 ns (fast) | | OpenSTA on the routed controller; `flow` | met |
+| Stretch: suppression after calibration | 40 dB | 23.4 dB | | as above | not reached |
+| Stretch: second harmonic at 2.44 GHz | 300 mVpp | 242 mVpp (ss_hot) | | as above | not reached at ss_hot |
+
+Offsets, input-referred at each port, 10 samples at tt (whole run, `resid`): before calibration
+-13.7 to 9.8 mV (port A) and -9.2 to 8.7 mV (port B), median magnitude 6.4 and 7.3 mV; after
+calibration 0.02 to 0.62 mV and 0.04 to 0.76 mV, median 0.24 and 0.34 mV.
+
+Suppression, each corner and sample, before and after calibration (whole run, `top`):
+
+![suppression over corners and samples](suppression.png)
+
+What keeps ss_hot under 30 dB is not the offsets: the splitter's first stage rectifies the
+single-ended tone into a DC shift at both ports (0.25 to 2.5 mV a port over the corners, 2.5 mV at
+ss_hot), which calibration, run with the input held, cannot see (the design notes; `ledger` and
+`holdleak` benches). The model carries it as its non-offset leakage phasor (section 8).
+
+## 6. Supply current and area
+
+Supply current at tt with the carrier running after calibration: 7.18 mA, the VDD pin and IBIAS
+(whole run, `top`, transistors); 7.01 to 7.31 mA over the 10 samples.
+
+| Block | Area | Source |
+|---|---|---|
+| splitter | 18614 um2 | drawn (layout/draw.py), `make layout` |
+| follower | 1938 um2 | drawn, `make layout` |
+| Gilbert cell | 4338 um2 | drawn (common-centroid quad), `make layout` |
+| calibration controller | 6277 um2 core (8100 um2 die), 2514 um2 of standard cells, 239 cells | stock OpenROAD flow, sky130hd; `flow` |
+| buffer, servo, trim DACs, comparator, bias | not drawn yet | - |
+
+![drawn core](core.png)
+
+*The drawn splitter, follower and Gilbert cell (`make layout`; layout/picture.py).*
+
+![routed controller](controller.png)
+
+*The calibration controller routed by the stock OpenROAD flow on sky130hd (`make flow`;
+flow/picture.py).*
+
+## 7. Noise (estimate)
+
+Estimates from `.noise` at a DC operating point (noise runs, `noise` bench, four corners; the
+follower and Gilbert cell extracted, the rest schematic). ngspice's devices are silent in
+transient and it has no periodic noise analysis, so these are estimates, not simulations of the
+clocked comparator or of the mixing carrier.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Noise at the StrongARM's gates during calibration, 1 kHz to 100 GHz (uV rms) | 1226 | 1007 | 1337 | 1389 |
+| The same referred to port A (uV rms) | 540 | 577 | 585 | 535 |
+| Output noise density at 2.44 GHz, quiescent point, CAL low (nV/rtHz) | 13.0 | 13.6 | 13.8 | 12.0 |
+
+The port-referred figure is 18 times the 30 uV that the residual budget holds for noise (the
+ferdub architecture, section 4): 89 % of it comes from the splitter's up-shift sources, flat to
+about 13 MHz, below the comparator filter's corner. It spreads the calibrated offsets, which the
+noiseless transient benches do not show; it is open (pending, port_noise).
+
+## 8. The behavioural model
+
+model/ferdub.va (OpenVAF, loaded by ngspice as OSDI) is a compressing squarer with the two port
+offsets, each port's gain, compression and phase at the tone, an output pole, the input's
+admittance, and one non-offset leakage phasor that stands for the ports' tone-on DC shift and
+what their HD2 mixes down (it grows with the tone's power and builds up with a fitted time
+constant). The `model` bench fits it at each corner from block runs of the transistors with no
+mismatch (codes 32, and each trim 4 codes up, tone running), calibrates the transistors in the
+run's own sample, and gives the model the offsets that the codes leave.
+
+{MODEL_TABLE}
+
+Input sweeps and long spectra on the model (`make sweeps`): docs/model-sweeps.md holds the table,
+the failures and the runs.
+
+![model across the band](model-band.png)
+
+![long spectrum on the model](model-spectrum.png)
+
+## 9. Open items
+
+Every row not met and every part not built stands in `signoff/pending` with its best figure:
+suppression at every corner (ss_hot), the nominal suppression and the non-offset leakage budget,
+the suppression at the tone-running codes, the tails' headroom, the comparator filter's loss at
+ff_cold, the noise estimate, the drawn splitter in the whole circuit's benches, and CI's length.
