@@ -79,11 +79,17 @@ the build, the tests and every configuration's sign-off on a fresh machine.
 What the design is: the follower and the Gilbert cell **extracted** from their drawn layouts (C
 only), the splitter drawn and signed off on its own but simulated from its **schematic** in the
 whole circuit (its extraction is not balanced yet: `signoff/pending`, layout-core), every other
-block **schematic** with estimated wire loads. No model exists yet. Corners: tt; ss 1.62 V 85 C;
-ss 1.62 V -20 C; ff 1.98 V -20 C. Each figure names the run that made it:
+block **schematic** with estimated wire loads; the behavioural model (model/ferdub.va) fitted
+from them at each corner. Corners: tt; ss 1.62 V 85 C; ss 1.62 V -20 C; ff 1.98 V -20 C. The
+datasheet (docs/datasheet.md) gives every row with its source. Each figure names the run that
+made it:
 
-- *whole run*: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone of this design
-  (every bench, every corner, the rows' mismatch samples); its verdict and time are below;
+- *whole run*: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone of commit 5088360,
+  whose circuits this design keeps (every bench, every corner, the rows' mismatch samples); its
+  verdict and time are below. It held no model, controller bench, flow or noise bench yet;
+- *model*: `signoff sim signoff/ferdub.toml model --corner tt --samples 5` and `make model` (the
+  same bench at the four corners, no mismatch);
+- *sar*, *flow*, *noise*: `signoff sim signoff/ferdub.toml BENCH` (noise at the four corners);
 - *quick*: `signoff sim signoff/ferdub.toml rf dac stab servostab margins holdleak cmpfilt
   cosim_smoke --samples 0` on this design, four corners, no mismatch;
 - *ledger*: `signoff sim signoff/ferdub.toml ledger --samples 0`, four corners, no mismatch, on
@@ -104,8 +110,11 @@ ss 1.62 V -20 C; ff 1.98 V -20 C. Each figure names the run that made it:
 | Calibration time after enable, 25 MHz | <= 2 us | 1.56 us (top tt) | met |
 | Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.18 mA (top tt, no mismatch); 7.01 to 7.31 mA over the samples | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold; quick) | met |
-| Model against transistors | within 3 dB | no model yet | pending |
-| Controller bench, reset test, flow | 0, 0, 0, slack >= 0 | not built yet | pending |
+| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 20.8 dB (sample 1: transistors 61.4, model 40.6 dB); 2 of 5 within; 0.6 to 2.3 dB at the four corners with no mismatch (model) | pending: the non-offset leakage follows the splitter's offset over mismatch (design notes) |
+| Controller's self-checking bench (logic_bench) | 0 failures | 0 of 5519 checks (sar) | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 in 50 looks at 20 bits (sar) | met |
+| Controller through the stock flow: violations (logic_route) | 0 | 0 (flow) | met |
+| Worst setup / hold slack, slow and fast, 5 % derate (logic_setup, logic_hold) | >= 0 ns | 1.537 ns (slow) / 0.107 ns (fast) (flow) | met |
 
 The project's own rows, from the design review (the review table, docs/review.md, says which
 finding each answers):
@@ -127,6 +136,9 @@ finding each answers):
 | Comparator filter's loss at 1.22 GHz (cmp_filter_db) | >= 50 dB | 41.1 dB (ff_cold; quick) | pending |
 | Comparator filter's settling at ss_cold (cmp_filter_settle) | <= 0.1 LSB | 0.049 LSB (quick) | met |
 | Controller and comparator around a bench model (controller_code_a/b) | 22, 40 | 22 and 40 at the four corners (quick) | met |
+| The model's second harmonic at 2.44 GHz (model_h2) | >= 200 mVpp | 235.1 mVpp (ss_hot; model) | met |
+| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 2.29 dB (ff_cold), 0.21 % (ss_hot) (model) | printed |
+| Noise at the comparator referred to port A, estimate from .noise (port_noise) | <= 30 uV | 585 uV rms (ss_cold; noise) | pending: the splitter's up-shift sources (design notes) |
 
 The drawn core (`make layout`, about a minute: each block's `signoff run signoff/NAME.toml`, the
 follower's with its planted layout fault, which LVS catches, then the extractions, the areas and
@@ -141,12 +153,20 @@ Magic's full rules, and LVS matched:
 
 Planted faults: `tests/faults/trim_msb_half.patch` (the trim DAC's bit 5 at half weight), caught
 by `dac` in the whole run; `tests/faults/follower_body_open.patch` (the followers' body taps on
-the wrong net), caught by LVS in `signoff/follower.toml`.
+the wrong net), caught by LVS in `signoff/follower.toml`; `tests/faults/buffer_load_half.patch`
+(the buffer's loads at half their length), which moves the model's fitted second harmonic under
+200 mVpp (155.4 mVpp at ss_hot; 234.7 mVpp at tt, still over: a run of the model bench on a
+patched copy), caught by model_h2; `tests/faults/sar_minus_not_inverted.patch` (pass B- left
+plain), 84 failures in `sar` (a scratch configuration with the two locked rows).
 
-The whole run: `.ci/run` in a fresh clone with an empty HOME (install, `make rtl`, `make gds`,
+The whole run (commit 5088360): `.ci/run` in a fresh clone with an empty HOME (install, `make rtl`, `make gds`,
 24 pytest cases passed, then `signoff run` on each configuration) exited 0 in 4379 s on 8
 cores: `signoff/ferdub.toml` SIGNOFF OPEN in 4339 s (23 of 35 rows met; every row missed is on
 `signoff/pending`; the planted trim fault caught), `follower`, `gilbert` and `splitter` SIGNOFF
 PASS in 9 to 13 s each. Bench run times in it, eight side by side with one ngspice thread each:
 `top` about 8 minutes a run (44 runs, 47 minutes in all), `hold` about 15 minutes, `ledger`
 about 10, `resid` about 3, `rf` under a minute. The 30-minute aim is missed (pending, ci-time).
+The benches added since, each by `signoff sim`: `model` about 8 minutes a run alone and 10 to 12
+with nine side by side (four forced-code carrier runs and a DC run for the fit, three more in a
+mismatch sample, a calibration, the carrier at its codes and the model's own runs); `sar` 2 s;
+`flow` 3.6 minutes on two cores; `noise` about 20 s a corner.

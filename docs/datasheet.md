@@ -104,7 +104,7 @@ the worst over the corners and samples that the row names; the source says what 
 | Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.76 mV | 0.02 to 0.62 / 0.04 to 0.76 | transistors; whole run, `resid` | met (noise not included: section 7) |
 | Calibration time, 25 MHz | <= 2 us | 1.56 us | 1.56 at every corner | transistors and the controller; whole run, `top` | met |
 | Supply current at tt, carrier running | <= 7.5 mA | 7.18 mA | | transistors; whole run, `top` | met |
-| Model against transistors on suppression, tt, 5 samples | within 3 dB | {MODEL_ERR_WORST} | {MODEL_ERR_RANGE} | model and transistors; {MODEL_TT5_RUN} | {MODEL_ERR_STATE} |
+| Model against transistors on suppression, tt, 5 samples | within 3 dB | 20.8 dB (sample 1: transistors 61.4, model 40.6) | 0.04 to 20.8 | model and transistors; `signoff sim signoff/ferdub.toml model --corner tt --samples 5` | missed: 2 of 5 within 3 dB (pending; section 8) |
 | Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 273.0 / 252.1 mV (ss_hot, 1.25 GHz) | 273 to 505 / 252 to 488 | transistors; whole run, `rf` | met |
 | Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold) | 26.4 to 27.8 / 24.8 to 27.2 | transistors; whole run, `dac` | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold) | 89.5 to 97.1 | transistors; whole run, `stab` | met |
@@ -178,7 +178,41 @@ constant). The `model` bench fits it at each corner from block runs of the trans
 mismatch (codes 32, and each trim 4 codes up, tone running), calibrates the transistors in the
 run's own sample, and gives the model the offsets that the codes leave.
 
-{MODEL_TABLE}
+At each corner with no mismatch, after a calibration of the transistors (`make model`: the
+`model` bench, `signoff sim signoff/ferdub.toml model --corner C --samples 0`; both read over the
+last 8 of 64 periods at the calibrated codes, 31/32 at every corner):
+
+| Corner | Suppression, transistors / model | Error | Second harmonic, transistors / model | 4th harmonic against the 2nd, transistors / model | Port lags A / B at 1.22 GHz | Leakage phasor (as a port-A offset) |
+|---|---|---|---|---|---|---|
+| tt | 36.3 / 37.4 dB | 1.05 dB | 362.5 / 363.2 mVpp | -22.6 / -24.1 dBc | 93 / 107 deg | 2.40 mV, -0.5 deg |
+| ss_hot | 26.5 / 27.1 dB | 0.57 dB | 234.6 / 235.1 mVpp | -25.4 / -24.1 dBc | 118 / 134 deg | 5.25 mV, -3.3 deg |
+| ss_cold | 38.7 / 39.4 dB | 0.67 dB | 469.4 / 469.3 mVpp | -20.2 / -16.8 dBc | 99 / 118 deg | 2.90 mV, -47.9 deg |
+| ff_cold | 56.1 / 58.4 dB | 2.29 dB | 562.2 / 562.2 mVpp | -20.5 / -23.6 dBc | 63 / 83 deg | 0.27 mV, 22.3 deg |
+
+Over mismatch the model does not follow the transistors (locked row model_agreement, 5 samples at
+tt, `signoff sim signoff/ferdub.toml model --corner tt --samples 5`):
+
+| Sample | Codes | Transistors | Model | Error |
+|---|---|---|---|---|
+| 1 | 37 / 34 | 61.4 dB | 40.6 dB | 20.8 dB |
+| 2 | 31 / 29 | 44.3 dB | 44.9 dB | 0.6 dB |
+| 3 | 49 / 26 | 30.9 dB | 25.7 dB | 5.3 dB |
+| 4 | 28 / 36 | 41.4 dB | 53.3 dB | 11.9 dB |
+| 5 | 32 / 28 | 36.5 dB | 36.6 dB | 0.04 dB |
+
+After calibration the offsets are small and the fundamental is set by the non-offset leakage,
+which moves with mismatch: about a quarter of the splitter's own offset is lost under the tone
+(the splitter compresses it, the trims injected after its first stage are not compressed), so
+the leakage follows the splitter's offset from sample to sample (the design notes, "Model
+against transistors over mismatch"). The bench takes each sample's leakage phasor from its block
+runs at codes 32; three forms were tried (the design notes). Until the splitter's fault is
+mended, the model is good for what it carries at each corner (the carrier, its band, its
+spectrum, and the suppression with the corner's own leakage), not for the spread of the
+suppression over mismatch.
+
+A long run of the transistors themselves (448 periods at the calibrated codes, tt and ss_cold, no
+mismatch; a run of the `model` bench's carrier deck outside the sign-off) settles at 35.5 and
+38.4 dB; the model's long runs (`make sweeps`) give 36.6 and 38.7 dB.
 
 Input sweeps and long spectra on the model (`make sweeps`): docs/model-sweeps.md holds the table,
 the failures and the runs.

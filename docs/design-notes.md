@@ -570,3 +570,38 @@ made them and whether it was the schematic (no layout is drawn yet).
 - Fix: not yet (row port_noise, pending). Next: a larger up-shift bypass that takes the corner
   below 1 MHz, or less resistance at more current in the up-shift, checked against the hold and
   the tone-on shift, which that network also sets.
+
+## Model against transistors over mismatch: the non-offset leakage follows the splitter's offset (open)
+- Symptom: `model` at tt over 5 samples (the locked row model_agreement, within 3 dB): the model
+  given each sample's calibrated offsets gave 34.7 to 38.3 dB where the transistors gave 30.9 to
+  61.4 dB; errors 26.7, 6.1, 7.4, 4.8 and 0.2 dB (samples 1 to 5; `signoff sim
+  signoff/ferdub.toml model --corner tt --samples 5`). At the four corners with no mismatch the
+  same bench agrees within 0.6 to 2.3 dB.
+- Cause: in every sample the calibrated offsets are small (0.02 to 0.76 mV a port), so the
+  fundamental is set by the non-offset leakage, and that moves with mismatch. Taking each
+  sample's carrier at its calibrated codes, less what its offsets explain, leaves an equivalent
+  port-A offset of -0.21, 0.65, 4.43, 1.36 and 2.12 mV (nominal 2.2 mV), which follows the
+  splitter's own offset in the sample (the raw offsets at codes 32 average -8.5, -3.4, 10.9,
+  -1.3 and 0.0 mV over the two ports): about a quarter of the splitter's DC offset is lost under
+  the tone, because the splitter compresses it while the trims, injected after its first stage,
+  keep their full weight. Calibration nulls the sum at DC; the tone then unbalances it. Sample 1
+  reaches 61.4 dB because there the two terms nearly cancel: no model can place that within
+  3 dB (it needs the fundamental to 0.03 mV of equivalent offset).
+- Attempts, each recorded with its run:
+  1. The plan's form (the ferdub architecture, section 5; design review R10): one non-offset
+     leakage phasor fitted at the corner without mismatch: worst 26.7 dB, 1 of 5 within 3 dB.
+  2. The phasor taken again in each sample from the same block runs at codes 32 in that sample
+     (raw offsets), the rest of the fit the corner's: errors 20.8, 0.6, 5.3, 11.9, 0.04 dB, worst
+     20.8, 2 of 5 within 3 dB (`model_tt5b` run). The bench keeps this form.
+  3. Every parameter fitted in the sample from its codes-32 runs: errors 37.4, 20.5, 18.8, 14.5,
+     6.1 dB (the same runs, the fit and the model's own equations in numpy): with 2 to 12 mV of
+     raw offset at codes 32 the tone-on weight of the splitter's offset enters the fitted
+     gains.
+  A leakage term proportional to the splitter's offset, with a weight of 0.25 read across the
+  five samples (not from block runs), would still leave 12.8 dB at sample 1 and 3.6 dB at
+  sample 4 (analysis of the same runs).
+- Fix: not in the model. The row is out of reach while the non-offset leakage is larger than the
+  residual offsets; it closes with the design fault behind it (design review S1: the splitter's
+  tone-on shift and, as found here, its compression of its own offset). Next for the design: trim
+  A injected ahead of stage 1's compression, so that the trim and the offset it cancels share the
+  tone's weight. Pending, model_agreement.

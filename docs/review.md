@@ -21,6 +21,6 @@ extraction is pending, layout-core).
 | R7 | Tone leaking through the held input, sampled at fixed phases | `hold` at every corner (hold_codes); `holdleak` (hold_leak_a/b <= 1 % of the drive); `cmpfilt` (the comparator's filter) | Closed for the codes: with the tone running through calibration the codes equal the held ones at all four corners (`hold`, the whole run; 2 at tt and 14 at ss_cold before). Tone at the ports in HOLD 0.08 to 0.74 % of the drive (quick run of `holdleak`), from 12 to 29 % with the old network. The comparator's three-section filter takes 41.1 to 50.7 dB off 1.22 GHz against the plan's 50 (row cmp_filter_db, pending) and settles to 0.049 LSB at ss_cold. |
 | R8 | Step B must switch the lower pair fully (>= 99.9 %) | `margins`: current left in the stepped-off device (row step_b_split <= 1000 ppm); `resid` over mismatch | Closed: 72 ppm at worst (quick run of `margins`); the step switches went to W=8 when RT came down (W=4 left 3600 ppm at ss_hot). residual_a 0.62 (A) and 0.76 (B) mV worst of 10 samples. |
 | R9 | Offset arithmetic: raw offsets inside the trim span with room for the pass split | `resid` prints raw offsets over mismatch; `top` prints sat | Shown: raw offsets -13.7 to 9.8 mV (A) and -9.2 to 8.7 mV (B) (`resid`, 10 samples, extracted); no SAT in the whole run's `top` runs. |
-| R10 | CI length, and the model's non-offset leakage | CI time printed by `.ci/run`; the `model` bench is not built yet | Open: `top` holds the tone while HOLD is high, but its runs now last about 480 s (40 calibration cycles, and the tone runs 64 and 128 periods so that the servo and the ports' own DC shift settle); the whole run took 72 minutes on 8 cores against the 30-minute aim. The model is pending. |
+| R10 | CI length, and the model's non-offset leakage | CI time printed by `.ci/run`; `model` (model_agreement at tt over 5 samples; printed rows at the four corners) | Open. CI: `top` holds the tone while HOLD is high, but its runs last about 480 s (40 calibration cycles, and the tone runs 64 and 128 periods so that the servo and the ports' own DC shift settle); the last whole run took 72 minutes on 8 cores against the 30-minute aim, before the model bench added 13 runs of about 10 minutes. Model: built as the plan has it, with the ports' amplitude and phase from block runs and one non-offset leakage phasor; it agrees within 0.6 to 2.3 dB at the four corners with no mismatch (`make model`), but not over mismatch: 20.8 dB worst of 5 samples at tt (2 of 5 within 3 dB), because the non-offset leakage follows the splitter's own offset, a quarter of which is lost under the tone (design notes; three forms tried). Pending, model_agreement. |
 | S1 | Leakage budget without the tone's own DC shift at each port | `ledger` at every corner: each port's DC with the tone on against off at the calibrated codes, port HD2, HOLD's move of each port, the carrier's best codes against the calibrated ones (rows nonoffset_leakage, nominal_suppression, code_gap_a/b); `holdleak` (tone_shift_a/b); `rf` (port_a_hd2, port_b_hd2) | The case held, and larger than assumed: each port's DC moves by 0.25 to 2.5 mV (ff_cold 0.25/0.59, ss_cold 0.81/0.87, tt 0.97/1.14, ss_hot 2.48/2.53 mV for ports A/B, `ledger` in the whole run) with the tone on, the same sign at both ports, built up over about 20 ns in stage 1 of the splitter (a probe of 200 periods: stage 1's rectification reaches the TIA inputs and the outputs; design notes). Non-offset leakage -26.7 dBc (ss_hot) to -44.0 dBc (ff_cold) against the plan's -45 dBc; nominal suppression after calibration 36.3 dB (tt), 26.5 (ss_hot), 38.7 (ss_cold), 56.1 (ff_cold) against the plan's 40. Still open and listed (nonoffset_leakage, nominal_suppression, suppression); six attempts on the splitter are recorded in the design notes. |
 | S2 | The running-tone calibration must hold the residual and the suppression at the codes it finds | `hold` at every corner: codes with the tone running against held (hold_codes), and at the tone-running codes each port's residual (hold_residual_a/b <= 1 mV) and the suppression with the tone on (hold_suppression >= 30 dB) | The check is built and runs at every corner; at the tone-running codes the residuals are 0.47/0.01 (tt), 0.54/0.03 (ss_hot) and 0.61/0.10 mV (ss_cold) for ports A/B, met; the suppression there is 36.3 dB (tt), 26.5 (ss_hot) and 38.7 (ss_cold) (`hold`, the whole run): hold_suppression is open and listed at ss_hot, for S1's cause, not the hold's (the codes do not move). |
