@@ -169,23 +169,27 @@ def dc_cases(env: Env, cases: list) -> list:
         raise MeasureError(f"the DC run printed no {missing}") from None
 
 
-def rf_at_codes(env: Env, name: str, ca: int, cb: int, hold: bool = False) -> dict:
-    """The carrier with the codes forced and the tone running (CAL low, as after calibration).
-
-    Over the last 8 of RF_PERIODS whole periods: the output's fundamental as a phasor (V peak),
-    its second harmonic, and each port's differential DC, drive and HD2. HOLD high instead gives
-    what reaches the ports while the controller holds the input.
-    """
-    periods = 8
+def carrier_run(env: Env, name: str, ca: int, cb: int, hold: bool = False):
+    """The carrier with the codes forced and the tone running from t = 0 (CAL low, as after
+    calibration; HOLD high instead gives what reaches the ports while the controller holds the
+    input), RF_PERIODS whole periods. Returns the time and the raw file's vectors."""
     stimulus = f".param fin={FIN:g}\nvgate gate 0 1\n.include {ROOT / 'benches/tone.inc'}"
     control = f"""tran 50p {RF_PERIODS / FIN:g}
-write {name}.raw v(outp) v(outn) v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn)"""
+write {name}.raw v(in) v(ref) v(outp) v(outn) v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn)"""
     simulate(env, name, core_deck(env, control_levels(env, ca, cb, None, hold, False), stimulus, control))
     raw = read_raw(env.dir / f"{name}.raw")
     t = vector(raw, "time")
     end = RF_PERIODS / FIN
     if abs(t[-1] - end) > 1e-3 / FIN:
         raise MeasureError(f"{name} ended at {t[-1]:.5g} s, not after {RF_PERIODS} periods ({end:.5g} s)")
+    return t, raw
+
+
+def rf_at_codes(env: Env, name: str, ca: int, cb: int, hold: bool = False) -> dict:
+    """Over the last 8 of RF_PERIODS whole periods of carrier_run: the output's fundamental as a
+    phasor (V peak), its second harmonic, and each port's differential DC, drive and HD2."""
+    periods = 8
+    t, raw = carrier_run(env, name, ca, cb, hold)
     end = t[-1]
     out = vector(raw, "v(outp)") - vector(raw, "v(outn)")
     h = harmonics(t, out, FIN, end, periods)

@@ -1,28 +1,29 @@
 #!/usr/bin/env python3
-"""ferdub's behavioural model (model/ferdub.va) against the transistors.
+"""ferdub's behavioural model (model/ferdub.va) against the transistors: the `model` command bench.
 
-    python3 tools/model.py bench            the `model` command bench, one corner and sample a run
-    python3 tools/model.py collect          `make model`: each corner's fitted parameters, from the
-                                            runs in build/model/CORNER, into build/model/params.json
-    python3 tools/model.py sweeps           `make sweeps`: input sweeps and long spectra on the model
+    python3 tools/model.py bench      one corner and sample a run, through signoff
 
-bench (the ferdub specification, section 5; the ferdub architecture, section 5). The model takes
-its parameters from block runs of the transistors at the same corner, made here, with no mismatch
-(the corner's nominal devices: the run's header with MC_MM_SWITCH=0):
-  - DC operating points at codes 32 (as the resid bench takes them): each port's offset, and its
-    DC with the tone off;
+(`make model` runs it at each corner with no mismatch and gathers the fitted parameters, and
+`make sweeps` runs the model alone: tools/sweeps.py.)
+
+The model takes its parameters from block runs of the transistors at the run's corner, made here
+with no mismatch (the corner's nominal devices: the run's header with MC_MM_SWITCH=0):
+  - DC operating points at codes 32, as the resid bench takes them: each port's offset, and each
+    port's DC gain to the output with the other port stepped;
   - the carrier at codes 32, at 36/32 and at 32/36 (CAL low, tone running 64 periods, the last 8
-    read): the input's phasor at the IN and REF pins, each port's phasor, the output's fundamental
-    and second harmonic, and each port's DC at two windows (the tone-on shift's build-up).
-From these: the input's admittance; each port's gain and phase (one pole); the output pole, from
-the second harmonic's phase; each port's compression and the product's gain, from the second
-harmonic and the output's response to each port's DC (the codes 36 runs); the non-offset leakage
-phasor, the part of the output's fundamental at codes 32 that the offsets do not explain.
+    read): the input's phasor at the IN and REF pins, each port's phasor and DC, the output's
+    fundamental and second harmonic.
+From these: the input's admittance; each port's gain and lag (an all-pass); the product's gain,
+each port's compression and the output pole, from the second harmonic, the output's response to
+each port's DC (the codes 36 runs) and the DC gains; the non-offset leakage phasor, the part of
+the output's fundamental at codes 32 that the offsets do not explain.
 
-Then, in the run's own mismatch sample, as in use: a calibration transient with the controller;
-each port's offset at the calibrated codes (as resid); the carrier at those codes. The model,
-given those two offsets, runs the same stimulus, and the two suppressions are compared:
-sup_err_db = |model - transistors| (the locked row model_agreement).
+In a mismatch sample the leakage phasor is taken again from the same three carrier runs and the
+DC run at codes 32 in the sample itself (it follows the splitter's offset; design notes). Then,
+as in use: a calibration transient with the controller; each port's offset at the calibrated
+codes (as resid); the carrier at those codes. The model, given those two offsets, runs the same
+stimulus, and the two suppressions are compared: sup_err_db = |model - transistors| (the locked
+row model_agreement). The fitted parameters go to model_params.json in the run's folder.
 """
 from __future__ import annotations
 
@@ -38,8 +39,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from calbench import (FIN, RF_PERIODS, ROOT, Env, calibrate, control_levels, core_deck,  # noqa: E402
-                      port_offsets, simulate)
+from calbench import FIN, RF_PERIODS, ROOT, Env, calibrate, carrier_run, port_offsets  # noqa: E402
 from ferdub_meas import MeasureError, db, harmonics, phasor, print_figures, read_raw, vector  # noqa: E402
 
 OSDI = ROOT / "build/model/ferdub.osdi"
@@ -67,18 +67,10 @@ def nominal(env: Env) -> Env:
 
 
 def carrier(env: Env, name: str, ca: int, cb: int) -> dict:
-    """The carrier at forced codes (CAL and HOLD low, tone on from t = 0), as complex phasors
-    (V peak) over the last WINDOW periods of RF_PERIODS: the input at the pins, each port, the
-    output's fundamental and second harmonic; each port's DC there."""
-    stimulus = f".param fin={FIN:g}\nvgate gate 0 1\n.include {ROOT / 'benches/tone.inc'}"
-    control = f"""tran 50p {RF_PERIODS / FIN:g}
-write {name}.raw v(in) v(ref) v(outp) v(outn) v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn)"""
-    simulate(env, name, core_deck(env, control_levels(env, ca, cb, None, False, False), stimulus, control))
-    raw = read_raw(env.dir / f"{name}.raw")
-    t = vector(raw, "time")
-    end = RF_PERIODS / FIN
-    if abs(t[-1] - end) > 1e-3 / FIN:
-        raise MeasureError(f"{name} ended at {t[-1]:.5g} s, not after {RF_PERIODS} periods")
+    """The carrier at forced codes (calbench's carrier_run: CAL and HOLD low, tone on from t = 0),
+    as complex phasors (V peak) over the last WINDOW periods: the input at the pins, each port,
+    the output's fundamental and second harmonic; each port's DC there."""
+    t, raw = carrier_run(env, name, ca, cb)
     return measure(t, {"in": vector(raw, "v(in)") - vector(raw, "v(ref)"),
                        "out": vector(raw, "v(outp)") - vector(raw, "v(outn)"),
                        "a": vector(raw, "v(xdut.xgil.qp)") - vector(raw, "v(xdut.xgil.qn)"),

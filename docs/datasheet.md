@@ -43,7 +43,7 @@ trim DACs and a StrongARM comparator: the fundamental falls with the sum of the 
 |---|---|---|---|
 | IN | input | DC at REF, 0.2 V peak at 1.22 GHz open circuit from a 100-ohm source | the VCO tap, DC-coupled: its DC must equal REF (a difference is an offset that calibration never sees) |
 | REF | input | 0.9 V through 100 ohm | the VCO tap's DC level |
-| CLK | input | CMOS, 0 to VDD, 25 MHz | calibration clock; may stop after DONE |
+| CLK | input | CMOS, 0 to VDD, 25 MHz | calibration clock (the benches keep it running after DONE) |
 | EN | input | CMOS, asynchronous | high starts a calibration; low returns every output to reset at any time |
 | IBIAS | input | 50 uA typical, a V/R current (band-gap voltage over res_high_po) into the pin | every tail, sink and trim unit is ratioed to it, so swings and trim spans hold over corners |
 | OUTP, OUTN | output | common mode about VDD - 0.32 V, differential carrier at 2.44 GHz | CML, DC-coupled, into 30 fF a side |
@@ -226,4 +226,6 @@ the failures and the runs.
 Every row not met and every part not built stands in `signoff/pending` with its best figure:
 suppression at every corner (ss_hot), the nominal suppression and the non-offset leakage budget,
 the suppression at the tone-running codes, the tails' headroom, the comparator filter's loss at
-ff_cold, the noise estimate, the drawn splitter in the whole circuit's benches, and CI's length.
+ff_cold, the noise estimate, the model's agreement over mismatch, the drawn splitter in the whole
+circuit's benches, and CI's length. Not drawn yet: the buffer, the servo, the trim DACs, the
+comparator and the bias, and the wiring between the blocks (estimated loads stand in).
