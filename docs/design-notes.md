@@ -605,3 +605,18 @@ made them and whether it was the schematic (no layout is drawn yet).
   tone-on shift and, as found here, its compression of its own offset). Next for the design: trim
   A injected ahead of stage 1's compression, so that the trim and the offset it cancels share the
   tone's weight. Pending, model_agreement.
+
+## Model: the tone-on shift's build-up read from two windows
+- Symptom: `make model` with the build-up time constant fitted from each port's DC at two windows
+  of the 64-period carrier run (periods 24 to 32 and 56 to 64): the fit ran to its 200 ns bound
+  at ss_cold and ff_cold, and the model's long runs (`make sweeps`) then gave 25.1 dB at ss_cold
+  where its 64-period run gave 39.4 dB.
+- Cause: the shift is no single exponential over the first 64 periods (it grew faster in the
+  second window than the first at those corners), and a bound of 200 ns multiplied the fitted
+  leakage by 4.5 at steady state. The transistors themselves settle quickly: 448-period carrier
+  runs at the calibrated codes with no mismatch (the `model` bench's carrier deck, run outside
+  the sign-off) gave 36.3, 35.6, 35.5 dB at tt and 38.8, 38.5, 38.4 dB at ss_cold after 64,
+  112 and 160 periods, flat after; each port's DC moved 0.10 to 0.12 mV between periods 64 and
+  112 and 0.01 mV in the 48 after.
+- Fix: a fixed build-up of 18 ns, read off those runs (tools/model.py, TAUR). The model's long
+  runs now give 36.6 dB (tt) and 38.7 dB (ss_cold) against the transistors' 35.5 and 38.4 dB.
