@@ -14,17 +14,17 @@ all: rtl va
 include rtl/Makefile.inc
 
 # The whole doubler at typical: codes 32, a 1.22 GHz sine about REF from a 100-ohm source.
-typ: rtl
+typ: rtl gds
 	$(SIGNOFF) sim $(CONFIG) rf --corner tt --samples 0 --at fin=1.22e9
 
 # Calibration, then the RF transient: prints both codes and the suppression before and after.
-cal: rtl
+cal: rtl gds
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 
 # Each block's shortest bench at the crossings of process, supply, temperature and resistor corner
 # that the sign-off's four corners leave out (benches/crossings.toml). Outside CI; the results go
 # into the design notes.
-crossings: rtl
+crossings: rtl gds
 	$(SIGNOFF) sim benches/crossings.toml rf dac stab margins cosim_smoke holdleak --out build/signoff/crossings
 
 # The drawn core: GDS of each drawn block (build/gds), then each block's own sign-off (DRC, LVS,
@@ -54,7 +54,7 @@ build/model/ferdub.osdi: model/ferdub.va
 # model from block runs at its corner, calibrates, and compares); then each corner's parameters,
 # printed with the run that made them, into build/model/params.json.
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
-model: rtl va
+model: rtl va gds
 	@mkdir -p build/model
 	@pids=""; for c in $(MODEL_CORNERS); do \
 	  ($(SIGNOFF) sim $(CONFIG) model --corner $$c --samples 0 --out build/model/$$c > build/model/$$c.log 2>&1) & pids="$$pids $$!"; \
