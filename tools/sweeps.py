@@ -132,12 +132,13 @@ def plots(results: dict) -> None:
     plt.close(fig)
 
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    r = dict(results["tt"]["band"])[1.22e9] if "tt" in results else next(iter(results.values()))["band"][-2][1]
+    shown = "tt" if "tt" in results else next(iter(results))
+    r = dict(results[shown]["band"])[1.22e9]
     ref = r["h"][2]
     keep = (r["freq"] > 0) & (r["freq"] < 10e9)
     ax.plot(r["freq"][keep] / 1e9, 20 * np.log10(np.maximum(r["spectrum"][keep], 1e-12) / ref), lw=0.8)
     ax.set(xlabel="frequency (GHz)", ylabel="dB against the carrier", ylim=(-140, 10),
-           title=f"output spectrum, 1.22 GHz in, {LONG} periods (model, tt)")
+           title=f"output spectrum, 1.22 GHz in, {LONG} periods (model, {shown})")
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(ROOT / "docs/model-spectrum.png")
@@ -183,7 +184,8 @@ def table(results: dict) -> None:
         rec = r["record"]
         lines.append(f"- {name}: parameters and offsets from `signoff sim signoff/ferdub.toml model --corner {name} --samples 0`"
                      f" ({rec['run']}): codes {rec['code_a']}/{rec['code_b']}, offsets {1e3 * rec['vx']:.3f} / {1e3 * rec['vy']:.3f} mV")
-    lines += ["", "Plots: docs/model-band.png, docs/model-spectrum.png (tt).", ""]
+    shown = "tt" if "tt" in results else next(iter(results))
+    lines += ["", f"Plots: docs/model-band.png, docs/model-spectrum.png ({shown}).", ""]
     (ROOT / "docs/model-sweeps.md").write_text("\n".join(lines))
     print("\n".join(lines))
 
