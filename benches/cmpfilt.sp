@@ -32,6 +32,7 @@ rclk clks clk 50
 xdut inp inn clk cal q vdd 0 comparator
 * the SR latch starts defined (it holds the last decision; the run begins between decisions)
 .nodeset v(xdut.qi)=0 v(xdut.qb)={vdd}
+.options reltol=1e-4
 .control
 set num_threads=1
 ac lin 1 1.22e9 1.22e9

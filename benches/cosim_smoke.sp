@@ -40,6 +40,7 @@ xcmp outp outn clk cal cmp vddc 0 comparator
 xctl clk en cmp hold cal sa_p sa_n sb_p sb_n ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0
 + done sat vdd 0 ctl
 
+.options reltol=1e-4
 .control
 set num_threads=1
 tran 50p 1.8u

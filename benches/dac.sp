@@ -35,6 +35,7 @@ xdut in ref ibias outp outn hold cal sap san sbp sbn ca5 ca4 ca3 ca2 ca1 ca0 cb5
 + clk cmp vdd 0 ferdub_core
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
+.options reltol=1e-4
 .control
 set num_threads=1
 * port A: trim A at 0, 31, 32, 63 with trim B at 32

@@ -51,6 +51,7 @@ cl2 outn 0 {cload}
 .csparam t_held={40*tper}
 .csparam t_on={200*tper}
 .csparam t_off={20*tper}
+.options reltol=1e-4
 .control
 set num_threads=1
 alterparam hold=1

@@ -60,6 +60,7 @@ egp gp 0 xdut.bp xdut.xgil.s1 1
 edp dp0 0 xdut.xgil.x1 xdut.xgil.s1 1
 vip2 dp0 dp 0
 xrp dp gp 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+.options reltol=1e-4
 .control
 set num_threads=1
 * Vdsat of the tails at this corner

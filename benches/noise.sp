@@ -59,7 +59,7 @@ cl2 outn 0 {cload}
 .nodeset v(xdut.xcmp.qi)=0 v(xdut.xcmp.qb)={vdd}
 * KLU breaks .noise in ngspice 45: the Sparse solver. .noise takes its own operating point, which
 * did not converge at tt within the default 100 iterations (itl1); op needs gmin stepping here too.
-.options sparse itl1=500
+.options sparse itl1=500 reltol=1e-4
 .control
 set num_threads=1
 * DC gain from port A to the StrongARM's gates: trim A at 32, then 33 (a higher code raises port A

@@ -25,6 +25,7 @@ cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 .meas tran fin_hz param='fin'
 .tran 50p {nper*tper}
+.options reltol=1e-4
 .control
 run
 write rf.raw v(outp) v(outn) v(gate) v(xdut.xcore.xgil.qp) v(xdut.xcore.xgil.qn) v(xdut.xcore.bp) v(xdut.xcore.bn)

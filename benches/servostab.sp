@@ -35,6 +35,7 @@ vip xp xdut.xsrv.xrsp.rb dc 0 ac 0
 vin2 xn xdut.xsrv.xrsn.rb dc 0 ac 0
 iip 0 xdut.xsrv.xrsp.rb dc 0 ac 0
 iin 0 xdut.xsrv.xrsn.rb dc 0 ac 0
+.options reltol=1e-4
 .control
 set num_threads=1
 let rh = @r.xdut.xsrv.xrsp.rhead[resistance]

@@ -28,6 +28,7 @@ vip fbp tap dc 0 ac 0
 vin2 fbn tan dc 0 ac 0
 iip 0 tap dc 0 ac 0
 iin 0 tan dc 0 ac 0
+.options reltol=1e-4
 .control
 set num_threads=1
 alter vip ac = 1

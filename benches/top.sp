@@ -20,6 +20,7 @@ vgate gate 0 pwl(0 1 {64*tper} 1 {64*tper+1p} 0 {2100*tper} 0 {2100*tper+1p} 1)
 .include tone.inc
 .include stim.inc
 .meas tran fin_hz param='fin'
+.options reltol=1e-4
 .tran 100p {2228*tper}
 .control
 run
