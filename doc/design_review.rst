@@ -1,0 +1,148 @@
+=====================
+ferdub design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed three times before the circuits it changed were built (R1 to R10 before any
+design work, S1 and S2 after the first whole circuit ran, T1 to T10 for the splitter's DC restore).
+The table below gives each finding's failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Severity is high where a row of the ferdub specification would
+fail, medium where a project row or its margin would, and low where only the flow or the record
+would. A row still open stands in ``signoff/pending`` with its best figure, and the README's
+results table gives the figures of the last whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A fixed bench current lets the trim spans follow res_high_po and the followers' 1/gm, so
+       span A falls under 24 mV at ff_cold or the LSB passes 0.87 mV at ss_hot.
+     - high
+     - IBIAS is a V/R current and both spans are I x R. Closed at the four corners.
+     - ``dac`` (trim_span_a, trim_span_b); ``make crossings``
+   * - R2
+     - At 1.62 V, ss, -20 C the followers' shift starves the lower pair and its tails.
+     - high
+     - Followers in deep n-well with body to source. The lower-pair tails still miss
+       Vdsat + 50 mV (open).
+     - ``margins`` (tail_headroom, pending)
+   * - R3
+     - A plain hold switch in the RF path gives port HD2 of several percent.
+     - high
+     - Series switches with gate and body following the channel. Port HD2 still misses the
+       -60 dBc aim (open under S1).
+     - ``rf`` (port_a_hd2, port_b_hd2); ``holdleak``
+   * - R4
+     - Stage 1's tails starve at IN's trough at ss_cold, and the input common mode modulates
+       them.
+     - high
+     - Deep n-well stage 1 with split tails. The tails are closed; the common-mode term is
+       open under S1.
+     - ``margins``; ``ledger``; ``holdleak``
+   * - R5
+     - The doubled carrier never crosses zero, so the next divider never switches.
+     - high
+     - A differential DC servo on the Gilbert loads, held in CAL. Closed.
+     - ``rf`` (output_crosses_zero); ``servostab`` (servo_stability)
+   * - R6
+     - The SAR reads the previous trial, and B- left plain runs to a rail.
+     - high
+     - Trial on CLK's rise, both minus passes inverted, rounded mean, SAT. Closed.
+     - ``top`` (cal_time); ``cosim_smoke``; ``sar`` (logic_bench, logic_reset); fault
+       ``sar_minus_not_inverted``
+   * - R7
+     - The tone leaks through the held input and is sampled at fixed phases.
+     - medium
+     - Series hold network and the comparator's input low-pass. The codes are closed; the
+       filter's loss at ff_cold is open.
+     - ``hold`` (hold_codes); ``holdleak`` (hold_leak_a, hold_leak_b); ``cmpfilt``
+       (cmp_filter_db, pending)
+   * - R8
+     - Step B at 90 % switching leaves the chop signs' gains unequal.
+     - medium
+     - Step B switches the lower pair fully. Closed.
+     - ``margins`` (step_b_split); ``resid``
+   * - R9
+     - Raw offsets fill the trim span with no room for the pass split.
+     - high
+     - Input pair of 15 um2 or more, other pairs sized to 2.5 mV sigma. Shown, SAT never set.
+     - ``resid`` (offset_a_before, offset_b_before); ``top`` (sat)
+   * - R10
+     - A calibration with the tone running takes 100 to 150 thousand time points, and a model of
+       offsets alone cannot agree within 3 dB.
+     - low
+     - ``top`` holds the tone while HOLD is high, and each bench runs at the cheapest setting
+       that keeps its figures. The model carries a non-offset leakage phasor. Both are open.
+     - CI time printed by ``.ci/run`` (ci-time, pending); ``model`` (model_agreement, pending)
+   * - S1
+     - The tone's own DC shift at each port is an offset that a held calibration never sees.
+     - high
+     - Budget (hA + hB) + 2 (dA + dB). The shift is stage 1's rectification, and the fix is the
+       DC restore (T1 to T10), not built yet.
+     - ``ledger`` (nonoffset_leakage, nominal_suppression); ``holdleak`` (tone_shift_a,
+       tone_shift_b); ``top`` (suppression, pending)
+   * - S2
+     - The running-tone calibration checked only that the codes agree within one.
+     - medium
+     - ``hold`` holds the residuals and the suppression at the tone-running codes. Residuals
+       closed, suppression open under S1.
+     - ``hold`` (hold_residual_a, hold_residual_b, hold_suppression)
+   * - T1
+     - Trim A behind a series resistor at the quad gates gives span A of 15 mV.
+     - high
+     - Trim A stays at the TIA inputs.
+     - ``dac`` (trim_span_a)
+   * - T2
+     - Trial steps through an always-running loop leave 1.3 to 2.7 LSB at the next decision.
+     - high
+     - The restore's correction is off while CAL is high. Not built yet.
+     - ``resid``; ``hold`` (with the restore, pending)
+   * - T3
+     - A series element in the RF path drops port A's drive under 250 mV at ss_hot.
+     - high
+     - No series element is added to the RF path.
+     - ``rf`` (drive_a)
+   * - T4
+     - Loop noise on SP - SN during the decisions exceeds the residual budget's noise term.
+     - medium
+     - No correction runs during CAL, and the restore's noise is estimated. Not built yet.
+     - ``noise``
+   * - T5
+     - The leakage line sums to -44.4 dBc at its own limits, and port A's HD2 at ss_cold alone
+       exceeds it.
+     - medium
+     - The budget says so, and port A's HD2 at ss_cold needs its own fix. Open.
+     - ``rf`` (port_a_hd2); ``ledger`` (nominal_suppression, nonoffset_leakage)
+   * - T6
+     - Start-up is not shown, because ``top`` starts from an operating point.
+     - medium
+     - One ``top`` run ramps VDD and IBIAS from zero. Not built yet.
+     - that run, as a project row (pending)
+   * - T7
+     - A learned value kept as charge drifts after DONE.
+     - high
+     - The learned value is a code of a reference DAC. Not built yet.
+     - ``hold``; ``top``; ``sar`` (pending)
+   * - T8
+     - Charge storage freezes 0.10 mV rms of noise at 1 pF and 85 C.
+     - medium
+     - No charge storage, and the latch's decision noise is estimated. Not built yet.
+     - ``noise`` (pending)
+   * - T9
+     - ``top`` reads the suppression before a restore that settles in 150 ns has settled.
+     - high
+     - The spectrum's window starts 150 ns or more after the tone. Not built yet.
+     - ``top``, with the window printed (pending)
+   * - T10
+     - Loop gain 100 leaves more than the restore's 0.05 mV of a 6.5 to 8.6 mV change.
+     - medium
+     - Loop gain of 200 or more at DC. Not built yet.
+     - ``stab`` (the restore's loop gain, pending); ``resid``
