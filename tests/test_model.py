@@ -93,3 +93,30 @@ def test_collect_fails_without_the_run():
     import sweeps
     with pytest.raises(MeasureError):
         sweeps.collect(["nocorner"])
+
+
+def test_modelfit_figures_come_from_the_fit_own_run():
+    # model_h2 reads the model at the fit's codes-32 offsets, beside the transistors' codes-32 run
+    runs, dc, env, _ = synthetic(TRUTH)
+    p = model.fit(runs["0"]["x"], runs, dc, env)
+    check = {"h2": 0.9 * runs["0"]["h2"], "f": runs["0"]["f"]}
+    fitted = {"p": p, "dc": dc, "runs": runs, "check": check, "sup_tr": 40.0, "sup_mo": 39.1, "sup_err": 0.9}
+    figures = model.fit_figures(fitted)
+    assert figures["model_h2_mvpp"] == pytest.approx(0.9 * figures["tr_h2_mvpp"])
+    assert figures["fit_h2_err_pct"] == pytest.approx(10.0)
+    assert figures["fit_sup_err_db"] == 0.9
+    assert (figures["raw_a_mv"], figures["raw_b_mv"]) == (dc["a_mv"], dc["b_mv"])
+    assert figures["k"] == p["k"]
+
+
+@pytest.mark.parametrize("command", ["fit", "bench"])
+def test_each_bench_fails_outside_signoff(command, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["model.py", command]) == 1
+    assert "signoff did not set" in capsys.readouterr().err
+
+
+def test_an_unknown_command_is_refused():
+    assert model.main(["model.py", "agreement"]) == 2
+    assert model.main(["model.py"]) == 2

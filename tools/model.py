@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""ferdub's behavioural model (model/ferdub.va) against the transistors: the `model` command bench.
+"""ferdub's behavioural model (model/ferdub.va) against the transistors: two command benches.
 
-    python3 tools/model.py bench      one corner and sample a run, through signoff
+    python3 tools/model.py fit        `modelfit`: the fit and the model's own run at its offsets
+    python3 tools/model.py bench      `model`: the fit, then a calibration, and the two suppressions
 
-(`make model` runs it at each corner with no mismatch and gathers the fitted parameters, and
-`make sweeps` runs the model alone: tools/sweeps.py.)
+Each runs at one corner and sample a run, through signoff; the two share no results, so each makes
+the fit's block runs itself. (`make model` runs `model` at each corner with no mismatch and gathers
+the fitted parameters and the calibrated offsets, and `make sweeps` runs the model alone:
+tools/sweeps.py.)
 
 The model takes its parameters from block runs of the transistors at the run's corner, made here
 with no mismatch (the corner's nominal devices: the run's header with MC_MM_SWITCH=0):
@@ -18,12 +21,19 @@ each port's compression and the output pole, from the second harmonic, the outpu
 each port's DC (the codes 36 runs) and the DC gains; the non-offset leakage phasor, the part of
 the output's fundamental at codes 32 that the offsets do not explain.
 
-In a mismatch sample the leakage phasor is taken again from the same three carrier runs and the
-DC run at codes 32 in the sample itself (it follows the splitter's offset; design notes). Then,
-as in use: a calibration transient with the controller; each port's offset at the calibrated
-codes (as resid); the carrier at those codes. The model, given those two offsets, runs the same
-stimulus, and the two suppressions are compared: sup_err_db = |model - transistors| (the locked
-row model_agreement). The fitted parameters go to model_params.json in the run's folder.
+The model then runs the codes-32 carrier's stimulus at the fit's codes-32 offsets. modelfit stops
+there and prints the model's second harmonic at those offsets (row model_h2), the fit's own
+suppression error and the parameters; it calibrates nothing.
+
+model goes on. In a mismatch sample the leakage phasor is taken again from the same three carrier
+runs and the DC run at codes 32 in the sample itself (it follows the splitter's offset; design
+notes). Then, as in use: a calibration transient with the controller; each port's offset at the
+calibrated codes (as resid); the carrier at those codes. The model, given those two offsets, runs
+the same stimulus, and the two suppressions are compared: sup_err_db = |model - transistors| (the
+locked row model_agreement).
+
+Both write the fitted parameters to model_params.json in the run's folder; model's record also
+holds the calibrated codes and their offsets (vx, vy), which tools/sweeps.py reads.
 """
 from __future__ import annotations
 
@@ -268,6 +278,7 @@ cl2 outn 0 {{cload}}
 .control
 pre_osdi {OSDI}
 tran {0.01 / fin:.9g} {periods / fin:.12g}
+rusage all
 write {name}.raw v(outp) v(outn) v(in) v(ref)
 .endc
 .end
@@ -305,18 +316,60 @@ def corner_params() -> dict:
         raise MeasureError(f"signoff did not set {missing}") from None
 
 
-# ------------------------------------------------------------------ the bench
+# ------------------------------------------------------------------ the benches
 
-def bench(env: Env) -> dict:
-    corner = corner_params()
+def corner_fit(env: Env, corner: dict) -> dict:
+    """The fit at the run's corner with no mismatch: the DC run and the three carrier runs at
+    codes 32 and 36, the parameters, then the model's own run at the fit's codes-32 offsets."""
     fit_env = nominal(env)
     dc = port_offsets(fit_env, 32, 32)
     runs = {"0": carrier(fit_env, "fit_rf0", 32, 32), "a": carrier(fit_env, "fit_rfa", 32 + STEP, 32),
             "b": carrier(fit_env, "fit_rfb", 32, 32 + STEP)}
     p = fit(runs["0"]["x"], runs, dc, corner)
     check = run_model(env.dir, p, dc["a_mv"] * 1e-3, dc["b_mv"] * 1e-3, FIN, RF_PERIODS, corner, "model_fit")
-    sup_fit_tr = db(abs(runs["0"]["h2"]) / abs(runs["0"]["f"]))
-    sup_fit_model = db(abs(check["h2"]) / abs(check["f"]))
+    sup_tr = db(abs(runs["0"]["h2"]) / abs(runs["0"]["f"]))
+    sup_mo = db(abs(check["h2"]) / abs(check["f"]))
+    return {"p": p, "dc": dc, "runs": runs, "check": check, "sup_tr": sup_tr, "sup_mo": sup_mo,
+            "sup_err": abs(sup_mo - sup_tr)}
+
+
+def record(p: dict, dc: dict, **calibrated) -> dict:
+    """model_params.json: the run, the parameters, what the fit left, the codes-32 offsets."""
+    return {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "seed": os.environ.get("SIGNOFF_SEED", "?"),
+            "params": {key: p[key] for key in MODEL_KEYS}, **calibrated,
+            "fit": {key: p[key] for key in ("x", "m_window", "fit_residuals_pct", "leak_fit_err_mv", "sb_over_sa_meas", "sb_over_sa_model")},
+            "nominal_offsets_mv": [dc["a_mv"], dc["b_mv"]]}
+
+
+def parameter_figures(p: dict) -> dict:
+    w = 2 * math.pi * FIN
+    return {"ga": p["ga"], "gb": p["gb"],
+            "phase_a_deg": -2 * math.degrees(math.atan(w * p["taua"])),
+            "phase_b_deg": -2 * math.degrees(math.atan(w * p["taub"])),
+            "vca_mv": 1e3 * p["vca"], "vcb_mv": 1e3 * p["vcb"], "k": p["k"], "pole_ghz": 1e-9 / (2 * math.pi * p["taup"]) if p["taup"] > 0 else 1e3,
+            "leak_mv": 1e3 * math.hypot(p["lr"], p["li"]), "leak_deg": math.degrees(math.atan2(p["li"], p["lr"]))}
+
+
+def fit_figures(fitted: dict) -> dict:
+    """modelfit's figures: the model's carrier at the fit's codes-32 offsets against the
+    transistors' codes-32 run, and the parameters."""
+    p, dc, r0, check = fitted["p"], fitted["dc"], fitted["runs"]["0"], fitted["check"]
+    return {"model_h2_mvpp": 2e3 * abs(check["h2"]), "tr_h2_mvpp": 2e3 * abs(r0["h2"]),
+            "fit_h2_err_pct": 100 * abs(abs(check["h2"]) / abs(r0["h2"]) - 1),
+            "fit_model_sup_db": fitted["sup_mo"], "fit_tr_sup_db": fitted["sup_tr"], "fit_sup_err_db": fitted["sup_err"],
+            "raw_a_mv": dc["a_mv"], "raw_b_mv": dc["b_mv"], **parameter_figures(p), "taur_ns": 1e9 * p["taur"]}
+
+
+def modelfit(env: Env) -> dict:
+    fitted = corner_fit(env, corner_params())
+    (env.dir / "model_params.json").write_text(json.dumps(record(fitted["p"], fitted["dc"]), indent=1) + "\n")
+    return fit_figures(fitted)
+
+
+def agreement(env: Env) -> dict:
+    corner = corner_params()
+    fitted = corner_fit(env, corner)
+    p, dc = fitted["p"], fitted["dc"]
 
     # The non-offset leakage moves with mismatch: the tone-on shift of the splitter's first stage
     # depends on its own offset, which the trims, injected after it, null at DC but not under the
@@ -337,34 +390,28 @@ def bench(env: Env) -> dict:
     offsets = port_offsets(env, ca, cb)
     tr = carrier(env, "model_rf", ca, cb)
     vx, vy = offsets["a_mv"] * 1e-3, offsets["b_mv"] * 1e-3
-    mo = run_model(env.dir, p, vx, vy, FIN, RF_PERIODS, corner, "model_cal")
+    mo = run_model(env.dir, p, vx, vy, FIN, RF_PERIODS, corner, "model_at_cal")
     sup_tr = db(abs(tr["h2"]) / abs(tr["f"]))
     sup_mo = db(abs(mo["h2"]) / abs(mo["f"]))
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "seed": os.environ.get("SIGNOFF_SEED", "?"),
-              "params": {key: p[key] for key in MODEL_KEYS}, "vx": vx, "vy": vy, "code_a": ca, "code_b": cb,
-              "fit": {key: p[key] for key in ("x", "m_window", "fit_residuals_pct", "leak_fit_err_mv", "sb_over_sa_meas", "sb_over_sa_model")},
-              "nominal_offsets_mv": [dc["a_mv"], dc["b_mv"]]}
-    (env.dir / "model_params.json").write_text(json.dumps(record, indent=1) + "\n")
+    (env.dir / "model_params.json").write_text(json.dumps(record(p, dc, vx=vx, vy=vy, code_a=ca, code_b=cb), indent=1) + "\n")
     return {"sup_err_db": abs(sup_mo - sup_tr), "model_sup_db": sup_mo, "tr_sup_db": sup_tr,
             "model_h2_mvpp": 2e3 * abs(mo["h2"]), "tr_h2_mvpp": 2e3 * abs(tr["h2"]),
             "h2_err_pct": 100 * abs(abs(mo["h2"]) / abs(tr["h2"]) - 1),
             "model_h4_dbc": db(mo["h4"] / abs(mo["h2"])), "tr_h4_dbc": db(tr["h4"] / abs(tr["h2"])),
-            "fit_sup_err_db": abs(sup_fit_model - sup_fit_tr), "code_a": ca, "code_b": cb,
-            "vx_mv": 1e3 * vx, "vy_mv": 1e3 * vy, "ga": p["ga"], "gb": p["gb"],
-            "phase_a_deg": -2 * math.degrees(math.atan(2 * math.pi * FIN * p["taua"])),
-            "phase_b_deg": -2 * math.degrees(math.atan(2 * math.pi * FIN * p["taub"])),
-            "vca_mv": 1e3 * p["vca"], "vcb_mv": 1e3 * p["vcb"], "k": p["k"], "pole_ghz": 1e-9 / (2 * math.pi * p["taup"]) if p["taup"] > 0 else 1e3,
-            "leak_mv": 1e3 * math.hypot(p["lr"], p["li"]), "leak_deg": math.degrees(math.atan2(p["li"], p["lr"])),
-            "leak_of_sample": int(sample),
-            "taur_ns": 1e9 * p["taur"]}
+            "fit_sup_err_db": fitted["sup_err"], "code_a": ca, "code_b": cb,
+            "vx_mv": 1e3 * vx, "vy_mv": 1e3 * vy, **parameter_figures(p),
+            "leak_of_sample": int(sample), "taur_ns": 1e9 * p["taur"]}
+
+
+BENCHES = {"fit": modelfit, "bench": agreement}
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("bench",):
+    if len(argv) != 2 or argv[1] not in BENCHES:
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        figures = bench(Env())
+        figures = BENCHES[argv[1]](Env())
     except (MeasureError, subprocess.TimeoutExpired, np.linalg.LinAlgError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -620,3 +620,40 @@ made them and whether it was the schematic (no layout is drawn yet).
   112 and 0.01 mV in the 48 after.
 - Fix: a fixed build-up of 18 ns, read off those runs (tools/model.py, TAUR). The model's long
   runs now give 36.6 dB (tt) and 38.7 dB (ss_cold) against the transistors' 35.5 and 38.4 dB.
+
+## Model bench: the fit apart from the agreement
+- Symptom: row model_h2, and with it the planted buffer fault (tests/faults/buffer_load_half.patch),
+  which reruns that row at every corner, needed the whole `model` bench: 4.8 to 6.4 CPU minutes a
+  run at tt with no mismatch, alone on one core. The calibration transient took about 3.2 to 4.3
+  of them (25805 time points over its 1.8 us at tt), and model_h2 reads nothing of it.
+- Cause: model_h2 read the model at the offsets of the calibrated codes, so it stood on the bench
+  that calibrates. The model's second harmonic hardly depends on those offsets: 363.21 mVpp at
+  the calibrated codes against 363.28 mVpp at the fit's codes-32 offsets at tt.
+- Fix: the fit is one function in tools/model.py (corner_fit: the DC run and the three carrier
+  runs at the corner with no mismatch, the parameters, and the model's own run at the fit's
+  codes-32 offsets), called by two command benches. `modelfit` (`python3 tools/model.py fit`)
+  stops there and prints the model's second harmonic, the fit's own suppression error and the
+  parameters; model_h2 and the buffer fault read it. `model` (`python3 tools/model.py bench`)
+  makes the same fit again, because benches share no results, then calibrates and compares; the
+  rows that need the calibration stay on it. `make model` still runs `model`, because
+  `make sweeps` takes the offsets of each corner's calibrated codes from that bench's record.
+  The model's own run at the calibrated codes is now named model_at_cal, so that it no longer
+  overwrites the calibration's deck, log and raw file (model_cal) in the run's folder.
+
+The figures below come from `signoff sim signoff/ferdub.toml BENCH --corner C --samples 0` (no
+mismatch, follower and Gilbert cell extracted, every other block schematic), one run at a time on
+one core. Every `model` figure at tt was identical before and after the split.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| `model` model_h2_mvpp, calibrated codes (mVpp) | 363.21 | 235.09 |
+| `modelfit` model_h2_mvpp, the fit's codes-32 offsets (mVpp) | 363.28 | 235.07 |
+| `modelfit` model_h2_mvpp, the buffer fault applied to a copy (mVpp) | 234.67 | 155.34 |
+| `modelfit` fit_sup_err_db (dB) | 0.087 | 0.086 |
+| CPU a run, `model` (minutes) | 4.8 to 6.4 | 5.8 |
+| CPU a run, `modelfit` (minutes) | 1.5 | 1.3 |
+
+Each carrier run of 64 periods takes 16 to 28 s (1415 time points at tt, 1264 at ss_hot), each
+DC run of eight operating points 5 to 11 s, and each of the model's own runs 0.1 to 0.2 s (6409
+time points, at most one rejected). The CPU times vary by about a third between runs with the other
+cores loaded.
