@@ -42,6 +42,7 @@ ac lin 1 2.44e9 2.44e9
 let filt_db_2g44 = -db(v(xdut.fp)-v(xdut.fn))
 print filt_db_2g44
 tran 10p 190n
+rusage all
 let d = v(xdut.fp)-v(xdut.fn)
 meas tran dnow find d at=60n
 meas tran dfin find d at=180n
@@ -56,4 +57,5 @@ if settle_err_lsb < 0.1
 else
   echo "the step is not settled to 0.1 LSB at the decision"
 end
+rusage all
 .endc

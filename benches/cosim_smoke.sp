@@ -43,7 +43,11 @@ xctl clk en cmp hold cal sa_p sa_n sb_p sb_n ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3
 .options reltol=1e-4
 .control
 set num_threads=1
-tran 50p 1.8u
+save v(en) v(done) v(cda) v(cdb) v(sat) v(hold) v(vdd) i(vcmp)
+* the step limit is 300 ps, not the 50 ps print step: the truncation error still shortens the
+* steps through each decision (50 ps took twice the Newton iterations for the same figures)
+tran 50p 1.8u 0 300p
+rusage all
 meas tran t_en when v(en)=0.5*vdd rise=1
 meas tran t_done when v(done)=0.5*vdd rise=1
 meas tran ca_v find v(cda) at=1.79u

@@ -94,4 +94,5 @@ let lsb_b_mv = (op8.dv-op5.dv)/63*1e3
 let sp_cm_v = op3.vcm
 let bp_cm_v = op7.vcm
 print span_a_mv span_b_mv lsb_a_mv lsb_b_mv sp_cm_v bp_cm_v
+rusage all
 .endc

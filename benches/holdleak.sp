@@ -11,8 +11,12 @@
 *   shift_a_mv, shift_b_mv  the port's differential DC, run "on" minus run "off"
 *   drive_a_mv, drive_b_mv  the drive in run "on"
 * The tone-on DC settles with a time constant of about 20 ns (tt: the port's DC still moved by
-* 0.07 mV per 4 periods after 40 periods), so run "on" lasts 200 periods (164 ns); the tone at a
-* held port settles within a few periods (40 periods), and run "off" is DC (20 periods).
+* 0.07 mV per 4 periods after 40 periods), so run "on" lasts 120 periods (98 ns): its shift there
+* is within 0.010 mV (tt) and 0.023 mV (ss_hot) of the shift after 200 periods. The tone at a held
+* port settles within a few periods (the leak after 16 periods equals that after 40 to five digits),
+* so run "held" lasts 24; run "off" is DC (20 periods).
+* Steps: run "on" keeps a 20 ps limit, which sets the shift's accuracy (50 ps moved it by 0.18 mV);
+* run "held" carries little tone (30 ps), and run "off" none (1 ns).
 * SP - SN is also printed (shift_s_mv), the splitter's own share of the shift.
 .param fin=1.22e9
 .param tper={1/fin}
@@ -48,23 +52,27 @@ xdut in ref ibias outp outn hold cal sap san sbp sbn ca5 ca4 ca3 ca2 ca1 ca0 cb5
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 .meas tran fin_hz param='fin'
-.csparam t_held={40*tper}
-.csparam t_on={200*tper}
+.csparam t_held={24*tper}
+.csparam t_on={120*tper}
 .csparam t_off={20*tper}
 .options reltol=1e-4
+.save v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn) v(xdut.sp) v(xdut.sn)
 .control
 set num_threads=1
 alterparam hold=1
 alterparam ton=1
 reset
-tran 20p $&t_held
+tran 20p $&t_held 0 30p
+rusage all
 write holdleak_held.raw v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn) v(xdut.sp) v(xdut.sn)
 alterparam hold=0
 reset
-tran 20p $&t_on
+tran 20p $&t_on 0 20p
+rusage all
 write holdleak_on.raw v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn) v(xdut.sp) v(xdut.sn)
 alterparam ton=0
 reset
-tran 20p $&t_off
+tran 20p $&t_off 0 1n
+rusage all
 write holdleak_off.raw v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn) v(xdut.sp) v(xdut.sn)
 .endc

@@ -71,6 +71,7 @@ let tper = 1/v(finv)
 let tstop = 14*tper
 * the tone running: the tails' lowest drain voltage over the last 8 periods
 tran 50p $&op1.tstop
+rusage all
 let t0 = 6*op1.tper
 meas tran s1p_min min v(xdut.xspl.s1p) from=$&t0
 meas tran s1n_min min v(xdut.xspl.s1n) from=$&t0
@@ -128,4 +129,5 @@ echo "split_off_bn_ppm = $&op2.ppm_n"
 echo "split_off_bp_ppm = $&ppm_p"
 let ppm = (op2.ppm_n + ppm_p + abs(op2.ppm_n - ppm_p))/2
 echo "split_off_ppm = $&ppm"
+rusage all
 .endc

@@ -94,4 +94,5 @@ noise v(outp,outn) vin lin 1 2.44g 2.44g
 let nz = 1/onoise_spectrum
 let out_noise_nv_rthz = onoise_spectrum*1e9
 print out_noise_nv_rthz
+rusage all
 .endc

@@ -24,9 +24,14 @@ xdut in ref clk en ibias outp outn done sat vddf 0 ferdub
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 .meas tran fin_hz param='fin'
+* The controller's d_cosim instance makes ngspice lower trtol to 1 for the whole run. A looser
+* truncation error (set xtrtol=7, 20 ps step limit) saves a quarter of the iterations but moves
+* dc_ratio by 3 % and hd2_b_dbc by 0.4 dB at 0.8 and 1.0 GHz, so the run keeps it (design notes).
 .tran 50p {nper*tper}
 .options reltol=1e-4
+.save v(outp) v(outn) v(gate) v(xdut.xcore.xgil.qp) v(xdut.xcore.xgil.qn) v(xdut.xcore.bp) v(xdut.xcore.bn)
 .control
 run
+rusage all
 write rf.raw v(outp) v(outn) v(gate) v(xdut.xcore.xgil.qp) v(xdut.xcore.xgil.qn) v(xdut.xcore.bp) v(xdut.xcore.bn)
 .endc

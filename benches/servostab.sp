@@ -72,5 +72,6 @@ echo "servo_fu_mhz = $&fum"
 echo "servo_pm_deg = $&pm"
 echo "servo_t_1g22 = $&tf1"
 echo "servo_t_2g44 = $&tf2"
+rusage all
 .endc
 .end

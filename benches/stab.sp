@@ -55,5 +55,6 @@ echo "t0 = $&t0"
 let fug = fu/1e9
 echo "fu_ghz = $&fug"
 echo "pm_deg = $&pm"
+rusage all
 .endc
 .end

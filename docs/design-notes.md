@@ -620,3 +620,62 @@ made them and whether it was the schematic (no layout is drawn yet).
   112 and 0.01 mV in the 48 after.
 - Fix: a fixed build-up of 18 ns, read off those runs (tools/model.py, TAUR). The model's long
   runs now give 36.6 dB (tt) and 38.7 dB (ss_cold) against the transistors' 35.5 and 38.4 dB.
+
+## Plain-deck benches: profile and settings
+- Runs: `signoff sim signoff/ferdub.toml BENCH --corner C --samples 0` for every plain deck, tt and
+  ss_hot, nominal (follower and Gilbert cell extracted, every other block schematic), one ngspice
+  thread on one core while other runs shared the machine. Each deck prints `rusage all` after
+  every transient into its run.log, which signoff does not read as a figure. The time given is
+  ngspice's own total per run. It moved by up to 35 % between two runs of the same deck as the
+  machine's load changed, so the Newton iterations of the transients are given as the measure
+  that does not depend on the load.
+- Profile at tt, before and after. rf's four frequencies are 0.8, 1.0, 1.22 and 1.25 GHz; the
+  holdleak points are its runs "held", "on" and "off".
+
+| Bench | Runs in CI | Time per run, s (before / after) | Time points (before / after) | Newton iterations (before / after) |
+|---|---|---|---|---|
+| rf | 16 | 33.1, 36.6, 28.5, 31.5 / unchanged | 4569, 4044, 3592, 3620 (853 to 1084 rejected) / unchanged | 15348, 13746, 12205, 12264 / unchanged |
+| holdleak | 4 | 59.3 / 50.9 | 1648, 8205, 828 / 665, 4926, 30 | 34822 / 18984 |
+| cosim_smoke | 4 | 20.3 / 11.1 | 45138 (2940 rejected) / 17770 (3136 rejected) | 118618 / 55699 |
+| cmpfilt | 4 | 6.0 | 19080 | unchanged |
+| noise | 4 | 9.2 (1.2 in the analyses) | none | unchanged |
+| margins | 4 | 7.9 | 443 | unchanged |
+| dac | 4 | 7.5 (0.5 in the analyses) | none | unchanged |
+| servostab | 4 | 3.6 | none | unchanged |
+| stab | 4 | 0.3 | none | unchanged |
+
+- holdleak. Every step of the transients sat at the 20 ps limit (no rejected point), and the
+  runs were longer than the figures need. The shift at the end of 120 periods of run "on" lies
+  within 0.010 mV (tt) and 0.023 mV (ss_hot) of the shift after 200 periods (read from the
+  200-period runs), and the leak after 16 periods of run "held" equals that after 40 to five
+  digits. Run "on" is now 120 periods with its 20 ps limit kept (50 ps moved the shift by
+  0.18 mV at tt), run "held" 24 periods with a 30 ps limit, run "off" 20 periods with a 1 ns
+  limit, and only the six port nodes are saved.
+- cosim_smoke. The 50 ps print step also limited every step of its 1.8 us. The limit is now
+  300 ps (500 ps moved cmp_idle_ua by 1.1 %), and only the vectors that its measures read are
+  saved.
+- rf. The controller's d_cosim instance makes ngspice lower trtol to 1 for the whole circuit
+  ("Reducing trtol to 1 for xspice 'A' devices" in run.log), so `.options trtol` has no effect and
+  the steps follow a truncation error seven times tighter than the default, with a quarter of
+  the points rejected. `set xtrtol=7` with a 20 ps step limit cuts the iterations by 26 % at
+  1.22 GHz and meets every tolerance there, but moves dc_ratio by 2.7 and 3.1 % and hd2_b_dbc by
+  0.24 and 0.39 dB at 0.8 and 1.0 GHz (tt). A run with a 10 ps limit and trtol 1 gives the same
+  dc_ratio as that setting to 0.1 % (0.030846 and 0.023234), so it is today's figures at the low
+  frequencies that carry the numerical error. No cheaper setting stays within the tolerances of
+  today's figures (25 ps, 20 ps, xtrtol 2 and 3, gear integration each moved dc_ratio or hd2_b_dbc
+  at some frequency), so the deck keeps its step control and saves only the seven vectors that
+  tools/rfpost.py reads.
+- Figures before and after, tt and ss_hot (rf unchanged).
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | Tolerance |
+|---|---|---|---|---|---|
+| holdleak.leak_a_pct | 0.21278 | 0.21331 | 0.74033 | 0.74117 | 1 % |
+| holdleak.leak_b_pct | 0.21375 | 0.21426 | 0.75459 | 0.75535 | 1 % |
+| holdleak.shift_a_mv | 1.1551 | 1.1451 | 2.5923 | 2.5696 | 0.05 mV |
+| holdleak.shift_b_mv | 1.3224 | 1.3125 | 2.6692 | 2.6460 | 0.05 mV |
+| holdleak.shift_s_mv | 1.1467 | 1.1366 | 2.7420 | 2.7181 | 0.05 mV |
+| holdleak.drive_a_mv | 351.16 | 351.11 | 282.24 | 282.19 | 1 % |
+| holdleak.drive_b_mv | 336.13 | 336.08 | 261.05 | 261.00 | 1 % |
+| cosim_smoke.ca, cb, sat | 22, 40, 0 | 22, 40, 0 | 22, 40, 0 | 22, 40, 0 | identical |
+| cosim_smoke.cal_us | 1.5401 | 1.5401 | 1.5401 | 1.5401 | 1 % |
+| cosim_smoke.cmp_idle_ua | 0.066003 | 0.066163 | 0.080491 | 0.080169 | 1 % |
