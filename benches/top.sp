@@ -24,6 +24,8 @@ vgate gate 0 pwl(0 1 {64*tper} 1 {64*tper+1p} 0 {2100*tper} 0 {2100*tper+1p} 1)
 * The tone's two intervals keep reltol 1e-4, which the carrier's spectrum needs. While the input is
 * held, the time points go to the clock's edges and the trims' steps, and reltol 2e-3 there with a
 * 5 ns step limit leaves the codes and every figure as at 1e-4 (design notes, top bench profile).
+* ngspice reports the first stop as "Too many iterations without convergence"; the run resumes
+* from that point with its state unchanged.
 .csparam t_held={64*tper+0.5n}
 .csparam t_tone={2100*tper-5n}
 .options reltol=1e-4

@@ -174,9 +174,10 @@ model/ferdub.va (OpenVAF, loaded by ngspice as OSDI) is a compressing squarer wi
 offsets, each port's gain, compression and phase at the tone, an output pole, the input's
 admittance, and one non-offset leakage phasor that stands for the ports' tone-on DC shift and
 what their HD2 mixes down (it grows with the tone's power and builds up with a fitted time
-constant). The `model` bench fits it at each corner from block runs of the transistors with no
-mismatch (codes 32, and each trim 4 codes up, tone running), calibrates the transistors in the
-run's own sample, and gives the model the offsets that the codes leave.
+constant). The `modelfit` bench fits it at each corner from block runs of the transistors with
+no mismatch (codes 32, and each trim 4 codes up, tone running) and runs the model once at the
+offsets that codes 32 leave (row model_h2). The `model` bench makes the same fit, calibrates the
+transistors in the run's own sample, and gives the model the offsets that the codes leave.
 
 At each corner with no mismatch, after a calibration of the transistors (`make model`: the
 `model` bench, `signoff sim signoff/ferdub.toml model --corner C --samples 0`; both read over the

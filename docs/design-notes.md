@@ -716,3 +716,67 @@ cores loaded.
 | cosim_smoke.ca, cb, sat | 22, 40, 0 | 22, 40, 0 | 22, 40, 0 | 22, 40, 0 | identical |
 | cosim_smoke.cal_us | 1.5401 | 1.5401 | 1.5401 | 1.5401 | 1 % |
 | cosim_smoke.cmp_idle_ua | 0.066003 | 0.066163 | 0.080491 | 0.080169 | 1 % |
+
+## Top bench: profile and settings
+- Symptom: a run of `top` took about 5 minutes alone and 8 with eight runs side by side, 44 runs
+  in every sign-off, most of the CI's time.
+- Profile (tt, no mismatch, today's settings, a copy of the sign-off's deck with `rusage all`, run
+  with seven other runs on the machine): 32622 accepted and 5822 rejected time points, 113614
+  Newton iterations, 386 s of which 271 s device evaluation. Time points by phase, counted from
+  the raw file: the tone before calibration 2780 (53 per ns, 43 a period of the tone), the held
+  input before EN 792, the calibration 22955 (14.7 per ns), after DONE 592, the tone after
+  calibration 5503 (52 per ns). With `.tran 100p` and no TMAX every step of the held input was
+  capped at 100 ps.
+- Cause: two. The step limit, and the truncation error in the calibration. With TMAX at 1 ns the
+  calibration still took 10747 points, 75 to 140 at each clock edge (the clock's 200 ps edges,
+  the StrongARM's decision, the trims' steps and their settling over about 3 ns) and about one
+  a nanosecond between edges. The controller's d_cosim instance makes ngspice lower trtol to 1
+  for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so `.options trtol` has no
+  effect there, and the truncation error follows reltol.
+- Fix: reltol by phase, through ngspice's `stop when` and `resume`. The tone before calibration and
+  the tone after it keep reltol 1e-4. From half a nanosecond after the tone stops to 5 ns before
+  it starts again the run takes reltol 2e-3 with a 5 ns step limit. Only the vectors that
+  tools/rfpost.py reads are saved (memory 650 to 390 MB). Now 12276 accepted and 3493 rejected
+  points, 55569 iterations, 169 s (125 s device evaluation) under the same load; by phase 2780,
+  105, 3762, 124 and 5505 points. At ss_hot 31479 points before and 11570 after, 158 s.
+- Attempts, each on the same deck at tt with no mismatch unless named.
+
+| Setting | Points | CPU, s | sup_db | h2_mvpp | Codes | Verdict |
+|---|---|---|---|---|---|---|
+| today's: reltol 1e-4, TMAX = TSTEP = 100 ps | 32622 | 303 alone | 34.1277 | 372.521 | 31/32 | reference |
+| TMAX 1 ns | 19517 | 172 | 34.1279 | 372.521 | 31/32 | kept figures, too slow |
+| TMAX 2 ns | 19032 | 177 | 34.1279 | 372.521 | 31/32 | the edges, not the limit, set the points |
+| TMAX 1 ns, reltol 3e-4 everywhere | 14105 | 124 | 34.089 | 369.10 | 31/32 | h2 -0.92 %, at the 1 % edge |
+| TMAX 1 ns, method=gear | 26191 | 172 | 33.912 | 368.86 | 31/32 | more points, figures moved |
+| TMAX 1 ns, trtol 3 or 14 | 19517 | 147 | 34.1279 | 372.521 | 31/32 | no effect (trtol forced to 1) |
+| TMAX 1 ns, itl4 = 30 | 19517 | - | 34.1279 | 372.521 | 31/32 | no effect (no iteration limit hit) |
+| phases 1e-4 / 1e-3 / 1e-4, TMAX 1 ns | 14265 | 110 | 34.129 | 372.521 | 31/32 | kept figures |
+| phases 3e-4 / 1e-3 / 1e-4, TMAX 2 ns | 12729 | 173 | 34.1293 | 372.521 | 31/32 | sample 1 at tt +0.20 dB, sup_raw_db -0.14 dB at ss_hot sample 3 |
+| phases 3e-4 / 1e-4, TMAX 2 ns (tt sample 1) | 18064 | 271 | 48.307 | 372.696 | 37/34 | the tone before calibration alone moves the sample by 0.20 dB |
+| phases 1e-4 / 2e-3 / 1e-4, TMAX 5 ns | 12276 | 169 | 34.1298 | 372.521 | 31/32 | kept |
+| the same with `set xtrtol=7` | 6694 | 106 | 38.770 | 364.03 | 31/31 | codes and h2 moved |
+
+- The tone before calibration leaves a state that lasts through the held calibration: with only
+  that phase at reltol 3e-4, tt sample 1 moved from 48.10 to 48.31 dB after calibration, its ports'
+  DC by 0.010 mV. At 48 dB the suppression turns 0.01 mV of port DC into 0.2 dB, so that phase
+  keeps 1e-4.
+- Check of the kept setting: three mismatch samples and the nominal run at tt and at ss_hot,
+  copies of the sign-off's decks (`signoff sim signoff/ferdub.toml top --samples 3`) run before
+  and after. Codes, cal_us and sat are identical in all eight; the largest moves are 0.0103 dB of
+  sup_db (tt sample 2), 0 dB of sup_raw_db, 0.0064 mV of port DC and 0.001 % of h2. tt sample 3,
+  the worst of function_typ, reads 30.0514 dB against 30.0497 dB before.
+
+| Run | sup_db before | sup_db after | sup_raw_db before | after | port DC A / B before, mV | after, mV | Codes |
+|---|---|---|---|---|---|---|---|
+| tt | 34.1277 | 34.1298 | 31.6844 | 31.6844 | 0.9552 / 1.5805 | 0.9549 / 1.5802 | 31/32 |
+| tt sample 1 | 48.1047 | 48.1137 | 25.2163 | 25.2163 | -0.7170 / 1.4584 | -0.7173 / 1.4581 | 37/34 |
+| tt sample 2 | 43.3709 | 43.3812 | 31.5763 | 31.5763 | 1.5565 / -0.5841 | 1.5629 / -0.5778 | 31/29 |
+| tt sample 3 | 30.0497 | 30.0514 | 20.4809 | 20.4809 | 3.3238 / -2.2255 | 3.3234 / -2.2260 | 49/26 |
+| ss_hot | 25.3820 | 25.3851 | 24.5997 | 24.5997 | 2.4900 / 3.0597 | 2.4889 / 3.0586 | 31/32 |
+| ss_hot sample 1 | 27.9215 | 27.9267 | 26.9382 | 26.9382 | 0.8390 / 2.9718 | 0.8379 / 2.9707 | 37/34 |
+| ss_hot sample 2 | 26.7429 | 26.7467 | 24.1391 | 24.1391 | 3.3659 / 1.8581 | 3.3647 / 1.8569 | 31/30 |
+| ss_hot sample 3 | 23.4442 | 23.4443 | 20.1888 | 20.1888 | 5.1067 / -0.6197 | 5.1061 / -0.6202 | 49/26 |
+
+- ngspice prints "Too many iterations without convergence" when the first `stop` ends the `run`
+  command, wherever the stop is set (53 ns and 100 ns tried); the resumed run's figures equal a
+  run without stops, and signoff reads the run as valid.
