@@ -739,7 +739,8 @@ cores loaded.
   tools/rfpost.py reads are saved (memory 650 to 390 MB). Now 12276 accepted and 3493 rejected
   points, 55569 iterations, 169 s (125 s device evaluation) under the same load; by phase 2780,
   105, 3762, 124 and 5505 points. At ss_hot 31479 points before and 11570 after, 158 s.
-- Attempts, each on the same deck at tt with no mismatch unless named.
+- Attempts, each on the same deck at tt with no mismatch unless named. The CPU times were taken
+  with other runs on the machine and move by about a third with its load; the points do not.
 
 | Setting | Points | CPU, s | sup_db | h2_mvpp | Codes | Verdict |
 |---|---|---|---|---|---|---|
