@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -35,7 +36,20 @@ FIN = 1.22e9           # the tone: the VCO at half the 2.44 GHz carrier
 RF_PERIODS = 64        # forced-code RF runs: whole periods of the tone, the last 8 measured (as rf: the
                        # output servo and the ports' own DC shift with the tone settle first)
 STEP_CODES = 4         # forced-code step that gives each port's leakage phasor per code
-CAL_STOP = 1.8e-6      # the calibration takes at most 40 cycles of 40 ns after enable, 1.6 us
+CAL_STOP = 1.68e-6     # DONE rises at most 40 cycles of 40 ns after enable, by 1.64 us; codes read at the end
+CAL_AFTER_DONE = 20e-9 # least time from DONE to the end of a calibration run
+
+# ---------------------------------------------------------------- ngspice settings of each run kind
+
+CAL_OPTIONS  = "reltol=3e-4"   # calibration runs: only their codes are read
+CAL_TMAX     = 2e-9            # held calibration: the steps between the clock's edges
+CAL_XTRTOL   = 7               # ngspice's default trtol (see calibrate)
+CORE_OPTIONS = "reltol=1e-4"   # DC points and carrier runs: their values are the figures
+RF_TSTEP     = 50e-12          # carrier runs, also their longest step: 100 ps moved the suppression 0.5 dB
+
+CAL_VECTORS = (["v(en)", "v(done)", "v(sat)"] + [f"v(xdut.ca{k})" for k in range(5, -1, -1)]
+               + [f"v(xdut.cb{k})" for k in range(5, -1, -1)])
+CORE_VECTORS = ["v(in)", "v(ref)", "v(outp)", "v(outn)", "v(xdut.xgil.qp)", "v(xdut.xgil.qn)", "v(xdut.bp)", "v(xdut.bn)"]
 
 
 class Env:
@@ -71,9 +85,13 @@ def simulate(env: Env, name: str, body: str, options: str = "reltol=1e-4") -> st
     deck = env.dir / f"{name}.sp"
     deck.write_text(f"* ferdub {name}\n.include {env.header}\n.include {env.netlist}\n.options {options}\n{body}\n.end\n")
     log = env.dir / f"{name}.log"
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=env.dir, stdout=out, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, timeout=40 * 60)
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "a") as out:
+        out.write(f"ngspice CPU time (s) = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.2f}\n")
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|singular matrix", line)]
@@ -85,23 +103,31 @@ def simulate(env: Env, name: str, body: str, options: str = "reltol=1e-4") -> st
 def calibrate(env: Env, name: str, tone: bool) -> dict:
     """One calibration transient with the controller; returns codes, sat and the time to DONE."""
     gate = "1" if tone else "0"
+    vectors = " ".join(CAL_VECTORS)
+    # ngspice drops trtol from its default 7 to 1 in any circuit that holds XSPICE devices (here the
+    # controller's bridges) unless xtrtol is set: the calibrations ran with a truncation error
+    # control seven times tighter than every other deck, and paid twice the time points for it.
     body = f"""{top_text(env)}
 {host_text()}
 vgate gate 0 {gate}
 .param fin={FIN:g} ten={EN_AT:g}
 .include {ROOT / 'benches/tone.inc'}
 .include {ROOT / 'benches/stim.inc'}
-.tran 100p {CAL_STOP:g}
+.tran 100p {CAL_STOP:g} 0 {CAL_TMAX:g}
 .control
+set xtrtol={CAL_XTRTOL}
+save {vectors}
 run
-write {name}.raw v(en) v(done) v(sat) v(xdut.ca5) v(xdut.ca4) v(xdut.ca3) v(xdut.ca2) v(xdut.ca1) v(xdut.ca0)
-+ v(xdut.cb5) v(xdut.cb4) v(xdut.cb3) v(xdut.cb2) v(xdut.cb1) v(xdut.cb0)
+rusage all
+write {name}.raw {vectors}
 .endc"""
-    simulate(env, name, body)
+    simulate(env, name, body, options=CAL_OPTIONS)
     raw = read_raw(env.dir / f"{name}.raw")
     t = vector(raw, "time")
     t_en = crossing(t, vector(raw, "v(en)"), env.vdd / 2)
     t_done = crossing(t, vector(raw, "v(done)"), env.vdd / 2, after=t_en)   # fails if DONE never rose
+    if t[-1] - t_done < CAL_AFTER_DONE:
+        raise MeasureError(f"{name}: DONE rose {1e9 * (t[-1] - t_done):.1f} ns before the run ended; CAL_STOP is too short")
     return {"code_a": code(raw, "xdut.ca", t[-1], env.vdd / 2), "code_b": code(raw, "xdut.cb", t[-1], env.vdd / 2),
             "sat": int(vector(raw, "v(sat)")[-1] > env.vdd / 2), "cal_us": (t_done - t_en) * 1e6}
 
@@ -144,52 +170,78 @@ set width=200
 .endc"""
 
 
-def dc_cases(env: Env, cases: list) -> list:
-    """DC operating points of ferdub_core at forced codes and steps, in the same mismatch sample.
+def core_runs(env: Env, name: str, cases: list = (), carriers: list = ()):
+    """DC operating points and carrier runs of ferdub_core at forced codes, in one ngspice run.
 
     cases: dicts with ca, cb (codes), step ('sap', 'san', 'sbp', 'sbn' or None) and optionally
-    hold and cal (default high, as in calibration). Returns, per case, (OUTP - OUTN, QP - QN at
-    the quad gates, BP - BN at the lower gates) in volts.
+    hold and cal (default high, as in calibration). carriers: (run, ca, cb, hold) tuples, each a
+    carrier with the codes forced and the tone running from t = 0 (CAL low, as after calibration;
+    HOLD high instead gives what reaches the ports while the controller holds the input), RF_PERIODS
+    whole periods, written to RUN.raw. Every op and every tran starts from its own operating point,
+    so one run gives exactly the values of separate runs and parses the netlist once.
+
+    Returns, per case, (OUTP - OUTN, QP - QN at the quad gates, BP - BN at the lower gates) in
+    volts, and {run: (time, the raw file's vectors)}.
     """
-    lines = []
+    vectors = " ".join(CORE_VECTORS)
+    lines = [f"save {vectors}"]
+
+    # DC points, the tone off
+    if cases:
+        lines.append("alter vgate dc=0")
     for k, case in enumerate(cases):
         levels = control_levels(env, case["ca"], case["cb"], case.get("step"), case.get("hold", True), case.get("cal", True))
-        lines += [f"alter v{name} dc={value:g}" for name, value in levels.items()]
+        lines += [f"alter v{control} dc={value:g}" for control, value in levels.items()]
         lines += ["op", f"let o{k} = v(outp) - v(outn)", f"let a{k} = v(xdut.xgil.qp) - v(xdut.xgil.qn)",
                   f"let b{k} = v(xdut.bp) - v(xdut.bn)", f"print o{k} a{k} b{k}"]
-    # IN and REF at vref through the host's source resistance, the tone off: the calibration's own
-    # conditions (the splitter draws a few uA from IN and REF at some corners, so an ideal source
-    # here moved port B's null by 0.4 mV at ss_hot against the calibration run; design notes)
+    if cases:
+        lines.append("rusage all")
+
+    # carrier runs, the tone on
+    for run, ca, cb, hold in carriers:
+        levels = control_levels(env, ca, cb, None, hold, False)
+        lines += [f"alter v{control} dc={value:g}" for control, value in levels.items()]
+        lines += ["alter vgate dc=1", f"tran {RF_TSTEP:g} {RF_PERIODS / FIN:g}", "rusage all", f"write {run}.raw {vectors}"]
+
+    # IN and REF at vref through the host's source resistance: the calibration's own conditions
+    # (the splitter draws a few uA from IN and REF at some corners, so an ideal source here moved
+    # port B's null by 0.4 mV at ss_hot against the calibration run; design notes)
     stimulus = f".param fin={FIN:g}\nvgate gate 0 0\n.include {ROOT / 'benches/tone.inc'}"
-    text = simulate(env, "resid_dc", core_deck(env, control_levels(env, 32, 32), stimulus, "\n".join(lines)))
-    values = {name.lower(): float(value) for name, value in re.findall(r"(?m)^([oab]\d+)\s*=\s*([-+0-9.eE]+)", text)}
+    text = simulate(env, name, core_deck(env, control_levels(env, 32, 32), stimulus, "\n".join(lines)), options=CORE_OPTIONS)
+
+    values = {key.lower(): float(value) for key, value in re.findall(r"(?m)^([oab]\d+)\s*=\s*([-+0-9.eE]+)", text)}
     try:
-        return [(values[f"o{k}"], values[f"a{k}"], values[f"b{k}"]) for k in range(len(cases))]
+        points = [(values[f"o{k}"], values[f"a{k}"], values[f"b{k}"]) for k in range(len(cases))]
     except KeyError as missing:
-        raise MeasureError(f"the DC run printed no {missing}") from None
+        raise MeasureError(f"the DC points of {name} printed no {missing}") from None
+    waves = {}
+    end = RF_PERIODS / FIN
+    for run, *_ in carriers:
+        raw = read_raw(env.dir / f"{run}.raw")
+        t = vector(raw, "time")
+        if abs(t[-1] - end) > 1e-3 / FIN:
+            raise MeasureError(f"{run} ended at {t[-1]:.5g} s, not after {RF_PERIODS} periods ({end:.5g} s)")
+        waves[run] = (t, raw)
+    return points, waves
+
+
+def dc_cases(env: Env, cases: list, name: str = "resid_dc") -> list:
+    """DC operating points of ferdub_core at forced codes and steps (core_runs' cases), in the
+    same mismatch sample as the calibration run."""
+    points, _ = core_runs(env, name, cases=cases)
+    return points
 
 
 def carrier_run(env: Env, name: str, ca: int, cb: int, hold: bool = False):
-    """The carrier with the codes forced and the tone running from t = 0 (CAL low, as after
-    calibration; HOLD high instead gives what reaches the ports while the controller holds the
-    input), RF_PERIODS whole periods. Returns the time and the raw file's vectors."""
-    stimulus = f".param fin={FIN:g}\nvgate gate 0 1\n.include {ROOT / 'benches/tone.inc'}"
-    control = f"""tran 50p {RF_PERIODS / FIN:g}
-write {name}.raw v(in) v(ref) v(outp) v(outn) v(xdut.xgil.qp) v(xdut.xgil.qn) v(xdut.bp) v(xdut.bn)"""
-    simulate(env, name, core_deck(env, control_levels(env, ca, cb, None, hold, False), stimulus, control))
-    raw = read_raw(env.dir / f"{name}.raw")
-    t = vector(raw, "time")
-    end = RF_PERIODS / FIN
-    if abs(t[-1] - end) > 1e-3 / FIN:
-        raise MeasureError(f"{name} ended at {t[-1]:.5g} s, not after {RF_PERIODS} periods ({end:.5g} s)")
-    return t, raw
+    """One carrier at forced codes (core_runs' carriers); returns the time and the raw file's vectors."""
+    _, waves = core_runs(env, name, carriers=[(name, ca, cb, hold)])
+    return waves[name]
 
 
-def rf_at_codes(env: Env, name: str, ca: int, cb: int, hold: bool = False) -> dict:
-    """Over the last 8 of RF_PERIODS whole periods of carrier_run: the output's fundamental as a
+def rf_figures(t, raw) -> dict:
+    """Over the last 8 of RF_PERIODS whole periods of a carrier run: the output's fundamental as a
     phasor (V peak), its second harmonic, and each port's differential DC, drive and HD2."""
     periods = 8
-    t, raw = carrier_run(env, name, ca, cb, hold)
     end = t[-1]
     out = vector(raw, "v(outp)") - vector(raw, "v(outn)")
     h = harmonics(t, out, FIN, end, periods)
@@ -200,14 +252,18 @@ def rf_at_codes(env: Env, name: str, ca: int, cb: int, hold: bool = False) -> di
     return figures
 
 
-def port_offsets(env: Env, ca: int, cb: int) -> dict:
-    """Input-referred offsets of both ports at codes ca, cb, with the gains used, in mV."""
+def offset_cases(ca: int, cb: int) -> list:
+    """The eight DC points that give both ports' input-referred offsets at codes ca, cb."""
     na = ca + 1 if ca < 63 else ca - 1
     nb = cb + 1 if cb < 63 else cb - 1
-    cases = [dict(ca=ca, cb=cb, step="sbp"), dict(ca=ca, cb=cb, step="sbn"), dict(ca=na, cb=cb, step="sbp"),
-             dict(ca=ca, cb=cb, step="sap"), dict(ca=ca, cb=cb, step="san"), dict(ca=ca, cb=nb, step="sap"),
-             dict(ca=ca, cb=cb, step=None, hold=False, cal=False), dict(ca=ca, cb=cb, step=None, hold=True, cal=False)]
-    (o_ap, a_ap, _), (o_an, _, _), (o_a1, a_a1, _), (o_bp, _, b_bp), (o_bn, _, _), (o_b1, _, b_b1), (_, a_q, b_q), (_, a_h, b_h) = dc_cases(env, cases)
+    return [dict(ca=ca, cb=cb, step="sbp"), dict(ca=ca, cb=cb, step="sbn"), dict(ca=na, cb=cb, step="sbp"),
+            dict(ca=ca, cb=cb, step="sap"), dict(ca=ca, cb=cb, step="san"), dict(ca=ca, cb=nb, step="sap"),
+            dict(ca=ca, cb=cb, step=None, hold=False, cal=False), dict(ca=ca, cb=cb, step=None, hold=True, cal=False)]
+
+
+def offsets(points: list) -> dict:
+    """Input-referred offsets of both ports from the DC points of offset_cases, with the gains used, in mV."""
+    (o_ap, a_ap, _), (o_an, _, _), (o_a1, a_a1, _), (o_bp, _, b_bp), (o_bn, _, _), (o_b1, _, b_b1), (_, a_q, b_q), (_, a_h, b_h) = points
     if a_a1 == a_ap or b_b1 == b_bp:
         raise MeasureError("a one-code step moved no port gate: the trim DAC is not connected")
     gain_a = (o_a1 - o_ap) / (a_a1 - a_ap)
@@ -219,10 +275,15 @@ def port_offsets(env: Env, ca: int, cb: int) -> dict:
             "quiet_a": a_q, "quiet_b": b_q, "held_a": a_h, "held_b": b_h}
 
 
+def port_offsets(env: Env, ca: int, cb: int) -> dict:
+    """Input-referred offsets of both ports at codes ca, cb, with the gains used, in mV."""
+    return offsets(dc_cases(env, offset_cases(ca, cb)))
+
+
 def resid(env: Env) -> dict:
     cal = calibrate(env, "resid_cal", tone=False)
-    after = port_offsets(env, cal["code_a"], cal["code_b"])
-    before = port_offsets(env, 32, 32)
+    points, _ = core_runs(env, "resid_dc", cases=offset_cases(cal["code_a"], cal["code_b"]) + offset_cases(32, 32))
+    after, before = offsets(points[:8]), offsets(points[8:])
     return {"resid_a_mv": abs(after["a_mv"]), "resid_b_mv": abs(after["b_mv"]), "raw_a_mv": before["a_mv"],
             "raw_b_mv": before["b_mv"], "code_a": cal["code_a"], "code_b": cal["code_b"], "sat": cal["sat"],
             "gain_a": after["gain_a"], "gain_b": after["gain_b"], "lsb_a_mv": after["lsb_a_mv"], "lsb_b_mv": after["lsb_b_mv"]}
@@ -240,11 +301,12 @@ def hold(env: Env) -> dict:
     quiet = calibrate(env, "hold_quiet", tone=False)
     running = calibrate(env, "hold_tone", tone=True)
     ca, cb = running["code_a"], running["code_b"]
-    offsets = port_offsets(env, ca, cb)
-    carrier = rf_at_codes(env, "hold_rf", ca, cb)
+    points, waves = core_runs(env, "hold_core", cases=offset_cases(ca, cb), carriers=[("hold_rf", ca, cb, False)])
+    at_codes = offsets(points)
+    carrier = rf_figures(*waves["hold_rf"])
     return {"hold_code_diff": max(abs(quiet["code_a"] - ca), abs(quiet["code_b"] - cb)),
             "code_a_quiet": quiet["code_a"], "code_b_quiet": quiet["code_b"], "code_a_tone": ca, "code_b_tone": cb,
-            "sat_tone": running["sat"], "resid_a_mv": abs(offsets["a_mv"]), "resid_b_mv": abs(offsets["b_mv"]),
+            "sat_tone": running["sat"], "resid_a_mv": abs(at_codes["a_mv"]), "resid_b_mv": abs(at_codes["b_mv"]),
             "sup_db": sup_db(carrier), "h2_mvpp": 2e3 * carrier["h2"]}
 
 
@@ -265,10 +327,10 @@ def ledger(env: Env) -> dict:
     ca, cb = cal["code_a"], cal["code_b"]
     sa = STEP_CODES if ca + STEP_CODES <= 63 else -STEP_CODES
     sb = STEP_CODES if cb + STEP_CODES <= 63 else -STEP_CODES
-    r0 = rf_at_codes(env, "ledger_rf0", ca, cb)
-    ra = rf_at_codes(env, "ledger_rfa", ca + sa, cb)
-    rb = rf_at_codes(env, "ledger_rfb", ca, cb + sb)
-    offsets = port_offsets(env, ca, cb)
+    runs = [("ledger_rf0", ca, cb, False), ("ledger_rfa", ca + sa, cb, False), ("ledger_rfb", ca, cb + sb, False)]
+    points, waves = core_runs(env, "ledger_core", cases=offset_cases(ca, cb), carriers=runs)
+    at_codes = offsets(points)
+    r0, ra, rb = (rf_figures(*waves[run]) for run, *_ in runs)
     figures = {"code_a": ca, "code_b": cb, "sup_db": sup_db(r0)}
     for port, step, run in (("a", sa, ra), ("b", sb, rb)):
         k = (run["lead"] - r0["lead"]) / step
@@ -277,15 +339,15 @@ def ledger(env: Env) -> dict:
         gap = -(r0["lead"] * np.conj(k)).real / abs(k) ** 2
         left = abs(r0["lead"] + gap * k)
         drive = r0[f"drive_{port}"]
-        shift = r0[f"dc_{port}"] - offsets[f"quiet_{port}"]
+        shift = r0[f"dc_{port}"] - at_codes[f"quiet_{port}"]
         figures.update({
             f"gap_{port}_codes": gap,
             f"best_sup_{port}_db": db(r0["h2"] / left) if left > 0 else 200.0,
             f"shift_{port}_mv": 1e3 * shift,
             f"shift_{port}_pct": 100 * abs(shift) / drive,
             f"hd2_{port}_dbc": db(r0[f"hd2_{port}"]),
-            f"resid_{port}_mv": offsets[f"{port}_mv"],
-            f"held_{port}_mv": 1e3 * (offsets[f"held_{port}"] - offsets[f"quiet_{port}"]),
+            f"resid_{port}_mv": at_codes[f"{port}_mv"],
+            f"held_{port}_mv": 1e3 * (at_codes[f"held_{port}"] - at_codes[f"quiet_{port}"]),
         })
     # The non-offset leakage of the plan's budget, in units of the drive: (hA + hB) + 2 (dA + dB)
     nonoffset = r0["hd2_a"] + r0["hd2_b"] + 2 * (figures["shift_a_pct"] + figures["shift_b_pct"]) / 100
