@@ -41,8 +41,8 @@ CAL_AFTER_DONE = 20e-9 # least time from DONE to the end of a calibration run
 
 # ---------------------------------------------------------------- ngspice settings of each run kind
 
-CAL_OPTIONS  = "reltol=3e-4"   # calibration runs: only their codes are read
-CAL_TMAX     = 2e-9            # held calibration: the steps between the clock's edges
+CAL_OPTIONS  = "reltol=3e-4"   # calibrations: only the codes are read (the comparator's margin, design notes)
+CAL_TMAX     = 2e-9            # calibrations: the longest step between the clock's edges
 CAL_XTRTOL   = 7               # ngspice's default trtol (see calibrate)
 CORE_OPTIONS = "reltol=1e-4"   # DC points and carrier runs: their values are the figures
 RF_TSTEP     = 50e-12          # carrier runs, also their longest step: 100 ps moved the suppression 0.5 dB

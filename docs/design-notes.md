@@ -620,3 +620,109 @@ made them and whether it was the schematic (no layout is drawn yet).
   112 and 0.01 mV in the 48 after.
 - Fix: a fixed build-up of 18 ns, read off those runs (tools/model.py, TAUR). The model's long
   runs now give 36.6 dB (tt) and 38.7 dB (ss_cold) against the transistors' 35.5 and 38.4 dB.
+
+## Calibration benches: profile and settings
+- Symptom: `hold` took 15.7 CPU-minutes a run at tt, nominal (`signoff sim signoff/ferdub.toml
+  hold --corner tt --samples 0`, schematic splitter with the follower and the Gilbert cell
+  extracted, alone on one core), 11.7 of them in the calibration with the tone running. The held
+  calibration, which `resid`, `hold` and `ledger` each run, took 3.3 minutes.
+- Cause: three choices in tools/calbench.py that no figure needed, found with `rusage all` after
+  each analysis and the time points of each phase counted in the raw files.
+  1. ngspice lowers trtol from its default 7 to 1 in any circuit that holds XSPICE devices (log
+     line "Reducing trtol to 1 for xspice 'A' devices") unless the control variable xtrtol is
+     set. The controller's bridges are such devices, so both calibrations ran with a truncation
+     error control seven times tighter than every other deck, the carrier runs included.
+  2. `.tran 100p 1.8u` capped every step at 100 ps. The held calibration moves only at the
+     clock's edges, yet took 14.7 time points a ns.
+  3. Each calibration ran 200 ns past DONE, and each set of DC points and each carrier run was
+     its own ngspice run, which parses the netlist again (2 to 9 s a run).
+- Fix: settings for each kind of run, and one ngspice run a bench for all of ferdub_core's DC
+  points and carrier runs. Each `op` and each `tran` starts from its own operating point, so
+  they give the values of separate runs: the same printed digits for the eight DC points, and
+  carrier waveforms within 3e-11 V of a separate run (tt). Every run saves only the vectors
+  that the code reads, and prints `rusage all` and its CPU time into its own log.
+
+The settings of each kind of run are as follows.
+
+| Run | Before | After |
+|---|---|---|
+| Calibration, tone held or running | `.tran 100p 1.8u`, trtol 1 (XSPICE), reltol 1e-4, every vector kept | `.tran 100p 1.68u 0 2n`, xtrtol 7, reltol 3e-4, the 15 vectors read |
+| Carrier, 64 periods | `tran 50p`, reltol 1e-4, one ngspice run each | the same settings, the 8 vectors read, in the bench's one ferdub_core run |
+| DC, 8 points a set | one ngspice run a set, reltol 1e-4 | in the bench's one ferdub_core run |
+
+The candidates were run by hand on the decks of that `hold` run (tt, nominal), one at a time on
+one core. CPU times on the shared machine scatter by about 20 %, the time points do not.
+
+| Run | Settings | Accepted points | Rejected | CPU (s) | Result |
+|---|---|---|---|---|---|
+| Held calibration | before | 25806 | 3417 | 200 | codes 31, 32 |
+| Held calibration | TMAX 1 ns | 11571 | 3562 | 85 | codes 31, 32 |
+| Held calibration | TMAX 2 ns | 10968 | 3564 | 83 | codes 31, 32 |
+| Held calibration | TMAX 5 ns | 10709 | 3516 | 95 | codes 31, 32 |
+| Held calibration | TMAX 2 ns, xtrtol 7 | 6082 | 1713 | 79 | codes 31, 32 |
+| Held calibration | TMAX 2 ns, xtrtol 7, KLU | 6105 | 1739 | 94 | codes 31, 32 |
+| Held calibration | TMAX 2 ns, xtrtol 7, stop 1.68 us | 5918 | 1694 | 65 | codes 31, 32 |
+| Held calibration | TMAX 2 ns, xtrtol 7, reltol 3e-4 | 4387 | 1026 | 57 | codes 31, 32 |
+| Held calibration | TMAX 2 ns, xtrtol 7, reltol 1e-3 | 3169 | 366 | 31 | codes 31, 32 |
+| Tone calibration | before | 56080 | 18800 | 703 | codes 31, 32 |
+| Tone calibration | TMAX 2 ns, xtrtol 7 | 30012 | 15601 | 327 | codes 31, 32 |
+| Tone calibration | TMAX 2 ns, xtrtol 7, reltol 3e-4 | 20504 | 11877 | 225 | codes 31, 32 |
+| Tone calibration | TMAX 2 ns, xtrtol 7, reltol 1e-3 | 12206 | 5103 | 174 | codes 31, 32 |
+| Carrier | before | 1414 | 691 | 23 to 29 | suppression 36.324 dB |
+| Carrier | only the vectors read | 1414 | 691 | 28 | 36.324 dB |
+| Carrier | TMAX 100 ps | 1414 | 716 | 26 | 35.807 dB |
+
+The calibrations take reltol 3e-4 and not 1e-3 because of the comparator's margin. In the held
+calibration at tt the 38 decisions saw OUTP - OUTN, 0.3 ns before each clock edge, at 11.8 uV at
+the least. Against reltol 1e-4 (both with xtrtol 7 and TMAX 2 ns), reltol 3e-4 moved that input
+by at most 0.83 uV at any decision, and reltol 1e-3 by 4.1 uV, a third of the least margin. A
+TMAX above 2 ns gains nothing because the steps at the clock's edges set the count, and KLU gave
+no gain. The carrier runs keep `tran 50p` and reltol 1e-4, since a 100 ps TMAX moved the
+suppression by 0.52 dB. No run was dropped: every calibration, DC set and carrier run of the
+three benches feeds a printed figure.
+
+Each kind of run cost the following at tt, nominal, before and after (the `hold` runs, alone on
+one core; the load is the device evaluation that `rusage all` reports).
+
+| Run | Accepted points | Rejected | Load (s) | CPU (s) | Points a ns before enable, in calibration, after DONE |
+|---|---|---|---|---|---|
+| Held calibration, before | 25806 | 3417 | 131.5 | 199.8 | 12.7, 14.7, 11.7 |
+| Held calibration, after | 4237 | 1016 | 33.4 | 48.0 | 1.8, 2.6, 1.6 |
+| Tone calibration, before | 56080 | 18800 | 499.7 | 702.5 | 53.4, 28.0, 50.9 |
+| Tone calibration, after | 18302 | 10769 | 198.9 | 272.5 | 18.9, 10.4, 16.6 |
+| Carrier and DC set, before (two runs) | 1414 | 691 | 25.4 | 40.3 | 27 a ns |
+| Carrier and DC set, after (one run) | 1414 | 691 | 20.3 | 29.9 | 27 a ns |
+
+Every printed figure of every run below was the same, digit for digit, before and after
+(`signoff sim signoff/ferdub.toml BENCH --corner C --samples N`, schematic splitter, extracted
+follower and Gilbert cell). The `resid` runs with `--samples 3` run samples 1 to 3 only; its
+nominal calibration and residuals at tt and ss_hot are the same runs as the `ledger` ones.
+
+| Bench, corner, sample | Codes | Figures, before and after |
+|---|---|---|
+| resid tt, sample 1 / 2 / 3 | 37, 34 / 31, 29 / 49, 26 | residual A 0.024 / 0.192 / 0.141 mV, B 0.250 / 0.636 / 0.756 mV; raw A -4.071 / 0.627 / -13.734 mV, B -5.359 / 2.961 / -8.746 mV |
+| resid ss_hot, sample 1 / 2 / 3 | 37, 34 / 31, 30 / 49, 26 | residual A 0.218 / 0.072 / 0.178 mV, B 0.299 / 0.269 / 0.489 mV; raw A -4.321 / 0.800 / -13.718 mV, B -5.968 / 2.639 / -8.506 mV |
+| hold tt | 31, 32 held and running | hold_code_diff 0, residual A 0.4695, B 0.0121 mV, suppression 36.324 dB, h2 362.54 mVpp |
+| hold ss_hot | 31, 32 held and running | hold_code_diff 0, residual A 0.5356, B 0.0291 mV, suppression 26.516 dB, h2 234.60 mVpp |
+| ledger tt | 31, 32 | suppression 36.324 dB, non-offset -35.619 dBc, gap A / B -1.514 / -2.592 codes, shift A / B 0.973 / 1.140 mV, HD2 A / B -49.33 / -62.59 dBc, held A / B -0.025 / -0.025 mV |
+| ledger ss_hot | 31, 32 | suppression 26.516 dB, non-offset -26.695 dBc, gap A / B -3.501 / -5.472 codes, shift A / B 2.477 / 2.526 mV, HD2 A / B -43.81 / -51.87 dBc, held A / B -0.070 / -0.068 mV |
+
+The `model` bench, which calls the same calibration, DC points and carrier runs, printed the
+same digits for its rows at tt, nominal (`signoff sim signoff/ferdub.toml model --corner tt
+--samples 0`): model_h2 363.21 mVpp, model_suppression 37.374 dB, model_suppression_error
+1.0499 dB, model_h2_error 0.186 %. Of its fitted parameters, vca and vcb moved by 3 and 2 uV,
+the second harmonic's error by 0.00007 points; the carrier waveforms differ from separate runs
+by 3e-11 V, which the fit reads.
+
+A bench run costs the following, in CPU-minutes of ngspice at tt. The `hold` figures and the
+parts are from runs alone on one core; the others ran beside one to two more runs on two cores,
+which adds up to a third.
+
+| Bench | Before | After |
+|---|---|---|
+| resid | 3.7 (held calibration and two DC sets) | 1.1 to 1.6 beside other runs (samples 1 to 3 at tt and ss_hot); about 1.0 alone (48 s, and a 16-point DC set of 9 to 15 s) |
+| hold | 15.7 | 5.8 |
+| ledger | 4.6 | 2.5 (ss_hot) and 2.9 (tt) beside other runs; about 2.0 alone (48 s, and 30 s for a carrier with the DC set plus 20 s a carrier) |
+
+The tone calibration is now four fifths of `hold`. Its steps follow the tone's truncation error,
+so only a looser reltol would cut it further, against the comparator's margin above.
