@@ -41,9 +41,8 @@ CAL_AFTER_DONE = 20e-9 # least time from DONE to the end of a calibration run
 
 # ---------------------------------------------------------------- ngspice settings of each run kind
 
-CAL_OPTIONS  = "reltol=3e-4"   # calibrations: only the codes are read (the comparator's margin, design notes)
+CAL_OPTIONS  = "reltol=5e-4"   # calibrations: only the codes are read (the comparator's margin, design notes)
 CAL_TMAX     = 2e-9            # calibrations: the longest step between the clock's edges
-CAL_XTRTOL   = 7               # ngspice's default trtol (see calibrate)
 CORE_OPTIONS = "reltol=1e-4"   # DC points and carrier runs: their values are the figures
 RF_TSTEP     = 50e-12          # carrier runs, also their longest step: 100 ps moved the suppression 0.5 dB
 
@@ -104,9 +103,9 @@ def calibrate(env: Env, name: str, tone: bool) -> dict:
     """One calibration transient with the controller; returns codes, sat and the time to DONE."""
     gate = "1" if tone else "0"
     vectors = " ".join(CAL_VECTORS)
-    # ngspice drops trtol from its default 7 to 1 in any circuit that holds XSPICE devices (here the
-    # controller's bridges) unless xtrtol is set: the calibrations ran with a truncation error
-    # control seven times tighter than every other deck, and paid twice the time points for it.
+    # ngspice drops trtol from 7 to 1 in a circuit with XSPICE devices (the controller's bridges).
+    # It stays at 1: xtrtol 7 with reltol 3e-4 moved the StrongARM's input by 13 uV at the decisions
+    # near its threshold, reltol 5e-4 at trtol 1 by 1 uV (design notes).
     body = f"""{top_text(env)}
 {host_text()}
 vgate gate 0 {gate}
@@ -115,7 +114,6 @@ vgate gate 0 {gate}
 .include {ROOT / 'benches/stim.inc'}
 .tran 100p {CAL_STOP:g} 0 {CAL_TMAX:g}
 .control
-set xtrtol={CAL_XTRTOL}
 save {vectors}
 run
 rusage all

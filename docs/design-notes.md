@@ -735,48 +735,65 @@ cores loaded.
   effect there, and the truncation error follows reltol.
 - Fix: reltol by phase, through ngspice's `stop when` and `resume`. The tone before calibration and
   the tone after it keep reltol 1e-4. From half a nanosecond after the tone stops to 5 ns before
-  it starts again the run takes reltol 2e-3 with a 5 ns step limit. Only the vectors that
-  tools/rfpost.py reads are saved (memory 650 to 390 MB). Now 12276 accepted and 3493 rejected
-  points, 55569 iterations, 169 s (125 s device evaluation) under the same load; by phase 2780,
-  105, 3762, 124 and 5505 points. At ss_hot 31479 points before and 11570 after, 158 s.
+  it starts again the run takes reltol 5e-4, and the whole run a 2 ns step limit. Only the vectors
+  that tools/rfpost.py reads are saved (memory 650 to 390 MB). Now 14828 accepted and 4506
+  rejected points, 66673 iterations, 197 s of CPU with ten other runs on the machine; by phase
+  2780, 142, 6214, 186 and 5506 points. At ss_hot 31479 points before and 14104 after, 166 s.
+  The two tone intervals are now three quarters of the points and stay at the truncation error
+  that the carrier's figures need.
 - Attempts, each on the same deck at tt with no mismatch unless named. The CPU times were taken
   with other runs on the machine and move by about a third with its load; the points do not.
+  "Decision error" is the largest difference of the StrongARM's input (fp - fn at its gates, at
+  the start of each CLK fall) from today's run, over the ten decisions whose input lies within
+  0.1 mV of the threshold; an LSB is about 0.9 mV there.
 
-| Setting | Points | CPU, s | sup_db | h2_mvpp | Codes | Verdict |
-|---|---|---|---|---|---|---|
-| today's: reltol 1e-4, TMAX = TSTEP = 100 ps | 32622 | 303 alone | 34.1277 | 372.521 | 31/32 | reference |
-| TMAX 1 ns | 19517 | 172 | 34.1279 | 372.521 | 31/32 | kept figures, too slow |
-| TMAX 2 ns | 19032 | 177 | 34.1279 | 372.521 | 31/32 | the edges, not the limit, set the points |
-| TMAX 1 ns, reltol 3e-4 everywhere | 14105 | 124 | 34.089 | 369.10 | 31/32 | h2 -0.92 %, at the 1 % edge |
-| TMAX 1 ns, method=gear | 26191 | 172 | 33.912 | 368.86 | 31/32 | more points, figures moved |
-| TMAX 1 ns, trtol 3 or 14 | 19517 | 147 | 34.1279 | 372.521 | 31/32 | no effect (trtol forced to 1) |
-| TMAX 1 ns, itl4 = 30 | 19517 | - | 34.1279 | 372.521 | 31/32 | no effect (no iteration limit hit) |
-| phases 1e-4 / 1e-3 / 1e-4, TMAX 1 ns | 14265 | 110 | 34.129 | 372.521 | 31/32 | kept figures |
-| phases 3e-4 / 1e-3 / 1e-4, TMAX 2 ns | 12729 | 173 | 34.1293 | 372.521 | 31/32 | sample 1 at tt +0.20 dB, sup_raw_db -0.14 dB at ss_hot sample 3 |
-| phases 3e-4 / 1e-4, TMAX 2 ns (tt sample 1) | 18064 | 271 | 48.307 | 372.696 | 37/34 | the tone before calibration alone moves the sample by 0.20 dB |
-| phases 1e-4 / 2e-3 / 1e-4, TMAX 5 ns | 12276 | 169 | 34.1298 | 372.521 | 31/32 | kept |
-| the same with `set xtrtol=7` | 6694 | 106 | 38.770 | 364.03 | 31/31 | codes and h2 moved |
+| Setting | Points | CPU, s | sup_db | h2_mvpp | Codes | Decision error, uV | Verdict |
+|---|---|---|---|---|---|---|---|
+| today's: reltol 1e-4, TMAX = TSTEP = 100 ps | 32622 | 303 alone | 34.1277 | 372.521 | 31/32 | reference | reference |
+| TMAX 1 ns | 19517 | 172 | 34.1279 | 372.521 | 31/32 | - | kept figures, too slow |
+| TMAX 2 ns | 19032 | 177 | 34.1279 | 372.521 | 31/32 | 0.74 | the edges, not the limit, set the points |
+| TMAX 1 ns, reltol 3e-4 everywhere | 14105 | 124 | 34.089 | 369.10 | 31/32 | - | h2 -0.92 %, at the 1 % edge |
+| TMAX 1 ns, method=gear | 26191 | 172 | 33.912 | 368.86 | 31/32 | - | more points, figures moved |
+| TMAX 1 ns, trtol 3 or 14 | 19517 | 147 | 34.1279 | 372.521 | 31/32 | - | no effect (trtol forced to 1) |
+| TMAX 1 ns, itl4 = 30 | 19517 | - | 34.1279 | 372.521 | 31/32 | - | no effect (no iteration limit hit) |
+| phases 3e-4 / 1e-3 / 1e-4, TMAX 2 ns | 12729 | 173 | 34.1293 | 372.521 | 31/32 | - | sample 1 at tt +0.20 dB, sup_raw_db -0.14 dB at ss_hot sample 3 |
+| phases 3e-4 / 1e-4, TMAX 2 ns (tt sample 1) | 18064 | 271 | 48.307 | 372.696 | 37/34 | - | the tone before calibration alone moves the sample by 0.20 dB |
+| phases 1e-4 / 2e-3 / 1e-4, TMAX 5 ns | 12276 | 142 | 34.1298 | 372.521 | 31/32 | 15.2 | figures kept in eight runs, decisions moved |
+| phases 1e-4 / 2e-3 / 1e-4, TMAX 1 ns | 13239 | 158 | - | - | 31/32 | 14.8 | decisions moved |
+| phases 1e-4 / 2e-3 / 1e-4, TMAX 0.5 ns | 14661 | 166 | - | - | 31/32 | 12.2 | decisions moved |
+| phases 1e-4 / 2e-3 / 1e-4, TMAX 0.1 ns | 26825 | 280 | - | - | 31/32 | 1.8 | too slow |
+| phases 1e-4 / 1e-3 / 1e-4, TMAX 1 ns | 14219 | 168 | 34.129 | 372.521 | 31/32 | 4.6 | decisions moved |
+| phases 1e-4 / 3e-4 with xtrtol 7 / 1e-4, TMAX 2 ns | 12530 | 146 | 34.1298 | 372.520 | 31/32 | 13.1 | decisions moved |
+| phases 1e-4 / 5e-4 / 1e-4, TMAX 2 ns | 14828 | 178 | 34.1288 | 372.520 | 31/32 | 2.2 | kept |
+| phases 1e-4 / 2e-3 / 1e-4, TMAX 5 ns, `set xtrtol=7` throughout | 6694 | 106 | 38.770 | 364.03 | 31/31 | - | codes and h2 moved |
 
 - The tone before calibration leaves a state that lasts through the held calibration: with only
   that phase at reltol 3e-4, tt sample 1 moved from 48.10 to 48.31 dB after calibration, its ports'
   DC by 0.010 mV. At 48 dB the suppression turns 0.01 mV of port DC into 0.2 dB, so that phase
-  keeps 1e-4.
+  keeps 1e-4. The same sample lands on one of two port-A DCs 0.010 mV apart (-0.7170 or
+  -0.7272 mV) under most settings tried, with the same codes.
+- The codes alone did not choose the setting: reltol 2e-3 with a 5 ns limit gave the same codes
+  and figures as today's in all eight runs below, but moved the StrongARM's input by up to 15 uV
+  at decisions near its threshold, 1.7 % of an LSB there, which is enough to turn a code in a
+  sample that sits that close. The same measure on the calibration command benches' setting led
+  to its change (next section).
 - Check of the kept setting: three mismatch samples and the nominal run at tt and at ss_hot,
   copies of the sign-off's decks (`signoff sim signoff/ferdub.toml top --samples 3`) run before
-  and after. Codes, cal_us and sat are identical in all eight; the largest moves are 0.0103 dB of
-  sup_db (tt sample 2), 0 dB of sup_raw_db, 0.0064 mV of port DC and 0.001 % of h2. tt sample 3,
-  the worst of function_typ, reads 30.0514 dB against 30.0497 dB before.
+  and after. Codes, cal_us and sat are identical in all eight; sup_raw_db is unchanged, h2 within
+  0.0003 %, port DC within 0.0102 mV. tt sample 1 (48 dB) moves by 0.199 dB, on the second of its
+  two port-A DCs; every other run by 0.011 dB or less. tt sample 3, the worst of function_typ,
+  reads 30.0504 dB against 30.0497 dB before.
 
 | Run | sup_db before | sup_db after | sup_raw_db before | after | port DC A / B before, mV | after, mV | Codes |
 |---|---|---|---|---|---|---|---|
-| tt | 34.1277 | 34.1298 | 31.6844 | 31.6844 | 0.9552 / 1.5805 | 0.9549 / 1.5802 | 31/32 |
-| tt sample 1 | 48.1047 | 48.1137 | 25.2163 | 25.2163 | -0.7170 / 1.4584 | -0.7173 / 1.4581 | 37/34 |
-| tt sample 2 | 43.3709 | 43.3812 | 31.5763 | 31.5763 | 1.5565 / -0.5841 | 1.5629 / -0.5778 | 31/29 |
-| tt sample 3 | 30.0497 | 30.0514 | 20.4809 | 20.4809 | 3.3238 / -2.2255 | 3.3234 / -2.2260 | 49/26 |
-| ss_hot | 25.3820 | 25.3851 | 24.5997 | 24.5997 | 2.4900 / 3.0597 | 2.4889 / 3.0586 | 31/32 |
-| ss_hot sample 1 | 27.9215 | 27.9267 | 26.9382 | 26.9382 | 0.8390 / 2.9718 | 0.8379 / 2.9707 | 37/34 |
-| ss_hot sample 2 | 26.7429 | 26.7467 | 24.1391 | 24.1391 | 3.3659 / 1.8581 | 3.3647 / 1.8569 | 31/30 |
-| ss_hot sample 3 | 23.4442 | 23.4443 | 20.1888 | 20.1888 | 5.1067 / -0.6197 | 5.1061 / -0.6202 | 49/26 |
+| tt | 34.1277 | 34.1288 | 31.6844 | 31.6844 | 0.9552 / 1.5805 | 0.9550 / 1.5804 | 31/32 |
+| tt sample 1 | 48.1047 | 48.3033 | 25.2163 | 25.2163 | -0.7170 / 1.4584 | -0.7272 / 1.4479 | 37/34 |
+| tt sample 2 | 43.3709 | 43.3798 | 31.5763 | 31.5763 | 1.5565 / -0.5841 | 1.5630 / -0.5776 | 31/29 |
+| tt sample 3 | 30.0497 | 30.0504 | 20.4809 | 20.4809 | 3.3238 / -2.2255 | 3.3237 / -2.2257 | 49/26 |
+| ss_hot | 25.3820 | 25.3834 | 24.5997 | 24.5997 | 2.4900 / 3.0597 | 2.4896 / 3.0594 | 31/32 |
+| ss_hot sample 1 | 27.9215 | 27.9230 | 26.9382 | 26.9382 | 0.8390 / 2.9718 | 0.8386 / 2.9714 | 37/34 |
+| ss_hot sample 2 | 26.7429 | 26.7444 | 24.1391 | 24.1391 | 3.3659 / 1.8581 | 3.3654 / 1.8576 | 31/30 |
+| ss_hot sample 3 | 23.4442 | 23.4430 | 20.1888 | 20.1888 | 5.1067 / -0.6197 | 5.1068 / -0.6196 | 49/26 |
 
 - ngspice prints "Too many iterations without convergence" when the first `stop` ends the `run`
   command, wherever the stop is set (53 ns and 100 ns tried); the resumed run's figures equal a
