@@ -904,3 +904,15 @@ which adds up to a third.
 
 The tone calibration is now four fifths of `hold`. Its steps follow the tone's truncation error,
 so only a looser reltol would cut it further, against the comparator's margin above.
+
+The calibrations' setting was then changed after the top bench's check of the StrongARM's input
+at each decision (previous section). On a copy of `hold`'s held calibration at tt, with fp - fn
+saved at the StrongARM's gates and read at the start of each CLK fall, the ten decisions within
+0.1 mV of the threshold moved by up to 13.2 uV against the run at today's settings with xtrtol 7
+and reltol 3e-4 (4216 points), and by up to 1.05 uV with trtol left at 1, reltol 5e-4 and the
+same 2 ns limit (6500 points). The calibrations now take the latter. `signoff sim` of `resid`
+(samples 1 to 3 at tt and ss_hot), `hold`, `ledger` (tt and ss_hot) and `model` (tt) with it gave
+the same digits for every figure in the table above. A held calibration costs 6425 to 6500
+accepted points and about 2 CPU-minutes beside ten other runs; the tone calibration in `hold`
+27684 (ss_hot) to 29705 (tt) points and 6.3 to 7.4 CPU-minutes beside one other run, against
+18302 points and 4.5 minutes with xtrtol 7 and 56080 points and 11.7 minutes before.
