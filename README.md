@@ -67,8 +67,8 @@ source (codes at mid-scale) and prints its figures; `make cal` runs the calibrat
 RF transient, and prints both codes and the suppression before and after calibration.
 `make layout` draws the core's blocks, runs each drawn block's own sign-off (DRC in KLayout and
 Magic, LVS, extraction, the block's row) and prints each block's area and wiring capacitance.
-`make model` runs the `model` bench at the four corners with no mismatch (about 8 minutes, four
-side by side) and prints each corner's fitted parameters with the run that made them
+`make model` runs the `model` bench at the four corners with no mismatch, four side by side (a
+run took 6 minutes with eight side by side in the whole run), and prints each corner's fitted parameters with the run that made them
 (build/model/params.json); `make sweeps` then runs the model alone across the band, over the VCO
 tap's amplitude and for long spectra, into docs/model-sweeps.md and docs/model-*.png (outside
 CI). `make flow` runs the controller through the stock flow and draws docs/controller.png;
@@ -82,64 +82,55 @@ only), the splitter drawn and signed off on its own but simulated from its **sch
 whole circuit (its extraction is not balanced yet: `signoff/pending`, layout-core), every other
 block **schematic** with estimated wire loads; the behavioural model (model/ferdub.va) fitted
 from them at each corner. Corners: tt; ss 1.62 V 85 C; ss 1.62 V -20 C; ff 1.98 V -20 C. The
-datasheet (docs/datasheet.md) gives every row with its source. Each figure names the run that
-made it:
-
-- *whole run*: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone of commit 5088360,
-  whose circuits this design keeps (every bench, every corner, the rows' mismatch samples); its
-  verdict and time are below. It held no model, controller bench, flow or noise bench yet;
-- *model*: `signoff sim signoff/ferdub.toml model --corner tt --samples 5` and `make model` (the
-  same bench at the four corners, no mismatch);
-- *sar*, *flow*, *noise*: `signoff sim signoff/ferdub.toml BENCH` (noise at the four corners);
-- *quick*: `signoff sim signoff/ferdub.toml rf dac stab servostab margins holdleak cmpfilt
-  cosim_smoke --samples 0` on this design, four corners, no mismatch;
-- *ledger*: `signoff sim signoff/ferdub.toml ledger --samples 0`, four corners, no mismatch, on
-  this design but with the hold switch's body resistor at 220 kohm (now 110 kohm);
-- *top tt*: `signoff sim signoff/ferdub.toml top --corner tt --samples 10` on this design.
+datasheet (docs/datasheet.md) gives every row with its source. Every figure in the tables below
+comes from one run, the *whole run*: `.ci/run` in a fresh clone of commit 4842585 with an empty
+HOME (every bench of `signoff run signoff/ferdub.toml` at every corner, the rows' mismatch
+samples, the model, the controller's bench and flow, the noise estimate); its verdict, time and
+each bench's run minutes are given below the tables.
 
 | Row (the ferdub specification, section 4) | Limit | Figure (worst, where; run) | State |
 |---|---|---|---|
-| Main function at tt, 10 samples (function_typ) | >= 30 dB | 30.05 dB (sample 3); 30.05 to 48.1 dB (top tt) | met, extracted follower and Gilbert cell |
+| Main function at tt, 10 samples (function_typ) | >= 30 dB | 30.05 dB (sample 3); 30.05 to 48.1 dB (whole run) | met, extracted follower and Gilbert cell |
 | Suppression after calibration, every corner, 10 samples | >= 30 dB | 23.4 dB (ss_hot); 10 of 40 under 30 (9 at ss_hot, 29.6 dB at ss_cold); per corner worst / nominal: tt 30.05 / 34.1, ss_hot 23.4 / 25.4, ss_cold 29.6 / 37.4, ff_cold 35.4 / 51.6 (whole run) | pending |
-| Suppression before calibration (printed) | - | 17.4 to 31.6 dB over the tt samples (top tt) | printed |
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 242 mVpp (ss_hot; quick) with the splitter schematic; 190 mVpp with all three blocks extracted | met with the splitter schematic; the extracted core is pending (layout-core) |
-| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 225.7 mVpp (ss_hot, 2.5 GHz; quick) | met |
-| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 273.0 / 252.1 mV (ss_hot, 1.25 GHz; quick) | met |
-| Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold; quick) | met |
+| Suppression before calibration (printed) | - | 17.4 to 31.6 dB over the tt samples (whole run) | printed |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 242 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted | met with the splitter schematic; the extracted core is pending (layout-core) |
+| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 225.7 mVpp (ss_hot, 2.5 GHz; whole run) | met |
+| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 273.0 / 252.1 mV (ss_hot, 1.25 GHz; whole run) | met |
+| Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold; whole run) | met |
 | Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.62 / 0.76 mV (whole run) | met |
 | Offset before calibration (printed), port A / port B | - | -13.7 to 9.8 / -9.2 to 8.7 mV (whole run) | printed |
-| Calibration time after enable, 25 MHz | <= 2 us | 1.56 us (top tt) | met |
-| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.18 mA (top tt, no mismatch); 7.01 to 7.31 mA over the samples | met |
-| Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold; quick) | met |
-| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 20.8 dB (sample 1: transistors 61.4, model 40.6 dB); 2 of 5 within; 0.6 to 2.3 dB at the four corners with no mismatch (model) | pending: the non-offset leakage follows the splitter's offset over mismatch (design notes) |
-| Controller's self-checking bench (logic_bench) | 0 failures | 0 of 5519 checks (sar) | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 in 50 looks at 20 bits (sar) | met |
-| Controller through the stock flow: violations (logic_route) | 0 | 0 (flow) | met |
-| Worst setup / hold slack, slow and fast, 5 % derate (logic_setup, logic_hold) | >= 0 ns | 1.537 ns (slow) / 0.107 ns (fast) (flow) | met |
+| Calibration time after enable, 25 MHz | <= 2 us | 1.56 us (whole run) | met |
+| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.18 mA (whole run, no mismatch); 7.01 to 7.31 mA over the samples | met |
+| Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold; whole run) | met |
+| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 20.8 dB (sample 1: transistors 61.4, model 40.6 dB); 2 of 5 within; 0.6 to 2.3 dB at the four corners with no mismatch (whole run) | pending: the non-offset leakage follows the splitter's offset over mismatch (design notes) |
+| Controller's self-checking bench (logic_bench) | 0 failures | 0 of 5519 checks (whole run) | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 in 50 looks at 20 bits (whole run) | met |
+| Controller through the stock flow: violations (logic_route) | 0 | 0 (whole run) | met |
+| Worst setup / hold slack, slow and fast, 5 % derate (logic_setup, logic_hold) | >= 0 ns | 1.537 ns (slow) / 0.107 ns (fast) (whole run) | met |
 
 The project's own rows, from the design review (the design review's record, doc/design_review.rst, says which
 finding each answers):
 
 | Row | Limit | Figure (worst, where; run) | State |
 |---|---|---|---|
-| Output DC against the carrier, 0.8 to 1.25 GHz in (output_crosses_zero) | <= 0.3 | 0.045 (ss_hot, 0.8 GHz; quick) | met |
-| Output DC servo's phase margin (servo_stability) | >= 45 deg | 57.6 deg (ss_cold; quick) | met |
-| Tone at each port while HOLD is high (hold_leak_a/b) | <= 1 % | 0.74 / 0.75 % (ss_hot; quick) | met |
+| Output DC against the carrier, 0.8 to 1.25 GHz in (output_crosses_zero) | <= 0.3 | 0.045 (ss_hot, 0.8 GHz; whole run) | met |
+| Output DC servo's phase margin (servo_stability) | >= 45 deg | 57.6 deg (ss_cold; whole run) | met |
+| Tone at each port while HOLD is high (hold_leak_a/b) | <= 1 % | 0.74 / 0.76 % (ss_hot; whole run) | met |
 | Codes with the tone running through calibration against held (hold_codes) | <= 1 | 0 at all four corners (whole run) | met |
 | Residual at the tone-running codes (hold_residual_a/b) | <= 1 mV | 0.61 / 0.10 mV (ss_cold) (whole run) | met |
 | Suppression at the tone-running codes (hold_suppression) | >= 30 dB | 26.5 dB (ss_hot); tt 36.3, ss_cold 38.7 dB (whole run) | pending |
-| Nominal suppression after calibration (nominal_suppression) | >= 40 dB | 26.5 dB (ss_hot); 35.9 tt, 38.5 ss_cold, 57.2 ff_cold (ledger) | pending |
-| Leakage other than offsets (nonoffset_leakage) | <= -45 dBc | -26.5 dBc (ss_hot; ledger) | pending |
-| Each port's DC shift with the tone on (tone_shift_a/b, printed) | 0.3 mV | 2.59 / 2.67 mV (ss_hot; quick) | printed |
-| Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 / -50.3 dBc (ss_cold; quick) | printed |
-| Tails' headroom with the tone running (tail_headroom) | >= 50 mV | -119.3 mV (ss_cold, the lower pair's tails; quick) | pending |
-| Stepped-off lower-pair device's current (step_b_split) | <= 1000 ppm | 72 ppm (ss_hot; quick) | met |
-| Comparator filter's loss at 1.22 GHz (cmp_filter_db) | >= 50 dB | 41.1 dB (ff_cold; quick) | pending |
-| Comparator filter's settling at ss_cold (cmp_filter_settle) | <= 0.1 LSB | 0.049 LSB (quick) | met |
-| Controller and comparator around a bench model (controller_code_a/b) | 22, 40 | 22 and 40 at the four corners (quick) | met |
-| The model's second harmonic at 2.44 GHz (model_h2) | >= 200 mVpp | 235.1 mVpp (ss_hot; model) | met |
-| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 2.29 dB (ff_cold), 0.21 % (ss_hot) (model) | printed |
-| Noise at the comparator referred to port A, estimate from .noise (port_noise) | <= 30 uV | 585 uV rms (ss_cold; noise) | pending: the splitter's up-shift sources (design notes) |
+| Nominal suppression after calibration (nominal_suppression) | >= 40 dB | 26.5 dB (ss_hot); 36.3 tt, 38.7 ss_cold, 56.1 ff_cold (whole run) | pending |
+| Leakage other than offsets (nonoffset_leakage) | <= -45 dBc | -26.7 dBc (ss_hot; whole run) | pending |
+| Each port's DC shift with the tone on (tone_shift_a/b, printed) | 0.3 mV | 2.57 / 2.65 mV (ss_hot; whole run) | printed |
+| Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 / -50.3 dBc (ss_cold; whole run) | printed |
+| Tails' headroom with the tone running (tail_headroom) | >= 50 mV | -119.3 mV (ss_cold, the lower pair's tails; whole run) | pending |
+| Stepped-off lower-pair device's current (step_b_split) | <= 1000 ppm | 72 ppm (ss_hot; whole run) | met |
+| Comparator filter's loss at 1.22 GHz (cmp_filter_db) | >= 50 dB | 41.1 dB (ff_cold; whole run) | pending |
+| Comparator filter's settling at ss_cold (cmp_filter_settle) | <= 0.1 LSB | 0.049 LSB (whole run) | met |
+| Controller and comparator around a bench model (controller_code_a/b) | 22, 40 | 22 and 40 at the four corners (whole run) | met |
+| The model's second harmonic at 2.44 GHz, fitted at the corner, codes-32 offsets (model_h2, `modelfit`) | >= 200 mVpp | 235.1 mVpp (ss_hot; whole run) | met |
+| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 2.29 dB (ff_cold), 0.21 % (ss_hot) (whole run) | printed |
+| Noise at the comparator referred to port A, estimate from .noise (port_noise) | <= 30 uV | 585 uV rms (ss_cold; whole run) | pending: the splitter's up-shift sources (design notes) |
 
 The drawn core (`make layout`, about a minute: each block's `signoff run signoff/NAME.toml`, the
 follower's with its planted layout fault, which LVS catches, then the extractions, the areas and
@@ -152,22 +143,33 @@ Magic's full rules, and LVS matched:
 | gilbert | 4338 um2 | 357 fF | step symmetry 1.000 (0.95 to 1.05) |
 | splitter | 18614 um2 | 1341 fF | DC gain 2.9 (>= 1.5); gain at 1.22 GHz, outputs unloaded, 1.8 (printed) |
 
-Planted faults: `tests/faults/trim_msb_half.patch` (the trim DAC's bit 5 at half weight), caught
-by `dac` in the whole run; `tests/faults/follower_body_open.patch` (the followers' body taps on
-the wrong net), caught by LVS in `signoff/follower.toml`; `tests/faults/buffer_load_half.patch`
-(the buffer's loads at half their length), which moves the model's fitted second harmonic under
-200 mVpp (155.4 mVpp at ss_hot; 234.7 mVpp at tt, still over: a run of the model bench on a
-patched copy), caught by model_h2; `tests/faults/sar_minus_not_inverted.patch` (pass B- left
-plain), 84 failures in `sar` (a scratch configuration with the two locked rows).
+Planted faults, each caught in the whole run: `tests/faults/trim_msb_half.patch` (the trim DAC's
+bit 5 at half weight) by `dac` (span A 19.7 mV at worst); `tests/faults/follower_body_open.patch`
+(the followers' body taps on the wrong net) by LVS in `signoff/follower.toml`;
+`tests/faults/buffer_load_half.patch` (the buffer's loads at half their length) by model_h2 on
+`modelfit` (155.3 mVpp at ss_hot; 234.7 mVpp at tt, still over); and
+`tests/faults/sar_minus_not_inverted.patch` (pass B- left plain) by `sar` (84 failures).
 
-The whole run (commit 5088360): `.ci/run` in a fresh clone with an empty HOME (install, `make rtl`, `make gds`,
-24 pytest cases passed, then `signoff run` on each configuration) exited 0 in 4379 s on 8
-cores: `signoff/ferdub.toml` SIGNOFF OPEN in 4339 s (23 of 35 rows met; every row missed is on
-`signoff/pending`; the planted trim fault caught), `follower`, `gilbert` and `splitter` SIGNOFF
-PASS in 9 to 13 s each. Bench run times in it, eight side by side with one ngspice thread each:
-`top` about 8 minutes a run (44 runs, 47 minutes in all), `hold` about 15 minutes, `ledger`
-about 10, `resid` about 3, `rf` under a minute. The 30-minute aim is missed (pending, ci-time).
-The benches added since, each by `signoff sim`: `model` about 8 minutes a run alone and 10 to 12
-with nine side by side (four forced-code carrier runs and a DC run for the fit, three more in a
-mismatch sample, a calibration, the carrier at its codes and the model's own runs); `sar` 2 s;
-`flow` 3.6 minutes on two cores; `noise` about 20 s a corner.
+The whole run (commit 4842585): `.ci/run` in a fresh clone with an empty HOME (install, `make
+rtl`, `make va`, `make gds`, 39 pytest cases passed, then `signoff run` on each configuration)
+exited 0 in 3107 s on 8 cores: `signoff/ferdub.toml` SIGNOFF OPEN in 3053 s (spec 29 of 37
+items in 2800 s, every miss on `signoff/pending`; the three planted faults caught in 229 s),
+`follower`, `gilbert` and `splitter` SIGNOFF PASS in 13 to 17 s each. The 30-minute aim is
+missed (pending, ci-time). The run minutes of each bench, eight runs side by side with one
+ngspice thread each, as `tools/runtimes.py` prints them in CI, are as follows.
+
+| Bench | Runs | Median minutes a run | Run minutes in all |
+|---|---|---|---|
+| top | 44 | 4.03 | 180.9 |
+| model | 9 | 6.11 | 51.4 |
+| hold | 4 | 11.48 | 44.8 |
+| resid | 10 | 2.48 | 25.0 |
+| rf | 16 | 1.27 | 19.3 |
+| ledger | 4 | 3.67 | 14.4 |
+| modelfit | 4 | 1.89 | 7.2 |
+| flow (two cores) | 1 | 4.61 | 4.6 |
+| holdleak | 4 | 0.86 | 3.5 |
+| the eight others | 29 | 0.01 to 0.31 | 5.7 |
+| planted faults (modelfit, dac, sar) | 9 | - | 8.3 |
+
+The previous whole run (commit c462a8c) took 5714 s and 583 run minutes; `top` 8.2 minutes a run.

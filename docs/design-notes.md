@@ -916,3 +916,49 @@ the same digits for every figure in the table above. A held calibration costs 64
 accepted points and about 2 CPU-minutes beside ten other runs; the tone calibration in `hold`
 27684 (ss_hot) to 29705 (tt) points and 6.3 to 7.4 CPU-minutes beside one other run, against
 18302 points and 4.5 minutes with xtrtol 7 and 56080 points and 11.7 minutes before.
+
+## CI time: the whole run before and after the settings (open)
+- Symptom: `.ci/run` took 5714 s on 8 cores and 583 run minutes in a fresh clone of commit
+  c462a8c, against the 30-minute aim.
+- Cause and fixes: the four sections above (top, plain decks, the model's fit, the calibration
+  benches). `.ci/run` in a fresh clone of commit 4842585 with an empty HOME then took 3107 s and
+  357 run minutes (`tools/runtimes.py`, now printed by CI), and still misses the aim: `top` takes
+  181 of them (4.0 minutes a run with eight side by side, three quarters of its time points in the
+  two tone intervals), and signoff starts the benches of the locked rows first, so `hold`'s four
+  runs, 11.5 minutes each, began 30 minutes in and ended the sign-off (its rows' runs were
+  dispatched in the order top, rf, dac, resid, stab, model, sar, flow, cosim_smoke, hold, margins,
+  ledger, read from the run folders).
+- Every row's worst figure in the two whole runs, before (commit c462a8c) and after (commit
+  4842585), is as follows. The codes of every run are the same; the only moves are the shorter
+  holdleak run's shift (within 0.05 mV) and the last digits of the others.
+
+| Row | Before | After |
+|---|---|---|
+| function_typ (tt, 10 samples) | 30.05 dB (sample 3), to 48.1 | 30.05 dB (sample 3), to 48.12 |
+| suppression (40 runs) | 23.4 dB (ss_hot), 10 under 30 | 23.44 dB (ss_hot sample 3), 10 under 30 (9 ss_hot, 1 ss_cold at 29.63) |
+| suppression, nominal tt / ss_hot / ss_cold / ff_cold | 34.1 / 25.4 / 37.4 / 51.6 dB | 34.13 / 25.38 / 37.42 / 51.56 dB |
+| cal_time, supply_current | 1.56 us, 7.18 mA | 1.560 us, 7.184 mA |
+| h2_core, band | 242 mVpp, 225.7 mVpp | 242.19 mVpp, 225.73 mVpp |
+| drive_a, drive_b | 273.0, 252.1 mV | 272.99, 252.13 mV |
+| trim_span_a, trim_span_b | 26.4, 24.8 mV | 26.41, 24.79 mV |
+| residual_a, residual_b | 0.62, 0.76 mV | 0.617, 0.756 mV |
+| stability, servo_stability | 89.5, 57.6 deg | 89.53, 57.57 deg |
+| model_agreement | 20.8 dB (tt sample 1) | 20.79 dB (tt sample 1) |
+| model_h2 | 235.1 mVpp (ss_hot, `model`) | 235.07 mVpp (ss_hot, `modelfit`) |
+| logic_bench, logic_reset, logic_route | 0, 0, 0 | 0, 0, 0 |
+| logic_setup, logic_hold | 1.537, 0.107 ns | 1.5365, 0.107 ns |
+| output_crosses_zero | 0.045 | 0.0446 |
+| hold_codes, hold_residual_a, hold_residual_b | 0, 0.61, 0.10 mV | 0, 0.609, 0.102 mV |
+| hold_suppression, nominal_suppression | 26.5 dB (ss_hot) | 26.516 dB (ss_hot) |
+| nonoffset_leakage | -26.7 dBc | -26.695 dBc |
+| hold_leak_a, hold_leak_b | 0.74, 0.75 % | 0.741, 0.755 % |
+| tone_shift_a, tone_shift_b (printed) | 2.59, 2.67 mV | 2.570, 2.646 mV |
+| tail_headroom, step_b_split | -119.3 mV, 72 ppm | -119.28 mV, 72.05 ppm |
+| cmp_filter_db, cmp_filter_settle | 41.1 dB, 0.049 LSB | 41.11 dB, 0.0487 LSB |
+| port_noise | 585 uV | 585.3 uV |
+| controller_code_a, controller_code_b | 22, 40 | 22, 40 |
+| planted faults | 3 of 3 caught (670 s) | 3 of 3 caught (229 s) |
+
+- Fix: none yet within 45 minutes. What is left is the tone intervals' truncation error in `top`
+  and `hold`, which the figures' tolerances do not let go, and the order in which signoff starts
+  the runs. Pending (ci-time).
