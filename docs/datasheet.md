@@ -6,8 +6,9 @@ and several rows of the ferdub specification are not met yet (section 9 and `sig
 
 Every figure names the run that made it and what was simulated:
 
-- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit 5088360;
-  the circuits are unchanged since), ngspice 45, the kit's models at the four corners of
+- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit 4842585,
+  which also holds the model, noise and controller benches; every figure given here is the same
+  to its last digit as in the run of commit 5088360), ngspice 45, the kit's models at the four corners of
   section 3, with the specification's mismatch samples (fixed seeds 1 to 10). The follower and
   the Gilbert cell are simulated from their **extracted** layouts (C only), every other block
   from its **schematic** with estimated wire loads, the controller in co-simulation (Icarus);
