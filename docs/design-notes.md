@@ -824,7 +824,7 @@ The settings of each kind of run are as follows.
 
 | Run | Before | After |
 |---|---|---|
-| Calibration, tone held or running | `.tran 100p 1.8u`, trtol 1 (XSPICE), reltol 1e-4, every vector kept | `.tran 100p 1.68u 0 2n`, xtrtol 7, reltol 3e-4, the 15 vectors read |
+| Calibration, tone held or running | `.tran 100p 1.8u`, trtol 1 (XSPICE), reltol 1e-4, every vector kept | `.tran 100p 1.68u 0 2n`, reltol 5e-4 at trtol 1 (first xtrtol 7 and reltol 3e-4, changed as the last paragraph says), the 15 vectors read |
 | Carrier, 64 periods | `tran 50p`, reltol 1e-4, one ngspice run each | the same settings, the 8 vectors read, in the bench's one ferdub_core run |
 | DC, 8 points a set | one ngspice run a set, reltol 1e-4 | in the bench's one ferdub_core run |
 
