@@ -80,7 +80,7 @@ def host_text() -> str:
     return (ROOT / "benches/host.inc").read_text()
 
 
-def simulate(env: Env, name: str, body: str, options: str = "reltol=1e-4") -> str:
+def simulate(env: Env, name: str, body: str, options: str = CORE_OPTIONS) -> str:
     deck = env.dir / f"{name}.sp"
     deck.write_text(f"* ferdub {name}\n.include {env.header}\n.include {env.netlist}\n.options {options}\n{body}\n.end\n")
     log = env.dir / f"{name}.log"
