@@ -10,5 +10,6 @@ IVERILOG  ?= iverilog
 rtl: build/rtl/ferdub_cal_cosim.vvp
 
 build/rtl/ferdub_cal_cosim.vvp: $(RTL_COSIM) $(RTL_SRC)
+	$(call need-tools,$(IVERILOG))
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s ferdub_cal_cosim -o $@ $(RTL_COSIM) $(RTL_SRC)
