@@ -48,32 +48,42 @@ settle cycles the design notes give the reason for).
 
 Tools the project needs, all on this machine's image: ngspice 45 with XSPICE and d_cosim,
 Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD, Yosys and
-KLayout), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy (scipy and pytest are
-installed by the first command below; `make sweeps` and `make plots` also need matplotlib), and
-**`signoff`**, the machine's sign-off command. Only a
+KLayout), Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and a Python
+with the klayout module (`$PYTHON_EXE`), and **`signoff`**, the machine's sign-off command. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on
 `signoff/pending`.
 
-The main job (builds the controller's image, then runs every bench of the sign-off):
+The main job installs the Python packages that the targets use (scipy, pytest, matplotlib), then
+builds the controller's image and the drawn blocks and runs the calibration and the carrier at
+typical:
 
-    python3 -m pip install scipy pytest && make signoff
+    python3 -m pip install scipy pytest matplotlib && make cal
 
 The tests:
 
     make test
 
-Other targets: `make typ` runs the whole doubler at typical with a 1.22 GHz sine from a 100-ohm
-source (codes at mid-scale) and prints its figures; `make cal` runs the calibration and then the
-RF transient, and prints both codes and the suppression before and after calibration.
-`make layout` draws the core's blocks, runs each drawn block's own sign-off (DRC in KLayout and
-Magic, LVS, extraction, the block's row) and prints each block's area and wiring capacitance.
-`make model` runs the `model` bench at the four corners with no mismatch, four side by side (a
-run took 6 minutes with eight side by side in the whole run), and prints each corner's fitted parameters with the run that made them
-(build/model/params.json); `make sweeps` then runs the model alone across the band, over the VCO
-tap's amplitude and for long spectra, into docs/model-sweeps.md and docs/model-*.png (outside
-CI). `make flow` runs the controller through the stock flow and draws docs/controller.png;
-`make plots` draws the datasheet's plots from the last whole run. `.ci/run` runs the install,
-the build, the tests and every configuration's sign-off on a fresh machine.
+The whole sign-off, every bench at every corner and mismatch sample, is `make signoff`. Every
+target builds what it needs first and stops, with the command that mends it, when a tool or a
+Python package is missing. The times below were taken in a fresh clone of commit 4601b4b with an
+empty HOME, after the set-up command, one target at a time in the order listed, on this
+machine's 8 cores.
+
+| Target | What it does | Time |
+|---|---|---|
+| `make cal` | calibration, then the RF transient at tt: both codes, the suppression before and after calibration, the supply current | 70 s (the first target also builds the controller's image and the GDS, and extracts two blocks) |
+| `make typ` | the whole doubler at tt, codes 32, a 1.22 GHz sine from a 100-ohm source: second harmonic, drives, port HD2 | 18 s |
+| `make layout` | draws the core's blocks, runs each drawn block's own sign-off (DRC in KLayout and Magic, LVS, extraction, its row), prints each block's area and wiring capacitance, then `rf` at tt on the extracted blocks | 38 s |
+| `make model` | the `model` bench at the four corners with no mismatch, four side by side; each corner's fitted parameters with the run that made them (build/model/params.json) | 87 s |
+| `make sweeps` | the model alone across the band, over the VCO tap's amplitude and for long spectra, into docs/model-sweeps.md and docs/model-*.png; runs `make model` first when its parameters are missing | 35 s after `make model` |
+| `make flow` | the controller through the stock OpenROAD flow, and docs/controller.png | 91 s |
+| `make crossings` | each block's shortest bench at the crossings outside the four corners (benches/crossings.toml) | 80 s; exits 2 because rows miss at some crossings (design notes) |
+| `make test` | the pytest cases of the measurement code | 2 s |
+| `make signoff` | `signoff run signoff/ferdub.toml`: every bench of the sign-off | see the whole run below |
+| `make plots` | the datasheet's plots from the last whole run; runs `make signoff` first when there is none | see the whole run below |
+
+`.ci/run` runs the install, the build, the tests, `make layout` and `make signoff` on a fresh
+machine, then prints each bench's run minutes and the pending list.
 
 ## Results
 

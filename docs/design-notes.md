@@ -518,6 +518,12 @@ made them and whether it was the schematic (no layout is drawn yet).
 - `margins`: the stepped-off lower-pair device at 155 ppm or less; the lower pair's tails out of
   saturation at every crossing but ff_rhigh (-66 to -165 mV), as at the four corners (the
   tails-headroom note above).
+- `holdleak` and `cosim_smoke`, reached in a later whole `make crossings` (a fresh clone of commit
+  4601b4b, the same design): the tone at the ports while HOLD is high is over the 1 % of the
+  hold_leak rows at three crossings, 1.10 / 1.11 % (A / B) at ss_cold_rtyp, 1.08 / 1.07 % at
+  ss_rlow_cold and 1.33 / 1.33 % at ss_rlow_hot, and 0.21 to 0.97 % at the other two. The
+  controller found codes 22 and 40 at every crossing. The hold misses stand on the pending list
+  (crossings) until the hold network is looked at again.
 
 ## The drawn splitter's extraction and the main function at typical (layout; open)
 - Symptom: the whole sign-off with all three drawn blocks extracted, stopped after its first
@@ -962,3 +968,26 @@ accepted points and about 2 CPU-minutes beside ten other runs; the tone calibrat
 - Fix: none yet within 45 minutes. What is left is the tone intervals' truncation error in `top`
   and `hold`, which the figures' tolerances do not let go, and the order in which signoff starts
   the runs. Pending (ci-time).
+
+## Commands in a fresh clone
+- Symptom: in a fresh clone with nothing built, `make layout` drew the three blocks and passed their
+  sign-offs, then failed in its last step. Its `rf` run needs the controller's co-simulation image,
+  which the target did not build (`sim_args: there is no file build/rtl/ferdub_cal_cosim.vvp`,
+  every row not measured, exit 2). `make sweeps` and `make plots` needed matplotlib, which the
+  README's set-up command did not install, and `make sweeps` also needed the parameters that
+  `make model` writes. A missing tool or package showed up as a Python traceback in a bench's post
+  log.
+- Cause: the targets listed what the first of their steps needs, not what every step needs.
+- Fix: every target now builds all it uses (`make layout` the image too), `make sweeps` runs `make
+  model` first when build/model/params.json is missing, and `make plots` runs `make signoff` first
+  when there is no whole run. Each target checks its tools and Python packages before it starts
+  and stops with the command that installs them. The set-up command installs scipy, pytest and
+  matplotlib and runs `make cal`. CI runs `make layout` in place of its own copy of the same steps,
+  so a target that breaks in a fresh clone fails CI.
+- Check: in a fresh clone of commit 4601b4b with an empty HOME, after the set-up command, each of
+  `make cal`, `typ`, `layout`, `model`, `sweeps`, `flow`, `crossings` and `test` ran to its end
+  (the times are in the README). `make crossings` exits 2 because rows miss at three crossings
+  (the crossings note above); the others exit 0. `make sweeps` rewrote docs/model-sweeps.md with
+  ss_cold's suppressions 0.1 to 0.2 dB higher than the committed table, which was generated at
+  commit 6a0acbb, before later changes to the model bench and the calibration runs (which of them
+  moved ss_cold was not traced); the regenerated table and plots are committed.
