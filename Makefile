@@ -5,19 +5,20 @@
 # signed off. Every target builds what it needs first, and stops with the command that mends it
 # when a tool or Python package that it uses is missing.
 
-CONFIG        := signoff/ferdub.toml
-SIGNOFF       ?= signoff
-PYTHON        ?= python3
-PYTHON_EXE    ?= /opt/eda/bin/python3
-OPENVAF       ?= openvaf
-DRAWN         := follower gilbert splitter
-MODEL_CORNERS := tt ss_hot ss_cold ff_cold
-MODEL_PARAMS  := build/model/params.json
-WHOLE_RUN     := build/signoff/ferdub/spec
-FLOW_GDS      := build/flow/orfs/results/sky130hd/ferdub_cal/base/6_final.gds
-PIP_INSTALL   := python3 -m pip install scipy pytest matplotlib
+CONFIG         := signoff/ferdub.toml
+SIGNOFF        ?= signoff
+PYTHON         ?= python3
+PYTHON_EXE     ?= /opt/eda/bin/python3
+OPENVAF        ?= openvaf
+DRAWN          := follower gilbert splitter
+MODEL_CORNERS  := tt ss_hot ss_cold ff_cold
+WEIGHT_CORNERS := tt ss_hot
+MODEL_PARAMS   := build/model/params.json
+WHOLE_RUN      := build/signoff/ferdub/spec
+FLOW_GDS       := build/flow/orfs/results/sky130hd/ferdub_cal/base/6_final.gds
+PIP_INSTALL    := python3 -m pip install scipy pytest matplotlib
 
-.PHONY: all rtl va model sweeps plots typ cal test signoff gds layout crossings flow clean drawn
+.PHONY: all rtl va model sweeps plots typ cal test signoff gds layout crossings flow clean drawn weights
 .PHONY: sim-check plot-check flow-check
 all: rtl va
 
@@ -73,6 +74,18 @@ cal: sim-check rtl gds
 # the design notes.
 crossings: sim-check rtl gds
 	$(SIGNOFF) sim benches/crossings.toml rf dac stab margins cosim_smoke holdleak --out build/signoff/crossings
+
+# Each offset source's weight at both ports with the tone held and running (tools/weights.py), at
+# tt and ss_hot with no mismatch, the two side by side. Outside CI: no row uses the bench, so the
+# sign-off does not run it; the results go into the design notes.
+weights: sim-check rtl gds
+	@mkdir -p build/weights
+	@pids=""; for c in $(WEIGHT_CORNERS); do \
+	  ($(SIGNOFF) sim $(CONFIG) weights --corner $$c --samples 0 --out build/weights/$$c > build/weights/$$c.log 2>&1) & pids="$$pids $$!"; \
+	done; s=0; for p in $$pids; do wait $$p || s=1; done; \
+	for c in $(WEIGHT_CORNERS); do echo "== $$c"; cat build/weights/$$c.log; \
+	  cat build/weights/$$c/spec/weights/$$c/command.log 2>/dev/null; done; \
+	[ $$s -eq 0 ]
 
 # ---- the drawn core
 

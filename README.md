@@ -37,7 +37,7 @@ settle cycles the design notes give the reason for).
 | `model/` | `ferdub.va`, the behavioural model (Verilog-A, compiled by OpenVAF): a compressing squarer with the two port offsets, port gains, compression and lags, an output pole and one non-offset leakage phasor |
 | `flow/` | the controller through the kit's stock OpenROAD flow on sky130hd: `config.mk`, `constraint.sdc` (25 MHz, 5 % derate), `run.sh` (the `flow` bench), `picture.py` (docs/controller.png) |
 | `benches/` | ngspice decks: `top`, `rf`, `dac`, `stab`, `servostab` (the DC servo's loop gain), `margins` (tails' headroom, step B's split), `holdleak` (the tone at the ports in HOLD, the tone-on shift), `cmpfilt` (the comparator's input filter), `cosim_smoke`, and each drawn block's own deck; `host.inc` is the host's supply and V/R bias current, `tone.inc` (the VCO tap and REF, shared by `top`, `rf`, `margins` and the calibration decks) and `stim.inc` (clock, enable, the whole ferdub); `crossings.toml` runs the shortest benches at the crossings outside the four corners (`make crossings`); `sar/` the controller's self-checking Icarus bench, its reset test and their runner; `noise.sp` the `.noise` estimate |
-| `tools/` | Python measurement code: raw-file reader and harmonics by FFT over whole periods (`ferdub_meas.py`), the RF benches' figures (`rfpost.py`), the calibration command benches (`calbench.py`: `resid`, `hold`, `ledger`), the hold bench's figures (`holdpost.py`), the model's fit and bench (`model.py`), its sweeps (`sweeps.py`), the datasheet's plots from a whole run (`plots.py`), each bench's run minutes from a sign-off's run folders (`runtimes.py`, printed by CI) |
+| `tools/` | Python measurement code: raw-file reader and harmonics by FFT over whole periods (`ferdub_meas.py`), the RF benches' figures (`rfpost.py`), the calibration command benches (`calbench.py`: `resid`, `hold`, `ledger`), each offset source's weight at the ports with the tone held and running (`weights.py`, the `weights` bench), the hold bench's figures (`holdpost.py`), the model's fit and bench (`model.py`), its sweeps (`sweeps.py`), the datasheet's plots from a whole run (`plots.py`), each bench's run minutes from a sign-off's run folders (`runtimes.py`, printed by CI) |
 | `layout/` | `draw.py`, the one klayout.db script that draws the core's blocks (follower, Gilbert cell, splitter) into `build/gds/`; `picture.py`, the picture `docs/core.png` |
 | `signoff/` | `ferdub.toml` (cells, benches, the project's own rows, planted faults), the locked `ferdub.limits.toml`, `pending` (what is not met or not built yet), and one configuration of kind analog for each drawn block (`follower.toml`, `gilbert.toml`, `splitter.toml`) |
 | `tests/` | pytest cases for the measurement code; `cases/` holds the generator of their raw-file inputs (made at test time), `faults/` the planted test bugs |
@@ -65,8 +65,10 @@ The tests:
 Other targets: `make typ` runs the whole doubler at typical with a 1.22 GHz sine from a 100-ohm
 source (codes at mid-scale) and prints its figures; `make cal` runs the calibration and then the
 RF transient, and prints both codes and the suppression before and after calibration.
-`make layout` draws the core's blocks, runs each drawn block's own sign-off (DRC in KLayout and
-Magic, LVS, extraction, the block's row) and prints each block's area and wiring capacitance.
+`make weights` runs the `weights` bench at tt and ss_hot with no mismatch (outside CI; the
+design notes give its table). `make layout` draws the core's blocks, runs each drawn block's own
+sign-off (DRC in KLayout and Magic, LVS, extraction, the block's row) and prints each block's area
+and wiring capacitance.
 `make model` runs the `model` bench at the four corners with no mismatch, four side by side (a
 run took 6 minutes with eight side by side in the whole run), and prints each corner's fitted parameters with the run that made them
 (build/model/params.json); `make sweeps` then runs the model alone across the band, over the VCO
