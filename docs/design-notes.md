@@ -962,3 +962,49 @@ accepted points and about 2 CPU-minutes beside ten other runs; the tone calibrat
 - Fix: none yet within 45 minutes. What is left is the tone intervals' truncation error in `top`
   and `hold`, which the figures' tolerances do not let go, and the order in which signoff starts
   the runs. Pending (ci-time).
+
+## Offset weights with the tone held and running (before the DC restore)
+`make weights` ran the `weights` bench (tools/weights.py, through `signoff sim
+signoff/ferdub.toml weights --corner C --samples 0`) at tt and ss_hot with no mismatch, on the core
+with the follower and the Gilbert cell extracted and every other block, the splitter included,
+from its schematic. Each case is one ngspice run of ferdub_core at codes 32 with HOLD and CAL low:
+a 1 mV DC source in series with the gate of every finger of one side of one offset source, or one
+trim moved by one code. The held value is an operating point with IN at REF's DC, the running
+value the mean over the last 8 of 64 periods of the 1.22 GHz tone. A weight is the change of a
+port's differential DC (port A at the quad gates, QP - QN; port B at the lower gates, BP - BN)
+against the run with no source, and it meets the plan when it moves between held and running by
+at most 5 % of itself or 0.05 mV (the ferdub architecture, section 4, row "Offsets with the tone
+running").
+
+The weights follow, in mV, with the running weight's change in % of the held one (negative where
+the tone shrinks the weight); a dash marks a held weight under 1 uV.
+
+| Source | A tt held | A tt running | A tt change | A tt | B tt held | B tt running | B tt change | B tt | A ss_hot held | A ss_hot running | A ss_hot change | A ss_hot | B ss_hot held | B ss_hot running | B ss_hot change | B ss_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Stage 1's input pair (x1p, gate AP) | 3.160 | 2.734 | -13.5 % | missed | 3.107 | 2.673 | -14.0 % | missed | 3.111 | 2.623 | -15.7 % | missed | 3.056 | 2.627 | -14.0 % | missed |
+| Up-shift source (xjp, gate QD) | -4.053 | -3.487 | -14.0 % | missed | -3.984 | -3.411 | -14.4 % | missed | -3.778 | -3.100 | -17.9 % | missed | -3.711 | -3.111 | -16.2 % | missed |
+| Stage 1's load (xplp, gate PB2) | 2.554 | 2.230 | -12.7 % | missed | 2.511 | 2.182 | -13.1 % | missed | 2.506 | 2.094 | -16.4 % | missed | 2.462 | 2.101 | -14.6 % | missed |
+| TIA pair (x2p, gate TA_P) | -0.877 | -0.794 | -9.5 % | missed | -0.862 | -0.776 | -10.0 % | missed | -0.883 | -0.779 | -11.7 % | missed | -0.867 | -0.780 | -10.1 % | missed |
+| Follower, SP side (16 fingers) | 0.000 | -0.009 | - | met | 0.983 | 0.978 | -0.5 % | met | 0.000 | -0.013 | - | met | 0.982 | 0.983 | +0.0 % | met |
+| Quad device xm3 (4 fingers, gate QP) | 0.000 | -0.008 | - | met | 0.000 | -0.004 | - | met | 0.000 | -0.011 | - | met | 0.000 | -0.004 | - | met |
+| Lower-pair device xm1 (8 fingers, gate BP) | 0.000 | -0.009 | - | met | 0.000 | -0.004 | - | met | 0.000 | -0.013 | - | met | 0.000 | 0.001 | - | met |
+| Trim A, code 32 to 33 | 0.830 | 0.728 | -12.2 % | missed | 0.816 | 0.713 | -12.6 % | missed | 0.824 | 0.705 | -14.5 % | missed | 0.809 | 0.705 | -12.9 % | missed |
+| Trim B, code 32 to 33 | 0.000 | -0.020 | - | met | 0.842 | 0.835 | -0.8 % | met | 0.000 | -0.026 | - | met | 0.847 | 0.876 | +3.4 % | met |
+
+The tone shrinks every weight made in the splitter, at both ports alike within 1.8 points: stage
+1's own sources by 12.7 to 14.4 % at tt and 14.0 to 17.9 % at ss_hot, the TIA pair by 9.5 to
+11.7 % and trim A by 12.2 to 14.5 %. Trim A, injected after stage 1, thus moves nearly as much as
+the stage-1 offsets it cancels, and a stage-1 offset nulled with the input held comes back with
+the tone at 0.5 to 3.4 % of itself (3.4 % for the up-shift at ss_hot), a TIA pair's at 2.6 to
+2.8 % of itself with the other sign. What is made after SP/SN keeps its weight within 0.8 % at tt
+and 3.4 % at ss_hot, and reaches port A, which it does not move with the tone held, by 9 to 26 uV
+while the tone runs. A source at a quad or lower-pair gate sits behind the port nets, so this bench
+reads no weight for it (13 uV at most, running), and its weight as the carrier sees it needs the
+output's fundamental referred to a port.
+
+Three checks ran on scratch copies of the tt decks. A carrier run with the tone held stayed within
+1 nV of the operating point, a 0 V source in place of the 1 mV one at the quad's and at the
+follower's gates moved the running port DC by 0.05 uV, and 256-period carrier runs moved the input
+pair's, trim A's and the TIA pair's running weights by 1.6 uV or less against 64 periods. A bench
+run took 90 s of ngspice CPU at tt and 74 s at ss_hot (10 runs of 7 to 10 s, the two corners side
+by side).
