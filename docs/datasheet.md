@@ -203,10 +203,8 @@ tt, `signoff sim signoff/ferdub.toml model --corner tt --samples 5`):
 | 5 | 32 / 28 | 36.5 dB | 36.6 dB | 0.04 dB |
 
 After calibration the offsets are small and the fundamental is set by the non-offset leakage,
-which moves with mismatch: about a quarter of the splitter's own offset is lost under the tone
-(the splitter compresses it, the trims injected after its first stage are not compressed), so
-the leakage follows the splitter's offset from sample to sample (the design notes, "Model
-against transistors over mismatch"). The bench takes each sample's leakage phasor from its block
+which moves with mismatch and follows the splitter's own offset from sample to sample (the
+design notes, "Model against transistors over mismatch", where the mechanism is still open). The bench takes each sample's leakage phasor from its block
 runs at codes 32; three forms were tried (the design notes). Until the splitter's fault is
 mended, the model is good for what it carries at each corner (the carrier, its band, its
 spectrum, and the suppression with the corner's own leakage), not for the spread of the
