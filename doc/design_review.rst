@@ -80,8 +80,9 @@ results table gives the figures of the last whole run.
        offsets alone cannot agree within 3 dB.
      - low
      - ``top`` holds the tone while HOLD is high, and each bench runs at the cheapest setting
-       that keeps its figures. The model carries a non-offset leakage phasor. Both are open.
-     - CI time printed by ``.ci/run`` (ci-time, pending); ``model`` (model_agreement, pending)
+       that keeps its figures; CI took 942 s in the whole run. The model carries a non-offset
+       leakage phasor, which is still open.
+     - CI time printed by ``.ci/run``; ``model`` (model_agreement, pending)
    * - S1
      - The tone's own DC shift at each port is an offset that a held calibration never sees.
      - high

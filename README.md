@@ -78,10 +78,10 @@ machine's 8 cores.
 | `make sweeps` | the model alone across the band, over the VCO tap's amplitude and for long spectra, into docs/model-sweeps.md and docs/model-*.png; runs `make model` first when its parameters are missing | 35 s after `make model` |
 | `make flow` | the controller through the stock OpenROAD flow, and docs/controller.png | 91 s |
 | `make crossings` | each block's shortest bench at the crossings outside the four corners (benches/crossings.toml) | 80 s; exits 2 because rows miss at some crossings (design notes) |
-| `make weights` | the `weights` bench at tt and ss_hot with no mismatch: each offset source's weight at each port with the tone held and running (outside CI; the design notes give its table) | 95 s |
+| `make weights` | the `weights` bench at tt and ss_hot with no mismatch: each offset source's weight at each port with the tone held and running (outside CI; the design notes give its table) | 94 s, in the whole run's clone after it |
 | `make test` | the pytest cases of the measurement code | 2 s |
-| `make signoff` | `signoff run signoff/ferdub.toml`: every bench of the sign-off | see the whole run below |
-| `make plots` | the datasheet's plots from the last whole run; runs `make signoff` first when there is none | see the whole run below |
+| `make signoff` | `signoff run signoff/ferdub.toml`: every bench of the sign-off | 898 s in the whole run (below) |
+| `make plots` | the datasheet's plots from the last whole run; runs `make signoff` first when there is none | 2 s after the whole run |
 
 `.ci/run` runs the install, the build, the tests, `make layout` and `make signoff` on a fresh
 machine, then prints each bench's run minutes and the pending list.
@@ -94,7 +94,7 @@ whole circuit (its extraction is not balanced yet: `signoff/pending`, layout-cor
 block **schematic** with estimated wire loads; the behavioural model (model/ferdub.va) fitted
 from them at each corner. Corners: tt; ss 1.62 V 85 C; ss 1.62 V -20 C; ff 1.98 V -20 C. The
 datasheet (docs/datasheet.md) gives every row with its source. Every figure in the tables below
-comes from one run, the *whole run*: `.ci/run` in a fresh clone of commit 4842585 with an empty
+comes from one run, the *whole run*: `.ci/run` in a fresh clone of commit 67bd03f with an empty
 HOME (every bench of `signoff run signoff/ferdub.toml` at every corner, the rows' mismatch
 samples, the model, the controller's bench and flow, the noise estimate); its verdict, time and
 each bench's run minutes are given below the tables.
@@ -161,26 +161,30 @@ bit 5 at half weight) by `dac` (span A 19.7 mV at worst); `tests/faults/follower
 `modelfit` (155.3 mVpp at ss_hot; 234.7 mVpp at tt, still over); and
 `tests/faults/sar_minus_not_inverted.patch` (pass B- left plain) by `sar` (84 failures).
 
-The whole run (commit 4842585): `.ci/run` in a fresh clone with an empty HOME (install, `make
-rtl`, `make va`, `make gds`, 39 pytest cases passed, then `signoff run` on each configuration)
-exited 0 in 3107 s on 8 cores: `signoff/ferdub.toml` SIGNOFF OPEN in 3053 s (spec 29 of 37
-items in 2800 s, every miss on `signoff/pending`; the three planted faults caught in 229 s),
-`follower`, `gilbert` and `splitter` SIGNOFF PASS in 13 to 17 s each. The 30-minute aim is
-missed (pending, ci-time). The run minutes of each bench, eight runs side by side with one
-ngspice thread each, as `tools/runtimes.py` prints them in CI, are as follows.
+The whole run (commit 67bd03f): `.ci/run` in a fresh clone with an empty HOME (install, `make
+rtl`, `make va`, 53 pytest cases passed, `make layout` with the three drawn blocks' sign-offs,
+then `make signoff`) exited 0 in 942 s on 8 cores, other simulations sharing the machine for part of it: `make layout` 39 s (follower, gilbert and
+splitter SIGNOFF PASS), `signoff/ferdub.toml` SIGNOFF OPEN in 898 s (spec 29 of 37 items in 835
+s, every miss on `signoff/pending`; the three planted faults caught in 61 s). Every figure equals
+that of the previous whole run (commit 4842585, 3107 s on a slower host) to its printed digits.
+The run minutes of each bench, eight runs side by side with one ngspice thread each, as
+`tools/runtimes.py` prints them in CI, are as follows.
 
 | Bench | Runs | Median minutes a run | Run minutes in all |
 |---|---|---|---|
-| top | 44 | 4.03 | 180.9 |
-| model | 9 | 6.11 | 51.4 |
-| hold | 4 | 11.48 | 44.8 |
-| resid | 10 | 2.48 | 25.0 |
-| rf | 16 | 1.27 | 19.3 |
-| ledger | 4 | 3.67 | 14.4 |
-| modelfit | 4 | 1.89 | 7.2 |
-| flow (two cores) | 1 | 4.61 | 4.6 |
-| holdleak | 4 | 0.86 | 3.5 |
-| the eight others | 29 | 0.01 to 0.31 | 5.7 |
-| planted faults (modelfit, dac, sar) | 9 | - | 8.3 |
+| top | 44 | 1.18 | 50.0 |
+| model | 9 | 2.24 | 16.2 |
+| hold | 4 | 3.90 | 15.6 |
+| resid | 10 | 0.57 | 6.1 |
+| ledger | 4 | 1.44 | 5.6 |
+| rf | 16 | 0.27 | 4.5 |
+| modelfit | 4 | 0.57 | 2.3 |
+| flow (two cores) | 1 | 2.22 | 2.2 |
+| holdleak | 4 | 0.42 | 1.7 |
+| the eight others | 29 | 0.00 to 0.19 | 2.5 |
+| all the rows | 125 | - | 106.7 |
+| planted faults (modelfit, dac, sar) | 9 | - | 2.3 |
 
-The previous whole run (commit c462a8c) took 5714 s and 583 run minutes; `top` 8.2 minutes a run.
+The same commit's benches ran 3.4 to 4.0 times faster a run on this host than in the previous
+whole run (top 1.18 against 4.03 minutes, hold 3.90 against 11.48), so the CI time depends on the
+host as much as on the benches (design notes, "CI time").
