@@ -125,8 +125,10 @@ results table gives the figures of the last whole run.
    * - T6
      - Start-up is not shown, because ``top`` starts from an operating point.
      - medium
-     - One ``top`` run ramps VDD and IBIAS from zero. Not built yet.
-     - that run, as a project row (pending)
+     - The ``startup`` bench runs the top bench's calibration and carrier with VDD and IBIAS
+       ramped from zero in 100 ns and EN 200 ns later: 33.9 and 34.2 dB, 1.54 us, at ss_cold in
+       mismatch samples 1 and 2 (``signoff sim``, before the DC restore).
+     - ``startup`` (startup_suppression, startup_cal_time)
    * - T7
      - A learned value kept as charge drifts after DONE.
      - high

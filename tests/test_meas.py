@@ -229,6 +229,25 @@ def test_rfpost_top_figures(tmp_path):
     assert f["drive_a_mv"] == pytest.approx(300.0, rel=0.005)
 
 
+def test_rfpost_top_window_start(tmp_path):
+    # the second interval opens at 40 periods and the run ends at 60: the last 8 whole periods
+    # start 12 periods after the tone
+    folder, per = top_folder(tmp_path)
+    assert rfpost.top(folder)["window_ns"] == pytest.approx(12 * per * 1e9, rel=1e-3)
+
+
+def test_rfpost_startup_reads_one_interval(tmp_path):
+    folder, per = top_folder(tmp_path)
+    raw = read_raw(folder / "top.raw")
+    raw["v(gate)"] = (raw["time"] >= 40 * per).astype(float)
+    write_raw(folder / "top.raw", raw)
+    f = rfpost.top(folder, windows_expected=1)
+    assert "sup_raw_db" not in f
+    assert f["sup_db"] == pytest.approx(40.0, abs=0.05)
+    with pytest.raises(MeasureError):
+        rfpost.top(folder)                      # the top bench needs both intervals
+
+
 def test_rfpost_top_needs_two_gate_windows(tmp_path):
     folder, _ = top_folder(tmp_path)
     raw = read_raw(folder / "top.raw")

@@ -2,7 +2,9 @@
 """Figures of ferdub's transient benches, from the raw file that the deck writes.
 
     python3 tools/rfpost.py top [DIR]   sup_raw_db, sup_db, cal_us, idd_ma, code_a, code_b, sat, and
-                                        after calibration each port's differential DC and drive
+                                        after calibration each port's differential DC and drive, and
+                                        window_ns, the window's start after the tone's
+    python3 tools/rfpost.py startup [DIR]   the same from one interval after calibration (no sup_raw_db)
     python3 tools/rfpost.py rf  [DIR]   h2_mvpp, drive_a_mv, drive_b_mv, hd2_a_dbc, hd2_b_dbc, dc_ratio
 
 DIR defaults to $SIGNOFF_DIR. The deck writes DIR/NAME.raw and prints `fin_hz = F` in DIR/run.log
@@ -56,42 +58,57 @@ def window_end(start, stop, fin):
     return start + (SETTLE + np.floor(usable + 1e-6)) / fin
 
 
-def top(folder: Path):
+def after_calibration(t, raw, diff, start: float, stop: float, fin: float) -> dict:
+    """The carrier's figures over the last whole periods of the gate-on interval that follows
+    calibration: suppression, second harmonic, each port's DC and drive, the supply current, and
+    how long after the tone started the window begins."""
+    end = window_end(start, stop, fin)
+    h = harmonics(t, diff, fin, end, PERIODS)
+    figures = {"sup_db": db(h[2] / h[1]), "h2_mvpp": 2e3 * h[2], "window_ns": 1e9 * (end - PERIODS / fin - start)}
+    for port, (p, n) in (("a", ("v(xdut.xcore.xgil.qp)", "v(xdut.xcore.xgil.qn)")),
+                         ("b", ("v(xdut.xcore.bp)", "v(xdut.xcore.bn)"))):
+        hp = harmonics(t, vector(raw, p) - vector(raw, n), fin, end, PERIODS)
+        figures[f"port_dc_{port}_mv"] = 1e3 * hp[0]
+        figures[f"drive_{port}_mv"] = 1e3 * hp[1]
+
+    # supply current: the VDD pin's mean plus the host's IBIAS, over the window
+    lo = np.searchsorted(t, end - PERIODS / fin)
+    hi = np.searchsorted(t, end)
+    seg = slice(lo, hi + 1)
+    idd = vector(raw, "i(vmeas)")[seg]
+    ibias = np.abs(vector(raw, "i(vbgs)")[seg])
+    figures["idd_ma"] = 1e3 * (np.trapezoid(idd + ibias, t[seg]) / (t[seg][-1] - t[seg][0]))
+    return figures
+
+
+def calibration(t, raw) -> dict:
+    """Time from EN to DONE, the codes and SAT at the end of the run."""
+    vdd = float(np.max(vector(raw, "v(en)")))
+    t_en = crossing(t, vector(raw, "v(en)"), vdd / 2)
+    t_done = crossing(t, vector(raw, "v(done)"), vdd / 2, after=t_en)
+    return {"cal_us": (t_done - t_en) * 1e6,
+            "code_a": code(raw, "xdut.ca", t[-1], vdd / 2),
+            "code_b": code(raw, "xdut.cb", t[-1], vdd / 2),
+            "sat": 1 if float(vector(raw, "v(sat)")[-1]) > vdd / 2 else 0}
+
+
+def top(folder: Path, windows_expected: int = 2):
+    """The top bench (two gate-on intervals, before enable and after calibration) or, with one
+    interval, the start-up bench, which ramps the supply and has no figure before calibration."""
     raw = read_raw(folder / "top.raw")
     fin = fin_from_log(folder)
     t = vector(raw, "time")
     diff = vector(raw, "v(outp)") - vector(raw, "v(outn)")
     windows = gate_windows(t, vector(raw, "v(gate)"))
-    if len(windows) != 2:
-        raise MeasureError(f"the tone gate opens {len(windows)} times; the top bench opens it twice (before enable, after calibration)")
+    if len(windows) != windows_expected:
+        raise MeasureError(f"the tone gate opens {len(windows)} times; this bench opens it {windows_expected} times")
     figures = {}
-    for name, (start, stop) in zip(("sup_raw_db", "sup_db"), windows):
-        end = window_end(start, stop, fin)
+    if windows_expected == 2:
+        end = window_end(*windows[0], fin)
         h = harmonics(t, diff, fin, end, PERIODS)
-        figures[name] = db(h[2] / h[1])
-        if name == "sup_db":
-            figures["h2_mvpp"] = 2e3 * h[2]
-            # What the carrier sees at each port once calibrated: differential DC and drive.
-            for port, (p, n) in (("a", ("v(xdut.xcore.xgil.qp)", "v(xdut.xcore.xgil.qn)")),
-                                 ("b", ("v(xdut.xcore.bp)", "v(xdut.xcore.bn)"))):
-                hp = harmonics(t, vector(raw, p) - vector(raw, n), fin, end, PERIODS)
-                figures[f"port_dc_{port}_mv"] = 1e3 * hp[0]
-                figures[f"drive_{port}_mv"] = 1e3 * hp[1]
-            lo = np.searchsorted(t, end - PERIODS / fin)
-            hi = np.searchsorted(t, end)
-            seg = slice(lo, hi + 1)
-            # Supply current: the VDD pin's mean plus the host's IBIAS, averaged over the window.
-            idd = vector(raw, "i(vmeas)")[seg]
-            ibias = np.abs(vector(raw, "i(vbgs)")[seg])
-            figures["idd_ma"] = 1e3 * (np.trapezoid(idd + ibias, t[seg]) / (t[seg][-1] - t[seg][0]))
-    vdd = float(np.max(vector(raw, "v(en)")))
-    t_en = crossing(t, vector(raw, "v(en)"), vdd / 2)
-    t_done = crossing(t, vector(raw, "v(done)"), vdd / 2, after=t_en)
-    figures["cal_us"] = (t_done - t_en) * 1e6
-    figures["code_a"] = code(raw, "xdut.ca", t[-1], vdd / 2)
-    figures["code_b"] = code(raw, "xdut.cb", t[-1], vdd / 2)
-    figures["sat"] = 1 if float(vector(raw, "v(sat)")[-1]) > vdd / 2 else 0
-    return figures
+        figures["sup_raw_db"] = db(h[2] / h[1])
+    figures |= after_calibration(t, raw, diff, *windows[-1], fin)
+    return figures | calibration(t, raw)
 
 
 def rf(folder: Path):
@@ -116,7 +133,7 @@ def rf(folder: Path):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("top", "rf"):
+    if len(argv) < 2 or argv[1] not in ("top", "startup", "rf"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ""))
@@ -124,7 +141,7 @@ def main(argv):
         print(f"error: no run folder (give DIR or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        figures = {"top": top, "rf": rf}[argv[1]](folder)
+        figures = {"top": top, "startup": lambda run: top(run, windows_expected=1), "rf": rf}[argv[1]](folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

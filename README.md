@@ -134,6 +134,7 @@ finding each answers):
 | Leakage other than offsets (nonoffset_leakage) | <= -45 dBc | -26.7 dBc (ss_hot; whole run) | pending |
 | Each port's DC shift with the tone on (tone_shift_a/b, printed) | 0.3 mV | 2.57 / 2.65 mV (ss_hot; whole run) | printed |
 | Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 / -50.3 dBc (ss_cold; whole run) | printed |
+| From power-up, ss_cold, 2 samples: suppression, calibration time (startup_suppression, startup_cal_time) | >= 30 dB, <= 2 us | 33.9 dB (sample 1), 1.54 us (`signoff sim`, not yet in a whole run) | met |
 | Tails' headroom with the tone running (tail_headroom) | >= 50 mV | -119.3 mV (ss_cold, the lower pair's tails; whole run) | pending |
 | Stepped-off lower-pair device's current (step_b_split) | <= 1000 ppm | 72 ppm (ss_hot; whole run) | met |
 | Comparator filter's loss at 1.22 GHz (cmp_filter_db) | >= 50 dB | 41.1 dB (ff_cold; whole run) | pending |
