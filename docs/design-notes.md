@@ -1056,3 +1056,17 @@ follower's gates moved the running port DC by 0.05 uV, and 256-period carrier ru
 pair's, trim A's and the TIA pair's running weights by 1.6 uV or less against 64 periods. A bench
 run took 90 s of ngspice CPU at tt and 74 s at ss_hot (10 runs of 7 to 10 s, the two corners side
 by side).
+
+## Start-up from power-up (design review T6)
+- Symptom: the `top` bench starts from an operating point with the supply up, so nothing showed
+  that ferdub starts, calibrates and doubles from power-up.
+- Fix: the `startup` bench (benches/startup.sp) runs the top bench's calibration and carrier with
+  the host's VDD and band-gap, and so IBIAS, ramped from zero in 100 ns and EN raised 200 ns
+  later. The tone is held until after calibration, as in `top`. Both decks take their solver
+  phases from benches/phases.inc. Rows startup_suppression (>= 30 dB) and startup_cal_time
+  (<= 2 us) stand at ss_cold, the corner with the least headroom, in two mismatch samples.
+- Check: `signoff sim signoff/ferdub.toml startup --corner ss_cold --samples 2` (follower and
+  Gilbert cell extracted, the rest schematic, before the DC restore) gave 33.86 and 34.24 dB,
+  1.540 us in samples 1 and 2, against 33.75 and 34.51 dB for the same samples of `top` at
+  ss_cold, started from an operating point, in the whole run. `top` at tt gave the same
+  figures to the printed digit before and after the decks were split into phases.inc.
