@@ -50,8 +50,8 @@ cwnb NB VSS 20f
 .include ctl.spice
 
 .subckt ferdub IN REF CLK EN IBIAS OUTP OUTN DONE SAT VDD VSS
-xcore IN REF IBIAS OUTP OUTN HOLD CAL SA_P SA_N SB_P SB_N CA5 CA4 CA3 CA2 CA1 CA0
-+ CB5 CB4 CB3 CB2 CB1 CB0 CLK CMP VDD VSS ferdub_core
-xctl CLK EN CMP HOLD CAL SA_P SA_N SB_P SB_N CA5 CA4 CA3 CA2 CA1 CA0 CB5 CB4 CB3 CB2 CB1 CB0
-+ DONE SAT VDD VSS ctl
+* DONE is also the restore's ON: its correction runs from the end of a calibration until EN falls
+xcore IN REF IBIAS OUTP OUTN HOLD CAL SA_P SA_N SB_P SB_N CA5 CA4 CA3 CA2 CA1 CA0 CB5 CB4 CB3 CB2 CB1 CB0 CR8 CR7 CR6 CR5 CR4 CR3 CR2 CR1 CR0 DONE CLK CMP RQ VDD VSS ferdub_core
+xctl CLK EN CMP RQ HOLD CAL SA_P SA_N SB_P SB_N CA5 CA4 CA3 CA2 CA1 CA0 CB5 CB4 CB3 CB2 CB1 CB0
++ CR8 CR7 CR6 CR5 CR4 CR3 CR2 CR1 CR0 DONE SAT VDD VSS ctl
 .ends ferdub

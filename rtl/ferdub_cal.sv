@@ -1,18 +1,23 @@
 // ferdub_cal: the calibration controller of ferdub, a synchronous 6-bit SAR that trims both ports
 // of the Gilbert-cell doubler through the real signal path (the ferdub architecture, section 3;
-// the design review, finding R6).
+// the design review, finding R6), and searches the splitter's DC restore's 9-bit reference code
+// beside trim B's passes (the ferdub architecture, section 1, "The splitter's DC with the tone
+// running").
 //
 // Ports
 //   clk   calibration clock, 25 MHz from the host (40 ns a cycle)
 //   en    enable, asynchronous to clk; low returns every output to reset at any time
 //   cmp   the StrongARM comparator's latched decision
+//   rq    the DC restore's latched decision: 1 when the filtered SP - SN lies above the reference
 //   hold  input held at REF (the splitter's shunts to REF on)
 //   cal   comparator's input switches closed, comparator clocked; the output servo holds its state
 //   sa    port A step: sa[0] = SA_P (port A stepped "+"), sa[1] = SA_N (port A stepped "-")
 //   sb    port B step: sb[0] = SB_P, sb[1] = SB_N
 //   ca    trim A code, cb trim B code; 32 is mid-scale
-//   done  calibration finished (stays high until en falls)
-//   sat   one of the four passes ended at code 0 or 63 (sticky until en falls)
+//   cr    the DC restore's reference code, (cr - 256) LSB at SP - SN; 256 is mid-scale
+//   done  calibration finished (stays high until en falls); also the restore's ON
+//   sat   one of the four passes ended at code 0 or 63, or the restore's search at 0 or 511
+//         (sticky until en falls)
 //
 // Comparator convention: cmp = 1 means OUTP > OUTN at the comparator's inputs. In a plain pass a
 // higher code raises OUTP - OUTN, so cmp = 1 says the trial code is too high and clears the trial
@@ -28,10 +33,12 @@
 //   R12      sb = SB_N, ca = 32                                       pass A- (inverted)
 //   R12..R21 A-, as A+. Result b.
 //   R21      ca = (a + b + 1) >> 1, sb = 0, sa = SA_P, cb = 32         pass B+ (plain)
+//            cr = 256 with bit 8 on trial                             the restore's search
 //   R21..R30 B+. Result c.
 //   R30      sa = SA_N, cb = 32                                       pass B- (inverted)
 //   R30..R39 B-. Result d.
-//   R39      cb = (c + d + 1) >> 1, sa = 0, hold = cal = 0, done = 1
+//   R23..R39 the restore's search, two cycles a bit: R23, R25, .., R39 decide bits 8..0
+//   R39      cb = (c + d + 1) >> 1, cr final, sa = 0, hold = cal = 0, done = 1
 // A pass is 9 cycles: three to settle the new step and six decisions. The step is a whole port
 // switched by hundreds of mV; releasing port B's step leaves the lower gates recovering for about
 // 100 ns (a forced-step transient from pass A- into pass B+ at ss_hot: 0.27 mV of error at the
@@ -40,14 +47,22 @@
 // clk's rise, the analog settles while clk is high, the StrongARM decides while clk is low and its
 // SR latch holds the decision, and the SAR takes it on the next rise: one bit a cycle.
 //
+// The restore's search runs with trim A final and the input held, so nothing else moves SP - SN;
+// the steps on port A open the iso switches and draw nothing from SP/SN. A trial bit of cr set on
+// a rise is decided on the second rise after it, which gives the restore's filter a cycle to
+// settle: trim A's final step on R21 moves SP - SN by up to about 13 mV, and the latch takes the
+// first decision that counts while clk is low before R23. rq = 1 keeps the trial bit, rq = 0
+// clears it, and the next bit goes on trial on the same rise. The search floors: it ends on the
+// highest code whose reference lies below SP - SN, or 0 when there is none.
+//
 // Cycle budget: done rises on R39, 38 cycles after R1. en rises asynchronously up to one cycle
 // before R1, and one more cycle is lost if en misses R1's setup window: at most 40 cycles from en
 // to done, 1.6 us at 25 MHz (the specification's row is 2 us).
 //
-// Reset: en low clears every flop asynchronously (codes 32, hold = cal = 0, sa = sb = 0, done = 0,
-// sat = 0). Its release is synchronised by the two flops: while en_s is low the state flops hold
-// their reset values whatever the timing of the release, so no flop beyond the synchroniser can
-// go metastable. A later en starts a new calibration.
+// Reset: en low clears every flop asynchronously (codes 32, cr = 256, hold = cal = 0, sa = sb = 0,
+// done = 0, sat = 0). Its release is synchronised by the two flops: while en_s is low the state
+// flops hold their reset values whatever the timing of the release, so no flop beyond the
+// synchroniser can go metastable. A later en starts a new calibration.
 
 `timescale 1ns / 100ps
 
@@ -55,12 +70,14 @@ module ferdub_cal (
     input  logic       clk,
     input  logic       en,
     input  logic       cmp,
+    input  logic       rq,
     output logic       hold,
     output logic       cal,
     output logic [1:0] sa,
     output logic [1:0] sb,
     output logic [5:0] ca,
     output logic [5:0] cb,
+    output logic [8:0] cr,
     output logic       done,
     output logic       sat
 );
@@ -74,6 +91,7 @@ module ferdub_cal (
     localparam logic [1:0] STEP_N = 2'b10;
     localparam logic [3:0] SETTLE = 4'd3;   // cycles that a new step settles before bit 5 is decided
     localparam logic [3:0] LAST   = SETTLE + 4'd5;   // the cycle that decides bit 0
+    localparam logic [8:0] CR_MID = 9'd256;
 
     // Two-flop synchroniser of en; en low clears it at once.
     logic en_s1, en_s;
@@ -100,6 +118,14 @@ module ferdub_cal (
     wire [5:0] next_code = decided | (trial >> 1);     // set the next trial bit (none after bit 0)
     wire [6:0] sum       = {1'b0, first} + {1'b0, decided} + 7'd1;
     wire [5:0] mean      = sum[6:1];                   // (plus + minus + 1) >> 1, at most 63
+
+    // The restore's search
+    logic [8:0] cr_trial;   // one-hot trial bit of cr
+    logic       cr_take;    // this rise takes rq: the second rise after the trial bit was set
+
+    wire [8:0] cr_decided = rq ? cr : (cr & ~cr_trial);
+    wire [8:0] cr_next    = cr_decided | (cr_trial >> 1);
+    wire       cr_end     = (cr_decided == 9'd0) || (cr_decided == 9'd511);
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
@@ -138,7 +164,7 @@ module ferdub_cal (
         end else begin                                // bit 0 decided: the pass ends
             cyc   <= 4'd0;
             trial <= MID;
-            sat   <= sat | (decided == 6'd0) | (decided == 6'd63);
+            sat   <= sat | (decided == 6'd0) | (decided == 6'd63) | (pass == P_BN && cr_end);
             case (pass)
                 P_AP: begin
                     first <= decided;
@@ -168,6 +194,22 @@ module ferdub_cal (
                     done  <= 1'b1;
                 end
             endcase
+        end
+    end
+
+    // B+ and B- run the restore's search: cr_take alternates from R22 on, so bits 8..0 are taken
+    // on R23, R25, .., R39, the last on the rise that ends pass B-.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            cr       <= CR_MID;
+            cr_trial <= CR_MID;
+            cr_take  <= 1'b0;
+        end else if (run && pass[1]) begin
+            cr_take <= !cr_take;
+            if (cr_take) begin
+                cr       <= cr_next;
+                cr_trial <= cr_trial >> 1;
+            end
         end
     end
 

@@ -5,9 +5,9 @@
 //
 // d_cosim lists the bits of a vector from its most significant bit down, so the bridges in
 // cells/ctl.spice name the nets in that order:
-//   din  [2:0]  = {clk, en, cmp}
-//   dout [19:0] = {hold, cal, sa[0] (SA_P), sa[1] (SA_N), sb[0] (SB_P), sb[1] (SB_N),
-//                  ca[5:0], cb[5:0], done, sat}
+//   din  [3:0]  = {clk, en, cmp, rq}
+//   dout [28:0] = {hold, cal, sa[0] (SA_P), sa[1] (SA_N), sb[0] (SB_P), sb[1] (SB_N),
+//                  ca[5:0], cb[5:0], cr[8:0], done, sat}
 //
 // Time precision 100 ps, in this file and in ferdub_cal.sv: the shim between ngspice and Icarus
 // reports an error whenever ngspice steps back (a rejected time step) by more than one tick of
@@ -18,28 +18,31 @@
 `timescale 1ns / 100ps
 
 module ferdub_cal_cosim (
-    input  wire [2:0]  din,
-    output wire [19:0] dout
+    input  wire [3:0]  din,
+    output wire [28:0] dout
 );
 
     wire       hold, cal, done, sat;
     wire [1:0] sa, sb;
     wire [5:0] ca, cb;
+    wire [8:0] cr;
 
     ferdub_cal u_cal (
-        .clk  (din[2]),
-        .en   (din[1]),
-        .cmp  (din[0]),
+        .clk  (din[3]),
+        .en   (din[2]),
+        .cmp  (din[1]),
+        .rq   (din[0]),
         .hold (hold),
         .cal  (cal),
         .sa   (sa),
         .sb   (sb),
         .ca   (ca),
         .cb   (cb),
+        .cr   (cr),
         .done (done),
         .sat  (sat)
     );
 
-    assign dout = {hold, cal, sa[0], sa[1], sb[0], sb[1], ca, cb, done, sat};
+    assign dout = {hold, cal, sa[0], sa[1], sb[0], sb[1], ca, cb, cr, done, sat};
 
 endmodule
