@@ -4,7 +4,8 @@
 // Every flop starts unknown, as Icarus starts them; the inputs start unknown too. en low must
 // clear every output, whether the clock is still unknown or running and whether cmp is unknown
 // or known, and the outputs must stay known after en rises, through the synchroniser and into
-// the search. Each output bit that is x or z at a look adds one to the count, printed last as
+// the search. rq stays unknown except before the rises that take the restore's decisions, so a
+// controller that reads it at any other rise turns an output unknown. Each output bit that is x or z at a look adds one to the count, printed last as
 // `x_after_reset = N`, with `looks = N`. A controller that leaves any output flop out of its
 // reset fails here.
 
@@ -12,22 +13,23 @@
 
 module ferdub_cal_reset_tb;
 
-    logic       clk, en, cmp;   // unknown at the start
+    logic       clk, en, cmp, rq;   // unknown at the start
     logic       hold, cal, done, sat;
     logic [1:0] sa, sb;
     logic [5:0] ca, cb;
+    logic [8:0] cr;
 
-    ferdub_cal dut (.clk, .en, .cmp, .hold, .cal, .sa, .sb, .ca, .cb, .done, .sat);
+    ferdub_cal dut (.clk, .en, .cmp, .rq, .hold, .cal, .sa, .sb, .ca, .cb, .cr, .done, .sat);
 
     int unknown = 0, looks = 0;
 
     // Counts the unknown output bits now, and names the look that found any.
     task automatic look(input string when);
-        logic [19:0] outs;
+        logic [28:0] outs;
         int n;
-        outs = {hold, cal, sa, sb, ca, cb, done, sat};
+        outs = {hold, cal, sa, sb, ca, cb, cr, done, sat};
         n = 0;
-        for (int i = 0; i < 20; i++) if ($isunknown(outs[i])) n++;
+        for (int i = 0; i < 29; i++) if ($isunknown(outs[i])) n++;
         looks++;
         unknown += n;
         if (n != 0) $display("FAIL at %0.1f ns: %0d output bits unknown (%s), outputs %b", $realtime, n, when, outs);
@@ -60,8 +62,12 @@ module ferdub_cal_reset_tb;
             #1 look($sformatf("rise %0d after en, cmp unknown", k));
         end
         // From the first decision on, cmp is known: alternating decisions through all four passes.
+        // rq is known only before rises 23, 25, .., 39.
         for (int k = 6; k <= 45; k++) begin
-            @(negedge clk) cmp = k[0];
+            @(negedge clk) begin
+                cmp = k[0];
+                rq  = (k >= 23 && k <= 39 && k[0]) ? k[1] : 1'bx;
+            end
             @(posedge clk);
             #1 look($sformatf("rise %0d after en", k));
         end

@@ -16,6 +16,13 @@
 // architecture, section 3. A step switched on the port lingers as a decaying error at the
 // comparator (TAU_STEP), which is why the controller lets a new step settle before it decides.
 //
+// The splitter's DC restore sees SP - SN through its low-pass (one pole, TAU_R), that is port A's
+// offset with its trim less what is made behind SP/SN (VQ: the iso switches and the quad), and
+// compares it with its reference (cr - 256) LSB_R. Its latch decides while clk is low, from the
+// code set on the rise before, and gives rq = 1 when the filtered SP - SN lies above the
+// reference. Trim A's final step at the start of pass B+ moves SP - SN by several mV, and the
+// filter's tail of it is still there when the latch takes its first decision.
+//
 // Each check that fails prints one line and adds one to the failure count; the last lines are
 // `failures = N` and `checks = N`.
 
@@ -30,14 +37,17 @@ module ferdub_cal_tb;
     localparam real KBA      = 0.05;   // port B moves by KBA of port A's trim step (followers)
     localparam real E_STEP   = 100.0;  // mV at the comparator just after a step is switched
     localparam real TAU_STEP = 20.0;   // ns; 0.09 mV left 140 ns later, where bit 5 is decided
+    localparam real LSB_R    = 0.08;   // mV a code of the restore's reference
+    localparam real TAU_R    = 10.0;   // ns; the restore's low-pass: 0.25 % of a step left 60 ns later
     localparam int  MAX_CYC  = 40;     // the controller's own bound: done within 40 cycles of en
 
-    logic       clk = 1'b0, en = 1'b0, cmp = 1'b0;
+    logic       clk = 1'b0, en = 1'b0, cmp = 1'b0, rq = 1'b0;
     logic       hold, cal, done, sat;
     logic [1:0] sa, sb;
     logic [5:0] ca, cb;
+    logic [8:0] cr;
 
-    ferdub_cal dut (.clk, .en, .cmp, .hold, .cal, .sa, .sb, .ca, .cb, .done, .sat);
+    ferdub_cal dut (.clk, .en, .cmp, .rq, .hold, .cal, .sa, .sb, .ca, .cb, .cr, .done, .sat);
 
     always #(TCLK / 2) clk = ~clk;
 
@@ -91,6 +101,40 @@ module ferdub_cal_tb;
         cmp <= (v > 0.0);
     end
 
+    // ---- The restore: SP - SN through its low-pass, and its latch
+
+    real vq;                 // port A's offset made behind SP/SN (mV)
+    real sp_from = 0.0;      // the filter's output when trim A last moved
+    real t_ca    = 0.0;      // when trim A last moved
+
+    function automatic real sp_sn(input int code_a);
+        return port_a(code_a) - vq;
+    endfunction
+
+    function automatic real sp_sn_filtered(input real t);
+        return sp_sn(ca) + (sp_from - sp_sn(ca)) * $exp(-(t - t_ca) / TAU_R);
+    endfunction
+
+    // The filter's state is taken just before ca moves: a first-order lag of a stepped input.
+    int ca_was = 32;
+    always @(ca) begin
+        sp_from = sp_sn(ca_was) + (sp_from - sp_sn(ca_was)) * $exp(-($realtime - t_ca) / TAU_R);
+        t_ca    = $realtime;
+        ca_was  = ca;
+    end
+
+    always @(negedge clk) if (cal) rq <= (sp_sn_filtered($realtime) > (int'(cr) - 256) * LSB_R);
+
+    // The restore's floored search: the floor of 256 + (SP - SN) / LSB_R within 0..511, that is the
+    // highest code whose reference lies below the settled SP - SN, found by scanning every code.
+    function automatic int restore_ref(input int code_a);
+        int r;
+        r = 0;
+        for (int c = 1; c < 512; c++)
+            if (sp_sn(code_a) > (c - 256) * LSB_R) r = c;
+        return r;
+    endfunction
+
     // ---- The reference: a floored search is the highest code (1..63) on the low side of the
     // null, or 0 when there is none; it is found here by scanning every code, not by bisection.
     function automatic int floor_ref(input bit searched_b, input int sign, input int code_a);
@@ -123,17 +167,20 @@ module ferdub_cal_tb;
     end
 
     function automatic bit at_reset();
-        return ca == 6'd32 && cb == 6'd32 && !hold && !cal && sa == 2'b00 && sb == 2'b00 && !done && !sat;
+        return ca == 6'd32 && cb == 6'd32 && cr == 9'd256 && !hold && !cal && sa == 2'b00 && sb == 2'b00
+               && !done && !sat;
     endfunction
 
     // ---- One calibration, traced rise by rise against the sequence of the controller's header
 
     real t_en, t_done;
     int  ref_a, ref_b, ref_c, ref_d;      // the last case's floored searches
+    int  ref_r;                           // the last case's restore code
     logic [1:0] tr_sa [1:48];
     logic [1:0] tr_sb [1:48];
     logic [5:0] tr_ca [1:48];
     logic [5:0] tr_cb [1:48];
+    logic [8:0] tr_cr [1:48];
     logic       tr_hc [1:48], tr_done [1:48], tr_sat [1:48];
 
     // en rises now; the outputs are sampled 1 ns after each of the next 48 rises.
@@ -144,7 +191,7 @@ module ferdub_cal_tb;
         for (int k = 1; k <= 48; k++) begin
             @(posedge clk);
             #1;
-            tr_sa[k] = sa; tr_sb[k] = sb; tr_ca[k] = ca; tr_cb[k] = cb;
+            tr_sa[k] = sa; tr_sb[k] = sb; tr_ca[k] = ca; tr_cb[k] = cb; tr_cr[k] = cr;
             tr_hc[k] = hold && cal; tr_done[k] = done; tr_sat[k] = sat;
             if (done && t_done < 0.0) t_done = $realtime - 1.0;
         end
@@ -159,14 +206,17 @@ module ferdub_cal_tb;
     endtask
 
     // The header's sequence: rises 1, 2 synchronise en; A+ on 3..11, A- on 12..20, B+ on 21..29,
-    // B- on 30..38 (three settle cycles and six decisions each); done on 39. exact: noiseless,
-    // so sat is known rise by rise from the reference's searches.
+    // B- on 30..38 (three settle cycles and six decisions each); done on 39. The restore's code
+    // is 256 on rises 1 to 22; on rises 21 + 2j and 22 + 2j (j = 1..8) bits 8 down to 9 - j are
+    // decided as the reference's code has them and bit 8 - j is on trial; from rise 39 on it is
+    // the whole code. exact: noiseless, so sat is known rise by rise from the reference's searches.
     task automatic check_sequence(input string name, input bit exact);
-        bit [3:0] ended;             // which passes have ended at 0 or 63 so far
-        int p;
+        bit [4:0] ended;             // which searches have ended at their ends so far
+        int p, j;
         bit running;
         logic [1:0] want_sa, want_sb;
-        ended = 4'b0000;
+        logic [8:0] want_cr;
+        ended = 5'b00000;
         for (int k = 1; k <= 48; k++) begin
             p = k >= 3 ? (k - 3) / 9 : 0;   // pass 0..3 on rises 3..38
             running = k >= 3 && k <= 38;
@@ -183,11 +233,15 @@ module ferdub_cal_tb;
             if (running)
                 check(p < 2 ? tr_cb[k] == 6'd32 : tr_ca[k] == tr_ca[48],
                       $sformatf("%s: the code not searched moved on rise %0d", name, k));
+            j = k < 21 ? 0 : k >= 39 ? 9 : (k - 21) / 2;
+            want_cr = j == 9 ? 9'(ref_r) : (9'(ref_r) & ~((9'd1 << (9 - j)) - 9'd1)) | (9'd1 << (8 - j));
+            check(tr_cr[k] == want_cr, $sformatf("%s: rise %0d has cr %0d, the sequence wants %0d", name, k, tr_cr[k], want_cr));
             if (exact) begin
                 if (k == 12) ended[0] = ref_a == 0 || ref_a == 63;
                 if (k == 21) ended[1] = ref_b == 0 || ref_b == 63;
                 if (k == 30) ended[2] = ref_c == 0 || ref_c == 63;
                 if (k == 39) ended[3] = ref_d == 0 || ref_d == 63;
+                if (k == 39) ended[4] = ref_r == 0 || ref_r == 511;
                 check(tr_sat[k] == (ended != 0), $sformatf("%s: rise %0d has sat %b", name, k, tr_sat[k]));
             end
         end
@@ -195,22 +249,29 @@ module ferdub_cal_tb;
 
     // A case: en low for three cycles, one calibration from en rising `phase` ns after a clock
     // rise, the codes against the reference. Noiseless (s = 0): equal to it; with noise: within
-    // one code of the noiseless reference.
-    task automatic one_case(input string name, input real x, y, o_out, o_cmp, s, phase);
+    // one code of the noiseless reference. learned: SP - SN at the reference's trim A code, which
+    // sets VQ; the restore's code is checked against SP - SN at the code that trim A ended on.
+    task automatic one_case(input string name, input real x, y, o_out, o_cmp, s, phase, learned);
         int want_ca, want_cb;
+        real boundary;
         bit exact;
         vx = x; vy = y; vos_out = o_out; vos_cmp = o_cmp; sigma = s;
         exact = s == 0.0;
+        ref_a = floor_ref(0, +1, 0);
+        ref_b = floor_ref(0, -1, 0);
+        want_ca = (ref_a + ref_b + 1) >> 1;
+        vq = port_a(want_ca) - learned;
         en = 1'b0;
         repeat (3) @(posedge clk);
         #1 check(at_reset(), $sformatf("%s: outputs not at reset with en low", name));
         run_cal(phase);
-        ref_a = floor_ref(0, +1, 0);
-        ref_b = floor_ref(0, -1, 0);
-        want_ca = (ref_a + ref_b + 1) >> 1;
         ref_c = floor_ref(1, +1, ca);   // port B's passes see the code that port A ended on
         ref_d = floor_ref(1, -1, ca);
         want_cb = (ref_c + ref_d + 1) >> 1;
+        ref_r = restore_ref(ca);
+        // A case whose SP - SN lies on a reference step leaves the decision to the filter's tail.
+        boundary = sp_sn(ca) / LSB_R - $floor(sp_sn(ca) / LSB_R);
+        check(boundary > 0.01 && boundary < 0.99, $sformatf("%s: SP - SN lies on a reference step", name));
         check_sequence(name, exact);
         if (exact) begin
             check(ca == want_ca, $sformatf("%s: ca %0d, the reference (%0d + %0d + 1) >> 1 gives %0d", name, ca, ref_a, ref_b, want_ca));
@@ -219,60 +280,111 @@ module ferdub_cal_tb;
             check(ca + 1 >= want_ca && ca <= want_ca + 1, $sformatf("%s: ca %0d, more than a code from %0d", name, ca, want_ca));
             check(cb + 1 >= want_cb && cb <= want_cb + 1, $sformatf("%s: cb %0d, more than a code from %0d", name, cb, want_cb));
         end
-        $display("case %s: a %0d b %0d ca %0d (reference %0d); c %0d d %0d cb %0d (reference %0d); sat %b",
-                 name, ref_a, ref_b, ca, want_ca, ref_c, ref_d, cb, want_cb, sat);
+        check(cr == ref_r, $sformatf("%s: cr %0d, the floor of %0.3f is %0d", name, cr, 256.0 + sp_sn(ca) / LSB_R, ref_r));
+        $display("case %s: a %0d b %0d ca %0d (reference %0d); c %0d d %0d cb %0d (reference %0d); SP - SN %0.3f mV, cr %0d (reference %0d); sat %b",
+                 name, ref_a, ref_b, ca, want_ca, ref_c, ref_d, cb, want_cb, sp_sn(ca), cr, ref_r, sat);
+    endtask
+
+    // The last case's trace kept, to show that the restore's search moves nothing else.
+    logic [1:0] tw_sa [1:48];
+    logic [1:0] tw_sb [1:48];
+    logic [5:0] tw_ca [1:48];
+    logic [5:0] tw_cb [1:48];
+    logic       tw_hc [1:48], tw_done [1:48];
+
+    task automatic keep_trace();
+        for (int k = 1; k <= 48; k++) begin
+            tw_sa[k] = tr_sa[k]; tw_sb[k] = tr_sb[k]; tw_ca[k] = tr_ca[k]; tw_cb[k] = tr_cb[k];
+            tw_hc[k] = tr_hc[k]; tw_done[k] = tr_done[k];
+        end
+    endtask
+
+    task automatic same_trace(input string name);
+        for (int k = 1; k <= 48; k++)
+            check(tr_sa[k] == tw_sa[k] && tr_sb[k] == tw_sb[k] && tr_ca[k] == tw_ca[k] && tr_cb[k] == tw_cb[k]
+                  && tr_hc[k] == tw_hc[k] && tr_done[k] == tw_done[k],
+                  $sformatf("%s: rise %0d differs from the same trims with another SP - SN", name, k));
     endtask
 
     // en falls `phase` ns after rise `k` of a calibration: every output is back to reset at once.
+    // From rise 23 to 38 cr holds a trial bit under bit 8, so it is off 256 until en falls.
     task automatic abort_at(input string name, input int k, input real phase);
         @(posedge clk);
         #3 en = 1'b1;
         repeat (k) @(posedge clk);
-        #(phase) en = 1'b0;
+        #(phase);
+        if (k >= 23 && k <= 38)
+            check(cr != 9'd256, $sformatf("%s: cr at 256 in the restore's search", name));
+        en = 1'b0;
         #0.2 check(at_reset(), $sformatf("%s: outputs not at reset 0.2 ns after en fell past rise %0d", name, k));
     endtask
 
     initial begin
         logic [5:0] ca1, cb1;
-        vx = 0.0; vy = 0.0; vos_out = 0.0; vos_cmp = 0.0; sigma = 0.0;
+        logic [8:0] cr1;
+        vx = 0.0; vy = 0.0; vos_out = 0.0; vos_cmp = 0.0; sigma = 0.0; vq = 0.0;
 
         // Offsets on both ports across the span, output-side offsets large enough to part the
-        // plus and minus searches by codes; en at several phases of the clock.
-        one_case("centre",         0.00,   0.00,   5.0,  0.0, 0.0,  1.0);
-        one_case("apart",          7.30, -11.60,  25.0,  1.5, 0.0, 39.0);
-        one_case("apart-swapped", -11.60,  7.30, -30.0, -2.0, 0.0, 17.3);
-        one_case("span-edges",    23.30, -23.90,  12.0,  0.7, 0.0,  5.5);
+        // plus and minus searches by codes; en at several phases of the clock; SP - SN of either
+        // sign for the restore (the last column, mV).
+        one_case("centre",         0.00,   0.00,   5.0,  0.0, 0.0,  1.0,  -0.437);
+        one_case("apart",          7.30, -11.60,  25.0,  1.5, 0.0, 39.0,   6.213);
+        one_case("apart-swapped", -11.60,  7.30, -30.0, -2.0, 0.0, 17.3, -11.519);
+        one_case("span-edges",    23.30, -23.90,  12.0,  0.7, 0.0,  5.5,  19.957);
         // Port A's plus search ends at 0 though its mean stays in range: sat rises after the first
         // pass and must hold through the other three (checked rise by rise).
-        one_case("sat-sticky",    24.90,   3.10,  12.0,  0.0, 0.0, 22.0);
-        one_case("sat-cleared",    3.30,  -2.10,   8.0,  0.4, 0.0, 12.0);   // after en low, sat stays 0
+        one_case("sat-sticky",    24.90,   3.10,  12.0,  0.0, 0.0, 22.0,   2.061);
+        one_case("sat-cleared",    3.30,  -2.10,   8.0,  0.4, 0.0, 12.0,  -0.093);   // after en low, sat stays 0
         check(!sat, "sat-cleared: sat high after a calibration that saturated nothing");
-        one_case("past-span",     35.00, -33.00,   6.0,  0.0, 0.0,  2.0);
+        one_case("past-span",     35.00, -33.00,   6.0,  0.0, 0.0,  2.0,   9.131);
         check(ca == 6'd0 && cb == 6'd63 && sat, "past-span: codes not pinned at 0 and 63 with sat");
-        one_case("past-span-2",  -40.00,  45.00,  -6.0,  0.0, 0.0, 31.0);
+        one_case("past-span-2",  -40.00,  45.00,  -6.0,  0.0, 0.0, 31.0, -15.003);
         check(ca == 6'd63 && cb == 6'd0 && sat, "past-span-2: codes not pinned at 63 and 0 with sat");
-        one_case("noisy",          3.10,  -4.40,  15.0,  0.5, 1.6, 11.0);   // 0.2 LSB rms at the port
-        one_case("noisy-2",      -12.20,   9.90,  -8.0, -0.3, 2.4, 27.0);   // 0.3 LSB rms
+        one_case("noisy",          3.10,  -4.40,  15.0,  0.5, 1.6, 11.0,   4.777);   // 0.2 LSB rms at the port
+        one_case("noisy-2",      -12.20,   9.90,  -8.0, -0.3, 2.4, 27.0,  -3.311);   // 0.3 LSB rms
+
+        // The restore's range: its ends set sat on rise 39 with no trim search at its end, the
+        // codes next to them do not.
+        one_case("restore-top",     2.10,  -1.70,  10.0,  0.3, 0.0, 14.0,  24.013);
+        check(cr == 9'd511 && sat && !tr_sat[38], "restore-top: cr not pinned at 511, or sat not set by the restore alone");
+        one_case("restore-bottom", -1.90,   2.60,  -9.0, -0.2, 0.0, 33.0, -23.087);
+        check(cr == 9'd0 && sat && !tr_sat[38], "restore-bottom: cr not pinned at 0, or sat not set by the restore alone");
+        one_case("restore-510",     2.10,  -1.70,  10.0,  0.3, 0.0,  6.0,  20.353);
+        check(cr == 9'd510 && !sat, "restore-510: cr not 510 with sat low");
+        one_case("restore-1",      -1.90,   2.60,  -9.0, -0.2, 0.0, 25.0, -20.357);
+        check(cr == 9'd1 && !sat, "restore-1: cr not 1 with sat low");
+
+        // Trim A's final step of 9.6 mV down onto SP - SN just under zero: read 20 ns after the
+        // step, the filter's tail would keep bit 8; the second rise reads it 60 ns after.
+        one_case("restore-settle",  0.30,   1.10, 100.0,  0.0, 0.0, 20.0,  -0.213);
+        check(tr_ca[21] != tr_ca[20], "restore-settle: trim A did not step at the start of pass B+");
+
+        // The same trims with SP - SN of the other sign: every other output the same, rise by rise.
+        one_case("twin-plus",       7.30, -11.60,  25.0,  1.5, 0.0, 39.0,  13.717);
+        keep_trace();
+        one_case("twin-minus",      7.30, -11.60,  25.0,  1.5, 0.0, 39.0, -13.717);
+        same_trace("twin-minus");
 
         // en dropped in each pass, between clock edges, then a whole new calibration.
         abort_at("abort in A+",  8, 13.3);
         abort_at("abort in A-", 17, 29.1);
         abort_at("abort in B+", 25,  7.7);
+        abort_at("abort in B+ (cr's first decision)", 23, 2.1);
         abort_at("abort in B-", 37, 35.2);
-        one_case("after-aborts",   7.30, -11.60,  25.0,  1.5, 0.0,  9.0);
+        one_case("after-aborts",   7.30, -11.60,  25.0,  1.5, 0.0,  9.0,   6.213);
 
         // en held high after done starts nothing; then en low for 15 ns between two edges and
         // high again, twice in a row: a new calibration each time, with the same result.
-        ca1 = ca; cb1 = cb;
+        ca1 = ca; cb1 = cb; cr1 = cr;
         repeat (12) @(posedge clk);
-        #1 check(done && ca == ca1 && cb == cb1 && !hold, "en held high after done: the controller moved");
+        #1 check(done && ca == ca1 && cb == cb1 && cr == cr1 && !hold, "en held high after done: the controller moved");
         for (int n = 1; n <= 2; n++) begin
             @(posedge clk);
             #4  en = 1'b0;
             #15 check(at_reset(), $sformatf("en low after done (%0d): outputs not at reset", n));
             trace_cal();
             check_sequence($sformatf("again-%0d", n), 1);
-            check(ca == ca1 && cb == cb1, $sformatf("en again after done (%0d): codes %0d %0d, the first time %0d %0d", n, ca, cb, ca1, cb1));
+            check(ca == ca1 && cb == cb1 && cr == cr1, $sformatf("en again after done (%0d): codes %0d %0d %0d, the first time %0d %0d %0d", n, ca, cb, cr, ca1, cb1, cr1));
         end
 
         $display("failures = %0d", failures);
