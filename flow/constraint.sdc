@@ -21,10 +21,11 @@ set_timing_derate -late 1.05
 # on-chip wires, no pads.
 # cmp: the StrongARM decides while clk is low and its SR latch holds the decision until the next
 # rise (the ferdub architecture, section 3). Budget: cmp settles at most 6 ns after clk falls
-# (comparator, latch and wire); it cannot move earlier than 1 ns after the fall.
-set_input_delay -clock clk -clock_fall -max 6.0 [get_ports cmp]
-set_input_delay -clock clk -clock_fall -min 1.0 [get_ports cmp]
-set_input_transition 0.3 [get_ports cmp]
+# (comparator, latch and wire); it cannot move earlier than 1 ns after the fall. rq, the DC
+# restore's latch, evaluates in the same low half and gets the same budget.
+set_input_delay -clock clk -clock_fall -max 6.0 [get_ports {cmp rq}]
+set_input_delay -clock clk -clock_fall -min 1.0 [get_ports {cmp rq}]
+set_input_transition 0.3 [get_ports {cmp rq}]
 
 # en: asynchronous to clk, so no path from en is timed (a false path, not an input delay: there is
 # no edge of clk to measure it from). en only drives the flops' asynchronous clears. Low resets at
