@@ -129,8 +129,9 @@ results table gives the figures of the last whole run.
    * - T7
      - A learned value kept as charge drifts after DONE.
      - high
-     - The learned value is a code of a reference DAC. Not built yet.
-     - ``hold``; ``top``; ``sar`` (pending)
+     - The learned value is a code of a reference DAC. The controller's search is built; the DAC
+       is not built yet.
+     - ``hold``; ``top`` (pending); ``sar`` (logic_bench); ``cosim_smoke`` (controller_code_r)
    * - T8
      - Charge storage freezes 0.10 mV rms of noise at 1 pF and 85 C.
      - medium

@@ -48,8 +48,8 @@ trim DACs and a StrongARM comparator: the fundamental falls with the sum of the 
 | EN | input | CMOS, asynchronous | high starts a calibration; low returns every output to reset at any time |
 | IBIAS | input | 50 uA typical, a V/R current (band-gap voltage over res_high_po) into the pin | every tail, sink and trim unit is ratioed to it, so swings and trim spans hold over corners |
 | OUTP, OUTN | output | common mode about VDD - 0.32 V, differential carrier at 2.44 GHz | CML, DC-coupled, into 30 fF a side |
-| DONE | output | CMOS | high once calibration has finished, until EN falls |
-| SAT | output | CMOS | a search ended at code 0 or 63 (an offset at or past the trim span), until EN falls |
+| DONE | output | CMOS | high once calibration has finished, until EN falls; it also turns the DC restore's correction on |
+| SAT | output | CMOS | a trim search ended at code 0 or 63 (an offset at or past the trim span), or the DC restore's search at 0 or 511, until EN falls |
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 
 ## 3. Operating conditions
@@ -76,11 +76,20 @@ successive-approximation search (the ferdub architecture, section 3):
    Trim A = (a + b + 1) >> 1: the sign alternation cancels every offset behind the Gilbert cell.
 5. **B+** and **B-**: the same for trim B, port A stepped each way (SA_P, SA_N). Trim B =
    (c + d + 1) >> 1. Trim A moves port B a little (through the followers); B's search absorbs it.
-6. Release: HOLD and CAL fall, the steps open, DONE rises. A pass that ended at 0 or 63 sets SAT.
+   In the same 18 cycles, with trim A final, the controller searches the splitter's DC restore's
+   9-bit reference code CR from 256, bit 8 first, two cycles a bit. The restore's latch decides
+   while CLK is low (RQ is 1 when the filtered SP - SN lies above the reference), and each
+   decision is taken on the second rise after its trial bit was set, so the restore's filter has
+   a cycle to settle from trim A's final step. The search ends on the highest code whose
+   reference lies below SP - SN.
+6. Release: HOLD and CAL fall, the steps open, DONE rises. From then on the restore holds SP - SN
+   at the learned point. A trim pass that ended at 0 or 63, or a restore search that ended at 0 or
+   511, sets SAT.
 
 Four passes of nine cycles and the synchroniser: DONE at most 40 cycles after EN, 1.6 us at
 25 MHz; 1.56 us at every corner (whole run, `top`). EN low at any time returns every output to
-reset; a later EN starts again.
+reset (trim codes 32, CR 256, DONE low, so the restore's correction is off); a later EN starts
+again.
 
 ![calibration at tt](calibration.png)
 

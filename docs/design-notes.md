@@ -1042,3 +1042,82 @@ follower's gates moved the running port DC by 0.05 uV, and 256-period carrier ru
 pair's, trim A's and the TIA pair's running weights by 1.6 uV or less against 64 periods. A bench
 run took 90 s of ngspice CPU at tt and 74 s at ss_hot (10 runs of 7 to 10 s, the two corners side
 by side).
+
+## Controller: the DC restore's reference search
+The controller searches the DC restore's 9-bit reference code CR in passes B+ and B-, with trim A
+final and the input held (the ferdub architecture, sections 1 and 3). CR is 256 with bit 8 on
+trial on rise 21, where trim A takes its mean and pass B+ starts. A trial bit is decided on the
+second rise after the one that set it (RQ = 1 keeps it, RQ = 0 clears it), and the next bit goes
+on trial on the same rise, so bits 8 to 0 are decided on rises 23, 25 and so on to 39, the rise at
+which DONE rises. DONE still rises 38 cycles after the first rise that samples EN, at most 40
+cycles after EN, and the trims' passes, the steps and every other output are as before. A search
+that ends at 0 or 511 sets SAT. The search adds 19 flops: CR, its one-hot trial bit and the flop
+that marks the deciding rise.
+
+The co-simulation wrapper's vectors, most significant bit first, are as follows.
+
+| Vector | Bits |
+|---|---|
+| din[3:0] | clk, en, cmp, rq |
+| dout[28:0] | hold, cal, sa[0], sa[1], sb[0], sb[1], ca[5:0], cb[5:0], cr[8:0], done, sat |
+
+- sar bench (`sh benches/sar/run.sh`, and `signoff sim signoff/ferdub.toml sar`): 0 failures in
+  9468 checks (5519 before), and 0 unknown bits in 50 looks at the 29 output bits. The model's
+  SP - SN is port A's offset with its trim, less what is made behind SP/SN, through one 10 ns pole.
+  The restore's latch compares it with (CR - 256) x 0.08 mV on every fall of the clock while CAL is
+  high. CR is checked rise by rise in every case and its final value against the floor of
+  256 + (SP - SN) / 0.08 mV. Each earlier case now has an SP - SN of its own, from -15.0 to
+  +19.96 mV, and en is also dropped 2 ns after CR's first decision. The new cases are as follows.
+
+| Case | SP - SN after trim A | CR | What it shows |
+|---|---|---|---|
+| restore-top, restore-bottom | 24.013, -23.087 mV | 511, 0 | SAT set on rise 39 by the restore's search alone |
+| restore-510, restore-1 | 20.353, -20.357 mV | 510, 1 | SAT stays low next to the ends |
+| restore-settle | -0.213 mV | 253 | trim A steps from 44 to 32 (9.6 mV down) on rise 21, and a decision read one rise early would keep bit 8 |
+| twin-plus, twin-minus | 13.717, -13.717 mV | 427, 84 | every other output the same, rise by rise |
+
+- Mutations, each in a copy: a controller that takes each decision on the first rise after the
+  trial failed 208 checks and left 151 unknown bits in the reset test, and with the rise-by-rise
+  check of CR taken out it still failed restore-settle and sat-cleared (CR 256 for 253 and 254).
+  SAT without the restore's ends failed 22 checks, RQ's sense inverted 663, and CR left out of
+  EN's reset 1067 (with 322 unknown bits). The planted fault (pass B- left plain) applies
+  cleanly at its new line and fails 143 checks (84 before).
+- cosim_smoke (`signoff sim signoff/ferdub.toml cosim_smoke --corner C --samples 0`): codes 22 and
+  40, CR 225, SAT low and 1.540 us to DONE at all four corners. RQ comes from a bench model of the
+  restore's decision, SP - SN of -2.437 mV at trim A's code 22 against the reference, latched on
+  the clock's fall. The run at tt took 17820 time points (17770 before).
+- The whole circuit was not run in this tree: ferdub_core does not have the restore's ports yet,
+  and `rf` stops with "Too many parameters for subcircuit type ferdub_core". In a scratch copy
+  whose ferdub_core took the new ports and made RQ from SP - SN with an ideal comparator and
+  latch (80 uV a code), the calibration of `top` with the tone held gave codes 31 and 32 at tt
+  and ss_hot (as the held calibration does today), and CR 250 at tt and 249 at ss_hot, the floors
+  for SP - SN of -0.470 and -0.536 mV.
+- `make flow`: 0 violations. Setup slack is 1.485 ns at slow (cb[5]'s output path) and 2.991 ns
+  at fast, and hold slack 0.581 ns at slow and 0.1085 ns at fast. The flow placed 339 cells in
+  3507 um2 (239 in 2514 um2 before) in the same 6277 um2 core and 8100 um2 die, in 108 s. The
+  placer raised its target density from config.mk's 0.45 to 0.57 (warning GPL-0302), and the
+  router met every rule at that density, so the configuration stays.
+
+## Controller: RQ was not timed
+- Symptom: in the first flow run with the restore's search, OpenSTA found no path from rq, and the
+  floorplan's check_setup counted two inputs with no input delay (en and rq).
+- Cause: the constraints gave cmp alone its input delay.
+- Fix: rq gets cmp's budget (settled at most 6 ns and at least 1 ns after clk falls), because the
+  restore's latch evaluates in the same low half. rq's worst setup slack is then 11.8 ns at slow,
+  and the flow's figures did not move.
+
+## Restore's first decision: SP - SN not settled (open)
+- Symptom: in the scratch run of the whole circuit above, SP - SN was still 0.09 to 0.15 mV (tt)
+  and 0.12 to 0.16 mV (ss_hot) above its final value through the low half before rise 23, where
+  the restore's latch takes its first decision. It was 0.007 to 0.024 mV above it before rise 25,
+  under 0.005 mV off before rises 27 and 29, and 0.003 to 0.020 mV below it before rise 31, after
+  port A's step changed sign on rise 30.
+- Cause: on rise 21 port B's step is released, port A's is switched on and trim A takes its mean,
+  and SP - SN settles from the three with a tail of about 30 ns (a factor of about 3.7 a cycle).
+  A search without redundancy keeps such an error in its code when SP - SN lies that close to a
+  decision's reference. A learned point within 0.16 mV of 0 mV can then end up to 2 codes off,
+  against the 0.05 mV that the plan gives the learned point's error. The restore's own low-pass adds
+  its lag to this.
+- Fix: none yet. Passes B+ and B- hold exactly nine decisions at two cycles a bit, so a later first
+  decision would move DONE past its 40 cycles. The whole circuit's learned code can be judged once
+  the restore is built into ferdub_core.
