@@ -37,7 +37,7 @@
 //   R21..R30 B+. Result c.
 //   R30      sa = SA_N, cb = 32                                       pass B- (inverted)
 //   R30..R39 B-. Result d.
-//   R23..R39 the restore's search, two cycles a bit: R23, R25, .., R39 decide bits 8..0
+//   R25..R39 the restore's search: R25, R27, .., R37 decide bits 8..2, R38 bit 1, R39 bit 0
 //   R39      cb = (c + d + 1) >> 1, cr final, sa = 0, hold = cal = 0, done = 1
 // A pass is 9 cycles: three to settle the new step and six decisions. The step is a whole port
 // switched by hundreds of mV; releasing port B's step leaves the lower gates recovering for about
@@ -47,13 +47,16 @@
 // clk's rise, the analog settles while clk is high, the StrongARM decides while clk is low and its
 // SR latch holds the decision, and the SAR takes it on the next rise: one bit a cycle.
 //
-// The restore's search runs with trim A final and the input held, so nothing else moves SP - SN;
-// the steps on port A open the iso switches and draw nothing from SP/SN. A trial bit of cr set on
-// a rise is decided on the second rise after it, which gives the restore's filter a cycle to
-// settle: trim A's final step on R21 moves SP - SN by up to about 13 mV, and the latch takes the
-// first decision that counts while clk is low before R23. rq = 1 keeps the trial bit, rq = 0
-// clears it, and the next bit goes on trial on the same rise. The search floors: it ends on the
-// highest code whose reference lies below SP - SN, or 0 when there is none.
+// The restore's search runs with trim A final and the input held. It has no redundancy, so the
+// error of SP - SN at a decision stays in the learned code, against 0.05 mV of budget. Trim A's
+// final step on R21 (up to about 13 mV) settles through the splitter with a tail of about 30 ns:
+// 0.09 to 0.16 mV are left at the latch before R23 and under 0.024 mV before R25, so bit 8 is
+// decided on R25, four cycles after the step. Bits 7 to 2 are decided on the second rise after
+// their trial (port A's step changing sign on R30 leaves up to 0.02 mV before R31). Bits 1 and 0
+// are decided on the rise after their trial, because their reference steps of 0.16 and 0.08 mV
+// settle well inside a half cycle. rq = 1 keeps the trial bit, rq = 0 clears it, and the next bit
+// goes on trial on the same rise. The search floors: it ends on the highest code whose reference
+// lies below SP - SN, or 0 when there is none.
 //
 // Cycle budget: done rises on R39, 38 cycles after R1. en rises asynchronously up to one cycle
 // before R1, and one more cycle is lost if en misses R1's setup window: at most 40 cycles from en
@@ -121,7 +124,10 @@ module ferdub_cal (
 
     // The restore's search
     logic [8:0] cr_trial;   // one-hot trial bit of cr
-    logic       cr_take;    // this rise takes rq: the second rise after the trial bit was set
+
+    // The coming rise's number in passes B+ (R22..R30) and B- (R31..R39), and whether it takes rq
+    wire [5:0] cr_rise = {2'b00, cyc} + (pass[0] ? 6'd31 : 6'd22);
+    wire       cr_take = run && pass[1] && cr_rise >= 6'd25 && (cr_rise[0] || cr_rise >= 6'd38);
 
     wire [8:0] cr_decided = rq ? cr : (cr & ~cr_trial);
     wire [8:0] cr_next    = cr_decided | (cr_trial >> 1);
@@ -197,19 +203,14 @@ module ferdub_cal (
         end
     end
 
-    // B+ and B- run the restore's search: cr_take alternates from R22 on, so bits 8..0 are taken
-    // on R23, R25, .., R39, the last on the rise that ends pass B-.
+    // Bit 0 is taken on R39, the rise on which pass B- ends and sets sat from cr_end.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             cr       <= CR_MID;
             cr_trial <= CR_MID;
-            cr_take  <= 1'b0;
-        end else if (run && pass[1]) begin
-            cr_take <= !cr_take;
-            if (cr_take) begin
-                cr       <= cr_next;
-                cr_trial <= cr_trial >> 1;
-            end
+        end else if (cr_take) begin
+            cr       <= cr_next;
+            cr_trial <= cr_trial >> 1;
         end
     end
 

@@ -16,12 +16,13 @@
 // architecture, section 3. A step switched on the port lingers as a decaying error at the
 // comparator (TAU_STEP), which is why the controller lets a new step settle before it decides.
 //
-// The splitter's DC restore sees SP - SN through its low-pass (one pole, TAU_R), that is port A's
-// offset with its trim less what is made behind SP/SN (VQ: the iso switches and the quad), and
-// compares it with its reference (cr - 256) LSB_R. Its latch decides while clk is low, from the
-// code set on the rise before, and gives rq = 1 when the filtered SP - SN lies above the
-// reference. Trim A's final step at the start of pass B+ moves SP - SN by several mV, and the
-// filter's tail of it is still there when the latch takes its first decision.
+// SP - SN is port A's offset with its trim less what is made behind SP/SN (VQ: the iso switches
+// and the quad). A step of trim A reaches it at once but for K_TAIL of the step, which follows
+// with the splitter's tail (TAU_TAIL). The splitter's DC restore sees SP - SN through its
+// low-pass (one pole, TAU_R) and compares it with its reference (cr - 256) LSB_R. Its latch
+// decides while clk is low, from the code set on the rise before, and gives rq = 1 when the
+// filtered SP - SN lies above the reference. Trim A's final step at the start of pass B+ moves
+// SP - SN by several mV, and its tail is still there at the latch's first decisions.
 //
 // Each check that fails prints one line and adds one to the failure count; the last lines are
 // `failures = N` and `checks = N`.
@@ -38,6 +39,8 @@ module ferdub_cal_tb;
     localparam real E_STEP   = 100.0;  // mV at the comparator just after a step is switched
     localparam real TAU_STEP = 20.0;   // ns; 0.09 mV left 140 ns later, where bit 5 is decided
     localparam real LSB_R    = 0.08;   // mV a code of the restore's reference
+    localparam real K_TAIL   = 0.09;   // of a trim A step, reaching SP - SN with the splitter's tail
+    localparam real TAU_TAIL = 30.0;   // ns; 0.16 mV of a 13 mV step left 60 ns later, 0.011 mV 140 ns later
     localparam real TAU_R    = 10.0;   // ns; the restore's low-pass: 0.25 % of a step left 60 ns later
     localparam int  MAX_CYC  = 40;     // the controller's own bound: done within 40 cycles of en
 
@@ -101,29 +104,47 @@ module ferdub_cal_tb;
         cmp <= (v > 0.0);
     end
 
-    // ---- The restore: SP - SN through its low-pass, and its latch
+    // ---- The restore: SP - SN with the splitter's tail, through its low-pass, and its latch
 
     real vq;                 // port A's offset made behind SP/SN (mV)
-    real sp_from = 0.0;      // the filter's output when trim A last moved
-    real t_ca    = 0.0;      // when trim A last moved
+    real tail_from = 0.0;    // SP - SN less its settled value, when trim A last moved
+    real lag_from  = 0.0;    // the filter's output less the settled SP - SN, when trim A last moved
+    real t_ca      = 0.0;    // when trim A last moved
+    real seen;               // the filtered SP - SN at the latch's last decision
 
+    // SP - SN settled
     function automatic real sp_sn(input int code_a);
         return port_a(code_a) - vq;
     endfunction
 
-    function automatic real sp_sn_filtered(input real t);
-        return sp_sn(ca) + (sp_from - sp_sn(ca)) * $exp(-(t - t_ca) / TAU_R);
+    function automatic real tail(input real t);
+        return tail_from * $exp(-(t - t_ca) / TAU_TAIL);
     endfunction
 
-    // The filter's state is taken just before ca moves: a first-order lag of a stepped input.
+    // The filter's output less the settled SP - SN: one pole driven by the tail
+    function automatic real lag(input real t);
+        real c;
+        c = tail_from * TAU_TAIL / (TAU_TAIL - TAU_R);
+        return c * $exp(-(t - t_ca) / TAU_TAIL) + (lag_from - c) * $exp(-(t - t_ca) / TAU_R);
+    endfunction
+
+    // Both states are taken just before ca moves, then the step is added to them.
     int ca_was = 32;
     always @(ca) begin
-        sp_from = sp_sn(ca_was) + (sp_from - sp_sn(ca_was)) * $exp(-($realtime - t_ca) / TAU_R);
-        t_ca    = $realtime;
-        ca_was  = ca;
+        real step, tail_now, lag_now;
+        step      = sp_sn(ca) - sp_sn(ca_was);
+        tail_now  = tail($realtime);
+        lag_now   = lag($realtime);
+        tail_from = tail_now - K_TAIL * step;
+        lag_from  = lag_now - step;
+        t_ca      = $realtime;
+        ca_was    = ca;
     end
 
-    always @(negedge clk) if (cal) rq <= (sp_sn_filtered($realtime) > (int'(cr) - 256) * LSB_R);
+    always @(negedge clk) if (cal) begin
+        seen = sp_sn(ca) + lag($realtime);
+        rq <= (seen > (int'(cr) - 256) * LSB_R);
+    end
 
     // The restore's floored search: the floor of 256 + (SP - SN) / LSB_R within 0..511, that is the
     // highest code whose reference lies below the settled SP - SN, found by scanning every code.
@@ -182,6 +203,7 @@ module ferdub_cal_tb;
     logic [5:0] tr_cb [1:48];
     logic [8:0] tr_cr [1:48];
     logic       tr_hc [1:48], tr_done [1:48], tr_sat [1:48];
+    real        tr_seen [1:48];           // the filtered SP - SN at the latch before each rise
 
     // en rises now; the outputs are sampled 1 ns after each of the next 48 rises.
     task automatic trace_cal();
@@ -192,7 +214,7 @@ module ferdub_cal_tb;
             @(posedge clk);
             #1;
             tr_sa[k] = sa; tr_sb[k] = sb; tr_ca[k] = ca; tr_cb[k] = cb; tr_cr[k] = cr;
-            tr_hc[k] = hold && cal; tr_done[k] = done; tr_sat[k] = sat;
+            tr_hc[k] = hold && cal; tr_done[k] = done; tr_sat[k] = sat; tr_seen[k] = seen;
             if (done && t_done < 0.0) t_done = $realtime - 1.0;
         end
         check(t_done >= 0.0 && t_done - t_en <= MAX_CYC * TCLK,
@@ -207,9 +229,10 @@ module ferdub_cal_tb;
 
     // The header's sequence: rises 1, 2 synchronise en; A+ on 3..11, A- on 12..20, B+ on 21..29,
     // B- on 30..38 (three settle cycles and six decisions each); done on 39. The restore's code
-    // is 256 on rises 1 to 22; on rises 21 + 2j and 22 + 2j (j = 1..8) bits 8 down to 9 - j are
-    // decided as the reference's code has them and bit 8 - j is on trial; from rise 39 on it is
-    // the whole code. exact: noiseless, so sat is known rise by rise from the reference's searches.
+    // is 256 on rises 1 to 24. With j of its bits decided, bits 8 down to 9 - j are as the
+    // reference's code has them and bit 8 - j is on trial: j = 1 on rises 25 and 26, one more
+    // every second rise to j = 7 on rise 37, j = 8 on rise 38, and the whole code from rise 39 on.
+    // exact: noiseless, so sat is known rise by rise from the reference's searches.
     task automatic check_sequence(input string name, input bit exact);
         bit [4:0] ended;             // which searches have ended at their ends so far
         int p, j;
@@ -233,7 +256,7 @@ module ferdub_cal_tb;
             if (running)
                 check(p < 2 ? tr_cb[k] == 6'd32 : tr_ca[k] == tr_ca[48],
                       $sformatf("%s: the code not searched moved on rise %0d", name, k));
-            j = k < 21 ? 0 : k >= 39 ? 9 : (k - 21) / 2;
+            j = k < 25 ? 0 : k >= 39 ? 9 : k == 38 ? 8 : (k - 23) / 2;
             want_cr = j == 9 ? 9'(ref_r) : (9'(ref_r) & ~((9'd1 << (9 - j)) - 9'd1)) | (9'd1 << (8 - j));
             check(tr_cr[k] == want_cr, $sformatf("%s: rise %0d has cr %0d, the sequence wants %0d", name, k, tr_cr[k], want_cr));
             if (exact) begin
@@ -307,13 +330,13 @@ module ferdub_cal_tb;
     endtask
 
     // en falls `phase` ns after rise `k` of a calibration: every output is back to reset at once.
-    // From rise 23 to 38 cr holds a trial bit under bit 8, so it is off 256 until en falls.
+    // From rise 25 to 38 cr holds a trial bit under bit 8, so it is off 256 until en falls.
     task automatic abort_at(input string name, input int k, input real phase);
         @(posedge clk);
         #3 en = 1'b1;
         repeat (k) @(posedge clk);
         #(phase);
-        if (k >= 23 && k <= 38)
+        if (k >= 25 && k <= 38)
             check(cr != 9'd256, $sformatf("%s: cr at 256 in the restore's search", name));
         en = 1'b0;
         #0.2 check(at_reset(), $sformatf("%s: outputs not at reset 0.2 ns after en fell past rise %0d", name, k));
@@ -354,10 +377,19 @@ module ferdub_cal_tb;
         one_case("restore-1",      -1.90,   2.60,  -9.0, -0.2, 0.0, 25.0, -20.357);
         check(cr == 9'd1 && !sat, "restore-1: cr not 1 with sat low");
 
-        // Trim A's final step of 9.6 mV down onto SP - SN just under zero: read 20 ns after the
-        // step, the filter's tail would keep bit 8; the second rise reads it 60 ns after.
-        one_case("restore-settle",  0.30,   1.10, 100.0,  0.0, 0.0, 20.0,  -0.213);
+        // Trim A's final step of 9.6 mV down onto SP - SN 0.028 mV under zero: its tail still
+        // keeps bit 8 at the latch before rises 23 and 24, and no longer before rise 25.
+        one_case("restore-settle",  0.30,   1.10, 100.0,  0.0, 0.0, 20.0,  -0.028);
         check(tr_ca[21] != tr_ca[20], "restore-settle: trim A did not step at the start of pass B+");
+        check(tr_seen[23] > 0.0 && tr_seen[24] > 0.0 && tr_seen[25] < 0.0,
+              $sformatf("restore-settle: the latch sees %0.4f, %0.4f and %0.4f mV before rises 23, 24 and 25, not over, over and under 0",
+                        tr_seen[23], tr_seen[24], tr_seen[25]));
+
+        // Bits 1 and 0 both cleared: cr is 302 after rise 37, 301 after rise 38 and 300 from
+        // rise 39, so either bit decided a rise late is still on trial when done rises.
+        one_case("restore-last-bits", 2.10,  -1.70,  10.0,  0.3, 0.0, 16.0,   3.551);
+        check(tr_cr[37] == 9'd302 && tr_cr[38] == 9'd301 && tr_cr[39] == 9'd300 && tr_done[39],
+              $sformatf("restore-last-bits: cr %0d, %0d and %0d on rises 37 to 39, not 302, 301 and 300", tr_cr[37], tr_cr[38], tr_cr[39]));
 
         // The same trims with SP - SN of the other sign: every other output the same, rise by rise.
         one_case("twin-plus",       7.30, -11.60,  25.0,  1.5, 0.0, 39.0,  13.717);
@@ -368,9 +400,10 @@ module ferdub_cal_tb;
         // en dropped in each pass, between clock edges, then a whole new calibration.
         abort_at("abort in A+",  8, 13.3);
         abort_at("abort in A-", 17, 29.1);
-        abort_at("abort in B+", 25,  7.7);
-        abort_at("abort in B+ (cr's first decision)", 23, 2.1);
+        abort_at("abort in B+", 23,  7.7);
+        abort_at("abort in B+ (cr's first decision)", 25, 2.1);
         abort_at("abort in B-", 37, 35.2);
+        abort_at("abort in B- (bit 1's decision)", 38, 11.4);
         one_case("after-aborts",   7.30, -11.60,  25.0,  1.5, 0.0,  9.0,   6.213);
 
         // en held high after done starts nothing; then en low for 15 ns between two edges and
