@@ -77,11 +77,11 @@ successive-approximation search (the ferdub architecture, section 3):
 5. **B+** and **B-**: the same for trim B, port A stepped each way (SA_P, SA_N). Trim B =
    (c + d + 1) >> 1. Trim A moves port B a little (through the followers); B's search absorbs it.
    In the same 18 cycles, with trim A final, the controller searches the splitter's DC restore's
-   9-bit reference code CR from 256, bit 8 first, two cycles a bit. The restore's latch decides
-   while CLK is low (RQ is 1 when the filtered SP - SN lies above the reference), and each
-   decision is taken on the second rise after its trial bit was set, so the restore's filter has
-   a cycle to settle from trim A's final step. The search ends on the highest code whose
-   reference lies below SP - SN.
+   9-bit reference code CR from 256, bit 8 first. The restore's latch decides while CLK is low
+   (RQ is 1 when the filtered SP - SN lies above the reference). Bit 8 is decided four cycles
+   after trim A's final step, once SP - SN has settled from it. Bits 7 to 2 take two cycles each,
+   and bits 1 and 0 one each. The search ends on the highest code whose reference lies below
+   SP - SN.
 6. Release: HOLD and CAL fall, the steps open, DONE rises. From then on the restore holds SP - SN
    at the learned point. A trim pass that ended at 0 or 63, or a restore search that ended at 0 or
    511, sets SAT.

@@ -1046,13 +1046,14 @@ by side).
 ## Controller: the DC restore's reference search
 The controller searches the DC restore's 9-bit reference code CR in passes B+ and B-, with trim A
 final and the input held (the ferdub architecture, sections 1 and 3). CR is 256 with bit 8 on
-trial on rise 21, where trim A takes its mean and pass B+ starts. A trial bit is decided on the
-second rise after the one that set it (RQ = 1 keeps it, RQ = 0 clears it), and the next bit goes
-on trial on the same rise, so bits 8 to 0 are decided on rises 23, 25 and so on to 39, the rise at
-which DONE rises. DONE still rises 38 cycles after the first rise that samples EN, at most 40
-cycles after EN, and the trims' passes, the steps and every other output are as before. A search
-that ends at 0 or 511 sets SAT. The search adds 19 flops: CR, its one-hot trial bit and the flop
-that marks the deciding rise.
+trial on rise 21, where trim A takes its mean and pass B+ starts. In the first schedule a trial
+bit was decided on the second rise after the one that set it (RQ = 1 keeps it, RQ = 0 clears it),
+and the next bit went on trial on the same rise, so bits 8 to 0 were decided on rises 23, 25 and
+so on to 39, the rise at which DONE rises. DONE still rises 38 cycles after the first rise that
+samples EN, at most 40 cycles after EN, and the trims' passes, the steps and every other output
+are as before. A search that ends at 0 or 511 sets SAT. The search added 19 flops: CR, its one-hot
+trial bit and the flop that marked the deciding rise. The figures below are those of the first
+schedule; the note on the restore's first decision gives the schedule that replaced it.
 
 The co-simulation wrapper's vectors, most significant bit first, are as follows.
 
@@ -1106,18 +1107,64 @@ The co-simulation wrapper's vectors, most significant bit first, are as follows.
   restore's latch evaluates in the same low half. rq's worst setup slack is then 11.8 ns at slow,
   and the flow's figures did not move.
 
-## Restore's first decision: SP - SN not settled (open)
+## Restore's first decision: SP - SN not settled
 - Symptom: in the scratch run of the whole circuit above, SP - SN was still 0.09 to 0.15 mV (tt)
   and 0.12 to 0.16 mV (ss_hot) above its final value through the low half before rise 23, where
-  the restore's latch takes its first decision. It was 0.007 to 0.024 mV above it before rise 25,
+  the restore's latch took its first decision. It was 0.007 to 0.024 mV above it before rise 25,
   under 0.005 mV off before rises 27 and 29, and 0.003 to 0.020 mV below it before rise 31, after
   port A's step changed sign on rise 30.
 - Cause: on rise 21 port B's step is released, port A's is switched on and trim A takes its mean,
   and SP - SN settles from the three with a tail of about 30 ns (a factor of about 3.7 a cycle).
   A search without redundancy keeps such an error in its code when SP - SN lies that close to a
-  decision's reference. A learned point within 0.16 mV of 0 mV can then end up to 2 codes off,
-  against the 0.05 mV that the plan gives the learned point's error. The restore's own low-pass adds
-  its lag to this.
-- Fix: none yet. Passes B+ and B- hold exactly nine decisions at two cycles a bit, so a later first
-  decision would move DONE past its 40 cycles. The whole circuit's learned code can be judged once
-  the restore is built into ferdub_core.
+  decision's reference. A learned point within 0.16 mV of 0 mV could then end up to 2 codes off,
+  against the 0.05 mV that the plan gives the learned point's error.
+- Fix: the restore's decisions moved within the same 18 cycles, and DONE still rises on rise 39.
+  Bit 8 goes on trial on rise 21 as before and is decided on rise 25, four cycles after trim A's
+  step, where less than 0.024 mV is left. Bits 7 to 2 are each decided on the second rise after
+  their trial, on rises 27 to 37, and bit 5's decision on rise 31 sees up to 0.02 mV from port A's
+  step. Bits 1 and 0 are each decided on the rise after their trial, on rises 38 and 39, because
+  their reference steps of two and one LSB (0.16 and 0.08 mV) settle well inside a half cycle. The
+  largest error measured at a decision is then the 0.024 mV before rise 25, within the 0.05 mV
+  budget. The controller reads the deciding rises from the passes' own cycle count, so the flop
+  that marked them is gone and the search has 18 flops.
+
+The checks after the change are as follows.
+
+- The sar bench ran with 0 failures in 10036 checks, and with 0 unknown bits in 50 looks at the
+  29 output bits. The reset test's RQ is known only before rises 25, 27 and so on to 37, and
+  before 38 and 39.
+- The bench's model now follows a step of trim A at once but for 9 % of it, which reaches SP - SN
+  with a 30 ns tail ahead of the restore's 10 ns low-pass. A 13 mV step thus leaves 0.16 mV at
+  SP - SN before rise 23 and 0.011 mV before rise 25.
+- restore-settle moved to an SP - SN of -0.028 mV under trim A's 9.6 mV step down. The latch sees
+  +0.185, +0.023 and -0.015 mV before rises 23, 24 and 25, so a decision on rise 23 or 24 keeps
+  bit 8 and the one on rise 25 clears it (CR 255).
+- The new case restore-last-bits (SP - SN 3.551 mV) clears bits 1 and 0. CR is 302 after rise 37,
+  301 after rise 38 and 300 from rise 39, so either bit decided a rise late is still on trial when
+  DONE rises.
+- EN is also dropped after rise 25, CR's first decision, and after rise 38, bit 1's.
+
+The mutations, each in a copy, with the figures of the full bench and of the bench with the
+rise-by-rise check of CR taken out, are as follows.
+
+| Mutation | Failures | Unknown bits | Without the rise-by-rise check of CR |
+|---|---|---|---|
+| The first schedule, bits 8 to 0 on rises 23 to 39 | 328 | 23 | 2 (restore-settle, restore-last-bits) |
+| Bit 8 decided on rise 23, the rest as designed | 67 | 23 | 1 (restore-settle, CR 256 for 255) |
+| Bit 8 decided on rise 24, the rest as designed | 46 | 22 | 1 (restore-settle, CR 256 for 255) |
+| Every decision one rise early, on rises 24 to 38 | 197 | 112 | 2 (restore-settle, restore-last-bits) |
+| Bits 1 and 0 on the second rise after their trial, bit 1 on rise 39 and bit 0 not before DONE | 156 | 0 | 35 |
+| Bit 0 on the second rise after its trial, not before DONE | 113 | 0 | 13 |
+| RQ's sense inverted | 659 | 0 | 155 |
+| SAT without the restore's ends | 22 | 0 | - |
+| CR left out of EN's reset | 1127 | 316 | - |
+
+The planted fault (pass B- left plain) applies with no offset or fuzz at its hunk's new line,
+three lines down, and fails 154 checks (143 before). cosim_smoke was not run, because the whole
+circuit still does not run in this tree (ferdub_core does not have the restore's ports yet).
+
+`make flow` gave 0 violations. Setup slack is 1.474 ns at slow (cr[8]'s output path) and 2.987 ns
+at fast, and hold slack 0.574 ns at slow and 0.106 ns at fast. RQ's worst setup slack is 11.4 ns
+at slow. The flow placed 337 cells in 3562 um2 (339 in 3507 um2 with the first schedule) in the
+same 6277 um2 core and 8100 um2 die, in 108 s, again at the placer's raised target density of
+0.57.
