@@ -18,6 +18,7 @@
 + v(xdut.xcore.xgil.qp) v(xdut.xcore.xgil.qn) v(xdut.xcore.bp) v(xdut.xcore.bn)
 + v(xdut.ca5) v(xdut.ca4) v(xdut.ca3) v(xdut.ca2) v(xdut.ca1) v(xdut.ca0)
 + v(xdut.cb5) v(xdut.cb4) v(xdut.cb3) v(xdut.cb2) v(xdut.cb1) v(xdut.cb0)
++ v(xdut.cr8) v(xdut.cr7) v(xdut.cr6) v(xdut.cr5) v(xdut.cr4) v(xdut.cr3) v(xdut.cr2) v(xdut.cr1) v(xdut.cr0)
 .control
 stop when time > $&t_held
 run
@@ -33,4 +34,5 @@ write top.raw v(outp) v(outn) v(gate) v(en) v(done) v(sat) i(vmeas) i(vbgs)
 + v(xdut.xcore.xgil.qp) v(xdut.xcore.xgil.qn) v(xdut.xcore.bp) v(xdut.xcore.bn)
 + v(xdut.ca5) v(xdut.ca4) v(xdut.ca3) v(xdut.ca2) v(xdut.ca1) v(xdut.ca0)
 + v(xdut.cb5) v(xdut.cb4) v(xdut.cb3) v(xdut.cb2) v(xdut.cb1) v(xdut.cb0)
++ v(xdut.cr8) v(xdut.cr7) v(xdut.cr6) v(xdut.cr5) v(xdut.cr4) v(xdut.cr3) v(xdut.cr2) v(xdut.cr1) v(xdut.cr0)
 .endc

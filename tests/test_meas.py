@@ -211,6 +211,8 @@ def top_folder(tmp_path, fin=1.22e9):
         cols[f"v(xdut.ca{k})"] = np.full_like(t, 1.8 * bit)
     for k, bit in zip(range(5, -1, -1), [0, 1, 1, 1, 0, 1]):       # code B 29
         cols[f"v(xdut.cb{k})"] = np.full_like(t, 1.8 * bit)
+    for k, bit in zip(range(8, -1, -1), [1, 0, 0, 1, 0, 1, 1, 0, 0]):   # restore's code 300
+        cols[f"v(xdut.cr{k})"] = np.full_like(t, 1.8 * bit)
     write_raw(tmp_path / "top.raw", cols)
     (tmp_path / "run.log").write_text(f"fin_hz = {fin:.6e}\n")
     return tmp_path, per
@@ -223,7 +225,7 @@ def test_rfpost_top_figures(tmp_path):
     assert f["sup_db"] == pytest.approx(40.0, abs=0.05)
     assert f["cal_us"] == pytest.approx(10 * per * 1e6, rel=0.01)
     assert f["idd_ma"] == pytest.approx(5.05, rel=1e-3)
-    assert (f["code_a"], f["code_b"], f["sat"]) == (38, 29, 0)
+    assert (f["code_a"], f["code_b"], f["code_r"], f["sat"]) == (38, 29, 300, 0)
     assert f["port_dc_a_mv"] == pytest.approx(1.5, abs=0.01)
     assert f["port_dc_b_mv"] == pytest.approx(-0.7, abs=0.01)    # a swapped sign shows
     assert f["drive_a_mv"] == pytest.approx(300.0, rel=0.005)

@@ -47,7 +47,7 @@ CORE_OPTIONS = "reltol=1e-4"   # DC points and carrier runs: their values are th
 RF_TSTEP     = 50e-12          # carrier runs, also their longest step: 100 ps moved the suppression 0.5 dB
 
 CAL_VECTORS = (["v(en)", "v(done)", "v(sat)"] + [f"v(xdut.ca{k})" for k in range(5, -1, -1)]
-               + [f"v(xdut.cb{k})" for k in range(5, -1, -1)])
+               + [f"v(xdut.cb{k})" for k in range(5, -1, -1)] + [f"v(xdut.cr{k})" for k in range(8, -1, -1)])
 CORE_VECTORS = ["v(in)", "v(ref)", "v(outp)", "v(outn)", "v(xdut.xgil.qp)", "v(xdut.xgil.qn)", "v(xdut.bp)", "v(xdut.bn)"]
 
 
@@ -127,6 +127,7 @@ write {name}.raw {vectors}
     if t[-1] - t_done < CAL_AFTER_DONE:
         raise MeasureError(f"{name}: DONE rose {1e9 * (t[-1] - t_done):.1f} ns before the run ended; CAL_STOP is too short")
     return {"code_a": code(raw, "xdut.ca", t[-1], env.vdd / 2), "code_b": code(raw, "xdut.cb", t[-1], env.vdd / 2),
+            "code_r": code(raw, "xdut.cr", t[-1], env.vdd / 2, width=9),
             "sat": int(vector(raw, "v(sat)")[-1] > env.vdd / 2), "cal_us": (t_done - t_en) * 1e6}
 
 

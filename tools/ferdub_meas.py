@@ -101,9 +101,9 @@ def crossing(t, v, level, after=0.0):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def code(raw, prefix, t_at, vhalf):
-    """A 6-bit code read from the bit vectors PREFIX5..PREFIX0 (MSB first) at time t_at."""
-    bits = [vector(raw, f"v({prefix}{k})") for k in range(5, -1, -1)]
+def code(raw, prefix, t_at, vhalf, width: int = 6):
+    """A code read from the bit vectors PREFIX{width-1}..PREFIX0 (MSB first) at time t_at."""
+    bits = [vector(raw, f"v({prefix}{k})") for k in range(width - 1, -1, -1)]
     t = vector(raw, "time")
     value = 0
     for bit in bits:

@@ -89,6 +89,7 @@ def calibration(t, raw) -> dict:
     return {"cal_us": (t_done - t_en) * 1e6,
             "code_a": code(raw, "xdut.ca", t[-1], vdd / 2),
             "code_b": code(raw, "xdut.cb", t[-1], vdd / 2),
+            "code_r": code(raw, "xdut.cr", t[-1], vdd / 2, width=9),
             "sat": 1 if float(vector(raw, "v(sat)")[-1]) > vdd / 2 else 0}
 
 
