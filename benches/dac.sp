@@ -31,8 +31,9 @@ vb3 cb3 0 {vdd*(floor(codeb/8)-2*floor(codeb/16))}
 vb2 cb2 0 {vdd*(floor(codeb/4)-2*floor(codeb/8))}
 vb1 cb1 0 {vdd*(floor(codeb/2)-2*floor(codeb/4))}
 vb0 cb0 0 {vdd*(codeb-2*floor(codeb/2))}
+* the restore idle, as before a calibration: its code 256, ON low
 xdut in ref ibias outp outn hold cal sap san sbp sbn ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0
-+ clk cmp vdd 0 ferdub_core
++ vdd 0 0 0 0 0 0 0 0 0 clk cmp rq vdd 0 ferdub_core
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 .options reltol=1e-4

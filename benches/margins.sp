@@ -43,8 +43,9 @@ vb3 cb3 0 0
 vb2 cb2 0 0
 vb1 cb1 0 0
 vb0 cb0 0 0
+* the restore idle, as before a calibration: its code 256, ON low
 xdut in ref ibias outp outn hold cal sap san sbp sbn ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0
-+ clk cmp vdd 0 ferdub_core
++ vdd 0 0 0 0 0 0 0 0 0 clk cmp rq vdd 0 ferdub_core
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 * replica tail unit: gate on NB, drain at 0.3 V (near the tails' working Vds)

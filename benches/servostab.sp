@@ -25,9 +25,10 @@ vhi hi 0 {vdd}
 * the next divider's 30 fF a side
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
-* HOLD CAL SA_P SA_N SB_P SB_N low, codes 32 (CA5 = CB5 = 1), clock low
-xdut in ref ibias outp outn lo lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo lo cmp vdd 0
-+ ferdub_core
+* HOLD CAL SA_P SA_N SB_P SB_N low, codes 32 (CA5 = CB5 = 1), the restore idle (code 256, ON
+* low), clock low
+xdut in ref ibias outp outn lo lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo
++ hi lo lo lo lo lo lo lo lo lo lo cmp rq vdd 0 ferdub_core
 * the break: stand-in head resistors (value set below) and the probes on both sides
 rhp outp xp 700
 rhn outn xn 700

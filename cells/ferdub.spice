@@ -23,7 +23,8 @@
 * about 0.1 fF/um of metal 1-2 over substrate, from a floor plan with the splitter, followers and
 * quad within 60 um of each other and the buffer 40 um away.
 .subckt ferdub_core IN REF IBIAS OUTP OUTN HOLD CAL SA_P SA_N SB_P SB_N
-+ CA5 CA4 CA3 CA2 CA1 CA0 CB5 CB4 CB3 CB2 CB1 CB0 CLK CMP VDD VSS
++ CA5 CA4 CA3 CA2 CA1 CA0 CB5 CB4 CB3 CB2 CB1 CB0 CR8 CR7 CR6 CR5 CR4 CR3 CR2 CR1 CR0 ON CLK CMP RQ
++ VDD VSS
 xbias IBIAS NB VDD VSS bias
 xspl IN REF HOLD SP SN NB TA_P TA_N TA_P TA_N VDD VSS splitter
 xfol SP SN BP BN SB_P SB_N TB_P TB_N NB VDD VSS follower
@@ -34,6 +35,7 @@ xda CA5 CA4 CA3 CA2 CA1 CA0 TA_P TA_N NB VDD VSS trimdac wd=740
 * trim B's unit for RT = 300 ohm (cells/follower.spice): wd = 490 um x (RT + 1/gm) / kohm, trimmed on dac
 xdb CB5 CB4 CB3 CB2 CB1 CB0 TB_N TB_P NB VDD VSS trimdac wd=204
 xcmp OUTP OUTN CLK CAL CMP VDD VSS comparator
+xres SP SN TA_P TA_N CAL ON CLK CR8 CR7 CR6 CR5 CR4 CR3 CR2 CR1 CR0 RQ NB VDD VSS restore
 * wire estimates: SP/SN run 60 um to the quad and the followers; BP/BN 30 um; GP/GN 30 um to the
 * buffer; OUTP/OUTN 80 um to the output pins and the comparator; NB 200 um across the core
 cwsp SP VSS 6f
@@ -45,6 +47,12 @@ cwgn GN VSS 3f
 cwop OUTP VSS 8f
 cwon OUTN VSS 8f
 cwnb NB VSS 20f
+* the restore beside the splitter: SP/SN 30 um to its low-pass, TA_P/TA_N 20 um to its correction
+* pair (on the TIA inputs, the splitter's most sensitive nodes)
+cwrsp SP VSS 3f
+cwrsn SN VSS 3f
+cwtap TA_P VSS 2f
+cwtan TA_N VSS 2f
 .ends ferdub_core
 
 .include ctl.spice

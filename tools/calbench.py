@@ -130,20 +130,25 @@ write {name}.raw {vectors}
             "sat": int(vector(raw, "v(sat)")[-1] > env.vdd / 2), "cal_us": (t_done - t_en) * 1e6}
 
 
-CONTROLS = ["hold", "cal", "sap", "san", "sbp", "sbn"] + [f"ca{k}" for k in range(5, -1, -1)] + [f"cb{k}" for k in range(5, -1, -1)]
+CONTROLS = (["hold", "cal", "sap", "san", "sbp", "sbn"] + [f"ca{k}" for k in range(5, -1, -1)]
+            + [f"cb{k}" for k in range(5, -1, -1)] + [f"cr{k}" for k in range(8, -1, -1)] + ["on"])
+RESTORE_IDLE = 256     # the restore's code out of reset; with ON low its correction is off
 
 
-def control_levels(env: Env, ca: int, cb: int, step: str | None = None, hold: bool = True, cal: bool = True) -> dict:
-    """The controller's lines as levels (V) for forced codes, an optional step and HOLD/CAL."""
+def control_levels(env: Env, ca: int, cb: int, step: str | None = None, hold: bool = True, cal: bool = True,
+                   cr: int = RESTORE_IDLE, on: bool = False) -> dict:
+    """The controller's lines as levels (V) for forced codes, an optional step, HOLD/CAL, and the
+    restore's code and ON (idle by default, as before a calibration)."""
     levels = {name: 0.0 for name in CONTROLS}
     levels["hold"] = env.vdd if hold else 0.0
     levels["cal"] = env.vdd if cal else 0.0
+    levels["on"] = env.vdd if on else 0.0
     if step:
         levels[step] = env.vdd
-    for port, value in (("ca", ca), ("cb", cb)):
-        if not 0 <= value <= 63:
-            raise MeasureError(f"code {value} lies outside 0 to 63")
-        for bit in range(6):
+    for port, value, bits in (("ca", ca, 6), ("cb", cb, 6), ("cr", cr, 9)):
+        if not 0 <= value < 1 << bits:
+            raise MeasureError(f"code {value} lies outside 0 to {(1 << bits) - 1}")
+        for bit in range(bits):
             levels[f"{port}{bit}"] = env.vdd * ((value >> bit) & 1)
     return levels
 
@@ -158,7 +163,8 @@ def core_deck(env: Env, levels: dict, stimulus: str, control: str) -> str:
 {stimulus}
 vclk clk 0 {{vdd}}
 vmeas vdd vddf 0
-xdut in ref ibias outp outn hold cal sap san sbp sbn ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0 clk cmp vddf 0 ferdub_core
+xdut in ref ibias outp outn hold cal sap san sbp sbn ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0
++ cr8 cr7 cr6 cr5 cr4 cr3 cr2 cr1 cr0 on clk cmp rq vddf 0 ferdub_core
 {sources}
 cl1 outp 0 {{cload}}
 cl2 outn 0 {{cload}}
@@ -172,7 +178,7 @@ def core_runs(env: Env, name: str, cases: list = (), carriers: list = ()):
     """DC operating points and carrier runs of ferdub_core at forced codes, in one ngspice run.
 
     cases: dicts with ca, cb (codes), step ('sap', 'san', 'sbp', 'sbn' or None) and optionally
-    hold and cal (default high, as in calibration). carriers: (run, ca, cb, hold) tuples, each a
+    hold and cal (default high, as in calibration), cr and on (default the restore idle). carriers: (run, ca, cb, hold) tuples, each a
     carrier with the codes forced and the tone running from t = 0 (CAL low, as after calibration;
     HOLD high instead gives what reaches the ports while the controller holds the input), RF_PERIODS
     whole periods, written to RUN.raw. Every op and every tran starts from its own operating point,
@@ -188,7 +194,8 @@ def core_runs(env: Env, name: str, cases: list = (), carriers: list = ()):
     if cases:
         lines.append("alter vgate dc=0")
     for k, case in enumerate(cases):
-        levels = control_levels(env, case["ca"], case["cb"], case.get("step"), case.get("hold", True), case.get("cal", True))
+        levels = control_levels(env, case["ca"], case["cb"], case.get("step"), case.get("hold", True), case.get("cal", True),
+                                case.get("cr", RESTORE_IDLE), case.get("on", False))
         lines += [f"alter v{control} dc={value:g}" for control, value in levels.items()]
         lines += ["op", f"let o{k} = v(outp) - v(outn)", f"let a{k} = v(xdut.xgil.qp) - v(xdut.xgil.qn)",
                   f"let b{k} = v(xdut.bp) - v(xdut.bn)", f"print o{k} a{k} b{k}"]
