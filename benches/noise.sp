@@ -26,7 +26,7 @@
 * rather than printing a number.
 .include host.inc
 .include ../cells/ferdub.spice
-.param codea=32 codeb=32 calv={vdd} holdv={vdd} sbpv={vdd}
+.param codea=32 codeb=32 calv={vdd} holdv={vdd} sbpv={vdd} sapv=0
 * IN and REF: the host's DC levels through the source resistance (benches/tone.inc without the tone)
 vin ins 0 dc {vref} ac 1
 rin ins in {rsrc}
@@ -35,7 +35,7 @@ rref refs ref {rsrc}
 vclk clk 0 {vdd}
 vhold hold 0 {holdv}
 vcal cal 0 {calv}
-vsap sap 0 0
+vsap sap 0 {sapv}
 vsan san 0 0
 vsbp sbp 0 {sbpv}
 vsbn sbn 0 0
@@ -51,8 +51,18 @@ vb3 cb3 0 {vdd*(floor(codeb/8)-2*floor(codeb/16))}
 vb2 cb2 0 {vdd*(floor(codeb/4)-2*floor(codeb/8))}
 vb1 cb1 0 {vdd*(floor(codeb/2)-2*floor(codeb/4))}
 vb0 cb0 0 {vdd*(codeb-2*floor(codeb/2))}
+* the restore at code 256 with ON low, as in calibration; its search below moves the code
+vr8 cr8 0 {vdd}
+vr7 cr7 0 0
+vr6 cr6 0 0
+vr5 cr5 0 0
+vr4 cr4 0 0
+vr3 cr3 0 0
+vr2 cr2 0 0
+vr1 cr1 0 0
+vr0 cr0 0 0
 xdut in ref ibias outp outn hold cal sap san sbp sbn ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0
-+ clk cmp vdd 0 ferdub_core
++ cr8 cr7 cr6 cr5 cr4 cr3 cr2 cr1 cr0 0 clk cmp rq vdd 0 ferdub_core
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
 * the comparator's SR latch starts defined (it holds its last decision while CLK is high)
@@ -94,5 +104,63 @@ noise v(outp,outn) vin lin 1 2.44g 2.44g
 let nz = 1/onoise_spectrum
 let out_noise_nv_rthz = onoise_spectrum*1e9
 print out_noise_nv_rthz
+
+* ---------------------------------------------------------------- the restore's decision noise
+* As in pass B+ (HOLD and CAL high, port A stepped, trim A final, here 32): the restore's code
+* searched first, so that its amplifier works near its zero; then the rms differential noise at its
+* latch's input (o3), 1 kHz to 100 GHz, referred to SP - SN by the DC gain from SP - SN to o3
+* (trim A at 32 and 33 moves SP - SN)
+setplot const
+let vs = op1.vdd
+let code = 0
+let bit = 256
+let trial = 0
+let k = 0
+let level = 0
+let index = 0
+let decision = 0
+let spsn_32 = 0
+let o3_32 = 0
+let gain_r = 0
+alterparam calv=$&vs
+alterparam holdv=$&vs
+alterparam sbpv=0
+alterparam sapv=$&vs
+reset
+while bit >= 1
+  let trial = code + bit
+  let k = 256
+  while k >= 1
+    let level = vs*(floor(trial/k) - 2*floor(trial/(2*k)))
+    let index = floor(log(k)/log(2) + 0.5)
+    alter vr$&index dc=$&level
+    let k = k/2
+  end
+  op
+  let decision = v(xdut.xres.o3p) - v(xdut.xres.o3n)
+  if decision > 0
+    let code = trial
+  end
+  let bit = bit/2
+end
+let k = 256
+while k >= 1
+  let level = vs*(floor(code/k) - 2*floor(code/(2*k)))
+  let index = floor(log(k)/log(2) + 0.5)
+  alter vr$&index dc=$&level
+  let k = k/2
+end
+op
+let spsn_32 = v(xdut.sp) - v(xdut.sn)
+let o3_32 = v(xdut.xres.o3p) - v(xdut.xres.o3n)
+alter va0 dc=$&vs
+op
+let gain_r = (v(xdut.xres.o3p) - v(xdut.xres.o3n) - o3_32)/(v(xdut.sp) - v(xdut.sn) - spsn_32)
+alter va0 dc=0
+noise v(xdut.xres.o3p,xdut.xres.o3n) vin dec 20 1k 100g
+let nz = 1/onoise_total
+let restore_gain = gain_r
+let restore_noise_uv = 1e6*onoise_total/gain_r
+print restore_gain restore_noise_uv
 rusage all
 .endc
