@@ -1042,3 +1042,136 @@ follower's gates moved the running port DC by 0.05 uV, and 256-period carrier ru
 pair's, trim A's and the TIA pair's running weights by 1.6 uV or less against 64 periods. A bench
 run took 90 s of ngspice CPU at tt and 74 s at ss_hot (10 runs of 7 to 10 s, the two corners side
 by side).
+
+## DC restore: first cut (schematic)
+The restore (cells/restore.spice) holds SP - SN at a point learned as a 9-bit code while CAL is
+high (the ferdub architecture, sections 1 to 3). It sits in ferdub_core on SP/SN, TA_P/TA_N and
+NB, with estimated wire loads of 3 fF on SP/SN and 2 fF on TA_P/TA_N. The top-level `ferdub` and
+the controller do not drive its ports yet, so the benches below force CR[8:0] and ON on
+ferdub_core.
+
+```
+ SP ─50k─┬─50k─┬─50k─┬─50k─┬─ f4p ─► stage 1 (degenerated pair, 2.1 uA tails) ─► stage 2 ─► stage 3 ─ o3 ─┬─► StrongARM + SR latch ─► RQ
+         27f   27f   27f   10f        source chain of 32 like units:                   (0.6 V drop)      │   (CLK low, CAL high)
+ SN ─ same ───────────────── f4n ─►   s1p ─15 u─ tp ─2 u─ tn ─15 u─ s1n                                  │
+                                      coarse bits 8..4 steer 50 nA units s1p/s1n,                          └─► transconductor (40k degeneration,
+                                      fine bits 3..0 steer them tp/tn: ref = (code - 255.5) x LSB              on while ON is high) ─ y ─ 2.8 pF
+                                                                                                               y reset to vr while ON is low
+ TA_N ◄─ correction pair (y against vr, 46k + 46k degeneration, 4.2 uA tail switched by ON) ─ TA_P
+```
+
+Stage 1's pair is balanced when its gate difference equals the DAC's I x R across the source
+chain, so the reference is a current of the V/R bias across res_high_po whatever the pair's gm.
+The fine bits act across 2 of the chain's 32 like units, so a coarse step is 16 fine steps by
+construction. The gain from SP - SN to o3 is 84 to 172 over the corners (noise bench), which
+divides both the latch's offset and the transconductor's. The transconductor's N side is a
+cascode mirror biased by its own stacked diode `m`, and the balance point `vr` is a replica of that
+stack, so the mirror devices work at their diodes' drain voltages when y sits at vr. Y is held at
+vr while ON is low, so the correction starts from zero with no windup. The correction steers
+fully at about 0.25 V on y, which limits it to about +/-6.5 mV at SP - SN, and y slews at most
+2.1 uA / 2.8 pF.
+
+Benches (each `signoff sim signoff/ferdub.toml BENCH --corner C --samples 0`, schematic, the
+follower and the Gilbert cell extracted): `restore` searches the code at CAL and HOLD high by
+nine operating points (a bit stays when the amplifier's output says SP - SN lies above the
+reference), forces it with ON high and CAL low, reads RQ after one clocked decision at the code
+and one above, and runs the tone from 60 ns to 460 ns with the restore holding. `restorestab`
+breaks the loop at the heads of the first low-pass resistors, as `servostab` does, with ON high
+and the code at 256. `noise` searches the code at pass B+'s operating point and estimates the
+noise at the latch's input from .noise. The figures at each corner follow.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Learned code | 260 | 260 | 261 | 260 |
+| Held less learned point, zero_error_mv (restore_zero, 0.05) | -0.0004 | 0.0002 | -0.0002 | -0.0005 |
+| Held step at the learned code, uV (plan 80 or less) | 77.0 | 73.0 | 63.4 | 83.9 |
+| RQ at the code / one code above | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
+| Phase margin, deg (restore_stability, 45; plan 60) | 71.0 | 78.6 | 70.7 | 60.1 |
+| Loop gain at DC (restore_loop_gain, 200) | 396 | 213 | 279 | 644 |
+| Unity-gain frequency, MHz | 2.19 | 1.14 | 2.00 | 4.10 |
+| Tone at the amplifier's input, dB down (plan 80) | 82.8 | 87.2 | 85.6 | 77.9 |
+| Settling within 0.05 mV after the tone starts, ns (restore_settle, 150) | 216 | over 400 | 246 | 120 |
+| SP - SN from the learned point 150 ns after the tone starts, mV | 0.214 | 1.383 | 0.275 | 0.004 |
+| Decision noise referred to SP - SN, uV rms (estimate; plan 30) | 645 | 715 | 634 | 598 |
+| Restore's supply current, uA (plan 150) | 50.7 | 41.5 | 41.0 | 63.7 |
+
+The learned and the held zero agree within 0.6 uV at every corner with no mismatch, against the
+0.05 mV row. The settling follows the unity-gain frequency: at ss_hot (1.1 MHz) SP - SN is still
+1.4 mV off 150 ns after the tone starts and does not reach 0.05 mV in the 400 ns that the bench
+runs, where 400 is printed. The decision noise is twenty times the plan's line and of the same
+order as the port_noise estimate (535 to 585 uV at port A), which is mostly the splitter's
+up-shift sources; it has not been broken down by source for the restore yet. The held step is the
+local LSB at codes 260 and 261, and the DAC's span moves with it over the corners (63 to 84 uV a
+step against a plan of 78.4 to 80). The restore's current is summed from its loads, its PMOS
+devices from VDD and the correction tail at the held operating point. CPU time a run (user, the
+two lanes side by side): `restore` 136 to 161 s, `restorestab` 5 to 8 s, `noise` 29 to 38 s.
+
+The existing benches at tt with the restore idle (code 256, ON low) against the same commands
+before it: `dac` and `stab` identical, `servostab` identical (68.35 deg), `noise` within 0.04 %
+(port_noise 540.16 against 540.34 uV), `margins` within 4 mV (tail_margin -3.4 against -5.0 mV),
+`holdleak` drive A 346.3 against 351.1 mV and drive B 331.5 against 336.1 mV (1.4 % less, the
+restore's low-pass and wire loads on SP/SN and TA_P/TA_N, against the plan's 1 %), tone shift A
+1.175 against 1.145 mV.
+
+## DC restore: the StrongARM's output named like a port
+- Symptom: the restore alone drew 0.61 mA at its first operating point, 0.34 mA of it in one
+  StrongARM cross-coupled device, with CLK high and the tail off.
+- Cause: the StrongARM's output node `on` and the block's port ON are one net in ngspice, whose
+  names are not case sensitive, so ON at 0 V pulled the precharged output down.
+- Fix: the StrongARM's outputs are `sa_op` and `sa_on`.
+
+## DC restore: reference DAC not monotonic
+- Symptom: in a scratch sweep of the restore alone (tt), the reference fell by 0.37 mV from code
+  255 to 256 and by 1.4 mV from 271 to 272.
+- Cause: two faults. The fine bits' resistor (w=1.41 l=5) against the coarse chain (two of l=20)
+  gave a coarse step of 9.6 fine steps, since each res_high_po's head resistance is not in
+  proportion to its length; and the units were W-scaled from 2 um, where the kit's width-dependent
+  threshold put 24 % more current per um into bit 8 (W=32) than into bit 0.
+- Fix: the chain is 32 like units (15, 2, 15), so the ratio is 16 by construction, and the units
+  are 8 um wide or more (8 x 2^k at L=2), the kit's top width bin: bit 8 is then 2 % heavy, and
+  the steps at 255/256 and 271/272 are 0.14 and 0.06 mV at tt. The unit resistor's length sets the
+  LSB (l=2.1: 0.079 mV, range -20.1 to +20.1 mV at tt).
+
+## DC restore: the transconductor's input pair out of saturation
+- Symptom: with ON high the held SP - SN sat at 5.4 mV at tt, against a learned 0.42 mV, and the
+  held step was 1.4 uV a code.
+- Cause: the transconductor's PMOS diode loads (W=2 L=2, 1.23 V of Vsg) put its drains at 0.58 V
+  under its sources at 0.95 V, since its gates sat at VDD - 0.25 V on the last gain stage; the
+  correction ran at its end.
+- Fix: the last gain stage drops 0.6 V (60 kohm at 10 uA a side), so o3 sits inside the window
+  that an NMOS pair on PMOS diodes allows at ss_cold (about 0.95 to 1.10 V), and the diodes are
+  W=8 L=1 (about 1 V of Vsg).
+
+## DC restore: learned and held zero 0.30 mV apart
+- Symptom: at tt the held SP - SN was 0.30 mV above the learned point, with 38 mV at the
+  transconductor's input.
+- Cause: in a plain mirror transconductor the two paths to y carried 12 % different gains, the
+  PMOS output at 0.45 V of Vsd against its diode's 1.05 V and the NMOS output at 1.35 V against
+  0.61 V; the degeneration (about 0.28 V of linear range) turned that into a large input offset.
+- Fix: a cascode N-side mirror biased by its own stacked diode m, with the correction's balance
+  point vr a replica of that stack, so both PMOS outputs and the NMOS output work at matched
+  drain voltages when y sits at vr: -0.4 uV at tt, within 0.6 uV at the four corners.
+
+## DC restore: loop gain under 200
+- Symptom: restorestab at tt gave a loop gain of 127 at DC and 1.1 MHz of unity gain (81 deg).
+- Cause: the transconductor, degenerated by 235 kohm, had about 7 uS against a y output
+  resistance of about 9 Mohm.
+- Fix: degeneration 100 kohm with 1.4 pF (239 at tt, but 134 at ss_hot and 56 deg at ff_cold),
+  then 40 kohm with 2.8 pF, which raises the DC gain without moving the unity-gain frequency:
+  213 (ss_hot) to 644 (ff_cold), 60.1 to 78.6 deg.
+
+## DC restore: low-pass lag
+- Symptom: three sections of 100 kohm and 33 fF took the tone 90 dB down but put 37 deg of lag on
+  the loop at 4 MHz (scratch AC run of the restore alone, tt).
+- Cause: an equal-section ladder's lowest pole sits near a fifth of each section's 1/RC.
+- Fix: four sections of 50 kohm (27, 27, 27 and 10 fF, the last with stage 1's W=2 gate): 83 dB at
+  1.22 GHz and 19 deg at 4 MHz at tt. At ff_cold it takes 77.9 dB (open).
+
+## DC restore: the period mean of SP - SN read from the step points
+- Symptom: in the first settling run at tt, SP - SN's mean over a tone period, from a
+  linear interpolation of the simulated points, sat 0.08 mV under the mean that a spline, and the
+  bench's own FFT, gave over the same periods.
+- Cause: a 0.35 V tone sampled at 20 ps steps; the interpolation error does not average out over a
+  period on unequal steps.
+- Fix: the bench averages a probe of SP - SN behind two ideal 2 ns poles (bench parts, no load on
+  the core), which take the tone 47 dB down first; the poles' delay puts a few ns on settle_ns.
