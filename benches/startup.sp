@@ -18,7 +18,8 @@ vgate gate 0 pwl(0 0 {2320*tper} 0 {2320*tper+1p} 1)
 .param ten={tramp+200n}
 .include tone.inc
 .include stim.inc
-.param p_stop=2448
+.param p_stop=2760
 .csparam t_held={tramp+0.5n}
 .csparam t_tone={2320*tper-5n}
+.csparam t_fine={2730*tper}
 .include phases.inc

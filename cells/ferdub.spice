@@ -47,12 +47,13 @@ cwgn GN VSS 3f
 cwop OUTP VSS 8f
 cwon OUTN VSS 8f
 cwnb NB VSS 20f
-* the restore beside the splitter: SP/SN 30 um to its low-pass, TA_P/TA_N 20 um to its correction
-* pair (on the TIA inputs, the splitter's most sensitive nodes)
-cwrsp SP VSS 3f
-cwrsn SN VSS 3f
-cwtap TA_P VSS 2f
-cwtan TA_N VSS 2f
+* the restore's taps inside the splitter's outline: its first low-pass resistors start at the SP/SN
+* pins and its correction pair sits at the TIA inputs, 5 um each; 30 um and 20 um runs (3 and 2 fF)
+* took drive B at ss_hot, 1.25 GHz, under the 250 mV row (design notes)
+cwrsp SP VSS 0.5f
+cwrsn SN VSS 0.5f
+cwtap TA_P VSS 0.5f
+cwtan TA_N VSS 0.5f
 .ends ferdub_core
 
 .include ctl.spice

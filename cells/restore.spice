@@ -245,8 +245,8 @@ xnmc m m nm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xnm nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnyc y m yc VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xny yc nm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the integrating capacitor, about 2.8 pF
-xcy VSS y VSS VSS sky130_fd_pr__nfet_01v8 w=18.5 l=18.5 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ unity gain 1.1 to 4.1 MHz
+* the integrating capacitor, about 2.0 pF
+xcy VSS y VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=15.6 ad=4.524 as=4.524 pd=31.78 ps=31.78 $ unity gain 1.4 to 5.1 MHz
 * y held at the correction's balance point while ON is low, so the loop starts with no windup
 xryn y onb vr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xryp y ond vr VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -265,10 +265,10 @@ xvq2 vq vq VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xcvr VSS vr VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- correction pair at the TIA inputs: y above vr draws at TA_N, which lowers SP - SN
-* degenerated so that it steers fully at about 0.25 V; small drains, since TA_P/TA_N are the
-* splitter's most sensitive nodes
-xcn TA_N y cn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp TA_P vr cp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* degenerated so that it steers fully at about 0.25 V; the least width, since its drains load the
+* TIA inputs, the splitter's most sensitive nodes (W=1 cost drive B 0.2 mV at ss_hot, 1.25 GHz)
+xcn TA_N y cn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcp TA_P vr cp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrcn cn ct VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ about 46 kohm a side
 xrcp cp ct VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xsc ct ond tc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
