@@ -6,7 +6,8 @@ ferdub design review
 ===========
 
 The plan was reviewed three times before the circuits it changed were built (R1 to R10 before any
-design work, S1 and S2 after the first whole circuit ran, T1 to T10 for the splitter's DC restore).
+design work, S1 and S2 after the first whole circuit ran, T1 to T10 for the splitter's DC restore),
+and once more when the restore gained its ON port and the controller's search its timing (U1 to U7).
 The table below gives each finding's failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Severity is high where a row of the ferdub specification would
 fail, medium where a project row or its margin would, and low where only the flow or the record
@@ -104,8 +105,9 @@ results table gives the figures of the last whole run.
    * - T2
      - Trial steps through an always-running loop leave 1.3 to 2.7 LSB at the next decision.
      - high
-     - The restore's correction is off while CAL is high. Not built yet.
-     - ``resid``; ``hold`` (with the restore, pending)
+     - The restore's correction runs only while ON (the controller's DONE) is high, so it is off
+       through every decision.
+     - ``resid`` (residual_a, residual_b); ``hold`` (hold_codes, the residuals)
    * - T3
      - A series element in the RF path drops port A's drive under 250 mV at ss_hot.
      - high
@@ -114,8 +116,9 @@ results table gives the figures of the last whole run.
    * - T4
      - Loop noise on SP - SN during the decisions exceeds the residual budget's noise term.
      - medium
-     - No correction runs during CAL, and the restore's noise is estimated. Not built yet.
-     - ``noise``
+     - No correction runs during CAL, and the restore's decision noise is estimated: 0.6 to
+       0.7 mV rms referred to SP - SN against the plan's 0.03 mV. Open.
+     - ``noise`` (restore_decision_noise, printed; pending)
    * - T5
      - The leakage line sums to -44.4 dBc at its own limits, and port A's HD2 at ss_cold alone
        exceeds it.
@@ -132,21 +135,73 @@ results table gives the figures of the last whole run.
    * - T7
      - A learned value kept as charge drifts after DONE.
      - high
-     - The learned value is a code of a reference DAC. The controller's search is built; the DAC
-       is not built yet.
-     - ``hold``; ``top`` (pending); ``sar`` (logic_bench); ``cosim_smoke`` (controller_code_r)
+     - The learned value is a code of the restore's 9-bit reference DAC, searched by the
+       controller in passes B+ and B-.
+     - ``top``; ``hold``; ``restore`` (restore_zero); ``sar`` (logic_bench); ``cosim_smoke``
+       (controller_code_r)
    * - T8
      - Charge storage freezes 0.10 mV rms of noise at 1 pF and 85 C.
      - medium
-     - No charge storage, and the latch's decision noise is estimated. Not built yet.
-     - ``noise`` (pending)
+     - No charge storage. The latch's decision noise is estimated (T4).
+     - ``noise`` (restore_decision_noise, printed; pending)
    * - T9
      - ``top`` reads the suppression before a restore that settles in 150 ns has settled.
      - high
-     - The spectrum's window starts 150 ns or more after the tone. Not built yet.
-     - ``top``, with the window printed (pending)
+     - The spectrum's window starts 352 ns after the tone restarts. The restore settles within
+       0.05 mV in about 170 ns at tt and is still moving at ss_hot there. Partly open.
+     - ``top`` (window_ns); ``restore`` (restore_settle, printed; pending)
    * - T10
      - Loop gain 100 leaves more than the restore's 0.05 mV of a 6.5 to 8.6 mV change.
      - medium
-     - Loop gain of 200 or more at DC. Not built yet.
-     - ``stab`` (the restore's loop gain, pending); ``resid``
+     - Loop gain of 200 or more at DC: 182 (ss_hot) to 581 (ff_cold) in the first cut. Open at
+       ss_hot.
+     - ``restorestab`` (restore_loop_gain, printed; pending); ``restore`` (restore_zero)
+   * - U1
+     - The restore's first decision came two cycles after trim A's final step, which moves SP - SN
+       by up to its span: 0.09 to 0.16 mV was still to settle there, and the search has no
+       redundancy.
+     - high
+     - Bit 8 is decided four cycles after the step (R25), bits 7 to 2 two cycles after their
+       trial, bits 1 and 0 one cycle after; DONE still rises at R39.
+     - ``sar`` (the restore-settle case, which a decision at R23 or R24 fails); ``cosim_smoke``
+       (controller_code_r)
+   * - U2
+     - Port A's step changing sign at the start of pass B- kicks SP - SN through the iso switches
+       before a decision.
+     - medium
+     - None beyond U1: the kick leaves 0.02 mV before the next decision (a whole-circuit run),
+       under the restore's budget.
+     - ``top`` (suppression); not modelled in ``sar``
+   * - U3
+     - The floored search leaves the held point 0 to 1 LSB (up to 0.08 mV) under the learned one,
+       the same sign at both ports, outside the 0.05 mV term.
+     - high
+     - Not built yet: a half-LSB reference step while ON is high. The restore's own learned-to-held
+       error is under 1 uV, so the floor is the term. Open.
+     - ``restore`` (restore_zero reads the analog part only; pending)
+   * - U4
+     - With ON = DONE the correction starts inside the hold network's recovery, and a window
+       150 ns after the tone reads an unsettled restore.
+     - medium
+     - The window is 352 ns after the tone restarts (T9).
+     - ``top`` (window_ns); ``restore`` (restore_settle)
+   * - U5
+     - DONE and the restore's code unknown at power-up could set the correction anywhere.
+     - medium
+     - EN low resets every flop, DONE and the code included, asynchronously; the start-up bench
+       ramps the supply from zero.
+     - ``sar`` (logic_reset over 29 bits); ``startup``
+   * - U6
+     - The controller's bench did not model the restore's search.
+     - medium
+     - The bench models the restore's latch and checks the code rise by rise, both signs, the
+       ends of the range and EN dropped during the search.
+     - ``sar`` (logic_bench)
+   * - U7
+     - The plan's wording still said the restore holds from CAL's fall, and left the latch's state
+       while CAL is low open.
+     - low
+     - The correction runs while ON is high; the restore's latch is cleared (RQ low) and its
+       StrongARM idle while CAL is low.
+     - ``restore``; the datasheet's calibration procedure
+

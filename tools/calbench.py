@@ -33,6 +33,8 @@ from ferdub_meas import MeasureError, code, crossing, db, harmonics, phasor, pri
 ROOT = Path.cwd()
 EN_AT = 40e-9          # enable, after the circuit settles
 FIN = 1.22e9           # the tone: the VCO at half the 2.44 GHz carrier
+RESTORE_PERIODS = 440  # forced-code RF runs with the DC restore holding: 352 ns of tone before the last 8
+                       # periods, as in the top bench, for the restore to settle to the tone-on shift
 RF_PERIODS = 64        # forced-code RF runs: whole periods of the tone, the last 8 measured (as rf: the
                        # output servo and the ports' own DC shift with the tone settle first)
 STEP_CODES = 4         # forced-code step that gives each port's leakage phasor per code
@@ -179,10 +181,12 @@ def core_runs(env: Env, name: str, cases: list = (), carriers: list = ()):
     """DC operating points and carrier runs of ferdub_core at forced codes, in one ngspice run.
 
     cases: dicts with ca, cb (codes), step ('sap', 'san', 'sbp', 'sbn' or None) and optionally
-    hold and cal (default high, as in calibration), cr and on (default the restore idle). carriers: (run, ca, cb, hold) tuples, each a
-    carrier with the codes forced and the tone running from t = 0 (CAL low, as after calibration;
-    HOLD high instead gives what reaches the ports while the controller holds the input), RF_PERIODS
-    whole periods, written to RUN.raw. Every op and every tran starts from its own operating point,
+    hold and cal (default high, as in calibration), cr and on (default the restore idle). carriers:
+    (run, ca, cb, hold) or (run, ca, cb, hold, cr) tuples, each a carrier with the codes forced and
+    the tone running from t = 0 (CAL low, as after calibration; HOLD high instead gives what reaches
+    the ports while the controller holds the input), RF_PERIODS whole periods, written to RUN.raw.
+    With a restore code cr the restore holds SP - SN at it (ON high), as after a calibration, and
+    the run is RESTORE_PERIODS long. Every op and every tran starts from its own operating point,
     so one run gives exactly the values of separate runs and parses the netlist once.
 
     Returns, per case, (OUTP - OUTN, QP - QN at the quad gates, BP - BN at the lower gates) in
@@ -204,10 +208,11 @@ def core_runs(env: Env, name: str, cases: list = (), carriers: list = ()):
         lines.append("rusage all")
 
     # carrier runs, the tone on
-    for run, ca, cb, hold in carriers:
-        levels = control_levels(env, ca, cb, None, hold, False)
+    for run, ca, cb, hold, *restore in carriers:
+        levels = control_levels(env, ca, cb, None, hold, False, *restore, on=bool(restore))
         lines += [f"alter v{control} dc={value:g}" for control, value in levels.items()]
-        lines += ["alter vgate dc=1", f"tran {RF_TSTEP:g} {RF_PERIODS / FIN:g}", "rusage all", f"write {run}.raw {vectors}"]
+        lines += ["alter vgate dc=1", f"tran {RF_TSTEP:g} {carrier_periods(restore) / FIN:g}", "rusage all",
+                  f"write {run}.raw {vectors}"]
 
     # IN and REF at vref through the host's source resistance: the calibration's own conditions
     # (the splitter draws a few uA from IN and REF at some corners, so an ideal source here moved
@@ -221,14 +226,18 @@ def core_runs(env: Env, name: str, cases: list = (), carriers: list = ()):
     except KeyError as missing:
         raise MeasureError(f"the DC points of {name} printed no {missing}") from None
     waves = {}
-    end = RF_PERIODS / FIN
-    for run, *_ in carriers:
+    for run, _, _, _, *restore in carriers:
         raw = read_raw(env.dir / f"{run}.raw")
         t = vector(raw, "time")
-        if abs(t[-1] - end) > 1e-3 / FIN:
-            raise MeasureError(f"{run} ended at {t[-1]:.5g} s, not after {RF_PERIODS} periods ({end:.5g} s)")
+        periods = carrier_periods(restore)
+        if abs(t[-1] - periods / FIN) > 1e-3 / FIN:
+            raise MeasureError(f"{run} ended at {t[-1]:.5g} s, not after {periods} periods ({periods / FIN:.5g} s)")
         waves[run] = (t, raw)
     return points, waves
+
+
+def carrier_periods(restore) -> int:
+    return RESTORE_PERIODS if restore else RF_PERIODS
 
 
 def dc_cases(env: Env, cases: list, name: str = "resid_dc") -> list:
@@ -245,7 +254,7 @@ def carrier_run(env: Env, name: str, ca: int, cb: int, hold: bool = False):
 
 
 def rf_figures(t, raw) -> dict:
-    """Over the last 8 of RF_PERIODS whole periods of a carrier run: the output's fundamental as a
+    """Over the last 8 whole periods of a carrier run: the output's fundamental as a
     phasor (V peak), its second harmonic, and each port's differential DC, drive and HD2."""
     periods = 8
     end = t[-1]
@@ -307,11 +316,12 @@ def hold(env: Env) -> dict:
     quiet = calibrate(env, "hold_quiet", tone=False)
     running = calibrate(env, "hold_tone", tone=True)
     ca, cb = running["code_a"], running["code_b"]
-    points, waves = core_runs(env, "hold_core", cases=offset_cases(ca, cb), carriers=[("hold_rf", ca, cb, False)])
+    points, waves = core_runs(env, "hold_core", cases=offset_cases(ca, cb), carriers=[("hold_rf", ca, cb, False, running["code_r"])])
     at_codes = offsets(points)
     carrier = rf_figures(*waves["hold_rf"])
     return {"hold_code_diff": max(abs(quiet["code_a"] - ca), abs(quiet["code_b"] - cb)),
             "code_a_quiet": quiet["code_a"], "code_b_quiet": quiet["code_b"], "code_a_tone": ca, "code_b_tone": cb,
+            "code_r_quiet": quiet["code_r"], "code_r_tone": running["code_r"],
             "sat_tone": running["sat"], "resid_a_mv": abs(at_codes["a_mv"]), "resid_b_mv": abs(at_codes["b_mv"]),
             "sup_db": sup_db(carrier), "h2_mvpp": 2e3 * carrier["h2"]}
 
@@ -319,44 +329,50 @@ def hold(env: Env) -> dict:
 def ledger(env: Env) -> dict:
     """What parts the codes that calibration finds from the codes the carrier wants.
 
-    Calibration (tone held, as in top and resid) gives codes (ca, cb). Forced-code RF runs at
+    Calibration (tone held, as in top and resid) gives codes (ca, cb) and the restore's code cr.
+    The carrier at (ca, cb) with the restore holding at cr, as after calibration, gives the
+    suppression and the terms of the non-offset leakage (the ferdub architecture, section 4; the
+    design review, S1): each port's differential DC with the tone on against off, both with the
+    restore holding, and each port's HD2. Forced-code RF runs with the restore's correction off at
     (ca, cb), (ca + s, cb) and (ca, cb + s) give the output's fundamental phasor L and each port's
-    leakage phasor per code, ka and kb. The carrier's best code for a port, the other held at its
-    calibrated code, is where L's part along that port's phasor vanishes: gap = -Re(L conj(k))/|k|^2
-    codes from the calibrated code; what is left across it no code of that port removes. The terms
-    that can part the two (the ferdub architecture, section 4; the design review, S1): each port's
-    differential DC with the tone on against off at the same codes, each port's HD2, and each
-    port's DC with HOLD high against low (tone off): calibration runs held, the carrier does not.
-    The tone that reaches each port while HOLD is high is the holdleak bench's.
+    leakage phasor per code, ka and kb (with the restore on, it would undo trim A's step). The
+    carrier's best code for a port, the other held at its calibrated code, is where L's part along
+    that port's phasor vanishes: gap = -Re(L conj(k))/|k|^2 codes from the calibrated code. Each
+    port's DC with HOLD high against low (tone off) is printed too: calibration runs held, the
+    carrier does not. The tone that reaches each port while HOLD is high is the holdleak bench's.
     """
     cal = calibrate(env, "ledger_cal", tone=False)
-    ca, cb = cal["code_a"], cal["code_b"]
+    ca, cb, cr = cal["code_a"], cal["code_b"], cal["code_r"]
     sa = STEP_CODES if ca + STEP_CODES <= 63 else -STEP_CODES
     sb = STEP_CODES if cb + STEP_CODES <= 63 else -STEP_CODES
-    runs = [("ledger_rf0", ca, cb, False), ("ledger_rfa", ca + sa, cb, False), ("ledger_rfb", ca, cb + sb, False)]
-    points, waves = core_runs(env, "ledger_core", cases=offset_cases(ca, cb), carriers=runs)
-    at_codes = offsets(points)
-    r0, ra, rb = (rf_figures(*waves[run]) for run, *_ in runs)
-    figures = {"code_a": ca, "code_b": cb, "sup_db": sup_db(r0)}
+    runs = [("ledger_rf0", ca, cb, False), ("ledger_rfa", ca + sa, cb, False), ("ledger_rfb", ca, cb + sb, False),
+            ("ledger_rfr", ca, cb, False, cr)]
+    held = dict(ca=ca, cb=cb, step=None, hold=False, cal=False, cr=cr, on=True)
+    points, waves = core_runs(env, "ledger_core", cases=offset_cases(ca, cb) + [held], carriers=runs)
+    at_codes = offsets(points[:8])
+    quiet_on = {"a": points[8][1], "b": points[8][2]}
+    r0, ra, rb, rr = (rf_figures(*waves[run]) for run, *_ in runs)
+    figures = {"code_a": ca, "code_b": cb, "code_r": cr, "sup_db": sup_db(rr), "sup_off_db": sup_db(r0)}
     for port, step, run in (("a", sa, ra), ("b", sb, rb)):
         k = (run["lead"] - r0["lead"]) / step
         if abs(k) == 0:
             raise MeasureError(f"a {step}-code step of port {port.upper()} moved no fundamental: the trim is not connected")
         gap = -(r0["lead"] * np.conj(k)).real / abs(k) ** 2
         left = abs(r0["lead"] + gap * k)
-        drive = r0[f"drive_{port}"]
-        shift = r0[f"dc_{port}"] - at_codes[f"quiet_{port}"]
+        drive = rr[f"drive_{port}"]
+        shift = rr[f"dc_{port}"] - quiet_on[port]
         figures.update({
             f"gap_{port}_codes": gap,
             f"best_sup_{port}_db": db(r0["h2"] / left) if left > 0 else 200.0,
             f"shift_{port}_mv": 1e3 * shift,
             f"shift_{port}_pct": 100 * abs(shift) / drive,
-            f"hd2_{port}_dbc": db(r0[f"hd2_{port}"]),
+            f"shift_off_{port}_mv": 1e3 * (r0[f"dc_{port}"] - at_codes[f"quiet_{port}"]),
+            f"hd2_{port}_dbc": db(rr[f"hd2_{port}"]),
             f"resid_{port}_mv": at_codes[f"{port}_mv"],
             f"held_{port}_mv": 1e3 * (at_codes[f"held_{port}"] - at_codes[f"quiet_{port}"]),
         })
     # The non-offset leakage of the plan's budget, in units of the drive: (hA + hB) + 2 (dA + dB)
-    nonoffset = r0["hd2_a"] + r0["hd2_b"] + 2 * (figures["shift_a_pct"] + figures["shift_b_pct"]) / 100
+    nonoffset = rr["hd2_a"] + rr["hd2_b"] + 2 * (figures["shift_a_pct"] + figures["shift_b_pct"]) / 100
     figures["nonoffset_dbc"] = db(nonoffset)
     return figures
 

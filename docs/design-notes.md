@@ -1329,3 +1329,51 @@ restore's low-pass and wire loads on SP/SN and TA_P/TA_N, against the plan's 1 %
   period on unequal steps.
 - Fix: the bench averages a probe of SP - SN behind two ideal 2 ns poles (bench parts, no load on
   the core), which take the tone 47 dB down first; the poles' delay puts a few ns on settle_ns.
+
+## DC restore in the whole circuit
+- Symptom: with the restore's first cut in ferdub_core, drive B at ss_hot and 1.25 GHz fell from
+  252.1 to 248.0 mV (`signoff sim signoff/ferdub.toml rf --corner ss_hot --at fin=1.25e9`,
+  schematic, the follower and the Gilbert cell extracted), under the 250 mV row.
+- Cause: the restore's loads on the splitter. Taken one at a time on that run: its low-pass
+  disconnected from SP/SN gave back 1.4 mV, the 3 fF wire estimates on SP/SN 0.9 mV, the 2 fF on
+  TA_P/TA_N 0.9 mV, and its correction pair disconnected 0.4 mV. The first low-pass resistor's
+  length does not help: 25 kohm gave 249.2 mV and 100 kohm 249.9 mV against 249.9 mV at 50 kohm
+  (with the tighter wires below), since its own capacitance at the SP end grows as its
+  resistance does.
+- Fix: the restore's taps go inside the splitter's outline, its first resistors starting at the
+  SP/SN pins and its correction pair at the TIA inputs (0.5 fF of wire each, which the drawn core
+  must keep), and the correction pair at the least width (W=0.42): 250.1 mV. That narrower pair
+  lowered the loop gain, so the integrating capacitor went from 2.8 to 2.0 pF.
+
+The restore's loop after these changes (`signoff sim signoff/ferdub.toml restorestab --corner C
+--samples 0`, schematic) is as follows.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Loop gain at DC | 349 | 182 | 243 | 581 |
+| Unity-gain frequency, MHz | 2.70 | 1.38 | 2.46 | 5.09 |
+| Phase margin, deg | 66.7 | 76.2 | 66.3 | 53.1 |
+| Tone at the amplifier's input, dB down | 82.8 | 87.2 | 85.6 | 77.9 |
+
+- With the controller's search and ON driven by DONE, the top bench's suppression after
+  calibration, nominal, rose from 34.1 to 51.2 dB at tt and from 25.4 to 37.5 dB at ss_hot. The
+  restore needs a few hundred nanoseconds after the tone restarts: at ss_hot the suppression read
+  at 98, 164, 246, 328 and 402 ns after it was 30.8, 34.9, 36.5, 37.1 and 37.3 dB (2.8 pF, the
+  same run's raw file). The spectrum's window now starts 352 ns after the tone restarts, in `top`
+  and in `startup`.
+- That window costs time points. Run at reltol 1e-4 throughout, `top` took 31042 accepted points
+  at tt against 14828 before the restore. With reltol 5e-4 from the tone's restart to 30 periods
+  before the window (benches/phases.inc) it takes 21211 at tt and 19656 at ss_hot, and gave
+  51.237 and 37.462 dB against 51.36 (tt, 1e-4, 2.8 pF) and 37.398 dB (ss_hot, 1e-4 everywhere,
+  2.0 pF), the port DCs within 0.012 mV.
+- `hold` and `ledger` run their carrier at the calibrated codes with the restore holding at the
+  code that the calibration found, for 440 periods, as after a calibration. The ledger's code-step
+  runs keep the correction off, since with it on the restore would undo trim A's step. At ss_hot,
+  nominal: hold_suppression 37.13 dB (26.52 before), nominal_suppression 37.13 dB, the ports'
+  tone-on shifts 0.18 and 0.22 mV (2.44 and 2.48 mV with the correction off), nonoffset_leakage
+  -39.9 dBc (-26.7 before), port A's HD2 -45.9 dBc now the largest term.
+- The top bench over mismatch (`signoff sim signoff/ferdub.toml top --corner C --samples 10`): tt
+  35.2 to 54.7 dB, ss_hot 31.6 to 40.7 dB, ss_cold 30.7 to 38.2 dB and ff_cold 39.3 to 64.8 dB, so
+  every one of the 40 samples passes 30 dB (10 failed before). The worst sample at tt, ss_hot and
+  ss_cold is sample 7, the one whose port A HD2 is the worst (the splitter's even-order product).
+  The restore's learned codes run from 38 to 352 over the tt samples, inside its range.
