@@ -1377,3 +1377,16 @@ The restore's loop after these changes (`signoff sim signoff/ferdub.toml restore
   every one of the 40 samples passes 30 dB (10 failed before). The worst sample at tt, ss_hot and
   ss_cold is sample 7, the one whose port A HD2 is the worst (the splitter's even-order product).
   The restore's learned codes run from 38 to 352 over the tt samples, inside its range.
+
+## Start-up with the DC restore: its search saturates (open)
+- Symptom: `signoff sim signoff/ferdub.toml startup --corner ss_cold --samples 2` with the restore
+  in the whole circuit: the restore's search ended at code 511 (sample 1) and 0 (sample 2) and SAT
+  rose, where `top` in the same samples, started from an operating point, found 300 and 197. The
+  suppression still read 32.9 and 31.7 dB (33.5 and 33.8 dB in `top`), with 3.5 and 4.3 mV left
+  at port A.
+- Cause, likely and not yet shown by a run: the reference DAC's unit gates (about 740 um2 of gate
+  at L=2, some 6 pF) are charged from the 0.25 uA of its diode, about 12 us by C V / I, while the
+  search runs about 1.2 us after the supply ramp. A beta helper on that line would need its own
+  compensation at these currents, and a larger diode current costs the restore's 150 uA.
+- Fix: none yet. The row startup_sat (SAT low after a calibration from power-up) now stands on the
+  pending list with these figures.
