@@ -12,12 +12,14 @@ mismatch sample (the ferdub specification, section 1).
  IN ──Rsrc──[hold switch]────┐  (gate and body fed through large resistors; shunt to REF in HOLD)
                             ├─ splitter (Cherry-Hooper) ─SP/SN─┬─[iso]─► port A: Gilbert quad
  REF ──Rsrc─[matching sw]───┘   trim A (6 b) at its TIA inputs │
-                                                               └─ followers ─RT─► port B: lower pair
+                                DC restore ◄── SP/SN ──────────┤
+                                (9-b code CR, RQ; holds SP - SN │
+                                 at TA_P/TA_N while DONE)       └─ followers ─RT─► port B: lower pair
                                                                   trim B (6 b) behind RT
  Gilbert loads ─GP/GN─► CML buffer ─OUTP/OUTN─► next divider (30 fF a side)
    ▲ (DC servo, off in CAL) ◄────────┤
                                      └─[cal sw]─RC─► StrongARM ─CMP─┐
- CLK (25 MHz), EN ─► ferdub_cal (SystemVerilog SAR) ─► HOLD CAL SA± SB± CA[5:0] CB[5:0] DONE SAT
+ CLK (25 MHz), EN ─► ferdub_cal (SystemVerilog SAR) ─► HOLD CAL SA± SB± CA[5:0] CB[5:0] CR[8:0] DONE SAT
  IBIAS (a V/R current from the host) ─► bias ─► every tail and DAC
 ```
 
@@ -26,17 +28,21 @@ port fully with a DC step of each sign and searches that port's 6-bit trim by su
 approximation; each port's code is the mean of its two nulls, which cancels every offset behind
 the Gilbert cell. Each pass lets the new step settle for three cycles before its six decisions:
 at most 40 cycles of the 25 MHz clock, 1.6 us (the ferdub architecture, section 3, with the
-settle cycles the design notes give the reason for).
+settle cycles the design notes give the reason for). During the two B passes, with trim A final,
+the controller also searches the 9-bit reference code of the splitter's DC restore on its latch
+output RQ; from DONE on, the restore holds SP - SN at that learned point with the tone running,
+which removes the DC that the splitter's first stage rectifies from the tone and that a
+calibration with the input held cannot see.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `cells/*.spice` | one block a file, hand-written SPICE: `bias`, `splitter`, `follower`, `gilbert`, `servo` (the output's DC servo on the Gilbert loads), `buffer`, `trimdac`, `comparator`, `restore` (the splitter's DC restore, in ferdub_core; the top level does not drive it yet); `ferdub.spice` is the analog top the benches include, `ctl.spice` the controller's co-simulation glue |
+| `cells/*.spice` | one block a file, hand-written SPICE: `bias`, `splitter`, `follower`, `gilbert`, `servo` (the output's DC servo on the Gilbert loads), `buffer`, `trimdac`, `comparator`, `restore` (the splitter's DC restore); `ferdub.spice` is the analog top the benches include, `ctl.spice` the controller's co-simulation glue |
 | `rtl/` | `ferdub_cal.sv` (the calibration controller) and its one-vector wrapper for ngspice's d_cosim |
 | `model/` | `ferdub.va`, the behavioural model (Verilog-A, compiled by OpenVAF): a compressing squarer with the two port offsets, port gains, compression and lags, an output pole and one non-offset leakage phasor |
 | `flow/` | the controller through the kit's stock OpenROAD flow on sky130hd: `config.mk`, `constraint.sdc` (25 MHz, 5 % derate), `run.sh` (the `flow` bench), `picture.py` (docs/controller.png) |
-| `benches/` | ngspice decks: `top`, `rf`, `dac`, `stab`, `servostab` (the DC servo's loop gain), `restore` (the restore's learned and held zero, its settling with the tone on), `restorestab` (its loop gain), `margins` (tails' headroom, step B's split), `holdleak` (the tone at the ports in HOLD, the tone-on shift), `cmpfilt` (the comparator's input filter), `cosim_smoke`, and each drawn block's own deck; `host.inc` is the host's supply and V/R bias current, `tone.inc` (the VCO tap and REF, shared by `top`, `rf`, `margins` and the calibration decks) and `stim.inc` (clock, enable, the whole ferdub); `crossings.toml` runs the shortest benches at the crossings outside the four corners (`make crossings`); `sar/` the controller's self-checking Icarus bench, its reset test and their runner; `noise.sp` the `.noise` estimate |
+| `benches/` | ngspice decks: `top`, `startup` (the same from power-up; both take their solver phases from `phases.inc`), `rf`, `dac`, `stab`, `servostab` (the DC servo's loop gain), `restore` (the restore's learned and held zero, its settling with the tone on), `restorestab` (its loop gain), `margins` (tails' headroom, step B's split), `holdleak` (the tone at the ports in HOLD, the tone-on shift), `cmpfilt` (the comparator's input filter), `cosim_smoke`, and each drawn block's own deck; `host.inc` is the host's supply and V/R bias current, `tone.inc` (the VCO tap and REF, shared by `top`, `rf`, `margins` and the calibration decks) and `stim.inc` (clock, enable, the whole ferdub); `crossings.toml` runs the shortest benches at the crossings outside the four corners (`make crossings`); `sar/` the controller's self-checking Icarus bench, its reset test and their runner; `noise.sp` the `.noise` estimate |
 | `tools/` | Python measurement code: raw-file reader and harmonics by FFT over whole periods (`ferdub_meas.py`), the RF benches' figures (`rfpost.py`), the calibration command benches (`calbench.py`: `resid`, `hold`, `ledger`), each offset source's weight at the ports with the tone held and running (`weights.py`, the `weights` bench), the hold bench's figures (`holdpost.py`), the model's fit and bench (`model.py`), its sweeps (`sweeps.py`), the datasheet's plots from a whole run (`plots.py`), each bench's run minutes from a sign-off's run folders (`runtimes.py`, printed by CI) |
 | `layout/` | `draw.py`, the one klayout.db script that draws the core's blocks (follower, Gilbert cell, splitter) into `build/gds/`; `picture.py`, the picture `docs/core.png` |
 | `signoff/` | `ferdub.toml` (cells, benches, the project's own rows, planted faults), the locked `ferdub.limits.toml`, `pending` (what is not met or not built yet), and one configuration of kind analog for each drawn block (`follower.toml`, `gilbert.toml`, `splitter.toml`) |

@@ -1,7 +1,7 @@
 # ferdub design notes
 
 Each design failure met while building ferdub: symptom, cause, fix. Figures name the run that
-made them and whether it was the schematic (no layout is drawn yet).
+made them and whether it came from the schematic, an extracted layout or the model.
 
 ## Gilbert cell: no carrier at the output
 - Symptom: the first scratch run of the Gilbert cell with ideal drives gave 0.2 mVpp of second
