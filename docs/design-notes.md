@@ -1390,3 +1390,21 @@ The restore's loop after these changes (`signoff sim signoff/ferdub.toml restore
   compensation at these currents, and a larger diode current costs the restore's 150 uA.
 - Fix: none yet. The row startup_sat (SAT low after a calibration from power-up) now stands on the
   pending list with these figures.
+
+## CI time with the DC restore (open)
+- Symptom: `.ci/run` in a fresh clone of commit 02265e8 (the DC restore and the controller's
+  search in the whole circuit) exited 0 in 2321 s on 8 cores, with 273.1 run minutes for the
+  rows, against 942 s and 106.7 run minutes in the run of commit 67bd03f. That is over the
+  30-minute aim, and over the 240 run minutes that keep a 2-core machine inside CI's 120 minutes.
+- Cause: two. The restore's 181 devices raise the cost of every iteration of every run that holds
+  ferdub_core: the held calibration of `resid` at tt sample 1 took 59 s of device evaluation
+  against 18 s before, for 6792 against 6425 time points, with eight runs side by side (alone,
+  the same deck took 38 s with the restore and 27 s with its instance removed, so much of the rise
+  comes from running eight such runs at once). And `top` reads its spectrum 352 ns after the tone
+  restarts, against 98 ns before: 21096 accepted points at tt sample 1 against 14753.
+- Attempts: the restore's settling in `top` at reltol 5e-4 (kept, a third fewer points than 1e-4
+  at the figures' tolerances); at 1e-3 (`signoff sim` of top at tt and ss_hot): 11 to 12 % fewer
+  points again, but 50.23 against 51.24 dB at tt and port A's DC 0.12 mV off, so not kept.
+- Next: fewer devices in the restore's bias and DAC (twenty like PMOS diodes, eight in the
+  balance-point replica and five in the DAC's diode, kept apart for their width bins), and a
+  faster restore at ss_hot, so that the window can come earlier. Pending (ci-time).
