@@ -1398,9 +1398,9 @@ The restore's loop after these changes (`signoff sim signoff/ferdub.toml restore
   30-minute aim, and over the 240 run minutes that keep a 2-core machine inside CI's 120 minutes.
 - Cause: two. The restore's 181 devices raise the cost of every iteration of every run that holds
   ferdub_core: the held calibration of `resid` at tt sample 1 took 59 s of device evaluation
-  against 18 s before, for 6792 against 6425 time points, with eight runs side by side (alone,
-  the same deck took 38 s with the restore and 27 s with its instance removed, so much of the rise
-  comes from running eight such runs at once). And `top` reads its spectrum 352 ns after the tone
+  against 18 s before, for 6792 against 6425 time points, with eight runs side by side (two runs
+  side by side, the same deck took 38 s of device evaluation with the restore and 27 s with its
+  instance removed, so much of the rise comes from running eight such runs at once). And `top` reads its spectrum 352 ns after the tone
   restarts, against 98 ns before: 21096 accepted points at tt sample 1 against 14753.
 - Attempts: the restore's settling in `top` at reltol 5e-4 (kept, a third fewer points than 1e-4
   at the figures' tolerances); at 1e-3 (`signoff sim` of top at tt and ss_hot): 11 to 12 % fewer
