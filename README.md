@@ -73,7 +73,8 @@ The whole sign-off, every bench at every corner and mismatch sample, is `make si
 target builds what it needs first and stops, with the command that mends it, when a tool or a
 Python package is missing. The times below were taken in a fresh clone of commit 4601b4b with an
 empty HOME, after the set-up command, one target at a time in the order listed, on this
-machine's 8 cores.
+machine's 8 cores, before the DC restore went in: the restore raises each bench's time about two
+to three times (pending, ci-time).
 
 | Target | What it does | Time |
 |---|---|---|
@@ -84,10 +85,10 @@ machine's 8 cores.
 | `make sweeps` | the model alone across the band, over the VCO tap's amplitude and for long spectra, into docs/model-sweeps.md and docs/model-*.png; runs `make model` first when its parameters are missing | 35 s after `make model` |
 | `make flow` | the controller through the stock OpenROAD flow, and docs/controller.png | 91 s |
 | `make crossings` | each block's shortest bench at the crossings outside the four corners (benches/crossings.toml) | 80 s; exits 2 because rows miss at some crossings (design notes) |
-| `make weights` | the `weights` bench at tt and ss_hot with no mismatch: each offset source's weight at each port with the tone held and running (outside CI; the design notes give its table) | 94 s, in the whole run's clone after it |
+| `make weights` | the `weights` bench at tt and ss_hot with no mismatch: each offset source's weight at each port with the tone held and running (outside CI; the design notes give its table) | 94 s, in the clone of commit 67bd03f after its whole run |
 | `make test` | the pytest cases of the measurement code | 2 s |
-| `make signoff` | `signoff run signoff/ferdub.toml`: every bench of the sign-off | 898 s in the whole run (below) |
-| `make plots` | the datasheet's plots from the last whole run; runs `make signoff` first when there is none | 2 s after the whole run |
+| `make signoff` | `signoff run signoff/ferdub.toml`: every bench of the sign-off | 2261 s in the whole run (below) |
+| `make plots` | the datasheet's plots from the last whole run; runs `make signoff` first when there is none | 2 s after a whole run |
 
 `.ci/run` runs the install, the build, the tests, `make layout` and `make signoff` on a fresh
 machine, then prints each bench's run minutes and the pending list.
@@ -97,57 +98,64 @@ machine, then prints each bench's run minutes and the pending list.
 What the design is: the follower and the Gilbert cell **extracted** from their drawn layouts (C
 only), the splitter drawn and signed off on its own but simulated from its **schematic** in the
 whole circuit (its extraction is not balanced yet: `signoff/pending`, layout-core), every other
-block **schematic** with estimated wire loads; the behavioural model (model/ferdub.va) fitted
-from them at each corner. Corners: tt; ss 1.62 V 85 C; ss 1.62 V -20 C; ff 1.98 V -20 C. The
-datasheet (docs/datasheet.md) gives every row with its source. Every figure in the tables below
-comes from one run, the *whole run*: `.ci/run` in a fresh clone of commit 67bd03f with an empty
-HOME (every bench of `signoff run signoff/ferdub.toml` at every corner, the rows' mismatch
-samples, the model, the controller's bench and flow, the noise estimate); its verdict, time and
-each bench's run minutes are given below the tables.
+block, the DC restore included, **schematic** with estimated wire loads; the behavioural model
+(model/ferdub.va) fitted from them at each corner. Corners: tt; ss 1.62 V 85 C; ss 1.62 V -20 C;
+ff 1.98 V -20 C. The datasheet (docs/datasheet.md) gives every row with its source. Every figure
+in the tables below comes from one run, the *whole run*: `.ci/run` in a fresh clone of commit
+02265e8 with an empty HOME (every bench of `signoff run signoff/ferdub.toml` at every corner, the
+rows' mismatch samples, the model, the controller's bench and flow, the noise estimate); its
+verdict, time and each bench's run minutes are given below the tables.
+
+The specification's rows are as follows.
 
 | Row (the ferdub specification, section 4) | Limit | Figure (worst, where; run) | State |
 |---|---|---|---|
-| Main function at tt, 10 samples (function_typ) | >= 30 dB | 30.05 dB (sample 3); 30.05 to 48.1 dB (whole run) | met, extracted follower and Gilbert cell |
-| Suppression after calibration, every corner, 10 samples | >= 30 dB | 23.4 dB (ss_hot); 10 of 40 under 30 (9 at ss_hot, 29.6 dB at ss_cold); per corner worst / nominal: tt 30.05 / 34.1, ss_hot 23.4 / 25.4, ss_cold 29.6 / 37.4, ff_cold 35.4 / 51.6 (whole run) | pending |
-| Suppression before calibration (printed) | - | 17.4 to 31.6 dB over the tt samples (whole run) | printed |
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 242 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted | met with the splitter schematic; the extracted core is pending (layout-core) |
-| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 225.7 mVpp (ss_hot, 2.5 GHz; whole run) | met |
-| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 273.0 / 252.1 mV (ss_hot, 1.25 GHz; whole run) | met |
+| Main function at tt, 10 samples (function_typ) | >= 30 dB | 35.2 dB (sample 7); 35.2 to 54.7 dB (whole run) | met, extracted follower and Gilbert cell |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.7 dB (ss_cold sample 7); per corner worst / nominal: tt 35.2 / 51.2, ss_hot 31.6 / 37.5, ss_cold 30.7 / 38.9, ff_cold 39.3 / 52.9 (whole run); 10 of 40 were under 30 before the DC restore | met |
+| Suppression before calibration (printed) | - | 14.1 to 41.6 dB over the corners and samples (whole run) | printed |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 238.6 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted, before the restore | met with the splitter schematic; the extracted core is pending (layout-core) |
+| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 222.3 mVpp (ss_hot, 2.5 GHz; whole run) | met |
+| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 270.7 / 250.1 mV (ss_hot, 1.25 GHz; whole run) | met, port B with 0.08 mV to spare |
 | Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold; whole run) | met |
 | Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.62 / 0.76 mV (whole run) | met |
 | Offset before calibration (printed), port A / port B | - | -13.7 to 9.8 / -9.2 to 8.7 mV (whole run) | printed |
 | Calibration time after enable, 25 MHz | <= 2 us | 1.56 us (whole run) | met |
-| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.18 mA (whole run, no mismatch); 7.01 to 7.31 mA over the samples | met |
+| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.22 mA (whole run, no mismatch); 7.04 to 7.34 mA over the samples | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold; whole run) | met |
-| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 20.8 dB (sample 1: transistors 61.4, model 40.6 dB); 2 of 5 within; 0.6 to 2.3 dB at the four corners with no mismatch (whole run) | pending: the non-offset leakage follows the splitter's offset over mismatch (design notes) |
-| Controller's self-checking bench (logic_bench) | 0 failures | 0 of 5519 checks (whole run) | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 in 50 looks at 20 bits (whole run) | met |
+| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 23.4 dB (sample 1); 2 of 5 within; 0.5 to 2.1 dB at the four corners with no mismatch (whole run); the model bench runs the core with the restore's correction off | pending |
+| Controller's self-checking bench (logic_bench) | 0 failures | 0 of 10036 checks (whole run) | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 in 50 looks at 29 bits (whole run) | met |
 | Controller through the stock flow: violations (logic_route) | 0 | 0 (whole run) | met |
-| Worst setup / hold slack, slow and fast, 5 % derate (logic_setup, logic_hold) | >= 0 ns | 1.537 ns (slow) / 0.107 ns (fast) (whole run) | met |
+| Worst setup / hold slack, slow and fast, 5 % derate (logic_setup, logic_hold) | >= 0 ns | 1.474 ns (slow) / 0.106 ns (fast) (whole run) | met |
 
-The project's own rows, from the design review (the design review's record, doc/design_review.rst, says which
-finding each answers):
+The project's own rows, from the design review (the design review's record, doc/design_review.rst,
+says which finding each answers), are as follows.
 
 | Row | Limit | Figure (worst, where; run) | State |
 |---|---|---|---|
-| Output DC against the carrier, 0.8 to 1.25 GHz in (output_crosses_zero) | <= 0.3 | 0.045 (ss_hot, 0.8 GHz; whole run) | met |
+| Output DC against the carrier, 0.8 to 1.25 GHz in (output_crosses_zero) | <= 0.3 | 0.044 (ss_hot, 0.8 GHz; whole run) | met |
 | Output DC servo's phase margin (servo_stability) | >= 45 deg | 57.6 deg (ss_cold; whole run) | met |
+| DC restore's phase margin after calibration (restore_stability) | >= 45 deg | 53.1 deg (ff_cold); loop gain at DC 182 (ss_hot) to 581, against 200 printed (whole run) | met |
+| DC restore's held against learned zero, tone off (restore_zero) | within 0.05 mV | 0.0005 mV (ff_cold; whole run) | met |
+| DC restore's settling within 0.05 mV after the tone starts (restore_settle, printed) | 150 ns | 110 to 202 ns, over 400 ns at ss_hot (whole run) | printed |
+| DC restore's decision noise referred to SP - SN, estimate (restore_decision_noise, printed) | 30 uV | 598 to 715 uV rms (whole run) | printed |
+| Controller and comparator around a bench model (controller_code_a/b/r) | 22, 40, 225 | 22, 40 and 225 at the four corners (whole run) | met |
 | Tone at each port while HOLD is high (hold_leak_a/b) | <= 1 % | 0.74 / 0.76 % (ss_hot; whole run) | met |
 | Codes with the tone running through calibration against held (hold_codes) | <= 1 | 0 at all four corners (whole run) | met |
 | Residual at the tone-running codes (hold_residual_a/b) | <= 1 mV | 0.61 / 0.10 mV (ss_cold) (whole run) | met |
-| Suppression at the tone-running codes (hold_suppression) | >= 30 dB | 26.5 dB (ss_hot); tt 36.3, ss_cold 38.7 dB (whole run) | pending |
-| Nominal suppression after calibration (nominal_suppression) | >= 40 dB | 26.5 dB (ss_hot); 36.3 tt, 38.7 ss_cold, 56.1 ff_cold (whole run) | pending |
-| Leakage other than offsets (nonoffset_leakage) | <= -45 dBc | -26.7 dBc (ss_hot; whole run) | pending |
-| Each port's DC shift with the tone on (tone_shift_a/b, printed) | 0.3 mV | 2.57 / 2.65 mV (ss_hot; whole run) | printed |
-| Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 / -50.3 dBc (ss_cold; whole run) | printed |
-| From power-up, ss_cold, 2 samples: suppression, calibration time (startup_suppression, startup_cal_time) | >= 30 dB, <= 2 us | 33.9 dB (sample 1), 1.54 us (`signoff sim`, not yet in a whole run) | met |
-| Tails' headroom with the tone running (tail_headroom) | >= 50 mV | -119.3 mV (ss_cold, the lower pair's tails; whole run) | pending |
+| Suppression at the tone-running codes, the restore holding (hold_suppression) | >= 30 dB | 37.1 dB (ss_hot); tt 50.6, ss_cold 38.7, ff_cold 56.0 dB (whole run) | met |
+| Nominal suppression after calibration, the restore holding (nominal_suppression) | >= 40 dB | 37.1 dB (ss_hot); 50.6 tt, 38.7 ss_cold, 56.0 ff_cold (whole run) | pending |
+| Leakage other than offsets, the restore holding (nonoffset_leakage) | <= -45 dBc | -36.0 dBc (ss_cold); -39.9 ss_hot, -45.8 tt, -48.1 ff_cold (whole run) | pending |
+| Each port's DC shift with the tone on, the restore off (tone_shift_a/b, printed) | 0.3 mV | 2.59 / 2.66 mV (ss_hot; whole run) | printed |
+| Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 / -50.1 dBc (ss_cold; whole run) | printed |
+| From power-up, ss_cold, 2 samples: suppression, calibration time (startup_suppression, startup_cal_time) | >= 30 dB, <= 2 us | 31.7 dB (sample 2), 1.54 us (whole run) | met |
+| From power-up: SAT low after calibration (startup_sat) | 0 | 1 in both samples: the restore's search saturates (whole run) | pending |
+| Tails' headroom with the tone running (tail_headroom) | >= 50 mV | -119.1 mV (ss_cold, the lower pair's tails; whole run) | pending |
 | Stepped-off lower-pair device's current (step_b_split) | <= 1000 ppm | 72 ppm (ss_hot; whole run) | met |
 | Comparator filter's loss at 1.22 GHz (cmp_filter_db) | >= 50 dB | 41.1 dB (ff_cold; whole run) | pending |
 | Comparator filter's settling at ss_cold (cmp_filter_settle) | <= 0.1 LSB | 0.049 LSB (whole run) | met |
-| Controller and comparator around a bench model (controller_code_a/b) | 22, 40 | 22 and 40 at the four corners (whole run) | met |
-| The model's second harmonic at 2.44 GHz, fitted at the corner, codes-32 offsets (model_h2, `modelfit`) | >= 200 mVpp | 235.1 mVpp (ss_hot; whole run) | met |
-| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 2.29 dB (ff_cold), 0.21 % (ss_hot) (whole run) | printed |
+| The model's second harmonic at 2.44 GHz, fitted at the corner, codes-32 offsets (model_h2, `modelfit`) | >= 200 mVpp | 231.6 mVpp (ss_hot; whole run) | met |
+| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 2.14 dB (ff_cold), 0.24 % (tt) (whole run) | printed |
 | Noise at the comparator referred to port A, estimate from .noise (port_noise) | <= 30 uV | 585 uV rms (ss_cold; whole run) | pending: the splitter's up-shift sources (design notes) |
 
 The drawn core (`make layout`, about a minute: each block's `signoff run signoff/NAME.toml`, the
@@ -168,30 +176,31 @@ bit 5 at half weight) by `dac` (span A 19.7 mV at worst); `tests/faults/follower
 `modelfit` (155.3 mVpp at ss_hot; 234.7 mVpp at tt, still over); and
 `tests/faults/sar_minus_not_inverted.patch` (pass B- left plain) by `sar` (84 failures).
 
-The whole run (commit 67bd03f): `.ci/run` in a fresh clone with an empty HOME (install, `make
-rtl`, `make va`, 53 pytest cases passed, `make layout` with the three drawn blocks' sign-offs,
-then `make signoff`) exited 0 in 942 s on 8 cores, other simulations sharing the machine for part of it: `make layout` 39 s (follower, gilbert and
-splitter SIGNOFF PASS), `signoff/ferdub.toml` SIGNOFF OPEN in 898 s (spec 29 of 37 items in 835
-s, every miss on `signoff/pending`; the three planted faults caught in 61 s). Every figure equals
-that of the previous whole run (commit 4842585, 3107 s on a slower host) to its printed digits.
-The run minutes of each bench, eight runs side by side with one ngspice thread each, as
+The whole run (commit 02265e8): `.ci/run` in a fresh clone with an empty HOME (install, `make
+rtl`, `make va`, 55 pytest cases passed, `make layout` with the three drawn blocks' sign-offs,
+then `make signoff`) exited 0 in 2321 s on 8 cores: `make layout` 54 s (follower, gilbert and
+splitter SIGNOFF PASS), `signoff/ferdub.toml` SIGNOFF OPEN in 2261 s (spec 36 of 43 items in
+2136 s, every miss on `signoff/pending`; the three planted faults caught in 122 s). The
+30-minute aim is missed again (pending, ci-time): the DC restore's devices raise the cost of every
+run that holds ferdub_core, and `top` now reads its spectrum 352 ns after the tone restarts. The
+run minutes of each bench, eight runs side by side with one ngspice thread each, as
 `tools/runtimes.py` prints them in CI, are as follows.
 
 | Bench | Runs | Median minutes a run | Run minutes in all |
 |---|---|---|---|
-| top | 44 | 1.18 | 50.0 |
-| model | 9 | 2.24 | 16.2 |
-| hold | 4 | 3.90 | 15.6 |
-| resid | 10 | 0.57 | 6.1 |
-| ledger | 4 | 1.44 | 5.6 |
-| rf | 16 | 0.27 | 4.5 |
-| modelfit | 4 | 0.57 | 2.3 |
-| flow (two cores) | 1 | 2.22 | 2.2 |
-| holdleak | 4 | 0.42 | 1.7 |
-| the eight others | 29 | 0.00 to 0.19 | 2.5 |
-| all the rows | 125 | - | 106.7 |
-| planted faults (modelfit, dac, sar) | 9 | - | 2.3 |
+| top | 44 | 3.44 | 148.7 |
+| model | 9 | 3.38 | 28.1 |
+| hold | 4 | 6.65 | 26.3 |
+| resid | 10 | 1.56 | 16.1 |
+| ledger | 4 | 3.25 | 12.6 |
+| restore | 4 | 3.12 | 12.5 |
+| rf | 16 | 0.54 | 8.8 |
+| startup | 2 | 3.38 | 6.8 |
+| modelfit | 4 | 1.01 | 4.0 |
+| flow (two cores) | 1 | 2.15 | 2.2 |
+| the ten others | 38 | 0.00 to 0.52 | 7.0 |
+| all the rows | 135 | - | 273.1 |
+| planted faults (modelfit, dac, sar) | 9 | - | 4.7 |
 
-The same commit's benches ran 3.4 to 4.0 times faster a run on this host than in the previous
-whole run (top 1.18 against 4.03 minutes, hold 3.90 against 11.48), so the CI time depends on the
-host as much as on the benches (design notes, "CI time").
+The whole run before the DC restore (commit 67bd03f) took 942 s and 106.7 run minutes, with every
+figure equal to that of the run of commit 4842585 (3107 s on a slower host).
