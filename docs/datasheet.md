@@ -6,12 +6,12 @@ and several rows of the ferdub specification are not met yet (section 9 and `sig
 
 Every figure names the run that made it and what was simulated:
 
-- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit 4842585,
-  which also holds the model, noise and controller benches; every figure given here is the same
-  to its last digit as in the run of commit 5088360), ngspice 45, the kit's models at the four corners of
-  section 3, with the specification's mismatch samples (fixed seeds 1 to 10). The follower and
-  the Gilbert cell are simulated from their **extracted** layouts (C only), every other block
-  from its **schematic** with estimated wire loads, the controller in co-simulation (Icarus);
+- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit 02265e8,
+  which also holds the model, noise and controller benches), ngspice 45, the kit's models at the
+  four corners of section 3, with the specification's mismatch samples (fixed seeds 1 to 10). The
+  follower and the Gilbert cell are simulated from their **extracted** layouts (C only), every
+  other block, the DC restore included, from its **schematic** with estimated wire loads, the
+  controller in co-simulation (Icarus);
 - **model runs**: `make model` (the `model` bench at each corner, no mismatch) and `make sweeps`
   (the behavioural model alone), named with each figure;
 - **noise runs**: `signoff sim signoff/ferdub.toml noise` at the four corners, **estimates** from
@@ -28,14 +28,18 @@ splitter turns the single-ended tap and its DC reference into the two ports' dri
 followers shift the lower port's level; a CML buffer drives the divider. At enable, a
 synchronous SAR controller nulls both ports' offsets through the real signal path with two 6-bit
 trim DACs and a StrongARM comparator: the fundamental falls with the sum of the port offsets,
-20 log(A / 2 |Vx + Vy|) below the carrier for a drive A.
+20 log(A / 2 |Vx + Vy|) below the carrier for a drive A. In the same calibration the splitter's DC
+restore learns SP - SN as a 9-bit code; after it, the restore holds SP - SN at that point with the
+tone running, so that the DC which the splitter's first stage rectifies from the tone does not
+reach the ports as an offset.
 
 ```
  IN ──[hold]─┬─ splitter ─SP/SN─┬─[iso]─► port A: Gilbert quad ─┐
- REF ────────┘  trim A          └─ followers ─RT─► port B: lower pair
+ REF ────────┘  trim A  ▲       ├─ followers ─RT─► port B: lower pair
+                DC restore ◄────┘ (code CR, latch RQ; holds SP - SN while DONE)
                                        trim B                    │
  Gilbert loads (DC servo) ─► CML buffer ─► OUTP/OUTN ─► next divider (30 fF a side)
-                                  └─[cal]─RC─► StrongARM ─► ferdub_cal (SAR) ─► HOLD CAL steps codes
+                                  └─[cal]─RC─► StrongARM ─► ferdub_cal (SAR) ─► HOLD CAL steps codes CR
 ```
 
 ## 2. Pins
@@ -106,24 +110,24 @@ the worst over the corners and samples that the row names; the source says what 
 
 | Row | Limit | Worst (where) | Range | Source, run | State |
 |---|---|---|---|---|---|
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 242 mVpp (ss_hot) | 242 to 570 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp (pending, layout-core) |
-| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 225.7 mVpp (ss_hot, 2.5 GHz) | 226 to 759 | transistors; whole run, `rf` | met |
-| Suppression after calibration, every corner, 10 samples | >= 30 dB | 23.4 dB (ss_hot sample 3) | 23.4 to 52.7 | transistors; whole run, `top` | missed: 10 of 40 under 30 (pending) |
-| Main function at tt, 10 samples | >= 30 dB | 30.05 dB (sample 3) | 30.05 to 48.1 | transistors; whole run, `top` | met |
-| Suppression before calibration (printed) | - | 14.2 dB (ss_hot) | 14.2 to 41.6 | transistors; whole run, `top` | printed |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 238.6 mVpp (ss_hot) | 239 to 566 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp before the restore (pending, layout-core) |
+| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 222.3 mVpp (ss_hot, 2.5 GHz) | 222 to 755 | transistors; whole run, `rf` | met |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.7 dB (ss_cold sample 7) | 30.7 to 64.8 | transistors, the DC restore holding; whole run, `top` | met |
+| Main function at tt, 10 samples | >= 30 dB | 35.2 dB (sample 7) | 35.2 to 54.7 | transistors; whole run, `top` | met |
+| Suppression before calibration (printed) | - | 14.1 dB (ss_hot) | 14.1 to 41.6 | transistors; whole run, `top` | printed |
 | Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.76 mV | 0.02 to 0.62 / 0.04 to 0.76 | transistors; whole run, `resid` | met (noise not included: section 7) |
 | Calibration time, 25 MHz | <= 2 us | 1.56 us | 1.56 at every corner | transistors and the controller; whole run, `top` | met |
-| Supply current at tt, carrier running | <= 7.5 mA | 7.18 mA | | transistors; whole run, `top` | met |
-| Model against transistors on suppression, tt, 5 samples | within 3 dB | 20.8 dB (sample 1: transistors 61.4, model 40.6) | 0.04 to 20.8 | model and transistors; `signoff sim signoff/ferdub.toml model --corner tt --samples 5` | missed: 2 of 5 within 3 dB (pending; section 8) |
-| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 273.0 / 252.1 mV (ss_hot, 1.25 GHz) | 273 to 505 / 252 to 488 | transistors; whole run, `rf` | met |
+| Supply current at tt, carrier running | <= 7.5 mA | 7.22 mA | | transistors; whole run, `top` | met |
+| Model against transistors on suppression, tt, 5 samples | within 3 dB | 23.4 dB (sample 1) | 0.05 to 23.4 | model and transistors, the restore's correction off; whole run, `model` | missed: 2 of 5 within 3 dB (pending; section 8) |
+| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 270.7 / 250.1 mV (ss_hot, 1.25 GHz) | 271 to 503 / 250 to 486 | transistors; whole run, `rf` | met |
 | Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold) | 26.4 to 27.8 / 24.8 to 27.2 | transistors; whole run, `dac` | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold) | 89.5 to 97.1 | transistors; whole run, `stab` | met |
-| Controller bench failures | 0 | 0 of 5519 checks | | Icarus; `sar` | met |
-| Unknown outputs after reset | 0 | 0 (50 looks at 20 bits) | | Icarus; `sar` | met |
+| Controller bench failures | 0 | 0 of 10036 checks | | Icarus; `sar` | met |
+| Unknown outputs after reset | 0 | 0 (50 looks at 29 bits) | | Icarus; `sar` | met |
 | Controller routing and DRC violations | 0 | 0 | | stock OpenROAD flow, sky130hd; `flow` | met |
-| Worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 1.537 ns (slow) / 0.107 ns (fast) | | OpenSTA on the routed controller; `flow` | met |
-| Stretch: suppression after calibration | 40 dB | 23.4 dB | | as above | not reached |
-| Stretch: second harmonic at 2.44 GHz | 300 mVpp | 242 mVpp (ss_hot) | | as above | not reached at ss_hot |
+| Worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 1.474 ns (slow) / 0.106 ns (fast) | | OpenSTA on the routed controller; `flow` | met |
+| Stretch: suppression after calibration | 40 dB | 30.7 dB | | as above | not reached |
+| Stretch: second harmonic at 2.44 GHz | 300 mVpp | 238.6 mVpp (ss_hot) | | as above | not reached at ss_hot |
 
 Offsets, input-referred at each port, 10 samples at tt (whole run, `resid`): before calibration
 -13.7 to 9.8 mV (port A) and -9.2 to 8.7 mV (port B), median magnitude 6.4 and 7.3 mV; after
@@ -133,23 +137,27 @@ Suppression, each corner and sample, before and after calibration (whole run, `t
 
 ![suppression over corners and samples](suppression.png)
 
-What keeps ss_hot under 30 dB is not the offsets: the splitter's first stage rectifies the
-single-ended tone into a DC shift at both ports (0.25 to 2.5 mV a port over the corners, 2.5 mV at
-ss_hot), which calibration, run with the input held, cannot see (the design notes; `ledger` and
-`holdleak` benches). The model carries it as its non-offset leakage phasor (section 8).
+The splitter's first stage rectifies the single-ended tone into a DC shift at both ports (0.25
+to 2.5 mV a port over the corners with the restore's correction off, 2.5 mV at ss_hot), which a
+calibration with the input held cannot see (`holdleak`). With the DC restore holding SP - SN, what
+is left of it at the ports is 0.18 and 0.22 mV at ss_hot (`ledger`), and every sample passes
+30 dB. The worst sample at tt, ss_hot and ss_cold is sample 7, where port A's HD2, the splitter's
+even-order product, is the largest; port A's HD2 (-41.4 dBc at ss_cold, codes 32) now sets the
+nominal suppression at ss_hot and ss_cold (37.1 and 38.7 dB against the project's 40 dB).
 
 ## 6. Supply current and area
 
-Supply current at tt with the carrier running after calibration: 7.18 mA, the VDD pin and IBIAS
-(whole run, `top`, transistors); 7.01 to 7.31 mA over the 10 samples.
+Supply current at tt with the carrier running after calibration: 7.22 mA, the VDD pin and IBIAS
+(whole run, `top`, transistors); 7.04 to 7.34 mA over the 10 samples. The DC restore draws 41 to
+64 uA of it over the corners (`restore` bench, schematic).
 
 | Block | Area | Source |
 |---|---|---|
 | splitter | 18614 um2 | drawn (layout/draw.py), `make layout` |
 | follower | 1938 um2 | drawn, `make layout` |
 | Gilbert cell | 4338 um2 | drawn (common-centroid quad), `make layout` |
-| calibration controller | 6277 um2 core (8100 um2 die), 2514 um2 of standard cells, 239 cells | stock OpenROAD flow, sky130hd; `flow` |
-| buffer, servo, trim DACs, comparator, bias | not drawn yet | - |
+| calibration controller | 6277 um2 core (8100 um2 die), 3562 um2 of standard cells, 337 cells | stock OpenROAD flow, sky130hd; `flow` |
+| buffer, servo, trim DACs, comparator, bias, DC restore | not drawn yet | - |
 
 ![drawn core](core.png)
 
@@ -172,11 +180,14 @@ clocked comparator or of the mixing carrier.
 | Noise at the StrongARM's gates during calibration, 1 kHz to 100 GHz (uV rms) | 1226 | 1007 | 1337 | 1389 |
 | The same referred to port A (uV rms) | 540 | 577 | 585 | 535 |
 | Output noise density at 2.44 GHz, quiescent point, CAL low (nV/rtHz) | 13.0 | 13.6 | 13.8 | 12.0 |
+| DC restore's decision noise referred to SP - SN, pass B+ (uV rms) | 645 | 715 | 634 | 598 |
 
 The port-referred figure is 18 times the 30 uV that the residual budget holds for noise (the
 ferdub architecture, section 4): 89 % of it comes from the splitter's up-shift sources, flat to
 about 13 MHz, below the comparator filter's corner. It spreads the calibrated offsets, which the
-noiseless transient benches do not show; it is open (pending, port_noise).
+noiseless transient benches do not show; it is open (pending, port_noise). The DC restore's
+decision noise is twenty times the plan's 0.03 mV and is not broken down by source yet (pending,
+restore).
 
 ## 8. The behavioural model
 
@@ -189,9 +200,11 @@ no mismatch (codes 32, and each trim 4 codes up, tone running) and runs the mode
 offsets that codes 32 leave (row model_h2). The `model` bench makes the same fit, calibrates the
 transistors in the run's own sample, and gives the model the offsets that the codes leave.
 
-At each corner with no mismatch, after a calibration of the transistors (`make model`: the
-`model` bench, `signoff sim signoff/ferdub.toml model --corner C --samples 0`; both read over the
-last 8 of 64 periods at the calibrated codes, 31/32 at every corner):
+The model has no DC restore yet, and its bench runs the transistors with the restore's
+correction off. The two tables below come from the whole run of commit 4842585, before the
+restore went in. At each corner with no mismatch, after a calibration of the transistors (`make
+model`: the `model` bench, `signoff sim signoff/ferdub.toml model --corner C --samples 0`; both
+read over the last 8 of 64 periods at the calibrated codes, 31/32 at every corner):
 
 | Corner | Suppression, transistors / model | Error | Second harmonic, transistors / model | 4th harmonic against the 2nd, transistors / model | Port lags A / B at 1.22 GHz | Leakage phasor (as a port-A offset) |
 |---|---|---|---|---|---|---|
@@ -233,8 +246,9 @@ the failures and the runs.
 ## 9. Open items
 
 Every row not met and every part not built stands in `signoff/pending` with its best figure:
-suppression at every corner (ss_hot), the nominal suppression and the non-offset leakage budget,
-the suppression at the tone-running codes, the tails' headroom, the comparator filter's loss at
-ff_cold, the noise estimate, the model's agreement over mismatch, the drawn splitter in the whole
+the nominal suppression and the non-offset leakage budget at ss_hot and ss_cold, the restore's
+start-up (its search saturates after a power-up, startup_sat), its settling, decision noise and
+rounding, the tails' headroom, the comparator filter's loss at ff_cold, the noise estimate, the
+model's agreement over mismatch (the model has no restore), the drawn splitter in the whole
 circuit's benches, and CI's length. Not drawn yet: the buffer, the servo, the trim DACs, the
 comparator and the bias, and the wiring between the blocks (estimated loads stand in).
