@@ -173,8 +173,8 @@ Planted faults, each caught in the whole run: `tests/faults/trim_msb_half.patch`
 bit 5 at half weight) by `dac` (span A 19.7 mV at worst); `tests/faults/follower_body_open.patch`
 (the followers' body taps on the wrong net) by LVS in `signoff/follower.toml`;
 `tests/faults/buffer_load_half.patch` (the buffer's loads at half their length) by model_h2 on
-`modelfit` (155.3 mVpp at ss_hot; 234.7 mVpp at tt, still over); and
-`tests/faults/sar_minus_not_inverted.patch` (pass B- left plain) by `sar` (84 failures).
+`modelfit` (153.1 mVpp at ss_hot; 231.5 mVpp at tt, still over); and
+`tests/faults/sar_minus_not_inverted.patch` (pass B- left plain) by `sar` (154 failures).
 
 The whole run (commit 02265e8): `.ci/run` in a fresh clone with an empty HOME (install, `make
 rtl`, `make va`, 55 pytest cases passed, `make layout` with the three drawn blocks' sign-offs,
