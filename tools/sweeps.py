@@ -154,6 +154,8 @@ def table(results: dict) -> None:
              f"tone's shift build up for five of its fitted time constants (at least {SETTLE} periods) and is",
              f"read over the {LONG} periods after. Limits: second harmonic",
              f">= {H2_BAND_MIN:g} mVpp across the band, suppression >= {SUP_MIN:g} dB (the ferdub specification, section 4).",
+             "The model has no DC restore yet and is fitted from block runs with the restore's correction off,",
+             "so its suppression is that of the core without the restore.",
              "", "## Input swept across the band (output 1.6 to 2.5 GHz)", "",
              "| corner | " + " | ".join(f"{2 * f / 1e9:.2f}" for f in BAND) + " |",
              "|---|" + "---|" * len(BAND)]

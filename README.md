@@ -71,22 +71,21 @@ The tests:
 
 The whole sign-off, every bench at every corner and mismatch sample, is `make signoff`. Every
 target builds what it needs first and stops, with the command that mends it, when a tool or a
-Python package is missing. The times below were taken in a fresh clone of commit 4601b4b with an
+Python package is missing. The times below were taken in a fresh clone of commit d0d24de with an
 empty HOME, after the set-up command, one target at a time in the order listed, on this
-machine's 8 cores, before the DC restore went in: the restore raises each bench's time about two
-to three times (pending, ci-time).
+machine's 8 cores.
 
 | Target | What it does | Time |
 |---|---|---|
-| `make cal` | calibration, then the RF transient at tt: both codes, the suppression before and after calibration, the supply current | 70 s (the first target also builds the controller's image and the GDS, and extracts two blocks) |
-| `make typ` | the whole doubler at tt, codes 32, a 1.22 GHz sine from a 100-ohm source: second harmonic, drives, port HD2 | 18 s |
-| `make layout` | draws the core's blocks, runs each drawn block's own sign-off (DRC in KLayout and Magic, LVS, extraction, its row), prints each block's area and wiring capacitance, then `rf` at tt on the extracted blocks | 38 s |
-| `make model` | the `model` bench at the four corners with no mismatch, four side by side; each corner's fitted parameters with the run that made them (build/model/params.json) | 87 s |
-| `make sweeps` | the model alone across the band, over the VCO tap's amplitude and for long spectra, into docs/model-sweeps.md and docs/model-*.png; runs `make model` first when its parameters are missing | 35 s after `make model` |
-| `make flow` | the controller through the stock OpenROAD flow, and docs/controller.png | 91 s |
-| `make crossings` | each block's shortest bench at the crossings outside the four corners (benches/crossings.toml) | 80 s; exits 2 because rows miss at some crossings (design notes) |
-| `make weights` | the `weights` bench at tt and ss_hot with no mismatch: each offset source's weight at each port with the tone held and running (outside CI; the design notes give its table) | 94 s, in the clone of commit 67bd03f after its whole run |
-| `make test` | the pytest cases of the measurement code | 2 s |
+| `make cal` | calibration, then the RF transient at tt: both codes, the suppression before and after calibration, the supply current | 174 s (the first target also builds the controller's image and the GDS, and extracts two blocks) |
+| `make typ` | the whole doubler at tt, codes 32, a 1.22 GHz sine from a 100-ohm source: second harmonic, drives, port HD2 | 25 s |
+| `make layout` | draws the core's blocks, runs each drawn block's own sign-off (DRC in KLayout and Magic, LVS, extraction, its row), prints each block's area and wiring capacitance, then `rf` at tt on the extracted blocks | 48 s |
+| `make model` | the `model` bench at the four corners with no mismatch, four side by side; each corner's fitted parameters with the run that made them (build/model/params.json) | 174 s |
+| `make sweeps` | the model alone across the band, over the VCO tap's amplitude and for long spectra, into docs/model-sweeps.md and docs/model-*.png; runs `make model` first when its parameters are missing | 40 s after `make model` |
+| `make flow` | the controller through the stock OpenROAD flow, and docs/controller.png | 136 s |
+| `make crossings` | each block's shortest bench at the crossings outside the four corners (benches/crossings.toml) | 138 s; exits 2 because rows miss at some crossings (design notes) |
+| `make weights` | the `weights` bench at tt and ss_hot with no mismatch: each offset source's weight at each port with the tone held and running (outside CI; the design notes give its table) | 191 s |
+| `make test` | the pytest cases of the measurement code | 3 s |
 | `make signoff` | `signoff run signoff/ferdub.toml`: every bench of the sign-off | 2261 s in the whole run (below) |
 | `make plots` | the datasheet's plots from the last whole run; runs `make signoff` first when there is none | 2 s after a whole run |
 

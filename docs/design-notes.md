@@ -1010,6 +1010,12 @@ accepted points and about 2 CPU-minutes beside ten other runs; the tone calibrat
   ss_cold's suppressions 0.1 to 0.2 dB higher than the committed table, which was generated at
   commit 6a0acbb, before later changes to the model bench and the calibration runs (which of them
   moved ss_cold was not traced); the regenerated table and plots are committed.
+- Again with the DC restore in the whole circuit: benches/crossings.toml had its own cell list
+  without the restore, so `make crossings` could no longer netlist ferdub_core; the restore was
+  added to it. In a fresh clone of commit d0d24de with an empty HOME every target ran to its end
+  again (`make crossings` exiting 2 for the same rows missed at the same crossings), each taking
+  about twice its earlier time (README). `make sweeps` rewrote docs/model-sweeps.md, the model
+  now fitted on the core with the restore's loads and its correction off; the table says so.
 
 ## Offset weights with the tone held and running (before the DC restore)
 `make weights` ran the `weights` bench (tools/weights.py, through `signoff sim

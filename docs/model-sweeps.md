@@ -7,15 +7,17 @@ no mismatch (the runs are named below). Every figure here is the model's; each r
 tone's shift build up for five of its fitted time constants (at least 40 periods) and is
 read over the 200 periods after. Limits: second harmonic
 >= 120 mVpp across the band, suppression >= 30 dB (the ferdub specification, section 4).
+The model has no DC restore yet and is fitted from block runs with the restore's correction off,
+so its suppression is that of the core without the restore.
 
 ## Input swept across the band (output 1.6 to 2.5 GHz)
 
 | corner | 1.60 | 1.70 | 1.80 | 1.90 | 2.00 | 2.10 | 2.20 | 2.30 | 2.44 | 2.50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 475 / 37.7 | 460 / 37.5 | 446 / 37.4 | 431 / 37.2 | 418 / 37.1 | 404 / 37.0 | 392 / 36.9 | 379 / 36.8 | 363 / 36.6 | 357 / 36.6 |
-| ss_hot | 318 / 27.5 | 306 / 27.4 | 295 / 27.2 | 285 / 27.1 | 274 / 26.9 | 265 / 26.8 | 255 / 26.7 | 247 / 26.6 | 235 / 26.4 | 230 / 26.4 |
-| ss_cold | 544 / 41.5 | 536 / 41.1 | 527 / 40.8 | 519 / 40.5 | 510 / 40.2 | 501 / 39.9 | 492 / 39.6 | 482 / 39.3 | 469 / 38.9 | 464 / 38.7 |
-| ff_cold | 621 / 60.1 | 614 / 60.0 | 608 / 59.8 | 601 / 59.7 | 595 / 59.5 | 587 / 59.4 | 580 / 59.2 | 573 / 59.0 | 562 / 58.8 | 558 / 58.7 |
+| tt | 470 / 37.4 | 455 / 37.2 | 440 / 37.1 | 426 / 37.0 | 413 / 36.8 | 399 / 36.7 | 387 / 36.6 | 375 / 36.5 | 359 / 36.4 | 352 / 36.3 |
+| ss_hot | 315 / 27.4 | 303 / 27.3 | 292 / 27.1 | 281 / 27.0 | 271 / 26.9 | 261 / 26.7 | 252 / 26.6 | 243 / 26.5 | 232 / 26.3 | 227 / 26.3 |
+| ss_cold | 542 / 40.8 | 534 / 40.4 | 525 / 40.1 | 516 / 39.8 | 507 / 39.5 | 498 / 39.2 | 488 / 38.9 | 479 / 38.6 | 465 / 38.2 | 460 / 38.1 |
+| ff_cold | 630 / 56.4 | 623 / 56.2 | 614 / 56.0 | 606 / 55.8 | 597 / 55.6 | 588 / 55.4 | 579 / 55.2 | 570 / 54.9 | 558 / 54.7 | 552 / 54.5 |
 
 Each cell: second harmonic (mVpp) / fundamental suppression (dB); column: output frequency (GHz).
 
@@ -23,32 +25,32 @@ Each cell: second harmonic (mVpp) / fundamental suppression (dB); column: output
 
 | corner | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 |
 |---|---|---|---|---|---|
-| tt | 125 / 54.3 | 243 / 40.7 | 363 / 36.6 | 466 / 34.3 | 546 / 32.6 |
-| ss_hot | 81 / 36.0 | 158 / 29.6 | 235 / 26.4 | 302 / 24.4 | 355 / 22.8 |
-| ss_cold | 212 / 48.4 | 356 / 44.3 | 469 / 38.9 | 550 / 34.9 | 606 / 31.6 |
-| ff_cold | 182 / 47.5 | 366 / 53.1 | 562 / 58.8 | 741 / 63.1 | 888 / 62.1 |
+| tt | 124 / 53.6 | 241 / 40.4 | 359 / 36.4 | 459 / 34.0 | 537 / 32.4 |
+| ss_hot | 81 / 36.0 | 157 / 29.5 | 232 / 26.3 | 295 / 24.2 | 345 / 22.7 |
+| ss_cold | 206 / 48.2 | 350 / 43.5 | 465 / 38.2 | 548 / 34.3 | 605 / 31.0 |
+| ff_cold | 186 / 46.6 | 368 / 51.3 | 558 / 54.7 | 725 / 55.8 | 859 / 54.7 |
 
 ## Long spectrum at 1.22 GHz (harmonics of the input, dB against the second)
 
 | corner | 1 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|
-| tt | -36.6 | -57.5 | -24.1 | -80.0 | -47.4 |
-| ss_hot | -26.4 | -48.1 | -24.1 | -71.1 | -47.0 |
-| ss_cold | -38.9 | -53.3 | -16.8 | -63.3 | -32.3 |
-| ff_cold | -58.8 | -77.5 | -23.6 | -100.4 | -48.9 |
+| tt | -36.4 | -57.1 | -23.9 | -79.5 | -46.9 |
+| ss_hot | -26.3 | -47.9 | -23.7 | -70.5 | -46.0 |
+| ss_cold | -38.2 | -53.0 | -17.2 | -63.5 | -33.2 |
+| ff_cold | -54.7 | -74.5 | -23.2 | -99.4 | -47.8 |
 
 ## Failures
 
-- ss_hot, 1.60 GHz out: suppression 27.5 dB
-- ss_hot, 1.70 GHz out: suppression 27.4 dB
-- ss_hot, 1.80 GHz out: suppression 27.2 dB
-- ss_hot, 1.90 GHz out: suppression 27.1 dB
+- ss_hot, 1.60 GHz out: suppression 27.4 dB
+- ss_hot, 1.70 GHz out: suppression 27.3 dB
+- ss_hot, 1.80 GHz out: suppression 27.1 dB
+- ss_hot, 1.90 GHz out: suppression 27.0 dB
 - ss_hot, 2.00 GHz out: suppression 26.9 dB
-- ss_hot, 2.10 GHz out: suppression 26.8 dB
-- ss_hot, 2.20 GHz out: suppression 26.7 dB
-- ss_hot, 2.30 GHz out: suppression 26.6 dB
-- ss_hot, 2.44 GHz out: suppression 26.4 dB
-- ss_hot, 2.50 GHz out: suppression 26.4 dB
+- ss_hot, 2.10 GHz out: suppression 26.7 dB
+- ss_hot, 2.20 GHz out: suppression 26.6 dB
+- ss_hot, 2.30 GHz out: suppression 26.5 dB
+- ss_hot, 2.44 GHz out: suppression 26.3 dB
+- ss_hot, 2.50 GHz out: suppression 26.3 dB
 
 ## Runs
 
