@@ -2,8 +2,8 @@
 * The tone runs for 64 periods (codes 32) for the figure before calibration, is held at its DC
 * while the controller holds the input (the hold bench covers a running tone), and runs again
 * from period 2100, after DONE, to period 2540. EN rises at 120 ns. Each spectrum is taken over
-* the last 8 whole periods of its interval (tools/rfpost.py), 352 ns after the tone restarts,
-* where the DC restore has settled to 0.1 mV or less at tt and is still 0.2 mV away at ss_hot
+* the last 8 whole periods of its interval (tools/rfpost.py), 352 ns after the tone restarts:
+* the DC restore settles within 0.05 mV in about 170 ns at tt and is still moving there at ss_hot
 * (design notes), and the output servo settles within about 60 ns.
 .param fin=1.22e9
 .param tper={1/fin}
