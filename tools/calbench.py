@@ -290,6 +290,42 @@ def offsets(points: list) -> dict:
             "quiet_a": a_q, "quiet_b": b_q, "held_a": a_h, "held_b": b_h}
 
 
+DECISION_MARGIN = 0.1  # LSB: the settling left at a decision (the ferdub architecture, section 3)
+
+
+def under_null(resid_mv: float, gates: dict, shift_mv: float = 0.0, margin: float = DECISION_MARGIN) -> dict:
+    """The codes that a floored search can end on around a port's null, and the worst residual.
+
+    resid_mv is the port's signed input-referred residual at its calibrated code c, gates its gate
+    voltage (V) at codes c + k for k = -2 to 1 in the same state, and shift_mv the port's DC move
+    from the calibration's state to the state the residual is wanted in (the restore holding).
+    The residual moves with the port's gates, code by code. A floored search ends on the highest
+    code f whose residual in the calibration's state is negative, and on f - 1 (or f + 1) too when
+    the null lies within `margin` of a step above f (or under f + 1), since a decision may be off
+    by that much. Returns the codes' offsets from c, the worst residual over them with the shift,
+    the code one under the null (f) and the step from f - 1 to f, in mV.
+    """
+    codes = sorted(gates)
+    if codes != [-2, -1, 0, 1]:
+        raise MeasureError(f"gate voltages at codes c{codes} where c - 2 to c + 1 are needed")
+    volts = [gates[k] for k in codes]
+    if any(high <= low for low, high in zip(volts, volts[1:])):
+        raise MeasureError(f"port gates {', '.join(f'{v:.6g}' for v in volts)} V do not rise with the code")
+    residual = {k: resid_mv + 1e3 * (gates[k] - gates[0]) for k in codes}
+    floor = max((k for k in codes if residual[k] < 0), default=None)
+    if floor is None or floor == 1 or floor == -2:
+        raise MeasureError("the null lies more than a code from the calibrated code (residuals "
+                           + ", ".join(f"{residual[k]:.3f}" for k in codes) + " mV at c - 2 to c + 1)")
+    ends = [floor]
+    if residual[floor] > -margin * (residual[floor] - residual[floor - 1]):
+        ends.append(floor - 1)
+    if residual[floor + 1] < margin * (residual[floor + 1] - residual[floor]):
+        ends.append(floor + 1)
+    worst = max(ends, key=lambda k: abs(residual[k] + shift_mv))
+    return {"ends": sorted(ends), "worst_mv": residual[worst] + shift_mv, "worst_code": worst, "floor": floor,
+            "step_mv": residual[floor] - residual[floor - 1]}
+
+
 def port_offsets(env: Env, ca: int, cb: int) -> dict:
     """Input-referred offsets of both ports at codes ca, cb, with the gains used, in mV."""
     return offsets(dc_cases(env, offset_cases(ca, cb)))
@@ -312,18 +348,42 @@ def sup_db(rf: dict) -> float:
 def hold(env: Env) -> dict:
     """Calibration with the tone running through it, as in use, against one with it held; then, at
     the codes found with the tone running, each port's residual (as resid takes it) and the
-    suppression with the tone on (the design review, S2)."""
+    suppression with the tone on (the design review, S2).
+
+    Each port's residual is also given with the DC restore holding at its learned code (HOLD and
+    CAL low, tone off): the calibration state's residual plus the port's DC move between the two
+    states. And since which side of a null a floored search lands on turns on tens of microvolts,
+    each port's worst residual over the codes it can end on (under_null: at least the code one
+    under the null), the other port at its calibrated code and the restore holding. The restore's
+    move is taken at the calibrated codes; it learns SP - SN at whatever trim A's code is.
+    """
     quiet = calibrate(env, "hold_quiet", tone=False)
     running = calibrate(env, "hold_tone", tone=True)
-    ca, cb = running["code_a"], running["code_b"]
-    points, waves = core_runs(env, "hold_core", cases=offset_cases(ca, cb), carriers=[("hold_rf", ca, cb, False, running["code_r"])])
-    at_codes = offsets(points)
+    ca, cb, cr = running["code_a"], running["code_b"], running["code_r"]
+    if not (2 <= ca < 63 and 2 <= cb < 63):
+        raise MeasureError(f"codes {ca}, {cb} too near the end of the range to try the codes under the null")
+    states = [dict(ca=ca, cb=cb, step=None), dict(ca=ca, cb=cb, step=None, hold=False, cal=False, cr=cr, on=True),
+              dict(ca=ca - 1, cb=cb, step="sbp"), dict(ca=ca - 2, cb=cb, step="sbp"),
+              dict(ca=ca, cb=cb - 1, step="sap"), dict(ca=ca, cb=cb - 2, step="sap")]
+    points, waves = core_runs(env, "hold_core", cases=offset_cases(ca, cb) + states,
+                              carriers=[("hold_rf", ca, cb, False, cr)])
+    at_codes = offsets(points[:8])
+    (_, a_cal, b_cal), (_, a_held, b_held), (_, a_m1, _), (_, a_m2, _), (_, _, b_m1), (_, _, b_m2) = points[8:]
     carrier = rf_figures(*waves["hold_rf"])
-    return {"hold_code_diff": max(abs(quiet["code_a"] - ca), abs(quiet["code_b"] - cb)),
-            "code_a_quiet": quiet["code_a"], "code_b_quiet": quiet["code_b"], "code_a_tone": ca, "code_b_tone": cb,
-            "code_r_quiet": quiet["code_r"], "code_r_tone": running["code_r"],
-            "sat_tone": running["sat"], "resid_a_mv": abs(at_codes["a_mv"]), "resid_b_mv": abs(at_codes["b_mv"]),
-            "sup_db": sup_db(carrier), "h2_mvpp": 2e3 * carrier["h2"]}
+    figures = {"hold_code_diff": max(abs(quiet["code_a"] - ca), abs(quiet["code_b"] - cb)),
+               "code_a_quiet": quiet["code_a"], "code_b_quiet": quiet["code_b"], "code_a_tone": ca, "code_b_tone": cb,
+               "code_r_quiet": quiet["code_r"], "code_r_tone": cr, "sat_tone": running["sat"],
+               "resid_a_mv": abs(at_codes["a_mv"]), "resid_b_mv": abs(at_codes["b_mv"]),
+               "sup_db": sup_db(carrier), "h2_mvpp": 2e3 * carrier["h2"]}
+    (_, a_ap, _), (_, a_a1, _), (_, _, b_bp), (_, _, b_b1) = points[0], points[2], points[3], points[5]
+    for port, code, gates, shift in (("a", ca, (a_m2, a_m1, a_ap, a_a1), a_held - a_cal),
+                                     ("b", cb, (b_m2, b_m1, b_bp, b_b1), b_held - b_cal)):
+        resid_mv = at_codes[f"{port}_mv"]
+        ends = under_null(resid_mv, dict(zip((-2, -1, 0, 1), gates)), 1e3 * shift)
+        figures.update({f"resid_held_{port}_mv": abs(resid_mv + 1e3 * shift), f"shift_held_{port}_mv": 1e3 * shift,
+                        f"under_{port}_mv": abs(ends["worst_mv"]), f"under_{port}_code": code + ends["worst_code"],
+                        f"floor_{port}_code": code + ends["floor"], f"floor_step_{port}_mv": ends["step_mv"]})
+    return figures
 
 
 def ledger(env: Env) -> dict:
