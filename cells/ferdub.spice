@@ -31,9 +31,9 @@ xfol SP SN BP BN SB_P SB_N TB_P TB_N NB VDD VSS follower
 xgil SP SN BP BN GP GN SA_P SA_N NB VDD VSS gilbert
 xsrv GP GN OUTP OUTN CAL NB VDD VSS servo
 xbuf GP GN OUTP OUTN NB VDD VSS buffer
-xda CA5 CA4 CA3 CA2 CA1 CA0 TA_P TA_N NB VDD VSS trimdac wd=740
+xda CA5 CA4 CA3 CA2 CA1 CA0 TA_P TA_N NB VDD VSS trimdac wd=786
 * trim B's unit for RT = 300 ohm (cells/follower.spice): wd = 490 um x (RT + 1/gm) / kohm, trimmed on dac
-xdb CB5 CB4 CB3 CB2 CB1 CB0 TB_N TB_P NB VDD VSS trimdac wd=204
+xdb CB5 CB4 CB3 CB2 CB1 CB0 TB_N TB_P NB VDD VSS trimdac wd=207
 xcmp OUTP OUTN CLK CAL CMP VDD VSS comparator
 xres SP SN TA_P TA_N CAL ON CLK CR8 CR7 CR6 CR5 CR4 CR3 CR2 CR1 CR0 RQ NB VDD VSS restore
 * wire estimates: SP/SN run 60 um to the quad and the followers; BP/BN 30 um; GP/GN 30 um to the

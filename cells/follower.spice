@@ -8,7 +8,7 @@
 * lower gates, so the DAC's current I drops across RT and the follower's 1/gm (about 130 ohm):
 * span B = 63 x Iu x (RT + 1/gm). RT is res_high_po like the host's IBIAS resistor and Iu a ratio
 * of IBIAS, so the RT part holds over corners; the 1/gm part (a fifth) follows kT/q over the
-* follower current and moves the span by a few percent (24.5 to 26.4 mV over the four corners).
+* follower current and moves the span by a few percent (24.8 to 26.9 mV over the four corners).
 * RI keeps the DAC's output capacitance (about 20 fF) behind 2 kohm, off the RF node.
 * Step B: SB_P high pulls BN to VSS through a switch (RT limits the current to a few mA while
 * on); BN falls to about 0.2 V and the lower pair carries all of its tail on the
@@ -32,11 +32,11 @@ xkn XN IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=12 as=12 pd=84.8 ps=84.8
 * Gilbert cell extracted, drive B at ss_hot 1.25 GHz was 231.5 mV against 250 (the source XP
 * already 16 % down on SP, the RT pole 10 % more); at 350 ohm 247.8 mV, at 300 ohm 252.2 mV (rf,
 * extracted follower and Gilbert cell, schematic splitter). Trim B's unit is raised to keep
-* the span (wd = 204, cells/ferdub.spice): span B 24.8 to 27.2 mV over the corners (dac)
+* the span (wd = 207, cells/ferdub.spice): span B 24.8 to 26.9 mV over the corners (dac)
 xrtp XP BP VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 xrtn XN BN VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 * RI: res_high_po w=0.35 l=1, about 2 kohm, from each lower gate to the DAC's sink node; the
-* DAC's current (at most about 62 uA at wd = 204) drops 125 mV across it, which its cascodes can
+* DAC's current (at most about 61 uA at wd = 207) drops 125 mV across it, which its cascodes can
 * spare
 xrip BP TB_P VSS sky130_fd_pr__res_high_po w=0.35 l=1
 xrin BN TB_N VSS sky130_fd_pr__res_high_po w=0.35 l=1

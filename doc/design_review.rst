@@ -7,7 +7,8 @@ ferdub design review
 
 The plan was reviewed three times before the circuits it changed were built (R1 to R10 before any
 design work, S1 and S2 after the first whole circuit ran, T1 to T10 for the splitter's DC restore),
-and once more when the restore gained its ON port and the controller's search its timing (U1 to U7).
+and once more when the restore gained its ON port and the controller's search its timing (U1 to U7);
+V1 is a fault found later in the built trims.
 The table below gives each finding's failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Severity is high where a row of the ferdub specification would
 fail, medium where a project row or its margin would, and low where only the flow or the record
@@ -204,4 +205,8 @@ results table gives the figures of the last whole run.
      - The correction runs while ON is high; the restore's latch is cleared (RQ low) and its
        StrongARM idle while CAL is low.
      - ``restore``; the datasheet's calibration procedure
-
+   * - V1
+     - Trim B's MSB carry of 1.18 LSB at ss_hot left 1.09 mV one code under port B's null.
+     - high
+     - Unit-cell bits under a low-voltage cascode bias keep each step within 3 % of the LSB.
+     - ``hold`` (residual_under_a, residual_under_b); ``dac``

@@ -1414,3 +1414,43 @@ The restore's loop after these changes (`signoff sim signoff/ferdub.toml restore
 - Next: fewer devices in the restore's bias and DAC (twenty like PMOS diodes, eight in the
   balance-point replica and five in the DAC's diode, kept apart for their width bins), and a
   faster restore at ss_hot, so that the window can come earlier. Pending (ci-time).
+
+## Trim DACs: every carry heavier than the LSB at the slow corners
+- Symptom: `signoff sim signoff/ferdub.toml hold --corner ss_hot --samples 0` (schematic, no
+  mismatch, the tone running through calibration): port B's null lay 0.03 mV above code 32, and
+  the step from 31 to 32 was 0.995 mV against 0.847 mV for the steps beside it, so a pass off by
+  0.03 mV ends on 31 and leaves 1.091 mV with the DC restore holding (residual_under_b, 1 mV). A
+  DC sweep of every code of both trims in ferdub_core (scratch deck) put trim B's MSB carry at
+  1.18 LSB at ss_hot, 1.30 at ss_cold, 1.07 at tt and 0.99 at ff_cold, and the carries of bits 3
+  and 4 grew the same way.
+- Cause: two effects that the binary weights add up. The units were scaled by W, and the kit's
+  nfet_01v8 at L=1 carries 2.6, 3.9 and 4.5 % more current per um at W=16, 32 and 64 than at W=8
+  at ss_cold (1.2 to 2.2 % at tt; lone devices, scratch deck). And at ss and 1.62 V the steering
+  switches, their gates at VDD, pass no more than about 0.65 V to the cascodes' drains, while the
+  unit drains sat at the diode's 0.6 V: 33 to 70 mV across the cascodes at ss_cold, in triode,
+  so each bit's current followed its own switch and cascode.
+- Attempts, each on the lone DAC with OP and ON at 0.7 V (MSB carry at ss_hot and ss_cold, in
+  LSB): a low-voltage cascode bias alone, 1.14 and 1.19; W=8 unit cells alone, 1.05 and 1.13;
+  both, 1.02 and 1.04, with bits 0 and 1 now 1 to 2 % heavy from their narrow cascodes' lower
+  density; the same with those cascodes longer, 1.05 and 1.07, bits 3 to 5 now 1 % light from
+  their wider cascodes; every cascode of W=0.5 fingers at one density, 0.98 and 0.98 (kept).
+- Fix: each bit is one W=8 L=1 unit cell arrayed 2^k times with mult equal to m, which the kit
+  divides into the mismatch as sqrt(W L mult): 120 samples of 32 separate cells against one cell
+  with m = mult = 32 gave 0.147 and 0.145 uA sigma of 30.4 uA. The cascodes are W=0.5 L=0.5
+  fingers at 4 Iu each (bits 0 and 1 at L=2 and 1), and a low-voltage cascode bias puts MD's and
+  every unit's drain at about 0.3 V (6.25 uA over res_high_po), which leaves the cascodes 0.25 V
+  or more at ss_cold. wd went to 786 (trim A) and 207 (trim B) to keep both spans over 24 mV with
+  the least LSB. In ferdub_core every step of either trim now lies within 3 % of the others at a
+  corner, 0.77 to 0.86 mV over the four corners (the sweep and `dac`: span A 24.8 to 26.7 mV,
+  span B 24.8 to 26.9 mV). `hold` at the four corners then gave residual_under_a/b of 0.47 to
+  0.53 mV and 0.11 to 0.94 mV (0.94 mV at ss_hot, where the restore's floored search adds
+  0.07 mV), and drive B at ss_hot, 1.25 GHz, went to 252.3 mV (`rf`). The floored search still
+  ends up to a whole step under a null: at tt trim B now lands on 31 with 0.82 mV left (`hold`,
+  `ledger`), and the nominal suppression in `top` reads 42.1 dB against 51.2 dB before.
+- The start-up bench then missed its row in sample 1: `signoff sim signoff/ferdub.toml startup
+  --corner ss_cold --samples 6` gave 28.0 to 34.0 dB, two samples under 30 dB (sample 1 at
+  27.98), where the design before this change gave 25.4 to 32.9 dB, four under 30, with samples
+  1 and 2 at 32.9 and 31.7 dB. The restore's search saturates after a power-up in every sample
+  of both (the start-up note above), and where it ends turns on tens of microvolts: sample 1 now
+  ends at 0 where it ended at 511. startup_suppression stands on the pending list with
+  startup_sat.
