@@ -112,11 +112,11 @@ The specification's rows are as follows.
 | Main function at tt, 10 samples (function_typ) | >= 30 dB | 35.2 dB (sample 7); 35.2 to 54.7 dB (whole run) | met, extracted follower and Gilbert cell |
 | Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.7 dB (ss_cold sample 7); per corner worst / nominal: tt 35.2 / 51.2, ss_hot 31.6 / 37.5, ss_cold 30.7 / 38.9, ff_cold 39.3 / 52.9 (whole run); 10 of 40 were under 30 before the DC restore | met |
 | Suppression before calibration (printed) | - | 14.1 to 41.6 dB over the corners and samples (whole run) | printed |
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 238.6 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted, before the restore | met with the splitter schematic; the extracted core is pending (layout-core) |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 238.6 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted, before the restore | met with the splitter schematic; with the splitter extracted it misses at ss_hot and also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
 | Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 222.3 mVpp (ss_hot, 2.5 GHz; whole run) | met |
-| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 270.7 / 250.1 mV (ss_hot, 1.25 GHz; whole run) | met, port B with 0.08 mV to spare |
+| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 270.7 / 250.1 mV (ss_hot, 1.25 GHz; whole run) | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
 | Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold; whole run) | met |
-| Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.62 / 0.76 mV (whole run) | met |
+| Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.62 / 0.76 mV (whole run) | met in the noiseless runs; with the comparator path's noise (the datasheet, section 7) some calibrations end over 1 mV (pending, port_noise) |
 | Offset before calibration (printed), port A / port B | - | -13.7 to 9.8 / -9.2 to 8.7 mV (whole run) | printed |
 | Calibration time after enable, 25 MHz | <= 2 us | 1.56 us (whole run) | met |
 | Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.22 mA (whole run, no mismatch); 7.04 to 7.34 mA over the samples | met |

@@ -110,16 +110,16 @@ the worst over the corners and samples that the row names; the source says what 
 
 | Row | Limit | Worst (where) | Range | Source, run | State |
 |---|---|---|---|---|---|
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 238.6 mVpp (ss_hot) | 239 to 566 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp before the restore (pending, layout-core) |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 238.6 mVpp (ss_hot) | 239 to 566 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp at ss_hot before the restore, and it misses also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
 | Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 222.3 mVpp (ss_hot, 2.5 GHz) | 222 to 755 | transistors; whole run, `rf` | met |
 | Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.7 dB (ss_cold sample 7) | 30.7 to 64.8 | transistors, the DC restore holding; whole run, `top` | met |
 | Main function at tt, 10 samples | >= 30 dB | 35.2 dB (sample 7) | 35.2 to 54.7 | transistors; whole run, `top` | met |
 | Suppression before calibration (printed) | - | 14.1 dB (ss_hot) | 14.1 to 41.6 | transistors; whole run, `top` | printed |
-| Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.76 mV | 0.02 to 0.62 / 0.04 to 0.76 | transistors; whole run, `resid` | met (noise not included: section 7) |
+| Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.76 mV | 0.02 to 0.62 / 0.04 to 0.76 | transistors; whole run, `resid` | met in the noiseless runs; with the comparator path's noise (section 7) some calibrations end over 1 mV (pending, port_noise) |
 | Calibration time, 25 MHz | <= 2 us | 1.56 us | 1.56 at every corner | transistors and the controller; whole run, `top` | met |
 | Supply current at tt, carrier running | <= 7.5 mA | 7.22 mA | | transistors; whole run, `top` | met |
 | Model against transistors on suppression, tt, 5 samples | within 3 dB | 23.4 dB (sample 1) | 0.05 to 23.4 | model and transistors, the restore's correction off; whole run, `model` | missed: 2 of 5 within 3 dB (pending; section 8) |
-| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 270.7 / 250.1 mV (ss_hot, 1.25 GHz) | 271 to 503 / 250 to 486 | transistors; whole run, `rf` | met |
+| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 270.7 / 250.1 mV (ss_hot, 1.25 GHz) | 271 to 503 / 250 to 486 | transistors; whole run, `rf` | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
 | Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold) | 26.4 to 27.8 / 24.8 to 27.2 | transistors; whole run, `dac` | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold) | 89.5 to 97.1 | transistors; whole run, `stab` | met |
 | Controller bench failures | 0 | 0 of 10036 checks | | Icarus; `sar` | met |
@@ -185,7 +185,8 @@ clocked comparator or of the mixing carrier.
 The port-referred figure is 18 times the 30 uV that the residual budget holds for noise (the
 ferdub architecture, section 4): 89 % of it comes from the splitter's up-shift sources, flat to
 about 13 MHz, below the comparator filter's corner. It spreads the calibrated offsets, which the
-noiseless transient benches do not show; it is open (pending, port_noise). The DC restore's
+noiseless transient benches do not show. It is most of a trim step at every decision, so once it
+is counted some calibrations end over 1 mV (pending, port_noise). The DC restore's
 decision noise is twenty times the plan's 0.03 mV and is not broken down by source yet (pending,
 restore).
 
