@@ -86,7 +86,7 @@ machine's 8 cores.
 | `make crossings` | each block's shortest bench at the crossings outside the four corners (benches/crossings.toml) | 138 s; exits 2 because rows miss at some crossings (design notes) |
 | `make weights` | the `weights` bench at tt and ss_hot with no mismatch: each offset source's weight at each port with the tone held and running (outside CI; the design notes give its table) | 191 s |
 | `make test` | the pytest cases of the measurement code | 3 s |
-| `make signoff` | `signoff run signoff/ferdub.toml`: every bench of the sign-off | 2261 s in the whole run (below) |
+| `make signoff` | `signoff run signoff/ferdub.toml`: every bench of the sign-off | 2009 s in the whole run (below) |
 | `make plots` | the datasheet's plots from the last whole run; runs `make signoff` first when there is none | 2 s after a whole run |
 
 `.ci/run` runs the install, the build, the tests, `make layout` and `make signoff` on a fresh
@@ -101,7 +101,7 @@ block, the DC restore included, **schematic** with estimated wire loads; the beh
 (model/ferdub.va) fitted from them at each corner. Corners: tt; ss 1.62 V 85 C; ss 1.62 V -20 C;
 ff 1.98 V -20 C. The datasheet (docs/datasheet.md) gives every row with its source. Every figure
 in the tables below comes from one run, the *whole run*: `.ci/run` in a fresh clone of commit
-02265e8 with an empty HOME (every bench of `signoff run signoff/ferdub.toml` at every corner, the
+cbc6866 with an empty HOME (every bench of `signoff run signoff/ferdub.toml` at every corner, the
 rows' mismatch samples, the model, the controller's bench and flow, the noise estimate); its
 verdict, time and each bench's run minutes are given below the tables.
 
@@ -109,19 +109,19 @@ The specification's rows are as follows.
 
 | Row (the ferdub specification, section 4) | Limit | Figure (worst, where; run) | State |
 |---|---|---|---|
-| Main function at tt, 10 samples (function_typ) | >= 30 dB | 35.2 dB (sample 7); 35.2 to 54.7 dB (whole run) | met, extracted follower and Gilbert cell |
-| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.7 dB (ss_cold sample 7); per corner worst / nominal: tt 35.2 / 51.2, ss_hot 31.6 / 37.5, ss_cold 30.7 / 38.9, ff_cold 39.3 / 52.9 (whole run); 10 of 40 were under 30 before the DC restore | met |
-| Suppression before calibration (printed) | - | 14.1 to 41.6 dB over the corners and samples (whole run) | printed |
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 238.6 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted, before the restore | met with the splitter schematic; with the splitter extracted it misses at ss_hot and also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
-| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 222.3 mVpp (ss_hot, 2.5 GHz; whole run) | met |
-| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 270.7 / 250.1 mV (ss_hot, 1.25 GHz; whole run) | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
-| Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold; whole run) | met |
-| Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.62 / 0.76 mV (whole run) | met in the noiseless runs; with the comparator path's noise (the datasheet, section 7) some calibrations end over 1 mV (pending, port_noise) |
-| Offset before calibration (printed), port A / port B | - | -13.7 to 9.8 / -9.2 to 8.7 mV (whole run) | printed |
+| Main function at tt, 10 samples (function_typ) | >= 30 dB | 37.0 dB (sample 7); 37.0 to 63.0 dB (whole run) | met, extracted follower and Gilbert cell |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.8 dB (ss_cold sample 6); per corner worst / nominal: tt 37.0 / 42.1, ss_hot 32.4 / 36.7, ss_cold 30.8 / 37.5, ff_cold 39.4 / 52.4 (whole run); 10 of 40 were under 30 before the DC restore | met |
+| Suppression before calibration (printed) | - | 14.2 to 43.5 dB over the corners and samples (whole run) | printed |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 240.3 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted, before the restore | met with the splitter schematic; with the splitter extracted it misses at ss_hot and also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
+| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 223.8 mVpp (ss_hot, 2.5 GHz; whole run) | met |
+| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 270.8 / 252.3 mV (ss_hot, 1.25 GHz; whole run) | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
+| Trim span, port A / port B | >= 24 mV | 24.8 (ss_hot) / 24.8 mV (ss_cold); every step of either trim 0.77 to 0.86 mV over the corners (whole run and `signoff sim` of a step sweep) | met |
+| Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.62 / 0.45 mV (whole run) | met in the noiseless runs; with the comparator path's noise (the datasheet, section 7) some calibrations end over 1 mV (pending, port_noise) |
+| Offset before calibration (printed), port A / port B | - | -13.6 to 9.7 / -9.1 to 8.7 mV (whole run) | printed |
 | Calibration time after enable, 25 MHz | <= 2 us | 1.56 us (whole run) | met |
-| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.22 mA (whole run, no mismatch); 7.04 to 7.34 mA over the samples | met |
+| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.23 mA (whole run, no mismatch); 7.06 to 7.36 mA over the samples | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold; whole run) | met |
-| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 23.4 dB (sample 1); 2 of 5 within; 0.5 to 2.1 dB at the four corners with no mismatch (whole run); the model bench runs the core with the restore's correction off | pending |
+| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 11.0 dB (sample 1); 2 of 5 within; 0.4 to 1.6 dB at the four corners with no mismatch (whole run); the model bench runs the core with the restore's correction off | pending |
 | Controller's self-checking bench (logic_bench) | 0 failures | 0 of 10036 checks (whole run) | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 in 50 looks at 29 bits (whole run) | met |
 | Controller through the stock flow: violations (logic_route) | 0 | 0 (whole run) | met |
@@ -134,27 +134,29 @@ says which finding each answers), are as follows.
 |---|---|---|---|
 | Output DC against the carrier, 0.8 to 1.25 GHz in (output_crosses_zero) | <= 0.3 | 0.044 (ss_hot, 0.8 GHz; whole run) | met |
 | Output DC servo's phase margin (servo_stability) | >= 45 deg | 57.6 deg (ss_cold; whole run) | met |
-| DC restore's phase margin after calibration (restore_stability) | >= 45 deg | 53.1 deg (ff_cold); loop gain at DC 182 (ss_hot) to 581, against 200 printed (whole run) | met |
+| DC restore's phase margin after calibration (restore_stability) | >= 45 deg | 53.1 deg (ff_cold); loop gain at DC 184 (ss_hot) to 582, against 200 printed (whole run) | met |
 | DC restore's held against learned zero, tone off (restore_zero) | within 0.05 mV | 0.0005 mV (ff_cold; whole run) | met |
-| DC restore's settling within 0.05 mV after the tone starts (restore_settle, printed) | 150 ns | 110 to 202 ns, over 400 ns at ss_hot (whole run) | printed |
+| DC restore's settling within 0.05 mV after the tone starts (restore_settle, printed) | 150 ns | 110 to 203 ns, over 400 ns at ss_hot (whole run) | printed |
 | DC restore's decision noise referred to SP - SN, estimate (restore_decision_noise, printed) | 30 uV | 598 to 715 uV rms (whole run) | printed |
 | Controller and comparator around a bench model (controller_code_a/b/r) | 22, 40, 225 | 22, 40 and 225 at the four corners (whole run) | met |
-| Tone at each port while HOLD is high (hold_leak_a/b) | <= 1 % | 0.74 / 0.76 % (ss_hot; whole run) | met |
+| Tone at each port while HOLD is high (hold_leak_a/b) | <= 1 % | 0.74 / 0.75 % (ss_hot; whole run) | met |
 | Codes with the tone running through calibration against held (hold_codes) | <= 1 | 0 at all four corners (whole run) | met |
-| Residual at the tone-running codes (hold_residual_a/b) | <= 1 mV | 0.61 / 0.10 mV (ss_cold) (whole run) | met |
-| Suppression at the tone-running codes, the restore holding (hold_suppression) | >= 30 dB | 37.1 dB (ss_hot); tt 50.6, ss_cold 38.7, ff_cold 56.0 dB (whole run) | met |
-| Nominal suppression after calibration, the restore holding (nominal_suppression) | >= 40 dB | 37.1 dB (ss_hot); 50.6 tt, 38.7 ss_cold, 56.0 ff_cold (whole run) | pending |
-| Leakage other than offsets, the restore holding (nonoffset_leakage) | <= -45 dBc | -36.0 dBc (ss_cold); -39.9 ss_hot, -45.8 tt, -48.1 ff_cold (whole run) | pending |
-| Each port's DC shift with the tone on, the restore off (tone_shift_a/b, printed) | 0.3 mV | 2.59 / 2.66 mV (ss_hot; whole run) | printed |
-| Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 / -50.1 dBc (ss_cold; whole run) | printed |
-| From power-up, ss_cold, 2 samples: suppression, calibration time (startup_suppression, startup_cal_time) | >= 30 dB, <= 2 us | 31.7 dB (sample 2), 1.54 us (whole run) | met |
+| Residual at the tone-running codes (hold_residual_a/b) | <= 1 mV | 0.51 (ss_cold) / 0.82 mV (tt) (whole run) | met |
+| The same with the DC restore holding (hold_residual_held_a/b) | <= 1 mV | 0.53 (ss_hot) / 0.87 mV (tt) (whole run) | met |
+| Worst residual over the codes a floored search can end on, a decision off by up to 0.1 LSB, the restore holding (residual_under_a/b) | <= 1 mV | 0.53 (ss_hot) / 0.94 mV (ss_hot) (whole run); port B 1.09 mV at ss_hot before the trims' unit cells (`signoff sim` of hold) | met |
+| Suppression at the tone-running codes, the restore holding (hold_suppression) | >= 30 dB | 36.5 dB (ss_hot); tt 42.2, ss_cold 37.0, ff_cold 54.7 dB (whole run) | met |
+| Nominal suppression after calibration, the restore holding (nominal_suppression) | >= 40 dB | 36.5 dB (ss_hot); 42.2 tt, 37.0 ss_cold, 54.7 ff_cold (whole run) | pending |
+| Leakage other than offsets, the restore holding (nonoffset_leakage) | <= -45 dBc | -36.5 dBc (ss_cold); -39.8 ss_hot, -48.0 tt, -48.3 ff_cold (whole run) | pending |
+| Each port's DC shift with the tone on, the restore off (tone_shift_a/b, printed) | 0.3 mV | 2.61 / 2.67 mV (ss_hot; whole run) | printed |
+| Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 (ss_cold) / -49.4 dBc (ss_hot) (whole run) | printed |
+| From power-up, ss_cold, 2 samples: suppression, calibration time (startup_suppression, startup_cal_time) | >= 30 dB, <= 2 us | 28.0 dB (sample 1), 1.54 us (whole run); over six samples 28.0 to 34.0 dB, two under 30, and 25.4 to 32.9 dB, four under 30, before the trims' unit cells (`signoff sim`) | suppression pending with startup_sat; time met |
 | From power-up: SAT low after calibration (startup_sat) | 0 | 1 in both samples: the restore's search saturates (whole run) | pending |
 | Tails' headroom with the tone running (tail_headroom) | >= 50 mV | -119.1 mV (ss_cold, the lower pair's tails; whole run) | pending |
 | Stepped-off lower-pair device's current (step_b_split) | <= 1000 ppm | 72 ppm (ss_hot; whole run) | met |
 | Comparator filter's loss at 1.22 GHz (cmp_filter_db) | >= 50 dB | 41.1 dB (ff_cold; whole run) | pending |
 | Comparator filter's settling at ss_cold (cmp_filter_settle) | <= 0.1 LSB | 0.049 LSB (whole run) | met |
-| The model's second harmonic at 2.44 GHz, fitted at the corner, codes-32 offsets (model_h2, `modelfit`) | >= 200 mVpp | 231.6 mVpp (ss_hot; whole run) | met |
-| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 2.14 dB (ff_cold), 0.24 % (tt) (whole run) | printed |
+| The model's second harmonic at 2.44 GHz, fitted at the corner, codes-32 offsets (model_h2, `modelfit`) | >= 200 mVpp | 233.4 mVpp (ss_hot; whole run) | met |
+| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 1.62 dB (ff_cold), 0.24 % (ss_hot) (whole run) | printed |
 | Noise at the comparator referred to port A, estimate from .noise (port_noise) | <= 30 uV | 585 uV rms (ss_cold; whole run) | pending: the splitter's up-shift sources (design notes) |
 
 The drawn core (`make layout`, about a minute: each block's `signoff run signoff/NAME.toml`, the
@@ -169,37 +171,37 @@ Magic's full rules, and LVS matched:
 | splitter | 18614 um2 | 1341 fF | DC gain 2.9 (>= 1.5); gain at 1.22 GHz, outputs unloaded, 1.8 (printed) |
 
 Planted faults, each caught in the whole run: `tests/faults/trim_msb_half.patch` (the trim DAC's
-bit 5 at half weight) by `dac` (span A 19.7 mV at worst); `tests/faults/follower_body_open.patch`
+bit 5 at half weight) by `dac` (span A 18.5 mV at worst); `tests/faults/follower_body_open.patch`
 (the followers' body taps on the wrong net) by LVS in `signoff/follower.toml`;
 `tests/faults/buffer_load_half.patch` (the buffer's loads at half their length) by model_h2 on
-`modelfit` (153.1 mVpp at ss_hot; 231.5 mVpp at tt, still over); and
+`modelfit` (154.2 mVpp at ss_hot; 231.8 mVpp at tt, still over); and
 `tests/faults/sar_minus_not_inverted.patch` (pass B- left plain) by `sar` (154 failures).
 
-The whole run (commit 02265e8): `.ci/run` in a fresh clone with an empty HOME (install, `make
-rtl`, `make va`, 55 pytest cases passed, `make layout` with the three drawn blocks' sign-offs,
-then `make signoff`) exited 0 in 2321 s on 8 cores: `make layout` 54 s (follower, gilbert and
-splitter SIGNOFF PASS), `signoff/ferdub.toml` SIGNOFF OPEN in 2261 s (spec 36 of 43 items in
-2136 s, every miss on `signoff/pending`; the three planted faults caught in 122 s). The
-30-minute aim is missed again (pending, ci-time): the DC restore's devices raise the cost of every
-run that holds ferdub_core, and `top` now reads its spectrum 352 ns after the tone restarts. The
-run minutes of each bench, eight runs side by side with one ngspice thread each, as
+The whole run (commit cbc6866): `.ci/run` in a fresh clone with an empty HOME (install, `make
+rtl`, `make va`, 64 pytest cases passed, `make layout` with the three drawn blocks' sign-offs,
+then `make signoff`) exited 0 in 2063 s on 8 cores: `make layout` 50 s (follower, gilbert and
+splitter SIGNOFF PASS), `signoff/ferdub.toml` SIGNOFF OPEN in 2009 s (spec 39 of 47 items in
+1895 s, every miss on `signoff/pending`; the three planted faults caught in 113 s). The
+30-minute aim is still missed (pending, ci-time): the DC restore's devices raise the cost of every
+run that holds ferdub_core, and `top` reads its spectrum 352 ns after the tone restarts. The run
+minutes of each bench, eight runs side by side with one ngspice thread each, as
 `tools/runtimes.py` prints them in CI, are as follows.
 
 | Bench | Runs | Median minutes a run | Run minutes in all |
 |---|---|---|---|
-| top | 44 | 3.44 | 148.7 |
-| model | 9 | 3.38 | 28.1 |
-| hold | 4 | 6.65 | 26.3 |
-| resid | 10 | 1.56 | 16.1 |
-| ledger | 4 | 3.25 | 12.6 |
-| restore | 4 | 3.12 | 12.5 |
-| rf | 16 | 0.54 | 8.8 |
-| startup | 2 | 3.38 | 6.8 |
-| modelfit | 4 | 1.01 | 4.0 |
-| flow (two cores) | 1 | 2.15 | 2.2 |
-| the ten others | 38 | 0.00 to 0.52 | 7.0 |
-| all the rows | 135 | - | 273.1 |
+| top | 44 | 3.02 | 133.0 |
+| hold | 4 | 6.64 | 26.7 |
+| model | 9 | 2.88 | 24.3 |
+| ledger | 4 | 3.28 | 13.0 |
+| resid | 10 | 1.09 | 10.8 |
+| restore | 4 | 2.52 | 10.2 |
+| rf | 16 | 0.44 | 6.7 |
+| startup | 2 | 2.90 | 5.8 |
+| modelfit | 4 | 1.01 | 3.9 |
+| flow (two cores) | 1 | 1.88 | 1.9 |
+| the ten others | 37 | 0.00 to 0.63 | 7.4 |
+| all the rows | 135 | - | 243.7 |
 | planted faults (modelfit, dac, sar) | 9 | - | 4.7 |
 
-The whole run before the DC restore (commit 67bd03f) took 942 s and 106.7 run minutes, with every
-figure equal to that of the run of commit 4842585 (3107 s on a slower host).
+The whole run of commit 02265e8, before the trims' unit cells, took 2321 s and 273.1 run minutes;
+the one before the DC restore (commit 67bd03f) took 942 s and 106.7 run minutes.

@@ -6,7 +6,7 @@ and several rows of the ferdub specification are not met yet (section 9 and `sig
 
 Every figure names the run that made it and what was simulated:
 
-- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit 02265e8,
+- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit cbc6866,
   which also holds the model, noise and controller benches), ngspice 45, the kit's models at the
   four corners of section 3, with the specification's mismatch samples (fixed seeds 1 to 10). The
   follower and the Gilbert cell are simulated from their **extracted** layouts (C only), every
@@ -110,28 +110,36 @@ the worst over the corners and samples that the row names; the source says what 
 
 | Row | Limit | Worst (where) | Range | Source, run | State |
 |---|---|---|---|---|---|
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 238.6 mVpp (ss_hot) | 239 to 566 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp at ss_hot before the restore, and it misses also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
-| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 222.3 mVpp (ss_hot, 2.5 GHz) | 222 to 755 | transistors; whole run, `rf` | met |
-| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.7 dB (ss_cold sample 7) | 30.7 to 64.8 | transistors, the DC restore holding; whole run, `top` | met |
-| Main function at tt, 10 samples | >= 30 dB | 35.2 dB (sample 7) | 35.2 to 54.7 | transistors; whole run, `top` | met |
-| Suppression before calibration (printed) | - | 14.1 dB (ss_hot) | 14.1 to 41.6 | transistors; whole run, `top` | printed |
-| Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.76 mV | 0.02 to 0.62 / 0.04 to 0.76 | transistors; whole run, `resid` | met in the noiseless runs; with the comparator path's noise (section 7) some calibrations end over 1 mV (pending, port_noise) |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 240.3 mVpp (ss_hot) | 240 to 566 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp at ss_hot before the restore, and it misses also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
+| Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 223.8 mVpp (ss_hot, 2.5 GHz) | 224 to 756 | transistors; whole run, `rf` | met |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.8 dB (ss_cold sample 6) | 30.8 to 63.0 | transistors, the DC restore holding; whole run, `top` | met |
+| Main function at tt, 10 samples | >= 30 dB | 37.0 dB (sample 7) | 37.0 to 63.0 | transistors; whole run, `top` | met |
+| Suppression before calibration (printed) | - | 14.2 dB (ss_hot) | 14.2 to 43.5 | transistors; whole run, `top` | printed |
+| Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.45 mV | 0.05 to 0.62 / 0.02 to 0.45 | transistors; whole run, `resid` | met in the noiseless runs; with the comparator path's noise (section 7) some calibrations end over 1 mV (pending, port_noise) |
 | Calibration time, 25 MHz | <= 2 us | 1.56 us | 1.56 at every corner | transistors and the controller; whole run, `top` | met |
-| Supply current at tt, carrier running | <= 7.5 mA | 7.22 mA | | transistors; whole run, `top` | met |
-| Model against transistors on suppression, tt, 5 samples | within 3 dB | 23.4 dB (sample 1) | 0.05 to 23.4 | model and transistors, the restore's correction off; whole run, `model` | missed: 2 of 5 within 3 dB (pending; section 8) |
-| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 270.7 / 250.1 mV (ss_hot, 1.25 GHz) | 271 to 503 / 250 to 486 | transistors; whole run, `rf` | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
-| Trim span, port A / port B | >= 24 mV | 26.4 (tt) / 24.8 mV (ss_cold) | 26.4 to 27.8 / 24.8 to 27.2 | transistors; whole run, `dac` | met |
+| Supply current at tt, carrier running | <= 7.5 mA | 7.23 mA | | transistors; whole run, `top` | met |
+| Model against transistors on suppression, tt, 5 samples | within 3 dB | 11.0 dB (sample 1) | 0.23 to 11.0 | model and transistors, the restore's correction off; whole run, `model` | missed: 2 of 5 within 3 dB (pending; section 8) |
+| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 270.8 / 252.3 mV (ss_hot, 1.25 GHz) | 271 to 502 / 252 to 486 | transistors; whole run, `rf` | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
+| Trim span, port A / port B | >= 24 mV | 24.8 (ss_hot) / 24.8 mV (ss_cold) | 24.8 to 26.7 / 24.8 to 26.9 | transistors; whole run, `dac` | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold) | 89.5 to 97.1 | transistors; whole run, `stab` | met |
 | Controller bench failures | 0 | 0 of 10036 checks | | Icarus; `sar` | met |
 | Unknown outputs after reset | 0 | 0 (50 looks at 29 bits) | | Icarus; `sar` | met |
 | Controller routing and DRC violations | 0 | 0 | | stock OpenROAD flow, sky130hd; `flow` | met |
 | Worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 1.474 ns (slow) / 0.106 ns (fast) | | OpenSTA on the routed controller; `flow` | met |
-| Stretch: suppression after calibration | 40 dB | 30.7 dB | | as above | not reached |
-| Stretch: second harmonic at 2.44 GHz | 300 mVpp | 238.6 mVpp (ss_hot) | | as above | not reached at ss_hot |
+| Stretch: suppression after calibration | 40 dB | 30.8 dB | | as above | not reached |
+| Stretch: second harmonic at 2.44 GHz | 300 mVpp | 240.3 mVpp (ss_hot) | | as above | not reached at ss_hot |
 
 Offsets, input-referred at each port, 10 samples at tt (whole run, `resid`): before calibration
--13.7 to 9.8 mV (port A) and -9.2 to 8.7 mV (port B), median magnitude 6.4 and 7.3 mV; after
-calibration 0.02 to 0.62 mV and 0.04 to 0.76 mV, median 0.24 and 0.34 mV.
+-13.6 to 9.7 mV (port A) and -9.1 to 8.7 mV (port B), median magnitude 5.3 and 6.5 mV; after
+calibration 0.05 to 0.62 mV and 0.02 to 0.45 mV, median 0.12 and 0.20 mV.
+
+Every step of either trim lies within 3 % of the others at a corner, 0.77 to 0.86 mV over the four
+corners, so a floored search ends at most one such step under a port's null. The project's rows
+hold each port's residual at every corner with no mismatch, after a calibration with the tone
+running through it (whole run, `hold`): with the DC restore holding at its learned code it is
+0.53 mV at most at port A and 0.87 mV at port B (tt), and over the codes that a search whose
+decisions are off by up to 0.1 LSB can end on, 0.53 and 0.94 mV (port B at ss_hot, one code
+under its null).
 
 Suppression, each corner and sample, before and after calibration (whole run, `top`):
 
@@ -140,15 +148,15 @@ Suppression, each corner and sample, before and after calibration (whole run, `t
 The splitter's first stage rectifies the single-ended tone into a DC shift at both ports (0.25
 to 2.5 mV a port over the corners with the restore's correction off, 2.5 mV at ss_hot), which a
 calibration with the input held cannot see (`holdleak`). With the DC restore holding SP - SN, what
-is left of it at the ports is 0.18 and 0.22 mV at ss_hot (`ledger`), and every sample passes
-30 dB. The worst sample at tt, ss_hot and ss_cold is sample 7, where port A's HD2, the splitter's
-even-order product, is the largest; port A's HD2 (-41.4 dBc at ss_cold, codes 32) now sets the
-nominal suppression at ss_hot and ss_cold (37.1 and 38.7 dB against the project's 40 dB).
+is left of it at the ports is 0.16 and 0.19 mV at ss_hot (`ledger`), and every sample passes
+30 dB. The worst sample at tt and ss_hot is sample 7, where port A's HD2, the splitter's
+even-order product, is the largest, and at ss_cold sample 6 (30.8 dB), with sample 7 next; port A's HD2 (-41.4 dBc at ss_cold, codes 32) now sets the
+nominal suppression at ss_hot and ss_cold (36.5 and 37.0 dB against the project's 40 dB).
 
 ## 6. Supply current and area
 
-Supply current at tt with the carrier running after calibration: 7.22 mA, the VDD pin and IBIAS
-(whole run, `top`, transistors); 7.04 to 7.34 mA over the 10 samples. The DC restore draws 41 to
+Supply current at tt with the carrier running after calibration: 7.23 mA, the VDD pin and IBIAS
+(whole run, `top`, transistors); 7.06 to 7.36 mA over the 10 samples. The DC restore draws 41 to
 64 uA of it over the corners (`restore` bench, schematic).
 
 | Block | Area | Source |
@@ -177,10 +185,10 @@ clocked comparator or of the mixing carrier.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Noise at the StrongARM's gates during calibration, 1 kHz to 100 GHz (uV rms) | 1226 | 1007 | 1337 | 1389 |
-| The same referred to port A (uV rms) | 540 | 577 | 585 | 535 |
+| Noise at the StrongARM's gates during calibration, 1 kHz to 100 GHz (uV rms) | 1224 | 1006 | 1336 | 1387 |
+| The same referred to port A (uV rms) | 540 | 577 | 585 | 534 |
 | Output noise density at 2.44 GHz, quiescent point, CAL low (nV/rtHz) | 13.0 | 13.6 | 13.8 | 12.0 |
-| DC restore's decision noise referred to SP - SN, pass B+ (uV rms) | 645 | 715 | 634 | 598 |
+| DC restore's decision noise referred to SP - SN, pass B+ (uV rms) | 645 | 715 | 634 | 597 |
 
 The port-referred figure is 18 times the 30 uV that the residual budget holds for noise (the
 ferdub architecture, section 4): 89 % of it comes from the splitter's up-shift sources, flat to
@@ -246,10 +254,11 @@ the failures and the runs.
 
 ## 9. Open items
 
-Every row not met and every part not built stands in `signoff/pending` with its best figure:
-the nominal suppression and the non-offset leakage budget at ss_hot and ss_cold, the restore's
-start-up (its search saturates after a power-up, startup_sat), its settling, decision noise and
-rounding, the tails' headroom, the comparator filter's loss at ff_cold, the noise estimate, the
-model's agreement over mismatch (the model has no restore), the drawn splitter in the whole
-circuit's benches, and CI's length. Not drawn yet: the buffer, the servo, the trim DACs, the
-comparator and the bias, and the wiring between the blocks (estimated loads stand in).
+Every row not met and every part not built stands in `signoff/pending` with its best figure: the
+nominal suppression and the non-offset leakage budget at ss_hot and ss_cold, the restore's start-up
+(its search saturates after a power-up, startup_sat, and the start-up suppression follows where it
+ends), its settling, decision noise and rounding, the tails' headroom, the comparator filter's loss
+at ff_cold, the noise estimate, the model's agreement over mismatch (the model has no restore), the
+drawn splitter in the whole circuit's benches, and CI's length. Not drawn yet: the buffer, the
+servo, the trim DACs, the comparator and the bias, and the wiring between the blocks (estimated
+loads stand in).
