@@ -1,11 +1,8 @@
 * -------------------------------------------------------------------------------------------------
 * trimdac  6-bit binary current-steering trim sink
 * -------------------------------------------------------------------------------------------------
-* Bit k's current goes to OP when Dk is 1 and to ON when Dk is 0: code 63 puts all 63 units on OP,
-* code 0 all on ON, and code 32 sits one unit above mid-scale. Iu = 25 uA x 8 / wd (um), so
-* span = 63 x Iu x R with R what the current drops across, a ratio of like resistors since IBIAS
-* is a V/R current. wd sets the unit; keep 108 <= wd <= 1000.
 .subckt trimdac D5 D4 D3 D2 D1 D0 OP ON IB VDD VSS wd=310
+* Iu = 25 uA x 8 / wd (um), for 108 <= wd <= 1000. Code 32 sits one unit above mid-scale.
 
 * ---- reference: 50 uA from IB, halved by a pfet mirror
 * MR: W=10 L=1 on IB, the bias diode's twin (same width bin and threshold term)
