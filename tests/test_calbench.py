@@ -1,4 +1,5 @@
-"""Tests of the calibration benches' own arithmetic: the codes a floored search can end on."""
+"""Tests of the calibration benches' own arithmetic: the codes a floored search can end on, and
+a trim's largest step at the carries near mid-scale."""
 import sys
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from calbench import under_null  # noqa: E402
+from calbench import CARRIES, largest_step, under_null  # noqa: E402
 from ferdub_meas import MeasureError  # noqa: E402
 
 
@@ -77,3 +78,36 @@ def test_null_more_than_a_code_away_fails():
         under_null(2.0, gates(0.86, 0.86, 0.86))     # c - 2 still over the null
     with pytest.raises(MeasureError):
         under_null(-1.5, gates(0.86, 0.86, 0.86))    # c + 1 still under it
+
+
+def carry_gates(steps_mv, at=0.8):
+    """Gate voltages at codes c - 1 and c for each carry c in CARRIES, from each carry's step in mV."""
+    volts = []
+    for k, step in enumerate(steps_mv):
+        low = at + 0.01 * k
+        volts += [low, low + 1e-3 * step]
+    return volts
+
+
+def test_largest_step_is_the_msb_carry():
+    found = largest_step(carry_gates([0.86, 0.84, 1.19, 0.85, 0.86]))
+    assert found["carry"] == 32
+    assert found["step_mv"] == pytest.approx(1.19, abs=1e-9)
+    assert found["msb_mv"] == pytest.approx(1.19, abs=1e-9)
+
+
+def test_largest_step_elsewhere_keeps_the_msb_figure():
+    found = largest_step(carry_gates([0.93, 0.84, 0.80, 0.85, 0.86]))
+    assert found["carry"] == CARRIES[0]
+    assert found["step_mv"] == pytest.approx(0.93, abs=1e-9)
+    assert found["msb_mv"] == pytest.approx(0.80, abs=1e-9)
+
+
+def test_largest_step_needs_every_carry():
+    with pytest.raises(MeasureError):
+        largest_step(carry_gates([0.86, 0.84, 1.19, 0.85]))
+
+
+def test_a_carry_that_falls_is_an_error():
+    with pytest.raises(MeasureError):
+        largest_step(carry_gates([0.86, 0.84, -0.1, 0.85, 0.86]))

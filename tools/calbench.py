@@ -14,7 +14,9 @@ Icarus (tone held at its DC, as in the top bench) gives the codes; then DC opera
 ferdub_core, the same netlist without the controller, in the same mismatch sample (same seed, same
 devices in the same order), at those codes and at mid-scale. A port's input-referred offset is
 (Vout(step +) - Vout(step -)) / (2 G), where the other port is stepped each way and G is the DC
-gain from the port's gates to the output, taken from a one-code step at the gates.
+gain from the port's gates to the output, taken from a one-code step at the gates. In the same
+sample it also takes each port's residual with the DC restore holding, the restore's move, and each
+trim's largest step at the carries near mid-scale (resid's own text).
 """
 from __future__ import annotations
 
@@ -85,16 +87,18 @@ def host_text() -> str:
 def simulate(env: Env, name: str, body: str, options: str = CORE_OPTIONS) -> str:
     deck = env.dir / f"{name}.sp"
     deck.write_text(f"* ferdub {name}\n.include {env.header}\n.include {env.netlist}\n.options {options}\n{body}\n.end\n")
-    log = env.dir / f"{name}.log"
+    log, notes = env.dir / f"{name}.log", env.dir / f"{name}.err"
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=env.dir, stdout=out, stderr=subprocess.STDOUT,
+    # ngspice's notes (gmin stepping and the like) go to stderr unbuffered, and would land inside
+    # a printed value's line if both streams shared one file
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=env.dir, stdout=out, stderr=err,
                               stdin=subprocess.DEVNULL, timeout=40 * 60)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "a") as out:
         out.write(f"ngspice CPU time (s) = {end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime:.2f}\n")
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
+    bad = [line for line in (text + notes.read_text(errors="replace")).splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|singular matrix", line)]
     if done.returncode != 0 or bad:
         raise MeasureError(f"ngspice failed in {name} ({log}): {bad[:2] or 'exit code ' + str(done.returncode)}")
@@ -331,13 +335,54 @@ def port_offsets(env: Env, ca: int, cb: int) -> dict:
     return offsets(dc_cases(env, offset_cases(ca, cb)))
 
 
+CARRIES = (16, 24, 32, 40, 48)  # the carries near mid-scale: bit 4 at 16 and 48, bit 3 at 24 and 40, bit 5 at 32
+
+
+def carry_cases(ca: int, cb: int) -> list:
+    """DC points in the calibration's state (HOLD and CAL high, no step) with one trim at each side
+    of each carry in CARRIES, the other trim at its calibrated code: trim A's first, then trim B's."""
+    return ([dict(ca=c + k, cb=cb, step=None) for c in CARRIES for k in (-1, 0)]
+            + [dict(ca=ca, cb=c + k, step=None) for c in CARRIES for k in (-1, 0)])
+
+
+def largest_step(gates: list) -> dict:
+    """The largest of a trim's steps at the carries in CARRIES, from its port's gate voltages (V)
+    at codes c - 1 and c for each carry c, in that order; in mV, with the carry it lies at."""
+    if len(gates) != 2 * len(CARRIES):
+        raise MeasureError(f"{len(gates)} gate voltages where {2 * len(CARRIES)} are needed")
+    steps = {c: 1e3 * (gates[2 * k + 1] - gates[2 * k]) for k, c in enumerate(CARRIES)}
+    if any(step <= 0 for step in steps.values()):
+        raise MeasureError("a carry's step is not positive: " + ", ".join(f"{c - 1}-{c} {v:.3f} mV" for c, v in steps.items()))
+    carry = max(steps, key=steps.get)
+    return {"step_mv": steps[carry], "carry": carry, "msb_mv": steps[32]}
+
+
 def resid(env: Env) -> dict:
+    """As the module's text says; then, in the same sample, each port's residual with the DC
+    restore holding at its learned code (the calibration state's residual plus the port's DC move
+    to HOLD and CAL low, the restore on), that move alone, and each trim's largest step at the
+    carries near mid-scale (CARRIES): a floored search can end a whole step under a port's null,
+    so that step plus the restore's move bounds what the two can leave when a null falls on it."""
     cal = calibrate(env, "resid_cal", tone=False)
-    points, _ = core_runs(env, "resid_dc", cases=offset_cases(cal["code_a"], cal["code_b"]) + offset_cases(32, 32))
-    after, before = offsets(points[:8]), offsets(points[8:])
+    ca, cb, cr = cal["code_a"], cal["code_b"], cal["code_r"]
+    states = [dict(ca=ca, cb=cb, step=None), dict(ca=ca, cb=cb, step=None, hold=False, cal=False, cr=cr, on=True)]
+    points, _ = core_runs(env, "resid_dc", cases=offset_cases(ca, cb) + offset_cases(32, 32) + states + carry_cases(ca, cb))
+    after, before = offsets(points[:8]), offsets(points[8:16])
+    (_, a_cal, b_cal), (_, a_held, b_held) = points[16:18]
+    carries = points[18:]
+    half = len(carries) // 2
+    step_a = largest_step([a for _, a, _ in carries[:half]])
+    step_b = largest_step([b for _, _, b in carries[half:]])
+    shift_a, shift_b = 1e3 * (a_held - a_cal), 1e3 * (b_held - b_cal)
     return {"resid_a_mv": abs(after["a_mv"]), "resid_b_mv": abs(after["b_mv"]), "raw_a_mv": before["a_mv"],
-            "raw_b_mv": before["b_mv"], "code_a": cal["code_a"], "code_b": cal["code_b"], "sat": cal["sat"],
-            "gain_a": after["gain_a"], "gain_b": after["gain_b"], "lsb_a_mv": after["lsb_a_mv"], "lsb_b_mv": after["lsb_b_mv"]}
+            "raw_b_mv": before["b_mv"], "code_a": ca, "code_b": cb, "code_r": cr, "sat": cal["sat"],
+            "gain_a": after["gain_a"], "gain_b": after["gain_b"], "lsb_a_mv": after["lsb_a_mv"], "lsb_b_mv": after["lsb_b_mv"],
+            "resid_held_a_mv": abs(after["a_mv"] + shift_a), "resid_held_b_mv": abs(after["b_mv"] + shift_b),
+            "shift_held_a_mv": shift_a, "shift_held_b_mv": shift_b,
+            "step_max_a_mv": step_a["step_mv"], "step_max_b_mv": step_b["step_mv"],
+            "bound_a_mv": step_a["step_mv"] + abs(shift_a), "bound_b_mv": step_b["step_mv"] + abs(shift_b),
+            "step_carry_a": step_a["carry"], "step_carry_b": step_b["carry"],
+            "step_msb_a_mv": step_a["msb_mv"], "step_msb_b_mv": step_b["msb_mv"]}
 
 
 def sup_db(rf: dict) -> float:
