@@ -66,16 +66,16 @@ set num_threads=1
 save v(en) v(done) v(cda) v(cdb) v(cdr) v(sat) v(hold) v(vdd) i(vcmp)
 * the step limit is 300 ps, not the 50 ps print step: the truncation error still shortens the
 * steps through each decision (50 ps took twice the Newton iterations for the same figures)
-tran 50p 1.8u 0 300p
+tran 50p 1.92u 0 300p
 rusage all
 meas tran t_en when v(en)=0.5*vdd rise=1
 meas tran t_done when v(done)=0.5*vdd rise=1
-meas tran ca_v find v(cda) at=1.79u
-meas tran cb_v find v(cdb) at=1.79u
-meas tran cr_v find v(cdr) at=1.79u
-meas tran sat_v find v(sat) at=1.79u
-meas tran hold_v find v(hold) at=1.79u
-meas tran icmp_a avg i(vcmp) from=1.71u to=1.79u
+meas tran ca_v find v(cda) at=1.91u
+meas tran cb_v find v(cdb) at=1.91u
+meas tran cr_v find v(cdr) at=1.91u
+meas tran sat_v find v(sat) at=1.91u
+meas tran hold_v find v(hold) at=1.91u
+meas tran icmp_a avg i(vcmp) from=1.83u to=1.91u
 let ca_code = floor(ca_v + 0.5)
 let cb_code = floor(cb_v + 0.5)
 let cr_code = floor(cr_v + 0.5)

@@ -186,9 +186,10 @@ let restore_ua = restore_ua + 1e6*abs(@r.xdut.xres.xrl2n.rhead[i])
 let restore_ua = restore_ua + 1e6*abs(@r.xdut.xres.xrl3p.rhead[i])
 let restore_ua = restore_ua + 1e6*abs(@r.xdut.xres.xrl3n.rhead[i])
 
-* the learned point at the code, by the amplifier's zero between the two codes
+* the learned point at the code, by the amplifier's zero between the two codes; the held reference
+* is half a step above the code (the restore's half unit, on while ON is high)
 let step_v = held_above - held_v
-let learned_point = learned_v - step_v*d_at/(d_at - d_above)
+let learned_point = learned_v + step_v*(0.5 - d_at/(d_at - d_above))
 let zero_error_mv = 1e3*(held_v - learned_point)
 let restore_lsb_uv = 1e6*step_v
 let learned_mv = 1e3*learned_v

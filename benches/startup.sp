@@ -14,12 +14,12 @@ fibias vdd ibias vbgs 1
 
 .include ../cells/ferdub.spice
 * the VCO tap: held at its DC until the calibration is done, then running
-vgate gate 0 pwl(0 0 {2320*tper} 0 {2320*tper+1p} 1)
+vgate gate 0 pwl(0 0 {2540*tper} 0 {2540*tper+1p} 1)
 .param ten={tramp+200n}
 .include tone.inc
 .include stim.inc
-.param p_stop=2760
+.param p_stop=2980
 .csparam t_held={tramp+0.5n}
-.csparam t_tone={2320*tper-5n}
-.csparam t_fine={2730*tper}
+.csparam t_tone={2540*tper-5n}
+.csparam t_fine={2950*tper}
 .include phases.inc

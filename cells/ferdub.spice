@@ -31,9 +31,12 @@ xfol SP SN BP BN SB_P SB_N TB_P TB_N NB VDD VSS follower
 xgil SP SN BP BN GP GN SA_P SA_N NB VDD VSS gilbert
 xsrv GP GN OUTP OUTN CAL NB VDD VSS servo
 xbuf GP GN OUTP OUTN NB VDD VSS buffer
-xda CA5 CA4 CA3 CA2 CA1 CA0 TA_P TA_N NB VDD VSS trimdac wd=786
-* trim B's unit for RT = 300 ohm (cells/follower.spice): wd = 490 um x (RT + 1/gm) / kohm, trimmed on dac
-xdb CB5 CB4 CB3 CB2 CB1 CB0 TB_N TB_P NB VDD VSS trimdac wd=207
+* trim A: 0.25 uA units at the TIA inputs, W=0.5 L=20 so that each works near strong inversion
+* (1.0 to 1.6 % of a unit, sigma); nd trimmed on dac for spans of 24.8 to 26.1 mV
+xda CA5 CA4 CA3 CA2 CA1 CA0 TA_P TA_N NB VDD VSS trimdac nd=100 wu=0.5 lu=20
+* trim B: 0.96 uA units for RT = 300 ohm (cells/follower.spice), W=2 L=16 for the same reason
+* (0.5 to 0.6 %); nd trimmed on dac for spans of 25.2 to 27.0 mV
+xdb CB5 CB4 CB3 CB2 CB1 CB0 TB_N TB_P NB VDD VSS trimdac nd=26 wu=2 lu=16
 xcmp OUTP OUTN CLK CAL CMP VDD VSS comparator
 xres SP SN TA_P TA_N CAL ON CLK CR8 CR7 CR6 CR5 CR4 CR3 CR2 CR1 CR0 RQ NB VDD VSS restore
 * wire estimates: SP/SN run 60 um to the quad and the followers; BP/BN 30 um; GP/GN 30 um to the

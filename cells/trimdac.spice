@@ -1,8 +1,8 @@
 * -------------------------------------------------------------------------------------------------
 * trimdac  6-bit binary current-steering trim sink
 * -------------------------------------------------------------------------------------------------
-.subckt trimdac D5 D4 D3 D2 D1 D0 OP ON IB VDD VSS wd=310
-* Iu = 25 uA x 8 / wd (um), for 108 <= wd <= 1000. Code 32 sits one unit above mid-scale.
+.subckt trimdac D5 D4 D3 D2 D1 D0 OP ON IB VDD VSS nd=39 wu=0.5 lu=16
+* Iu = 25 uA / nd: the diode is nd unit cells of W=wu L=lu. Code 32 sits one unit above mid-scale.
 
 * ---- reference: 50 uA from IB, halved by a pfet mirror
 * MR: W=10 L=1 on IB, the bias diode's twin (same width bin and threshold term)
@@ -21,37 +21,30 @@ xp3 NC NR VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=5
 * diode's 0.6 V left the cascodes in triode there, and the bits' currents then followed their
 * switches and cascodes (the MSB carry 1.30 LSB at ss_cold). NC is an I x R of like resistors
 * above a cascode diode, so X and every unit drain sit at 6.25 uA x Ry, about 0.3 V.
-xmb NC NC NCB VSS sky130_fd_pr__nfet_01v8_lvt w={wd/256} l=0.5 ad={wd/256*0.29} as={wd/256*0.29} pd={2*(wd/256+0.29)} ps={2*(wd/256+0.29)}
+xmb NC NC NCB VSS sky130_fd_pr__nfet_01v8_lvt w={nd/32} l=0.5 ad={nd/32*0.29} as={nd/32*0.29} pd={2*(nd/32+0.29)} ps={2*(nd/32+0.29)}
 xry NCB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
 
 * ---- unit gate: MD under its own cascode MC, at the units' density and drain voltage
-* MC: four of wd/256, the density of MB and of the bits' cascode fingers (4 Iu per square)
-xmc0 NU NC X VSS sky130_fd_pr__nfet_01v8_lvt w={wd/256} l=0.5 ad={wd/256*0.29} as={wd/256*0.29} pd={2*(wd/256+0.29)} ps={2*(wd/256+0.29)}
-xmc1 NU NC X VSS sky130_fd_pr__nfet_01v8_lvt w={wd/256} l=0.5 ad={wd/256*0.29} as={wd/256*0.29} pd={2*(wd/256+0.29)} ps={2*(wd/256+0.29)}
-xmc2 NU NC X VSS sky130_fd_pr__nfet_01v8_lvt w={wd/256} l=0.5 ad={wd/256*0.29} as={wd/256*0.29} pd={2*(wd/256+0.29)} ps={2*(wd/256+0.29)}
-xmc3 NU NC X VSS sky130_fd_pr__nfet_01v8_lvt w={wd/256} l=0.5 ad={wd/256*0.29} as={wd/256*0.29} pd={2*(wd/256+0.29)} ps={2*(wd/256+0.29)}
-* MD: ten of wd/10 at L=1 (0.1 uA/um at wd = 250: weak inversion, little headroom)
-xmd0 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd1 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd2 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd3 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd4 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd5 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd6 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd7 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd8 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
-xmd9 X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wd/10} l=1 ad={wd/10*0.29} as={wd/10*0.29} pd={2*(wd/10+0.29)} ps={2*(wd/10+0.29)}
+* MC: four of nd/32, the density of MB and of the bits' cascode fingers (4 Iu per square)
+xmc0 NU NC X VSS sky130_fd_pr__nfet_01v8_lvt w={nd/32} l=0.5 ad={nd/32*0.29} as={nd/32*0.29} pd={2*(nd/32+0.29)} ps={2*(nd/32+0.29)}
+xmc1 NU NC X VSS sky130_fd_pr__nfet_01v8_lvt w={nd/32} l=0.5 ad={nd/32*0.29} as={nd/32*0.29} pd={2*(nd/32+0.29)} ps={2*(nd/32+0.29)}
+xmc2 NU NC X VSS sky130_fd_pr__nfet_01v8_lvt w={nd/32} l=0.5 ad={nd/32*0.29} as={nd/32*0.29} pd={2*(nd/32+0.29)} ps={2*(nd/32+0.29)}
+xmc3 NU NC X VSS sky130_fd_pr__nfet_01v8_lvt w={nd/32} l=0.5 ad={nd/32*0.29} as={nd/32*0.29} pd={2*(nd/32+0.29)} ps={2*(nd/32+0.29)}
+* MD: nd unit cells, the units' own device at their drain voltage
+xmd X NU VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={lu} ad={wu*0.29} as={wu*0.29} pd={2*(wu+0.29)} ps={2*(wu+0.29)} m={nd} mult={nd}
 
-* ---- units: one W=8 L=1 cell arrayed 2^k times for bit k
-* Every unit is the same device, because the kit's current per um still grows by 2 to 4.5 %
-* from W=8 to W=64 at ss: width-scaled bits made each carry heavier than its LSB. mult equals m
-* so that the kit divides each bit's mismatch by sqrt(W L m), as for 2^k separate cells.
-xu0 U0 NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu1 U1 NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
-xu2 U2 NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
-xu3 U3 NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
-xu4 U4 NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16
-xu5 U5 NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=32 mult=32
+* ---- units: one cell arrayed 2^k times for bit k
+* Every unit is the same device (width-scaled bits made each carry heavier than its LSB at ss),
+* long and narrow so that it works near strong inversion, where its current follows the kit's
+* threshold mismatch least (sigma of a unit's current: W=8 L=1 at 0.25 uA 3.1 to 3.5 %, W=0.5 L=16
+* 1.0 to 1.6 %; W=2 L=16 at 0.97 uA 0.5 to 0.6 %). The instance sets the unit (wu, lu). mult
+* equals m so that the kit divides each bit's mismatch by sqrt(W L m), as for 2^k separate cells.
+xu0 U0 NU VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={lu} ad={wu*0.29} as={wu*0.29} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
+xu1 U1 NU VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={lu} ad={wu*0.29} as={wu*0.29} pd={2*(wu+0.29)} ps={2*(wu+0.29)} m=2 mult=2
+xu2 U2 NU VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={lu} ad={wu*0.29} as={wu*0.29} pd={2*(wu+0.29)} ps={2*(wu+0.29)} m=4 mult=4
+xu3 U3 NU VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={lu} ad={wu*0.29} as={wu*0.29} pd={2*(wu+0.29)} ps={2*(wu+0.29)} m=8 mult=8
+xu4 U4 NU VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={lu} ad={wu*0.29} as={wu*0.29} pd={2*(wu+0.29)} ps={2*(wu+0.29)} m=16 mult=16
+xu5 U5 NU VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={lu} ad={wu*0.29} as={wu*0.29} pd={2*(wu+0.29)} ps={2*(wu+0.29)} m=32 mult=32
 
 * ---- cascodes: nfet_01v8_lvt fingers of W=0.5, 4 Iu per square
 * Equal fingers at equal density put every unit drain at X. Bits 0 and 1 carry 1 and 2 Iu, so

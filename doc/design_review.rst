@@ -7,8 +7,10 @@ ferdub design review
 
 The plan was reviewed three times before the circuits it changed were built (R1 to R10 before any
 design work, S1 and S2 after the first whole circuit ran, T1 to T10 for the splitter's DC restore),
-and once more when the restore gained its ON port and the controller's search its timing (U1 to U7);
-V1 is a fault found later in the built trims.
+once more when the restore gained its ON port and the controller's search its timing (U1 to U7),
+and once more before the restore's latch was to move to its integrator's output and the trims'
+units towards strong inversion (X1 to X8; the latch's move was built, tried and not kept, the
+design notes say why); V1 and W1 are faults found later in the built design.
 The table below gives each finding's failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Severity is high where a row of the ferdub specification would
 fail, medium where a project row or its margin would, and low where only the flow or the record
@@ -210,3 +212,63 @@ results table gives the figures of the last whole run.
      - high
      - Unit-cell bits under a low-voltage cascode bias keep each step within 3 % of the LSB.
      - ``hold`` (residual_under_a, residual_under_b); ``dac``
+   * - W1
+     - Over mismatch trim A's MSB carry reached 1.19 mV and the restore moved the ports 0.26 mV
+       off its learned zero, so a null on a large carry could leave over 1 mV.
+     - high
+     - Trim units near strong inversion (steps 0.71 to 0.93 mV); the restore's zeros still part by
+       up to 0.31 mV (open).
+     - ``resid`` (residual_held_a/b, residual_bound_a/b, restore_move_a/b, pending)
+   * - X1
+     - The restore's floored search holds up to one reference step (0.08 mV) under the point it
+       learned, more than the 0.05 mV that the residual budget gives it.
+     - medium
+     - Half a fine unit moves to the N side while ON is high: the held reference sits half a step
+       above the floored code.
+     - ``resid`` (restore_move_a/b); ``restore`` (restore_zero)
+   * - X2
+     - With EN low the integrator's tail is off; a capacitor left floating in CAL could bring a
+       wound-up voltage to the integrator's node when ON rises.
+     - high
+     - The latch stays on the amplifier's output, and the integrator's node is held at the balance
+       point whenever ON is low, as before; no floating capacitor was kept.
+     - ``startup``; ``top``; ``restore`` (restore_settle)
+   * - X3
+     - CAL and HOLD fall together, so the correction starts inside the hold network's recovery.
+     - medium
+     - None in this change: the spectrum's window is 352 ns after the tone restarts (T9); the
+       settling stays open (pending, restore).
+     - ``top`` (window_ns); ``restore`` (restore_settle, printed)
+   * - X4
+     - The zero is learned with the correction's tail off and the tone held, and held with the tail
+       on and the tone running: the sense amplifier's common mode moves between the two.
+     - medium
+     - No separate fix: the residual with the restore holding after a calibration with the tone
+       running is a row at the four corners, no mismatch.
+     - ``hold`` (hold_residual_held_a/b); ``ledger``
+   * - X5
+     - The latch's share of the held error is stated only as "over 1000", and its kickback lands on
+       a 100 kohm node against a stiff other input.
+     - medium
+     - In the attempt, a preamplifier's like loads took the kickback; the node still lagged large
+       trials by codes, so the latch stays on the amplifier's output.
+     - ``restore`` (rq_at_code, rq_above_code); ``resid`` (restore_move_a/b, pending)
+   * - X6
+     - A bias diode of another geometry than the units moves the mirror ratio over corners, and the
+       span window is narrow.
+     - high
+     - The diode is nd of the units' own cells at their drain voltage, in each trim.
+     - ``dac`` (trim_span_a, trim_span_b)
+   * - X7
+     - A carry's step spreads with mismatch, and ten samples a corner rarely show its tail.
+     - medium
+     - The largest step plus the restore's move is a row in every sample at the four corners; the
+       steps are printed. A 200-sample run is not built (CI time).
+     - ``resid`` (residual_bound_a/b, trim_step_a/b)
+   * - X8
+     - Port A's step changes sign on R30, 20 ns before the restore's bit 5 was decided; the closing
+       iso switch's kick stays in the code.
+     - medium
+     - Bit 5 waits to R33 and every restore bit takes two rises: DONE within 44 cycles, 1.76 us.
+     - ``sar`` (logic_bench, case restore-swap); ``resid``
+

@@ -37,8 +37,10 @@
 //   R21..R30 B+. Result c.
 //   R30      sa = SA_N, cb = 32                                       pass B- (inverted)
 //   R30..R39 B-. Result d.
-//   R25..R39 the restore's search: R25, R27, .., R37 decide bits 8..2, R38 bit 1, R39 bit 0
-//   R39      cb = (c + d + 1) >> 1, cr final, sa = 0, hold = cal = 0, done = 1
+//   R25..R43 the restore's search: R25, R27, R29 decide bits 8..6; bit 5, on trial from R29,
+//            on R33; R35, R37, .., R43 bits 4..0
+//   R39      cb = (c + d + 1) >> 1; port A stays stepped and the input held
+//   R43      cr final, sa = 0, hold = cal = 0, done = 1
 // A pass is 9 cycles: three to settle the new step and six decisions. The step is a whole port
 // switched by hundreds of mV; releasing port B's step leaves the lower gates recovering for about
 // 100 ns (a forced-step transient from pass A- into pass B+ at ss_hot: 0.27 mV of error at the
@@ -51,16 +53,18 @@
 // error of SP - SN at a decision stays in the learned code, against 0.05 mV of budget. Trim A's
 // final step on R21 (up to about 13 mV) settles through the splitter with a tail of about 30 ns:
 // 0.09 to 0.16 mV are left at the latch before R23 and under 0.024 mV before R25, so bit 8 is
-// decided on R25, four cycles after the step. Bits 7 to 2 are decided on the second rise after
-// their trial (port A's step changing sign on R30 leaves up to 0.02 mV before R31). Bits 1 and 0
-// are decided on the rise after their trial, because their reference steps of 0.16 and 0.08 mV
-// settle well inside a half cycle. rq = 1 keeps the trial bit, rq = 0 clears it, and the next bit
-// goes on trial on the same rise. The search floors: it ends on the highest code whose reference
-// lies below SP - SN, or 0 when there is none.
+// decided on R25, four cycles after the step. Every other bit is decided on the second rise after
+// its trial, bits 1 and 0 too (80 ns of the 2 us, for settling margin). Port A's step changes sign
+// on R30, and the iso switch that closes charges its quad gate from SP: in a mismatch sample at
+// ff_cold the restore's amplifier output was still 73 mV (about 5 codes) off at the decision
+// before R31 (design notes), so bit 5 waits to R33. rq = 1 keeps the trial bit, rq = 0 clears it,
+// and the next bit goes on trial on the same rise. The search floors: it ends on the highest code
+// whose reference lies below SP - SN, or 0 when there is none; the restore then holds half a step
+// above it.
 //
-// Cycle budget: done rises on R39, 38 cycles after R1. en rises asynchronously up to one cycle
-// before R1, and one more cycle is lost if en misses R1's setup window: at most 40 cycles from en
-// to done, 1.6 us at 25 MHz (the specification's row is 2 us).
+// Cycle budget: done rises on R43, 42 cycles after R1. en rises asynchronously up to one cycle
+// before R1, and one more cycle is lost if en misses R1's setup window: at most 44 cycles from en
+// to done, 1.76 us at 25 MHz (the specification's row is 2 us).
 //
 // Reset: en low clears every flop asynchronously (codes 32, cr = 256, hold = cal = 0, sa = sb = 0,
 // done = 0, sat = 0). Its release is synchronised by the two flops: while en_s is low the state
@@ -125,9 +129,14 @@ module ferdub_cal (
     // The restore's search
     logic [8:0] cr_trial;   // one-hot trial bit of cr
 
-    // The coming rise's number in passes B+ (R22..R30) and B- (R31..R39), and whether it takes rq
-    wire [5:0] cr_rise = {2'b00, cyc} + (pass[0] ? 6'd31 : 6'd22);
-    wire       cr_take = run && pass[1] && cr_rise >= 6'd25 && (cr_rise[0] || cr_rise >= 6'd38);
+    // The restore's last two decisions come after pass B-, with the input still held
+    logic       tailing;    // pass B- has ended; the restore decides bits 1 and 0
+    logic [1:0] tail_cyc;   // the coming rise is R40 + tail_cyc
+
+    // The coming rise's number in passes B+ (R22..R30), B- (R31..R39) and the tail (R40..R43),
+    // and whether it takes rq: every odd rise from R25 to R43 but R31
+    wire [5:0] cr_rise = tailing ? (6'd40 + {4'b0000, tail_cyc}) : ({2'b00, cyc} + (pass[0] ? 6'd31 : 6'd22));
+    wire       cr_take = run && (pass[1] || tailing) && cr_rise[0] && cr_rise >= 6'd25 && cr_rise != 6'd31;
 
     wire [8:0] cr_decided = rq ? cr : (cr & ~cr_trial);
     wire [8:0] cr_next    = cr_decided | (cr_trial >> 1);
@@ -148,6 +157,8 @@ module ferdub_cal (
             cb    <= MID;
             done  <= 1'b0;
             sat   <= 1'b0;
+            tailing  <= 1'b0;
+            tail_cyc <= 2'd0;
         end else if (!run) begin
             if (en_s && !done) begin                  // start: pass A+
                 run   <= 1'b1;
@@ -160,6 +171,18 @@ module ferdub_cal (
                 ca    <= MID;
                 cb    <= MID;
             end
+        end else if (tailing) begin                   // R40 to R43: the restore's bits 1 and 0
+            if (tail_cyc != 2'd3) begin
+                tail_cyc <= tail_cyc + 2'd1;
+            end else begin                            // R43: release
+                sat     <= sat | cr_end;
+                sa      <= 2'b00;
+                hold    <= 1'b0;
+                cal     <= 1'b0;
+                run     <= 1'b0;
+                done    <= 1'b1;
+                tailing <= 1'b0;
+            end
         end else if (cyc < SETTLE) begin
             cyc <= cyc + 4'd1;                        // the step settles; bit 5 is on trial
         end else if (cyc != LAST) begin
@@ -170,7 +193,7 @@ module ferdub_cal (
         end else begin                                // bit 0 decided: the pass ends
             cyc   <= 4'd0;
             trial <= MID;
-            sat   <= sat | (decided == 6'd0) | (decided == 6'd63) | (pass == P_BN && cr_end);
+            sat   <= sat | (decided == 6'd0) | (decided == 6'd63);
             case (pass)
                 P_AP: begin
                     first <= decided;
@@ -191,19 +214,16 @@ module ferdub_cal (
                     sa    <= STEP_N;
                     pass  <= P_BN;
                 end
-                default: begin                        // P_BN: release
-                    cb    <= mean;
-                    sa    <= 2'b00;
-                    hold  <= 1'b0;
-                    cal   <= 1'b0;
-                    run   <= 1'b0;
-                    done  <= 1'b1;
+                default: begin                        // P_BN: trim B final; port A stays stepped and the
+                    cb       <= mean;                 // input held while the restore decides bits 1 and 0
+                    tailing  <= 1'b1;
+                    tail_cyc <= 2'd0;
                 end
             endcase
         end
     end
 
-    // Bit 0 is taken on R39, the rise on which pass B- ends and sets sat from cr_end.
+    // Bit 0 is taken on R43, the rise on which the tail releases and sets sat from cr_end.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             cr       <= CR_MID;

@@ -40,7 +40,7 @@ RESTORE_PERIODS = 440  # forced-code RF runs with the DC restore holding: 352 ns
 RF_PERIODS = 64        # forced-code RF runs: whole periods of the tone, the last 8 measured (as rf: the
                        # output servo and the ports' own DC shift with the tone settle first)
 STEP_CODES = 4         # forced-code step that gives each port's leakage phasor per code
-CAL_STOP = 1.68e-6     # DONE rises at most 40 cycles of 40 ns after enable, by 1.64 us; codes read at the end
+CAL_STOP = 1.82e-6     # DONE rises at most 44 cycles of 40 ns after enable, by 1.80 us; codes read at the end
 CAL_AFTER_DONE = 20e-9 # least time from DONE to the end of a calibration run
 
 # ---------------------------------------------------------------- ngspice settings of each run kind

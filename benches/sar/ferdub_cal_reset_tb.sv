@@ -62,17 +62,17 @@ module ferdub_cal_reset_tb;
             #1 look($sformatf("rise %0d after en, cmp unknown", k));
         end
         // From the first decision on, cmp is known: alternating decisions through all four passes.
-        // rq is known only before rises 25, 27, .., 37, 38 and 39.
-        for (int k = 6; k <= 45; k++) begin
+        // rq is known only before rises 25, 27, 29 and 33, 35, .., 43.
+        for (int k = 6; k <= 47; k++) begin
             @(negedge clk) begin
                 cmp = k[0];
-                rq  = (k >= 25 && k <= 39 && (k[0] || k == 38)) ? k[1] : 1'bx;
+                rq  = (k >= 25 && k <= 43 && k[0] && k != 31) ? k[1] : 1'bx;
             end
             @(posedge clk);
             #1 look($sformatf("rise %0d after en", k));
         end
         if (done !== 1'b1) begin
-            $display("FAIL: done not high 45 rises after en");
+            $display("FAIL: done not high 47 rises after en");
             unknown++;
         end
         $display("x_after_reset = %0d", unknown);

@@ -42,7 +42,9 @@ module ferdub_cal_tb;
     localparam real K_TAIL   = 0.09;   // of a trim A step, reaching SP - SN with the splitter's tail
     localparam real TAU_TAIL = 30.0;   // ns; 0.16 mV of a 13 mV step left 60 ns later, 0.011 mV 140 ns later
     localparam real TAU_R    = 10.0;   // ns; the restore's low-pass: 0.25 % of a step left 60 ns later
-    localparam int  MAX_CYC  = 40;     // the controller's own bound: done within 40 cycles of en
+    localparam real E_SWAP   = 0.5;    // mV at the restore's latch when port A's step changes sign
+    localparam real TAU_SWAP = 15.0;   // ns; 0.13 mV left 20 ns later, under 0.001 mV 100 ns later
+    localparam int  MAX_CYC  = 44;     // the controller's own bound: done within 44 cycles of en
 
     logic       clk = 1'b0, en = 1'b0, cmp = 1'b0, rq = 1'b0;
     logic       hold, cal, done, sat;
@@ -141,8 +143,17 @@ module ferdub_cal_tb;
         ca_was    = ca;
     end
 
+    // Port A's step changing sign (the iso switch that closes charges its quad gate from SP):
+    // a kick at the restore's latch that decays with TAU_SWAP
+    real t_swap = -1.0e9;
+    always @(sa) if (sa == 2'b10) t_swap = $realtime;     // SA_N on: pass B-
+
+    function automatic real swap_kick(input real t);
+        return t >= t_swap ? E_SWAP * $exp(-(t - t_swap) / TAU_SWAP) : 0.0;
+    endfunction
+
     always @(negedge clk) if (cal) begin
-        seen = sp_sn(ca) + lag($realtime);
+        seen = sp_sn(ca) + lag($realtime) + swap_kick($realtime);
         rq <= (seen > (int'(cr) - 256) * LSB_R);
     end
 
@@ -228,10 +239,12 @@ module ferdub_cal_tb;
     endtask
 
     // The header's sequence: rises 1, 2 synchronise en; A+ on 3..11, A- on 12..20, B+ on 21..29,
-    // B- on 30..38 (three settle cycles and six decisions each); done on 39. The restore's code
-    // is 256 on rises 1 to 24. With j of its bits decided, bits 8 down to 9 - j are as the
-    // reference's code has them and bit 8 - j is on trial: j = 1 on rises 25 and 26, one more
-    // every second rise to j = 7 on rise 37, j = 8 on rise 38, and the whole code from rise 39 on.
+    // B- on 30..38 (three settle cycles and six decisions each), then port A stays stepped "-"
+    // and the input held on 39..42 while the restore decides its last bits; done on 43. The
+    // restore's code is 256 on rises 1 to 24. With j of its bits decided, bits 8 down to 9 - j are
+    // as the reference's code has them and bit 8 - j is on trial: j = 1, 2, 3 from rises 25, 27,
+    // 29, then j = 4 from rise 33 (bit 5 waits out the step's change of sign on rise 30), one more
+    // every second rise to j = 8 from rise 41, and the whole code from rise 43 on.
     // exact: noiseless, so sat is known rise by rise from the reference's searches.
     task automatic check_sequence(input string name, input bit exact);
         bit [4:0] ended;             // which searches have ended at their ends so far
@@ -241,22 +254,22 @@ module ferdub_cal_tb;
         logic [8:0] want_cr;
         ended = 5'b00000;
         for (int k = 1; k <= 48; k++) begin
-            p = k >= 3 ? (k - 3) / 9 : 0;   // pass 0..3 on rises 3..38
-            running = k >= 3 && k <= 38;
+            p = k < 3 ? 0 : k >= 30 ? 3 : (k - 3) / 9;   // pass 0..3 on rises 3..42
+            running = k >= 3 && k <= 42;
             want_sa = !running ? 2'b00 : p == 2 ? 2'b01 : p == 3 ? 2'b10 : 2'b00;
             want_sb = !running ? 2'b00 : p == 0 ? 2'b01 : p == 1 ? 2'b10 : 2'b00;
             check(tr_sa[k] == want_sa && tr_sb[k] == want_sb,
                   $sformatf("%s: rise %0d has sa %b sb %b, the sequence wants %b %b", name, k, tr_sa[k], tr_sb[k], want_sa, want_sb));
             check(tr_hc[k] == running, $sformatf("%s: rise %0d has hold and cal %b", name, k, tr_hc[k]));
-            check(tr_done[k] == (k >= 39), $sformatf("%s: rise %0d has done %b", name, k, tr_done[k]));
+            check(tr_done[k] == (k >= 43), $sformatf("%s: rise %0d has done %b", name, k, tr_done[k]));
             // The searched code holds 32 while the new step settles (no decision is taken); the
             // other code is 32 in A's passes and A's mean in B's.
-            if (running && (k - 3) % 9 < 4)
+            if (running && k <= 38 && (k - 3) % 9 < 4)
                 check((p < 2 ? tr_ca[k] : tr_cb[k]) == 6'd32, $sformatf("%s: a decision during the settling, rise %0d", name, k));
             if (running)
                 check(p < 2 ? tr_cb[k] == 6'd32 : tr_ca[k] == tr_ca[48],
                       $sformatf("%s: the code not searched moved on rise %0d", name, k));
-            j = k < 25 ? 0 : k >= 39 ? 9 : k == 38 ? 8 : (k - 23) / 2;
+            j = k < 25 ? 0 : k >= 43 ? 9 : k < 33 ? (k < 27 ? 1 : k < 29 ? 2 : 3) : (k - 25) / 2;
             want_cr = j == 9 ? 9'(ref_r) : (9'(ref_r) & ~((9'd1 << (9 - j)) - 9'd1)) | (9'd1 << (8 - j));
             check(tr_cr[k] == want_cr, $sformatf("%s: rise %0d has cr %0d, the sequence wants %0d", name, k, tr_cr[k], want_cr));
             if (exact) begin
@@ -264,7 +277,7 @@ module ferdub_cal_tb;
                 if (k == 21) ended[1] = ref_b == 0 || ref_b == 63;
                 if (k == 30) ended[2] = ref_c == 0 || ref_c == 63;
                 if (k == 39) ended[3] = ref_d == 0 || ref_d == 63;
-                if (k == 39) ended[4] = ref_r == 0 || ref_r == 511;
+                if (k == 43) ended[4] = ref_r == 0 || ref_r == 511;
                 check(tr_sat[k] == (ended != 0), $sformatf("%s: rise %0d has sat %b", name, k, tr_sat[k]));
             end
         end
@@ -330,13 +343,13 @@ module ferdub_cal_tb;
     endtask
 
     // en falls `phase` ns after rise `k` of a calibration: every output is back to reset at once.
-    // From rise 25 to 38 cr holds a trial bit under bit 8, so it is off 256 until en falls.
+    // From rise 25 to 42 cr holds a trial bit under bit 8, so it is off 256 until en falls.
     task automatic abort_at(input string name, input int k, input real phase);
         @(posedge clk);
         #3 en = 1'b1;
         repeat (k) @(posedge clk);
         #(phase);
-        if (k >= 25 && k <= 38)
+        if (k >= 25 && k <= 42)
             check(cr != 9'd256, $sformatf("%s: cr at 256 in the restore's search", name));
         en = 1'b0;
         #0.2 check(at_reset(), $sformatf("%s: outputs not at reset 0.2 ns after en fell past rise %0d", name, k));
@@ -366,12 +379,12 @@ module ferdub_cal_tb;
         one_case("noisy",          3.10,  -4.40,  15.0,  0.5, 1.6, 11.0,   4.777);   // 0.2 LSB rms at the port
         one_case("noisy-2",      -12.20,   9.90,  -8.0, -0.3, 2.4, 27.0,  -3.311);   // 0.3 LSB rms
 
-        // The restore's range: its ends set sat on rise 39 with no trim search at its end, the
+        // The restore's range: its ends set sat on rise 43 with no trim search at its end, the
         // codes next to them do not.
         one_case("restore-top",     2.10,  -1.70,  10.0,  0.3, 0.0, 14.0,  24.013);
-        check(cr == 9'd511 && sat && !tr_sat[38], "restore-top: cr not pinned at 511, or sat not set by the restore alone");
+        check(cr == 9'd511 && sat && !tr_sat[42], "restore-top: cr not pinned at 511, or sat not set by the restore alone");
         one_case("restore-bottom", -1.90,   2.60,  -9.0, -0.2, 0.0, 33.0, -23.087);
-        check(cr == 9'd0 && sat && !tr_sat[38], "restore-bottom: cr not pinned at 0, or sat not set by the restore alone");
+        check(cr == 9'd0 && sat && !tr_sat[42], "restore-bottom: cr not pinned at 0, or sat not set by the restore alone");
         one_case("restore-510",     2.10,  -1.70,  10.0,  0.3, 0.0,  6.0,  20.353);
         check(cr == 9'd510 && !sat, "restore-510: cr not 510 with sat low");
         one_case("restore-1",      -1.90,   2.60,  -9.0, -0.2, 0.0, 25.0, -20.357);
@@ -385,11 +398,19 @@ module ferdub_cal_tb;
               $sformatf("restore-settle: the latch sees %0.4f, %0.4f and %0.4f mV before rises 23, 24 and 25, not over, over and under 0",
                         tr_seen[23], tr_seen[24], tr_seen[25]));
 
-        // Bits 1 and 0 both cleared: cr is 302 after rise 37, 301 after rise 38 and 300 from
-        // rise 39, so either bit decided a rise late is still on trial when done rises.
+        // Bits 1 and 0 both cleared: cr is 302 after rises 39 and 40, 301 after rises 41 and 42
+        // and 300 from rise 43, so either bit decided a rise early or late shows.
         one_case("restore-last-bits", 2.10,  -1.70,  10.0,  0.3, 0.0, 16.0,   3.551);
-        check(tr_cr[37] == 9'd302 && tr_cr[38] == 9'd301 && tr_cr[39] == 9'd300 && tr_done[39],
-              $sformatf("restore-last-bits: cr %0d, %0d and %0d on rises 37 to 39, not 302, 301 and 300", tr_cr[37], tr_cr[38], tr_cr[39]));
+        check(tr_cr[39] == 9'd302 && tr_cr[40] == 9'd302 && tr_cr[41] == 9'd301 && tr_cr[42] == 9'd301
+              && tr_cr[43] == 9'd300 && tr_done[43] && !tr_done[42],
+              $sformatf("restore-last-bits: cr %0d, %0d, %0d, %0d and %0d on rises 39 to 43, not 302, 302, 301, 301 and 300",
+                        tr_cr[39], tr_cr[40], tr_cr[41], tr_cr[42], tr_cr[43]));
+
+        // SP - SN half a code under bit 5's trial (288) when port A's step changes sign on rise 30:
+        // the kick (E_SWAP) is 1.6 codes over it 20 ns later, where bit 5 was once decided, and gone
+        // by its decision before rise 33, so the code is 287
+        one_case("restore-swap",     2.10,  -1.70,  10.0,  0.3, 0.0, 16.0,   2.520);
+        check(cr == 9'd287, $sformatf("restore-swap: cr %0d, not 287", cr));
 
         // The same trims with SP - SN of the other sign: every other output the same, rise by rise.
         one_case("twin-plus",       7.30, -11.60,  25.0,  1.5, 0.0, 39.0,  13.717);
@@ -403,7 +424,8 @@ module ferdub_cal_tb;
         abort_at("abort in B+", 23,  7.7);
         abort_at("abort in B+ (cr's first decision)", 25, 2.1);
         abort_at("abort in B-", 37, 35.2);
-        abort_at("abort in B- (bit 1's decision)", 38, 11.4);
+        abort_at("abort in B- (bit 2's decision)", 38, 11.4);
+        abort_at("abort after B- (bit 1's decision)", 41, 17.9);
         one_case("after-aborts",   7.30, -11.60,  25.0,  1.5, 0.0,  9.0,   6.213);
 
         // en held high after done starts nothing; then en low for 15 ns between two edges and

@@ -27,10 +27,11 @@ At enable the controller holds the input at REF and, for each port in turn, swit
 port fully with a DC step of each sign and searches that port's 6-bit trim by successive
 approximation; each port's code is the mean of its two nulls, which cancels every offset behind
 the Gilbert cell. Each pass lets the new step settle for three cycles before its six decisions:
-at most 40 cycles of the 25 MHz clock, 1.6 us (the ferdub architecture, section 3, with the
-settle cycles the design notes give the reason for). During the two B passes, with trim A final,
-the controller also searches the 9-bit reference code of the splitter's DC restore on its latch
-output RQ; from DONE on, the restore holds SP - SN at that learned point with the tone running,
+four passes in 38 cycles (the ferdub architecture, section 3, with the settle cycles the design
+notes give the reason for). During the two B passes and four cycles after them, with trim A
+final, the controller also searches the 9-bit reference code of the splitter's DC restore on its
+latch output RQ, two cycles a bit: DONE at most 44 cycles of the 25 MHz clock after EN, 1.76 us.
+From DONE on, the restore holds SP - SN at that learned point with the tone running,
 which removes the DC that the splitter's first stage rectifies from the tone and that a
 calibration with the input held cannot see.
 

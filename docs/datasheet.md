@@ -80,18 +80,19 @@ successive-approximation search (the ferdub architecture, section 3):
    Trim A = (a + b + 1) >> 1: the sign alternation cancels every offset behind the Gilbert cell.
 5. **B+** and **B-**: the same for trim B, port A stepped each way (SA_P, SA_N). Trim B =
    (c + d + 1) >> 1. Trim A moves port B a little (through the followers); B's search absorbs it.
-   In the same 18 cycles, with trim A final, the controller searches the splitter's DC restore's
-   9-bit reference code CR from 256, bit 8 first. The restore's latch decides while CLK is low
-   (RQ is 1 when the filtered SP - SN lies above the reference). Bit 8 is decided four cycles
-   after trim A's final step, once SP - SN has settled from it. Bits 7 to 2 take two cycles each,
-   and bits 1 and 0 one each. The search ends on the highest code whose reference lies below
-   SP - SN.
+   In the same 18 cycles and four more, with trim A final, the controller searches the splitter's
+   DC restore's 9-bit reference code CR from 256, bit 8 first. The restore's latch decides while
+   CLK is low (RQ is 1 when the filtered SP - SN lies above the reference). Bit 8 is decided four
+   cycles after trim A's final step, once SP - SN has settled from it; every other bit takes two
+   cycles, and bit 5 waits two more, since port A's step changes sign just before it and the
+   closing iso switch kicks SP. The search ends on the highest code
+   whose reference lies below SP - SN; port A stays stepped and the input held until it ends.
 6. Release: HOLD and CAL fall, the steps open, DONE rises. From then on the restore holds SP - SN
-   at the learned point. A trim pass that ended at 0 or 63, or a restore search that ended at 0 or
-   511, sets SAT.
+   at the learned code plus half a reference step, so its floor leaves at most half a step. A
+   trim pass that ended at 0 or 63, or a restore search that ended at 0 or 511, sets SAT.
 
-Four passes of nine cycles and the synchroniser: DONE at most 40 cycles after EN, 1.6 us at
-25 MHz; 1.56 us at every corner (whole run, `top`). EN low at any time returns every output to
+Four passes of nine cycles, four more cycles for the restore's last bits and the synchroniser:
+DONE at most 44 cycles after EN, 1.76 us at 25 MHz; 1.72 us at tt (`signoff sim` of `top`, schematic). EN low at any time returns every output to
 reset (trim codes 32, CR 256, DONE low, so the restore's correction is off); a later EN starts
 again.
 
@@ -133,13 +134,15 @@ Offsets, input-referred at each port, 10 samples at tt (whole run, `resid`): bef
 -13.6 to 9.7 mV (port A) and -9.1 to 8.7 mV (port B), median magnitude 5.3 and 6.5 mV; after
 calibration 0.05 to 0.62 mV and 0.02 to 0.45 mV, median 0.12 and 0.20 mV.
 
-Every step of either trim lies within 3 % of the others at a corner, 0.77 to 0.86 mV over the four
-corners, so a floored search ends at most one such step under a port's null. The project's rows
-hold each port's residual at every corner with no mismatch, after a calibration with the tone
-running through it (whole run, `hold`): with the DC restore holding at its learned code it is
-0.53 mV at most at port A and 0.87 mV at port B (tt), and over the codes that a search whose
-decisions are off by up to 0.1 LSB can end on, 0.53 and 0.94 mV (port B at ss_hot, one code
-under its null).
+With no mismatch each trim's LSB is 0.79 to 0.86 mV over the four corners (`dac`: span A 24.8
+to 26.1 mV, span B 25.2 to 27.0 mV, over 31.5 codes each way). Over mismatch the steps spread:
+each trim's largest step near mid-scale (the carries from 15-16 to 47-48) is 0.71 to 0.93 mV for
+trim A and 0.77 to 0.92 mV for trim B over 10 samples at each corner (`signoff sim` of `resid` at
+the four corners, schematic), and a floored search ends at most one such step under a port's
+null. In the same runs each port's residual with the DC restore holding is 0.61 mV (port A) and
+0.76 mV (port B) at most over the 40 samples; the restore's move from the calibration's state to
+holding is -0.31 to +0.30 mV there, so the sum of the largest step and that move passes 1 mV in
+some samples (1.20 mV at ss_hot; pending, residual_bound_a/b and restore_move_a/b). With no mismatch, after a calibration with the tone running, `hold` at ss_hot gives each port's residual with the restore holding 0.44 and 0.01 mV, and over the codes that a search whose decisions are off by up to 0.1 LSB can end on, 0.44 and 0.86 mV (`signoff sim`, schematic; the four corners are in the whole run).
 
 Suppression, each corner and sample, before and after calibration (whole run, `top`):
 

@@ -1454,3 +1454,55 @@ The restore's loop after these changes (`signoff sim signoff/ferdub.toml restore
   of both (the start-up note above), and where it ends turns on tens of microvolts: sample 1 now
   ends at 0 where it ended at 511. startup_suppression stands on the pending list with
   startup_sat.
+
+## Residual over mismatch: the trims' carries and the DC restore's learned zero
+- Symptom: with mismatch, what a floored search and the DC restore leave can pass 1 mV where a
+  null falls on a large step. `signoff sim signoff/ferdub.toml resid --corner ff_cold --samples
+  10` (the resid bench with the rows of commit 1eddf6d, schematic): trim A's largest step near
+  mid-scale 0.84 to 1.19 mV, trim B's 0.79 to 1.30 mV, and the restore's move from the
+  calibration's state to holding 0.01 to 0.26 mV in size; residual_bound_a/b 1.27 and 1.43 mV.
+- Cause, the trims: each unit (W=8 L=1 at 0.25 uA for trim A, 0.97 uA for trim B) worked in weak
+  inversion, where its current follows the kit's threshold and weak-inversion offset mismatch
+  most steeply: 3.1 to 3.5 % sigma a unit (a scratch deck of 30 lone units at each corner), and
+  the MSB carry spreads by sqrt(63) of that.
+- Fix, the trims: each unit is long and narrow, near strong inversion: trim A W=0.5 L=20 (nd
+  100, its LSB 2 % under what nd 98 gave), trim B W=2 L=16 (1.0 to 1.6 % and 0.5 to 0.6 % a unit
+  in the lone-unit deck at L=16). Attempts (largest step near mid-scale, a DC scratch deck of
+  ferdub_core, 10 samples a corner): W=0.5 L=16 and W=2 L=16, A 0.70 to 0.96 mV, B 0.74 to
+  0.92 mV; trim A at W=0.5 L=20 and nd 100, A 0.71 to 0.93 mV (kept). A larger unit would slow
+  the units' gate line at start-up (each unit's own current charges its own gate). `dac`: span A
+  24.8 to 26.1 mV, span B 25.2 to 27.0 mV over the four corners. In `resid` at the four corners,
+  10 samples each: trim A's largest step 0.71 to 0.93 mV, trim B's 0.77 to 0.92 mV.
+- Cause, the restore: the latch learns where the sense amplifier's output crosses its own
+  threshold, and the integrator holds where its lvt pair and weak-inversion mirrors balance,
+  about 15 mV apart at the amplifier's output (sigma), over a gain of about 100 (ss_cold) to 200
+  (ff_cold) from SP - SN (a scratch copy of `restore`, 8 mismatch samples at ff_cold: -0.12 to
+  +0.13 mV between the held zero and the amplifier's; the latch within a code of the amplifier).
+- Attempts on the restore:
+  1. The integrator's split tails at W=1.68 L=4, a quarter of their mismatch: the same spread
+     (-0.13 to +0.10 mV), so the offset is the pair's and the mirrors'.
+  2. The latch on the integrator's own output node (the plan change X1 to X8 of the design
+     review): while CAL is high the integrator's capacitor sits on the balance point and its node
+     returns to a replica through a resistor, so the node's voltage is the current it would
+     integrate. In a DC search the held and learned zeros then met within 0.003 mV. Built in steps,
+     each in `resid`: through 200 kohm to the balance point, the StrongARM's kickback put 0.4 V on
+     the node and the clock edge's kick was still 34 mV at the next decision; a preamplifier
+     (stage 4) between the node and the latch took the kickback; the balance point lagged the
+     clamp's current by 60 ns and, at 2 uA, collapsed when the integrator sank more than it fed;
+     a replica at 8 uA and 50, then 100 kohm; keep-alives of 0.5 uA on the mirrors' diodes. The
+     node still needed tens of ns to come back from a large trial, and in 5 of 40 samples the
+     controller's search ended 3 to 18 codes off (restore_move up to -1.45 mV at ss_hot). Not kept.
+     On the way it showed that stage 1's lvt pair (W=2 L=1) can put the restore's zero outside its
+     +/-20 mV in a sample at ss_cold (not kept with this attempt; not seen with the kept design).
+  3. Half a fine reference unit moved to the N side while ON is high, so the held reference sits
+     half a step above the floored code (the floor leaves at most half a step either way, design
+     review X1), and the controller's bit 5 decided on R33, after port A's step changes sign on
+     R30: with attempt 2's netlist the restore's amplifier output was still 73 mV (about 5 codes)
+     off 20 ns after that change in a sample at ff_cold, where bit 5 used to be decided (X8).
+     Every restore bit now takes two rises, so DONE comes at most 44 cycles after EN, 1.76 us.
+     Kept. `resid` at the four corners, 10 samples each: the restore's move -0.31 to +0.30 mV,
+     the offsets' spread, against 0.13 mV: restore_move_a/b and residual_bound_a/b stay on the
+     pending list. The residual itself with the restore holding (residual_held_a/b) is 0.61 and
+     0.76 mV at most over the 40 samples.
+- Next for the restore's zero: an integrator whose offset is in what the latch learns without the
+  latch reading a slow node, or a sense amplifier with several times the gain ahead of both.
