@@ -271,4 +271,9 @@ results table gives the figures of the last whole run.
      - medium
      - Bit 5 waits to R33 and every restore bit takes two rises: DONE within 44 cycles, 1.76 us.
      - ``sar`` (logic_bench, case restore-swap); ``resid``
-
+   * - W2
+     - The documents called the suppression row met without saying that from power-up, EN 200 ns
+       after the supply ramp, the start-up bench reads under 30 dB in some samples.
+     - low
+     - The README's opening and the datasheet's sections 5 and 9 now say so.
+     - ``startup`` (startup_suppression, pending)

@@ -5,7 +5,8 @@ transmitter of a wearable sensor chip. The VCO runs at half the carrier (1.22 GH
 that the power amplifier cannot pull it; ferdub squares the VCO tap in a Gilbert cell and delivers
 the carrier, differentially, to the next divider. A start-up calibration nulls both Gilbert ports'
 offsets, which is what keeps the fundamental 30 dB or more below the carrier at every corner and
-mismatch sample (the ferdub specification, section 1).
+mismatch sample, once the calibration starts from a settled operating point; from power-up it is
+not met yet (pending, startup_suppression) (the ferdub specification, section 1).
 
 ```
                 HOLD

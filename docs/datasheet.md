@@ -113,7 +113,7 @@ the worst over the corners and samples that the row names; the source says what 
 |---|---|---|---|---|---|
 | Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 240.3 mVpp (ss_hot) | 240 to 566 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp at ss_hot before the restore, and it misses also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
 | Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 223.8 mVpp (ss_hot, 2.5 GHz) | 224 to 756 | transistors; whole run, `rf` | met |
-| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.8 dB (ss_cold sample 6) | 30.8 to 63.0 | transistors, the DC restore holding; whole run, `top` | met |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.8 dB (ss_cold sample 6) | 30.8 to 63.0 | transistors, the DC restore holding; whole run, `top` | met from a settled operating point; missed from power-up with EN 200 ns after the supply ramp (pending, startup_suppression) |
 | Main function at tt, 10 samples | >= 30 dB | 37.0 dB (sample 7) | 37.0 to 63.0 | transistors; whole run, `top` | met |
 | Suppression before calibration (printed) | - | 14.2 dB (ss_hot) | 14.2 to 43.5 | transistors; whole run, `top` | printed |
 | Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.45 mV | 0.05 to 0.62 / 0.02 to 0.45 | transistors; whole run, `resid` | met in the noiseless runs; with the comparator path's noise (section 7) some calibrations end over 1 mV (pending, port_noise) |
@@ -260,7 +260,9 @@ the failures and the runs.
 Every row not met and every part not built stands in `signoff/pending` with its best figure: the
 nominal suppression and the non-offset leakage budget at ss_hot and ss_cold, the restore's start-up
 (its search saturates after a power-up, startup_sat, and the start-up suppression follows where it
-ends), its settling, decision noise and rounding, the tails' headroom, the comparator filter's loss
+ends, so that after a start-up from power-up the suppression misses 30 dB in some samples), its
+held against its learned zero over mismatch (restore_move_a/b, with residual_bound_a/b), its
+settling and decision noise, the tails' headroom, the comparator filter's loss
 at ff_cold, the noise estimate, the model's agreement over mismatch (the model has no restore), the
 drawn splitter in the whole circuit's benches, and CI's length. Not drawn yet: the buffer, the
 servo, the trim DACs, the comparator and the bias, and the wiring between the blocks (estimated
