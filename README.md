@@ -103,7 +103,7 @@ block, the DC restore included, **schematic** with estimated wire loads; the beh
 (model/ferdub.va) fitted from them at each corner. Corners: tt; ss 1.62 V 85 C; ss 1.62 V -20 C;
 ff 1.98 V -20 C. The datasheet (docs/datasheet.md) gives every row with its source. Every figure
 in the tables below comes from one run, the *whole run*: `.ci/run` in a fresh clone of commit
-cbc6866 with an empty HOME (every bench of `signoff run signoff/ferdub.toml` at every corner, the
+c8517f9 with an empty HOME (every bench of `signoff run signoff/ferdub.toml` at every corner, the
 rows' mismatch samples, the model, the controller's bench and flow, the noise estimate); its
 verdict, time and each bench's run minutes are given below the tables.
 
@@ -111,23 +111,23 @@ The specification's rows are as follows.
 
 | Row (the ferdub specification, section 4) | Limit | Figure (worst, where; run) | State |
 |---|---|---|---|
-| Main function at tt, 10 samples (function_typ) | >= 30 dB | 37.0 dB (sample 7); 37.0 to 63.0 dB (whole run) | met, extracted follower and Gilbert cell |
-| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.8 dB (ss_cold sample 6); per corner worst / nominal: tt 37.0 / 42.1, ss_hot 32.4 / 36.7, ss_cold 30.8 / 37.5, ff_cold 39.4 / 52.4 (whole run); 10 of 40 were under 30 before the DC restore | met |
-| Suppression before calibration (printed) | - | 14.2 to 43.5 dB over the corners and samples (whole run) | printed |
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 240.3 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted, before the restore | met with the splitter schematic; with the splitter extracted it misses at ss_hot and also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
+| Main function at tt, 10 samples (function_typ) | >= 30 dB | 36.8 dB (sample 7); 36.8 to 58.8 dB (whole run) | met, extracted follower and Gilbert cell |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 31.6 dB (ss_cold sample 5); 31.6 to 66.5 dB over the 40 samples (whole run); 10 of 40 were under 30 before the DC restore | met from a settled operating point; missed from power-up with EN 200 ns after the supply ramp (pending, startup_suppression) |
+| Suppression before calibration (printed) | - | 14.2 to 41.6 dB over the corners and samples (whole run) | printed |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 240.4 mVpp (ss_hot; whole run) with the splitter schematic; 190 mVpp with all three blocks extracted, before the restore | met with the splitter schematic; with the splitter extracted it misses at ss_hot and also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
 | Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 223.8 mVpp (ss_hot, 2.5 GHz; whole run) | met |
-| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 270.8 / 252.3 mV (ss_hot, 1.25 GHz; whole run) | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
-| Trim span, port A / port B | >= 24 mV | 24.8 (ss_hot) / 24.8 mV (ss_cold); every step of either trim 0.77 to 0.86 mV over the corners (whole run and `signoff sim` of a step sweep) | met |
-| Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.62 / 0.45 mV (whole run) | met in the noiseless runs; with the comparator path's noise (the datasheet, section 7) some calibrations end over 1 mV (pending, port_noise) |
+| Drive at port A / port B, 0.8 to 1.25 GHz in | >= 250 mV | 270.9 / 252.4 mV (ss_hot, 1.25 GHz; whole run) | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
+| Trim span, port A / port B | >= 24 mV | 24.8 (ss_hot) / 25.2 mV (ss_cold); over mismatch each trim's largest step near mid-scale 0.71 to 0.93 mV (A) and 0.77 to 0.92 mV (B), 10 samples a corner (whole run, `resid`) | met |
+| Residual offset after calibration, 10 samples at tt, port A / port B | <= 1 mV | 0.48 / 0.51 mV (whole run); with the DC restore holding, 10 samples at every corner, 0.67 / 0.76 mV (ss_hot sample 10; residual_held_a/b) | met in the noiseless runs; with the comparator path's noise (the datasheet, section 7) some calibrations end over 1 mV (pending, port_noise) |
 | Offset before calibration (printed), port A / port B | - | -13.6 to 9.7 / -9.1 to 8.7 mV (whole run) | printed |
-| Calibration time after enable, 25 MHz | <= 2 us | 1.56 us (whole run) | met |
-| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.23 mA (whole run, no mismatch); 7.06 to 7.36 mA over the samples | met |
+| Calibration time after enable, 25 MHz | <= 2 us | 1.72 us (whole run; at most 44 cycles, 1.76 us) | met |
+| Supply current, tt, carrier running (VDD pin plus IBIAS) | <= 7.5 mA | 7.24 mA (whole run, no mismatch) | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold; whole run) | met |
-| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 11.0 dB (sample 1); 2 of 5 within; 0.4 to 1.6 dB at the four corners with no mismatch (whole run); the model bench runs the core with the restore's correction off | pending |
-| Controller's self-checking bench (logic_bench) | 0 failures | 0 of 10036 checks (whole run) | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 in 50 looks at 29 bits (whole run) | met |
+| Model against transistors on suppression, tt, 5 samples (model_agreement) | within 3 dB | 20.0 dB (sample 1); 2 of 5 within; 0.15 to 3.6 dB at the four corners with no mismatch (whole run); the model bench runs the core with the restore's correction off | pending |
+| Controller's self-checking bench (logic_bench) | 0 failures | 0 of 10693 checks (whole run) | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 in 52 looks at 29 bits (whole run) | met |
 | Controller through the stock flow: violations (logic_route) | 0 | 0 (whole run) | met |
-| Worst setup / hold slack, slow and fast, 5 % derate (logic_setup, logic_hold) | >= 0 ns | 1.474 ns (slow) / 0.106 ns (fast) (whole run) | met |
+| Worst setup / hold slack, slow and fast, 5 % derate (logic_setup, logic_hold) | >= 0 ns | 1.498 ns (slow) / 0.108 ns (fast) (whole run) | met |
 
 The project's own rows, from the design review (the design review's record, doc/design_review.rst,
 says which finding each answers), are as follows.
@@ -136,30 +136,33 @@ says which finding each answers), are as follows.
 |---|---|---|---|
 | Output DC against the carrier, 0.8 to 1.25 GHz in (output_crosses_zero) | <= 0.3 | 0.044 (ss_hot, 0.8 GHz; whole run) | met |
 | Output DC servo's phase margin (servo_stability) | >= 45 deg | 57.6 deg (ss_cold; whole run) | met |
-| DC restore's phase margin after calibration (restore_stability) | >= 45 deg | 53.1 deg (ff_cold); loop gain at DC 184 (ss_hot) to 582, against 200 printed (whole run) | met |
-| DC restore's held against learned zero, tone off (restore_zero) | within 0.05 mV | 0.0005 mV (ff_cold; whole run) | met |
-| DC restore's settling within 0.05 mV after the tone starts (restore_settle, printed) | 150 ns | 110 to 203 ns, over 400 ns at ss_hot (whole run) | printed |
-| DC restore's decision noise referred to SP - SN, estimate (restore_decision_noise, printed) | 30 uV | 598 to 715 uV rms (whole run) | printed |
+| DC restore's phase margin after calibration (restore_stability) | >= 45 deg | 53.1 deg (ff_cold); loop gain at DC 185 (ss_hot) to 583, against 200 printed (whole run) | met |
+| DC restore's held against learned zero, tone off (restore_zero) | within 0.05 mV | -0.008 mV (ss_cold; whole run), the held reference half a step above the learned code | met |
+| DC restore's settling within 0.05 mV after the tone starts (restore_settle, printed) | 150 ns | 163 ns (ff_cold) to over 400 ns (ss_hot) (whole run) | printed |
+| DC restore's decision noise referred to SP - SN, estimate (restore_decision_noise, printed) | 30 uV | 597 to 715 uV rms (whole run) | printed |
 | Controller and comparator around a bench model (controller_code_a/b/r) | 22, 40, 225 | 22, 40 and 225 at the four corners (whole run) | met |
 | Tone at each port while HOLD is high (hold_leak_a/b) | <= 1 % | 0.74 / 0.75 % (ss_hot; whole run) | met |
 | Codes with the tone running through calibration against held (hold_codes) | <= 1 | 0 at all four corners (whole run) | met |
-| Residual at the tone-running codes (hold_residual_a/b) | <= 1 mV | 0.51 (ss_cold) / 0.82 mV (tt) (whole run) | met |
-| The same with the DC restore holding (hold_residual_held_a/b) | <= 1 mV | 0.53 (ss_hot) / 0.87 mV (tt) (whole run) | met |
-| Worst residual over the codes a floored search can end on, a decision off by up to 0.1 LSB, the restore holding (residual_under_a/b) | <= 1 mV | 0.53 (ss_hot) / 0.94 mV (ss_hot) (whole run); port B 1.09 mV at ss_hot before the trims' unit cells (`signoff sim` of hold) | met |
-| Suppression at the tone-running codes, the restore holding (hold_suppression) | >= 30 dB | 36.5 dB (ss_hot); tt 42.2, ss_cold 37.0, ff_cold 54.7 dB (whole run) | met |
-| Nominal suppression after calibration, the restore holding (nominal_suppression) | >= 40 dB | 36.5 dB (ss_hot); 42.2 tt, 37.0 ss_cold, 54.7 ff_cold (whole run) | pending |
-| Leakage other than offsets, the restore holding (nonoffset_leakage) | <= -45 dBc | -36.5 dBc (ss_cold); -39.8 ss_hot, -48.0 tt, -48.3 ff_cold (whole run) | pending |
+| Residual at the tone-running codes (hold_residual_a/b) | <= 1 mV | 0.51 (ss_cold) / 0.83 mV (ff_cold) (whole run) | met |
+| The same with the DC restore holding (hold_residual_held_a/b) | <= 1 mV | 0.49 (ss_cold) / 0.86 mV (ff_cold) (whole run) | met |
+| Worst residual over the codes a floored search can end on, a decision off by up to 0.1 LSB, the restore holding (residual_under_a/b) | <= 1 mV | 0.49 (ss_cold) / 0.86 mV (ff_cold) (whole run); port B 1.09 mV at ss_hot before the trims' unit cells (`signoff sim` of hold) | met |
+| Residual with the DC restore holding, 10 samples at every corner (residual_held_a/b) | <= 1 mV | 0.67 / 0.76 mV (ss_hot sample 10; whole run) | met |
+| Largest trim step near mid-scale plus the restore's move, each sample (residual_bound_a/b) | <= 1 mV | 1.20 / 1.16 mV (ss_hot sample 10; whole run) | pending |
+| The restore's move from the calibration's state to holding, each sample (restore_move_a/b) | within 0.13 mV | -0.31 / -0.31 mV (ss_hot sample 10); -0.31 to +0.30 mV (whole run) | pending |
+| Suppression at the tone-running codes, the restore holding (hold_suppression) | >= 30 dB | 36.2 dB (ss_hot) to 42.8 dB (ff_cold) (whole run) | met |
+| Nominal suppression after calibration, the restore holding (nominal_suppression) | >= 40 dB | 36.2 dB (ss_hot) to 42.8 dB (ff_cold) (whole run) | pending |
+| Leakage other than offsets, the restore holding (nonoffset_leakage) | <= -45 dBc | -36.6 dBc (ss_cold) to -48.0 dBc (tt) (whole run) | pending |
 | Each port's DC shift with the tone on, the restore off (tone_shift_a/b, printed) | 0.3 mV | 2.61 / 2.67 mV (ss_hot; whole run) | printed |
 | Port HD2 at 1.22 GHz (port_a_hd2, port_b_hd2, printed) | -60 dBc | -41.4 (ss_cold) / -49.4 dBc (ss_hot) (whole run) | printed |
-| From power-up, ss_cold, 2 samples: suppression, calibration time (startup_suppression, startup_cal_time) | >= 30 dB, <= 2 us | 28.0 dB (sample 1), 1.54 us (whole run); over six samples 28.0 to 34.0 dB, two under 30, and 25.4 to 32.9 dB, four under 30, before the trims' unit cells (`signoff sim`) | suppression pending with startup_sat; time met |
+| From power-up, ss_cold, 2 samples: suppression, calibration time (startup_suppression, startup_cal_time) | >= 30 dB, <= 2 us | 28.1 and 29.7 dB, 1.70 us (whole run); before this design 28.0 to 34.0 dB over six samples (`signoff sim`) | suppression pending with startup_sat; time met |
 | From power-up: SAT low after calibration (startup_sat) | 0 | 1 in both samples: the restore's search saturates (whole run) | pending |
 | Tails' headroom with the tone running (tail_headroom) | >= 50 mV | -119.1 mV (ss_cold, the lower pair's tails; whole run) | pending |
-| Stepped-off lower-pair device's current (step_b_split) | <= 1000 ppm | 72 ppm (ss_hot; whole run) | met |
+| Stepped-off lower-pair device's current (step_b_split) | <= 1000 ppm | 73 ppm (ss_hot; whole run) | met |
 | Comparator filter's loss at 1.22 GHz (cmp_filter_db) | >= 50 dB | 41.1 dB (ff_cold; whole run) | pending |
 | Comparator filter's settling at ss_cold (cmp_filter_settle) | <= 0.1 LSB | 0.049 LSB (whole run) | met |
-| The model's second harmonic at 2.44 GHz, fitted at the corner, codes-32 offsets (model_h2, `modelfit`) | >= 200 mVpp | 233.4 mVpp (ss_hot; whole run) | met |
-| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 1.62 dB (ff_cold), 0.24 % (ss_hot) (whole run) | printed |
-| Noise at the comparator referred to port A, estimate from .noise (port_noise) | <= 30 uV | 585 uV rms (ss_cold; whole run) | pending: the splitter's up-shift sources (design notes) |
+| The model's second harmonic at 2.44 GHz, fitted at the corner, codes-32 offsets (model_h2, `modelfit`) | >= 200 mVpp | 233.7 mVpp (ss_hot; whole run) | met |
+| Model against transistors at each corner, no mismatch (model_suppression_error, model_h2_error, printed) | 3 dB, 10 % | 3.57 dB (ff_cold), 0.37 % (ss_hot) (whole run) | printed |
+| Noise at the comparator referred to port A, estimate from .noise (port_noise) | <= 30 uV | 584 uV rms (ss_cold; whole run) | pending: the splitter's up-shift sources (design notes) |
 
 The drawn core (`make layout`, about a minute: each block's `signoff run signoff/NAME.toml`, the
 follower's with its planted layout fault, which LVS catches, then the extractions, the areas and
@@ -176,34 +179,35 @@ Planted faults, each caught in the whole run: `tests/faults/trim_msb_half.patch`
 bit 5 at half weight) by `dac` (span A 18.5 mV at worst); `tests/faults/follower_body_open.patch`
 (the followers' body taps on the wrong net) by LVS in `signoff/follower.toml`;
 `tests/faults/buffer_load_half.patch` (the buffer's loads at half their length) by model_h2 on
-`modelfit` (154.2 mVpp at ss_hot; 231.8 mVpp at tt, still over); and
-`tests/faults/sar_minus_not_inverted.patch` (pass B- left plain) by `sar` (154 failures).
+`modelfit` (154.2 mVpp at ss_hot; 231.7 mVpp at tt, still over); and
+`tests/faults/sar_minus_not_inverted.patch` (pass B- left plain) by `sar` (175 failures).
 
-The whole run (commit cbc6866): `.ci/run` in a fresh clone with an empty HOME (install, `make
-rtl`, `make va`, 64 pytest cases passed, `make layout` with the three drawn blocks' sign-offs,
-then `make signoff`) exited 0 in 2063 s on 8 cores: `make layout` 50 s (follower, gilbert and
-splitter SIGNOFF PASS), `signoff/ferdub.toml` SIGNOFF OPEN in 2009 s (spec 39 of 47 items in
-1895 s, every miss on `signoff/pending`; the three planted faults caught in 113 s). The
+The whole run (commit c8517f9): `.ci/run` in a fresh clone with an empty HOME (install, `make
+rtl`, `make va`, 68 pytest cases passed, `make layout` with the three drawn blocks' sign-offs,
+then `make signoff`) exited 0 in 2699 s on 8 cores: `make layout` 47 s (follower, gilbert and
+splitter SIGNOFF PASS), `signoff/ferdub.toml` SIGNOFF OPEN in 2648 s (spec 41 of 53 items in
+2534 s, every miss on `signoff/pending`; the three planted faults caught in 112 s). The
 30-minute aim is still missed (pending, ci-time): the DC restore's devices raise the cost of every
-run that holds ferdub_core, and `top` reads its spectrum 352 ns after the tone restarts. The run
-minutes of each bench, eight runs side by side with one ngspice thread each, as
-`tools/runtimes.py` prints them in CI, are as follows.
+run that holds ferdub_core, `top` reads its spectrum 352 ns after the tone restarts, and `resid`
+now runs 10 samples at each of the four corners. The run minutes of each bench, eight runs side
+by side with one ngspice thread each, as `tools/runtimes.py` prints them in CI, are as follows.
 
 | Bench | Runs | Median minutes a run | Run minutes in all |
 |---|---|---|---|
-| top | 44 | 3.02 | 133.0 |
-| hold | 4 | 6.64 | 26.7 |
-| model | 9 | 2.88 | 24.3 |
-| ledger | 4 | 3.28 | 13.0 |
-| resid | 10 | 1.09 | 10.8 |
-| restore | 4 | 2.52 | 10.2 |
-| rf | 16 | 0.44 | 6.7 |
-| startup | 2 | 2.90 | 5.8 |
-| modelfit | 4 | 1.01 | 3.9 |
-| flow (two cores) | 1 | 1.88 | 1.9 |
-| the ten others | 37 | 0.00 to 0.63 | 7.4 |
-| all the rows | 135 | - | 243.7 |
-| planted faults (modelfit, dac, sar) | 9 | - | 4.7 |
+| top | 44 | 3.33 | 145.4 |
+| resid | 40 | 1.62 | 64.7 |
+| hold | 4 | 7.61 | 29.7 |
+| model | 9 | 3.19 | 27.8 |
+| ledger | 4 | 4.04 | 16.3 |
+| restore | 4 | 3.09 | 12.7 |
+| rf | 16 | 0.51 | 7.9 |
+| startup | 2 | 3.50 | 7.0 |
+| modelfit | 4 | 1.14 | 4.5 |
+| flow (two cores) | 1 | 2.11 | 2.1 |
+| the ten others | 37 | 0.00 to 0.61 | 7.5 |
+| all the rows | 165 | - | 325.5 |
+| planted faults (modelfit, dac, sar) | 9 | - | 4.3 |
 
-The whole run of commit 02265e8, before the trims' unit cells, took 2321 s and 273.1 run minutes;
+The whole run of commit cbc6866, before the residual's rows over mismatch, took 2063 s and 243.7
+run minutes; that of commit 02265e8, before the trims' unit cells, 2321 s and 273.1 run minutes;
 the one before the DC restore (commit 67bd03f) took 942 s and 106.7 run minutes.

@@ -6,7 +6,7 @@ and several rows of the ferdub specification are not met yet (section 9 and `sig
 
 Every figure names the run that made it and what was simulated:
 
-- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit cbc6866,
+- **whole run**: `signoff run signoff/ferdub.toml` in `.ci/run` on a fresh clone (commit c8517f9,
   which also holds the model, noise and controller benches), ngspice 45, the kit's models at the
   four corners of section 3, with the specification's mismatch samples (fixed seeds 1 to 10). The
   follower and the Gilbert cell are simulated from their **extracted** layouts (C only), every
@@ -92,7 +92,7 @@ successive-approximation search (the ferdub architecture, section 3):
    trim pass that ended at 0 or 63, or a restore search that ended at 0 or 511, sets SAT.
 
 Four passes of nine cycles, four more cycles for the restore's last bits and the synchroniser:
-DONE at most 44 cycles after EN, 1.76 us at 25 MHz; 1.72 us at tt (`signoff sim` of `top`, schematic). EN low at any time returns every output to
+DONE at most 44 cycles after EN, 1.76 us at 25 MHz; 1.72 us at every corner (whole run, `top`). EN low at any time returns every output to
 reset (trim codes 32, CR 256, DONE low, so the restore's correction is off); a later EN starts
 again.
 
@@ -111,24 +111,24 @@ the worst over the corners and samples that the row names; the source says what 
 
 | Row | Limit | Worst (where) | Range | Source, run | State |
 |---|---|---|---|---|---|
-| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 240.3 mVpp (ss_hot) | 240 to 566 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp at ss_hot before the restore, and it misses also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
+| Second harmonic at 2.44 GHz into 30 fF a side, extracted core | >= 200 mVpp | 240.4 mVpp (ss_hot) | 240 to 565 | follower and Gilbert cell extracted, splitter schematic; whole run, `rf` | met with the splitter schematic; with it extracted too 190 mVpp at ss_hot before the restore, and it misses also at 1.98 V, 85 C on slow and on typical transistors, lower there than at ss_hot (pending, layout-core) |
 | Second harmonic across 1.6 to 2.5 GHz | >= 120 mVpp | 223.8 mVpp (ss_hot, 2.5 GHz) | 224 to 756 | transistors; whole run, `rf` | met |
-| Suppression after calibration, every corner, 10 samples | >= 30 dB | 30.8 dB (ss_cold sample 6) | 30.8 to 63.0 | transistors, the DC restore holding; whole run, `top` | met from a settled operating point; missed from power-up with EN 200 ns after the supply ramp (pending, startup_suppression) |
-| Main function at tt, 10 samples | >= 30 dB | 37.0 dB (sample 7) | 37.0 to 63.0 | transistors; whole run, `top` | met |
-| Suppression before calibration (printed) | - | 14.2 dB (ss_hot) | 14.2 to 43.5 | transistors; whole run, `top` | printed |
-| Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.62 / 0.45 mV | 0.05 to 0.62 / 0.02 to 0.45 | transistors; whole run, `resid` | met in the noiseless runs; with the comparator path's noise (section 7) some calibrations end over 1 mV (pending, port_noise) |
-| Calibration time, 25 MHz | <= 2 us | 1.56 us | 1.56 at every corner | transistors and the controller; whole run, `top` | met |
-| Supply current at tt, carrier running | <= 7.5 mA | 7.23 mA | | transistors; whole run, `top` | met |
-| Model against transistors on suppression, tt, 5 samples | within 3 dB | 11.0 dB (sample 1) | 0.23 to 11.0 | model and transistors, the restore's correction off; whole run, `model` | missed: 2 of 5 within 3 dB (pending; section 8) |
-| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 270.8 / 252.3 mV (ss_hot, 1.25 GHz) | 271 to 502 / 252 to 486 | transistors; whole run, `rf` | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
-| Trim span, port A / port B | >= 24 mV | 24.8 (ss_hot) / 24.8 mV (ss_cold) | 24.8 to 26.7 / 24.8 to 26.9 | transistors; whole run, `dac` | met |
+| Suppression after calibration, every corner, 10 samples | >= 30 dB | 31.6 dB (ss_cold sample 5) | 31.6 to 66.5 | transistors, the DC restore holding; whole run, `top` | met from a settled operating point; missed from power-up with EN 200 ns after the supply ramp (pending, startup_suppression) |
+| Main function at tt, 10 samples | >= 30 dB | 36.8 dB (sample 7) | 36.8 to 58.8 | transistors; whole run, `top` | met |
+| Suppression before calibration (printed) | - | 14.2 dB (ss_hot) | 14.2 to 41.6 | transistors; whole run, `top` | printed |
+| Residual offset after calibration, port A / B, 10 samples | within 1 mV | 0.48 / 0.51 mV | 0.00 to 0.48 / 0.02 to 0.51 | transistors; whole run, `resid` (with the DC restore holding, 10 samples at every corner: 0.67 / 0.76 mV at ss_hot) | met in the noiseless runs; with the comparator path's noise (section 7) some calibrations end over 1 mV (pending, port_noise) |
+| Calibration time, 25 MHz | <= 2 us | 1.72 us | 1.72 at every corner | transistors and the controller; whole run, `top` | met |
+| Supply current at tt, carrier running | <= 7.5 mA | 7.24 mA | | transistors; whole run, `top` | met |
+| Model against transistors on suppression, tt, 5 samples | within 3 dB | 20.0 dB (sample 1) | 0.28 to 20.0 | model and transistors, the restore's correction off; whole run, `model` | missed: 2 of 5 within 3 dB (pending; section 8) |
+| Drive at port A / port B, 0.8 to 1.25 GHz | >= 250 mV | 270.9 / 252.4 mV (ss_hot, 1.25 GHz) | 271 to 502 / 252 to 486 | transistors; whole run, `rf` | met with the splitter schematic; missed with it extracted at ss_hot, 1.25 GHz (pending, layout-core) |
+| Trim span, port A / port B | >= 24 mV | 24.8 (ss_hot) / 25.2 mV (ss_cold) | 24.8 to 26.1 / 25.2 to 27.0 | transistors; whole run, `dac` | met |
 | Splitter loop phase margin | >= 45 deg | 89.5 deg (ss_cold) | 89.5 to 97.1 | transistors; whole run, `stab` | met |
-| Controller bench failures | 0 | 0 of 10036 checks | | Icarus; `sar` | met |
-| Unknown outputs after reset | 0 | 0 (50 looks at 29 bits) | | Icarus; `sar` | met |
+| Controller bench failures | 0 | 0 of 10693 checks | | Icarus; `sar` | met |
+| Unknown outputs after reset | 0 | 0 (52 looks at 29 bits) | | Icarus; `sar` | met |
 | Controller routing and DRC violations | 0 | 0 | | stock OpenROAD flow, sky130hd; `flow` | met |
-| Worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 1.474 ns (slow) / 0.106 ns (fast) | | OpenSTA on the routed controller; `flow` | met |
-| Stretch: suppression after calibration | 40 dB | 30.8 dB | | as above | not reached |
-| Stretch: second harmonic at 2.44 GHz | 300 mVpp | 240.3 mVpp (ss_hot) | | as above | not reached at ss_hot |
+| Worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 1.498 ns (slow) / 0.108 ns (fast) | | OpenSTA on the routed controller; `flow` | met |
+| Stretch: suppression after calibration | 40 dB | 31.6 dB | | as above | not reached |
+| Stretch: second harmonic at 2.44 GHz | 300 mVpp | 240.4 mVpp (ss_hot) | | as above | not reached at ss_hot |
 
 Offsets, input-referred at each port, 10 samples at tt (whole run, `resid`): before calibration
 -13.6 to 9.7 mV (port A) and -9.1 to 8.7 mV (port B), median magnitude 5.3 and 6.5 mV; after
@@ -158,8 +158,8 @@ nominal suppression at ss_hot and ss_cold (36.5 and 37.0 dB against the project'
 
 ## 6. Supply current and area
 
-Supply current at tt with the carrier running after calibration: 7.23 mA, the VDD pin and IBIAS
-(whole run, `top`, transistors); 7.06 to 7.36 mA over the 10 samples. The DC restore draws 41 to
+Supply current at tt with the carrier running after calibration: 7.24 mA, the VDD pin and IBIAS
+(whole run, `top`, transistors). The DC restore draws 41 to
 64 uA of it over the corners (`restore` bench, schematic).
 
 | Block | Area | Source |
@@ -188,8 +188,8 @@ clocked comparator or of the mixing carrier.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Noise at the StrongARM's gates during calibration, 1 kHz to 100 GHz (uV rms) | 1224 | 1006 | 1336 | 1387 |
-| The same referred to port A (uV rms) | 540 | 577 | 585 | 534 |
+| Noise at the StrongARM's gates during calibration, 1 kHz to 100 GHz (uV rms) | 1223 | 1005 | 1334 | 1385 |
+| The same referred to port A (uV rms) | 539 | 576 | 584 | 533 |
 | Output noise density at 2.44 GHz, quiescent point, CAL low (nV/rtHz) | 13.0 | 13.6 | 13.8 | 12.0 |
 | DC restore's decision noise referred to SP - SN, pass B+ (uV rms) | 645 | 715 | 634 | 597 |
 

@@ -1506,3 +1506,8 @@ The restore's loop after these changes (`signoff sim signoff/ferdub.toml restore
      0.76 mV at most over the 40 samples.
 - Next for the restore's zero: an integrator whose offset is in what the latch learns without the
   latch reading a slow node, or a sense amplifier with several times the gain ahead of both.
+- Whole run of commit c8517f9 (`.ci/run`, fresh clone, exit 0 in 2699 s): residual_held_a/b 0.67
+  and 0.76 mV at most (ss_hot sample 10), restore_move_a/b -0.31 to +0.30 mV, residual_bound_a/b
+  1.20 and 1.16 mV (pending), trim steps 0.71 to 0.93 mV (A) and 0.77 to 0.92 mV (B), calibration
+  1.72 us at every corner, suppression 31.6 dB at worst (ss_cold sample 5), and 325.5 run minutes
+  (resid now 64.7 of them, at 10 samples a corner).
