@@ -152,9 +152,9 @@ The splitter's first stage rectifies the single-ended tone into a DC shift at bo
 to 2.5 mV a port over the corners with the restore's correction off, 2.5 mV at ss_hot), which a
 calibration with the input held cannot see (`holdleak`). With the DC restore holding SP - SN, what
 is left of it at the ports is 0.16 and 0.19 mV at ss_hot (`ledger`), and every sample passes
-30 dB. The worst sample at tt and ss_hot is sample 7, where port A's HD2, the splitter's
-even-order product, is the largest, and at ss_cold sample 6 (30.8 dB), with sample 7 next; port A's HD2 (-41.4 dBc at ss_cold, codes 32) now sets the
-nominal suppression at ss_hot and ss_cold (36.5 and 37.0 dB against the project's 40 dB).
+30 dB; the worst is ss_cold sample 5 at 31.6 dB (whole run). Port A's HD2, the splitter's
+even-order product (-41.4 dBc at ss_cold, codes 32), sets the nominal suppression at ss_hot and
+ss_cold (36.2 and 37.1 dB against the project's 40 dB).
 
 ## 6. Supply current and area
 
